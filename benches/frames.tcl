@@ -1,0 +1,134 @@
+# conversion frames of the whole macro, found from its ARM pin
+# a frame runs from 80 ns before ARM rises to 920 ns after; its input widths are the CKA and CKB
+# pulses inside ARM, its output the CKO pulses after ARM falls
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval frames {
+    variable period 1e-6
+    variable arm_delay 80e-9
+}
+
+# roles: vdd arm lock cka ckb cko code (list of pin columns) registers (list of capacitor columns)
+proc frames::analyse {data roles} {
+    variable period
+    variable arm_delay
+    set t [wave::column $data time]
+    set half {}
+    foreach x [wave::column $data [dict get $roles vdd]] {
+        lappend half [expr {0.5 * $x}]
+    }
+    set arm [wave::column $data [dict get $roles arm]]
+    set lock [wave::column $data [dict get $roles lock]]
+    set cka [wave::column $data [dict get $roles cka]]
+    set ckb [wave::column $data [dict get $roles ckb]]
+    set cko [wave::column $data [dict get $roles cko]]
+    set codes {}
+    foreach name [dict get $roles code] {
+        lappend codes [wave::column $data $name]
+    }
+    set registers {}
+    foreach name [dict get $roles registers] {
+        lappend registers [wave::column $data $name]
+    }
+    set t_end [lindex $t end]
+
+    set found {}
+    set arm_falls [wave::crossings $t $arm $half fall]
+    foreach rise [wave::crossings $t $arm $half rise] {
+        set start [expr {$rise - $arm_delay}]
+        set end [expr {$start + $period}]
+        if {$start < [lindex $t 0] || $end > $t_end} {
+            continue
+        }
+        set fall [lindex [wave::between $arm_falls $rise $end] 0]
+        if {$fall eq ""} {
+            error "ARM rising at $rise does not fall within its frame"
+        }
+
+        set widths {}
+        foreach input [list $cka $ckb] {
+            set pulses [wave::pulses $t $input $half $rise $fall]
+            if {[llength $pulses] > 1} {
+                error "frame at $start: more than one input pulse inside ARM"
+            }
+            set width 0.0
+            foreach p $pulses {
+                set width [expr {[lindex $p 1] - [lindex $p 0]}]
+            }
+            lappend widths $width
+        }
+
+        set outputs [wave::pulses $t $cko $half $fall $end]
+        set width 0.0
+        foreach p $outputs {
+            set width [expr {$width + [lindex $p 1] - [lindex $p 0]}]
+        }
+
+        # a frame counts only if LOCK stayed high and no CODE pin moved in it
+        set clean 1
+        if {[wave::at $t $lock $start] < [wave::at $t $half $start]} {
+            set clean 0
+        }
+        if {[llength [wave::between [wave::crossings $t $lock $half fall] $start $end]] > 0} {
+            set clean 0
+        }
+        set code 0
+        set bit 1
+        foreach pin $codes {
+            foreach dir {rise fall} {
+                if {[llength [wave::between [wave::crossings $t $pin $half $dir] $start $end]] > 0} {
+                    set clean 0
+                }
+            }
+            if {[wave::at $t $pin $start] > [wave::at $t $half $start]} {
+                incr code $bit
+            }
+            set bit [expr {$bit * 2}]
+        }
+
+        set swings {}
+        foreach v $registers {
+            lassign [wave::extremes $t $v $start $end] low high
+            lappend swings [expr {$high - $low}]
+        }
+
+        lappend found [dict create start $start end $end wa [lindex $widths 0] \
+            wb [lindex $widths 1] cko $width pulses [llength $outputs] clean $clean \
+            code $code swing [wave::largest $swings]]
+    }
+    return $found
+}
+
+# the first clean frame whose inputs are within tolerance of wa and wb (seconds)
+proc frames::pick {found wa wb {tolerance 3e-9}} {
+    foreach frame $found {
+        if {![dict get $frame clean]} {
+            continue
+        }
+        if {abs([dict get $frame wa] - $wa) <= $tolerance
+                && abs([dict get $frame wb] - $wb) <= $tolerance} {
+            return $frame
+        }
+    }
+    error [format "no clean frame with tCKA %.0f ns and tCKB %.0f ns" [expr {$wa * 1e9}] [expr {$wb * 1e9}]]
+}
+
+# cycles of 500 ns from the first RST_N release to the first LOCK rise after it
+proc frames::lock_cycles {data rst lock vdd} {
+    set t [wave::column $data time]
+    set half {}
+    foreach x [wave::column $data $vdd] {
+        lappend half [expr {0.5 * $x}]
+    }
+    set release [lindex [wave::crossings $t [wave::column $data $rst] $half rise] 0]
+    if {$release eq ""} {
+        error "RST_N never rises"
+    }
+    set rises [wave::crossings $t [wave::column $data $lock] $half rise]
+    set locked [lindex [wave::between $rises $release [lindex $t end]] 0]
+    if {$locked eq ""} {
+        error "LOCK never rises after the reset release"
+    }
+    return [expr {($locked - $release) / 500e-9}]
+}

@@ -1,0 +1,55 @@
+# shift of CKO at 240/50 ns under supply ripple, from the waveform the ripple deck wrote
+# usage: tclsh benches/ripple_post.tcl [waveform], default $SIGNOFF_DIR/ripple.dat
+# the reference is the first clean frame without ripple; every frame with ripple is measured,
+# clean or not, since a code step that the ripple causes is part of its effect
+
+source [file join [file dirname [info script]] frames.tcl]
+
+set roles [dict create vdd vdd_pin arm arm_pin lock lock_pin cka cka_pin ckb ckb_pin cko cko_pin \
+    code {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} \
+    registers {vc_a vc_b vc_r}]
+
+if {[catch {
+    if {$argc > 0} {
+        set path [lindex $argv 0]
+    } else {
+        set path [file join $env(SIGNOFF_DIR) ripple.dat]
+    }
+    set data [wave::read $path]
+    set t [wave::column $data time]
+    set ripple [wave::column $data ripple]
+    set quiet {}
+    set shaken {}
+    foreach frame [frames::analyse $data $roles] {
+        if {abs([dict get $frame wa] - 240e-9) > 3e-9 || abs([dict get $frame wb] - 50e-9) > 3e-9} {
+            continue
+        }
+        lassign [wave::extremes $t $ripple [dict get $frame start] [dict get $frame end]] low high
+        set amplitude [expr {$high - $low}]
+        puts [format "frame at %.3f us: CKO %.3f ns, ripple %.1f mV peak to peak, code %d, clean %d" \
+            [expr {[dict get $frame start] * 1e6}] [expr {[dict get $frame cko] * 1e9}] \
+            [expr {$amplitude * 1e3}] [dict get $frame code] [dict get $frame clean]]
+        if {$amplitude < 1e-3} {
+            lappend quiet $frame
+        } elseif {$amplitude > 90e-3} {
+            lappend shaken $frame
+        } else {
+            error [format "frame at %.3f us has partial ripple" [expr {[dict get $frame start] * 1e6}]]
+        }
+    }
+    if {[llength $shaken] < 4} {
+        error "[llength $shaken] frames with ripple, four phases needed"
+    }
+    set reference [frames::pick $quiet 240e-9 50e-9]
+    set shifts {}
+    foreach frame $shaken {
+        lappend shifts [expr {abs([dict get $frame cko] - [dict get $reference cko])}]
+    }
+    set worst [wave::largest $shifts]
+} message]} {
+    puts stderr "ripple: $message"
+    exit 1
+}
+
+puts [format "cko_clean_ns = %.4f" [expr {[dict get $reference cko] * 1e9}]]
+puts [format "cko_shift_ns = %.4f" [expr {$worst * 1e9}]]

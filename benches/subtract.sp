@@ -1,0 +1,57 @@
+kawtimecal subtract: lock from reset release, then frames at 240/50, 110/100 and 300/0 ns
+
+.include cells/kawtimecal.spice
+.model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=100p)
+
+.include benches/macro_fixture.spice
+.param tstop={tf0 + 11u}
+
+* supply through 2 ohm
+vsup vsup 0 {vdd}
+rsup vsup vdd 2
+
+* inputs: two frames each of 240/50, 110/100 and 300/0, from frame 5 on
+vcka ckas 0 pwl(0 0
++ {tf0 + 5u + tin - 0.5n} 0 {tf0 + 5u + tin + 0.5n} {vdd} {tf0 + 5u + tin + 239.5n} {vdd} {tf0 + 5u + tin + 240.5n} 0
++ {tf0 + 6u + tin - 0.5n} 0 {tf0 + 6u + tin + 0.5n} {vdd} {tf0 + 6u + tin + 239.5n} {vdd} {tf0 + 6u + tin + 240.5n} 0
++ {tf0 + 7u + tin - 0.5n} 0 {tf0 + 7u + tin + 0.5n} {vdd} {tf0 + 7u + tin + 109.5n} {vdd} {tf0 + 7u + tin + 110.5n} 0
++ {tf0 + 8u + tin - 0.5n} 0 {tf0 + 8u + tin + 0.5n} {vdd} {tf0 + 8u + tin + 109.5n} {vdd} {tf0 + 8u + tin + 110.5n} 0
++ {tf0 + 9u + tin - 0.5n} 0 {tf0 + 9u + tin + 0.5n} {vdd} {tf0 + 9u + tin + 299.5n} {vdd} {tf0 + 9u + tin + 300.5n} 0
++ {tf0 + 10u + tin - 0.5n} 0 {tf0 + 10u + tin + 0.5n} {vdd} {tf0 + 10u + tin + 299.5n} {vdd} {tf0 + 10u + tin + 300.5n} 0)
+vckb ckbs 0 pwl(0 0
++ {tf0 + 5u + tin - 0.5n} 0 {tf0 + 5u + tin + 0.5n} {vdd} {tf0 + 5u + tin + 49.5n} {vdd} {tf0 + 5u + tin + 50.5n} 0
++ {tf0 + 6u + tin - 0.5n} 0 {tf0 + 6u + tin + 0.5n} {vdd} {tf0 + 6u + tin + 49.5n} {vdd} {tf0 + 6u + tin + 50.5n} 0
++ {tf0 + 7u + tin - 0.5n} 0 {tf0 + 7u + tin + 0.5n} {vdd} {tf0 + 7u + tin + 99.5n} {vdd} {tf0 + 7u + tin + 100.5n} 0
++ {tf0 + 8u + tin - 0.5n} 0 {tf0 + 8u + tin + 0.5n} {vdd} {tf0 + 8u + tin + 99.5n} {vdd} {tf0 + 8u + tin + 100.5n} 0)
+.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
++ v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc) i(vsup)
+.tran 0.1n {tstop} 0 2n
+
+.control
+set num_threads=1
+run
+let vdd_pin = v(vdd)
+let rst_n_pin = v(rst_n)
+let lock_pin = v(lock)
+let arm_pin = v(arm)
+let cka_pin = v(cka)
+let ckb_pin = v(ckb)
+let cko_pin = v(cko)
+let code0_pin = v(code0)
+let code1_pin = v(code1)
+let code2_pin = v(code2)
+let code3_pin = v(code3)
+let code4_pin = v(code4)
+let code5_pin = v(code5)
+let code6_pin = v(code6)
+let vc_a = v(xdut.xcore.vca)
+let vc_b = v(xdut.xcore.vcb)
+let vc_r = v(xdut.xrep.vc)
+let idd = -i(vsup)
+set wr_singlescale
+set wr_vecnames
+wrdata subtract.dat vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin
++ code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin vc_a vc_b vc_r idd
+.endc
+.end

@@ -1,0 +1,45 @@
+# figures of the subtract bench from the waveform its deck wrote
+# usage: tclsh benches/subtract_post.tcl [waveform], default $SIGNOFF_DIR/subtract.dat
+
+source [file join [file dirname [info script]] frames.tcl]
+
+set roles [dict create vdd vdd_pin arm arm_pin lock lock_pin cka cka_pin ckb ckb_pin cko cko_pin \
+    code {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} \
+    registers {vc_a vc_b vc_r}]
+
+proc report {frame} {
+    puts [format "frame at %.3f us: tCKA %.2f ns, tCKB %.2f ns, CKO %.3f ns in %d pulse(s), code %d, clean %d, swing %.4f V" \
+        [expr {[dict get $frame start] * 1e6}] [expr {[dict get $frame wa] * 1e9}] \
+        [expr {[dict get $frame wb] * 1e9}] [expr {[dict get $frame cko] * 1e9}] \
+        [dict get $frame pulses] [dict get $frame code] [dict get $frame clean] [dict get $frame swing]]
+}
+
+if {[catch {
+    if {$argc > 0} {
+        set path [lindex $argv 0]
+    } else {
+        set path [file join $env(SIGNOFF_DIR) subtract.dat]
+    }
+    set data [wave::read $path]
+    set found [frames::analyse $data $roles]
+    foreach frame $found {
+        report $frame
+    }
+    set lock [frames::lock_cycles $data rst_n_pin lock_pin vdd_pin]
+    set f190 [frames::pick $found 240e-9 50e-9]
+    set f10 [frames::pick $found 110e-9 100e-9]
+    set f300 [frames::pick $found 300e-9 0.0]
+    set swing [wave::largest [list [dict get $f190 swing] [dict get $f10 swing] [dict get $f300 swing]]]
+    set t [wave::column $data time]
+    set idd [wave::mean $t [wave::column $data idd] [dict get $f190 start] [dict get $f190 end]]
+} message]} {
+    puts stderr "subtract: $message"
+    exit 1
+}
+
+puts [format "lock_cycles = %.4f" $lock]
+puts [format "cko_190_ns = %.4f" [expr {[dict get $f190 cko] * 1e9}]]
+puts [format "cko_10_ns = %.4f" [expr {[dict get $f10 cko] * 1e9}]]
+puts [format "cko_300_ns = %.4f" [expr {[dict get $f300 cko] * 1e9}]]
+puts [format "swing_v = %.4f" $swing]
+puts [format "idd_ua = %.3f" [expr {$idd * 1e6}]]

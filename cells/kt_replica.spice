@@ -1,0 +1,43 @@
+* kt_replica: replica time register on the fast mirror gate
+
+.subckt kt_replica VDD VSS VG0 VCN VTS PRER PRERN STR STRN DR1 DR2 SR
+* supply: VDD VSS
+* mirror: VG0 (bottom gate) VCN (cascode gate)
+* threshold: VTS
+* control: PRER PRERN (precharge and sample) STR STRN (steering)
+* comparator pair: DR1 DR2 (drains) SR (common source)
+* current at tt: 9.5 uA
+
+* register capacitor
+xcr VC VSS sky130_fd_pr__cap_mim_m3_1 w=42.1 l=42.1 $ 3.58 pf: with the pair 4.0 pf in all
+cwc VC VSS 20f $ about 150 um of met2 and met3 from switches to the pair
+
+* precharge to VDD
+xpre VC PRERN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tau under 5 ns against 4 pf
+
+* threshold sample and hold
+xsn VTS PRER VH VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 mv in 80 ns at ss_cold
+xsp VTS PRERN VH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels the nfet's injection
+xch VH VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pf hold
+cwh VH VSS 10f $ about 80 um of met2
+
+* mirror bottom, small units on VG0
+xb1 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small unit, 2.375 ua
+xb2 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascode
+xk1 ND VCN NB VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one per 2.375 ua
+xk2 ND VCN NB VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk3 ND VCN NB VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk4 ND VCN NB VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steering, capacitor or dump
+xst VC STR ND VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 mv drop at 0.7 v
+xsd VDD STRN ND VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xst
+
+* comparator input pair, own well at SR
+xp1 DR1 VC SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ 120 um2, w/l 120: weak inversion
+xp2 DR2 VH SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ matches xp1
+.ends kt_replica

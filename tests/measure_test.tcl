@@ -1,0 +1,238 @@
+# known-answer tests of the bench measurements (benches/measure.tcl, benches/frames.tcl)
+# run: tclsh tests/measure_test.tcl
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches frames.tcl]
+set cases [file join $here cases]
+
+set passed 0
+set failed 0
+
+proc check {name script expected {tolerance 0}} {
+    global passed failed
+    if {[catch {uplevel 1 $script} got]} {
+        puts "FAIL $name: error $got"
+        incr failed
+        return
+    }
+    if {$tolerance > 0} {
+        set ok [expr {abs($got - $expected) <= $tolerance}]
+    } else {
+        set ok [expr {$got eq $expected}]
+    }
+    if {$ok} {
+        incr passed
+    } else {
+        puts "FAIL $name: got $got, expected $expected"
+        incr failed
+    }
+}
+
+proc fails {name script pattern} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        if {[string match $pattern $message]} {
+            incr passed
+        } else {
+            puts "FAIL $name: wrong error '$message'"
+            incr failed
+        }
+    } else {
+        puts "FAIL $name: no error"
+        incr failed
+    }
+}
+
+# piecewise-linear traces sampled on the union of their break points
+proc sample {traces} {
+    set grid {}
+    dict for {name points} $traces {
+        foreach {x y} $points {
+            lappend grid $x
+        }
+    }
+    set grid [lsort -real -unique $grid]
+    set data [dict create time $grid]
+    dict for {name points} $traces {
+        set xs {}
+        set ys {}
+        foreach {x y} $points {
+            lappend xs $x
+            lappend ys $y
+        }
+        set column {}
+        foreach x $grid {
+            if {$x <= [lindex $xs 0]} {
+                lappend column [lindex $ys 0]
+            } elseif {$x >= [lindex $xs end]} {
+                lappend column [lindex $ys end]
+            } else {
+                lappend column [wave::at $xs $ys $x]
+            }
+        }
+        dict set data $name $column
+    }
+    return $data
+}
+
+# a pulse of 50% width w starting at t0, 1 ns edges, on a 1.8 V level
+proc pulse {t0 w {high 1.8}} {
+    return [list [expr {$t0 - 0.5e-9}] 0.0 [expr {$t0 + 0.5e-9}] $high \
+        [expr {$t0 + $w - 0.5e-9}] $high [expr {$t0 + $w + 0.5e-9}] 0.0]
+}
+
+# crossings and pulses
+set ramp_t {0.0 1.0 2.0}
+set ramp_v {0.0 1.0 0.0}
+check "rise of a ramp" {wave::crossings $ramp_t $ramp_v 0.25 rise} 0.25 1e-12
+check "fall of a ramp" {wave::crossings $ramp_t $ramp_v 0.25 fall} 1.75 1e-12
+check "no rise above the peak" {llength [wave::crossings $ramp_t $ramp_v 1.5 rise]} 0
+set p [pulse 10e-9 20e-9]
+set pt {}
+set pv {}
+foreach {x y} [concat {0.0 0.0} $p {50e-9 0.0}] {
+    lappend pt $x
+    lappend pv $y
+}
+check "pulse width" {
+    lassign [lindex [wave::pulses $pt $pv 0.9 0 50e-9] 0] a b
+    expr {$b - $a}
+} 20e-9 1e-15
+check "pulse start, not its end" {lindex [wave::pulses $pt $pv 0.9 0 50e-9] 0 0} 10e-9 1e-15
+fails "pulse cut by the window" {wave::pulses $pt $pv 0.9 0 20e-9} "*does not end*"
+check "mean of a ramp" {wave::mean {0.0 1.0} {0.0 2.0} 0.0 1.0} 1.0 1e-12
+check "mean of a part window" {wave::mean {0.0 1.0 2.0} {0.0 2.0 2.0} 0.5 1.5} 1.75 1e-12
+fails "empty window" {wave::mean {0.0 1.0} {0.0 1.0} 0.5 0.5} "empty window*"
+check "extremes" {wave::extremes {0.0 1.0 2.0 3.0} {1.0 -2.0 5.0 0.0} 0.5 2.5} {-2.0 5.0}
+check "largest, first" {wave::largest {3 1 2}} 3
+check "largest, last" {wave::largest {1 2 3}} 3
+fails "largest of nothing" {wave::largest {}} "nothing*"
+
+# reading
+check "read a small file" {lindex [dict get [wave::read [file join $cases small_ok.dat]] b] 1} 1
+fails "missing file" {wave::read [file join $cases no_such_file.dat]} "no waveform file*"
+fails "garbled number" {wave::read [file join $cases garbled_number.dat]} "*not a number"
+fails "short row" {wave::read [file join $cases short_row.dat]} "*fields, header has*"
+fails "no time column" {wave::read [file join $cases no_time.dat]} "*not a header*"
+fails "time backwards" {wave::read [file join $cases time_backwards.dat]} "*backwards"
+fails "header only" {wave::read [file join $cases header_only.dat]} "*no waveform"
+fails "missing column" {wave::column [wave::read [file join $cases small_ok.dat]] c} "*no column c"
+
+# frames: two frames from 1 us, ARM 80 to 420 ns into each, CKO in READ
+proc two_frames {swing_a swing_b {code_step 0}} {
+    set arm [concat {0.0 0.0} [pulse 1.08e-6 340e-9] [pulse 2.08e-6 340e-9]]
+    set cka [concat {0.0 0.0} [pulse 1.1e-6 240e-9] [pulse 2.1e-6 300e-9]]
+    set ckb [concat {0.0 0.0} [pulse 1.1e-6 50e-9]]
+    set cko [concat {0.0 0.0} [pulse 1.5e-6 190e-9] [pulse 2.5e-6 300e-9]]
+    set lock {0.0 0.0 0.9995e-6 0.0 1.0005e-6 1.8}
+    set rst {0.0 0.0 0.1995e-6 0.0 0.2005e-6 1.8}
+    set code {0.0 1.8}
+    if {$code_step} {
+        set code {0.0 1.8 2.0195e-6 1.8 2.0205e-6 0.0}
+    }
+    set va [list 0.0 1.8 1.2e-6 1.8 1.6e-6 [expr {1.8 - $swing_a}] 1.9e-6 1.8 3.1e-6 1.8]
+    set vb [list 0.0 1.8 1.2e-6 1.8 1.6e-6 [expr {1.8 - $swing_b}] 1.9e-6 1.8 3.1e-6 1.8]
+    return [sample [dict create vdd {0.0 1.8 3.1e-6 1.8} arm $arm lock $lock rst $rst \
+        cka $cka ckb $ckb cko $cko c0 $code va $va vb $vb]]
+}
+set roles [dict create vdd vdd arm arm lock lock cka cka ckb ckb cko cko code {c0} registers {va vb}]
+
+set found [frames::analyse [two_frames 0.85 0.87] $roles]
+check "two frames found" {llength $found} 2
+check "frame start" {dict get [lindex $found 0] start} 1.0e-6 1e-15
+check "tCKA of frame 1" {dict get [lindex $found 0] wa} 240e-9 1e-15
+check "tCKB of frame 1" {dict get [lindex $found 0] wb} 50e-9 1e-15
+check "CKO of frame 1" {dict get [lindex $found 0] cko} 190e-9 1e-15
+check "tCKB absent in frame 2" {dict get [lindex $found 1] wb} 0.0 1e-15
+check "CKO of frame 2" {dict get [lindex $found 1] cko} 300e-9 1e-15
+check "code read from pins" {dict get [lindex $found 0] code} 1
+check "swing, larger second" {dict get [lindex $found 0] swing} 0.87 1e-12
+set found_swapped [frames::analyse [two_frames 0.87 0.85] $roles]
+check "swing, larger first" {dict get [lindex $found_swapped 0] swing} 0.87 1e-12
+check "pick 300/0" {dict get [frames::pick $found 300e-9 0.0] cko} 300e-9 1e-15
+check "pick 240/50" {dict get [frames::pick $found 240e-9 50e-9] start} 1.0e-6 1e-15
+fails "pick with inputs swapped" {frames::pick $found 50e-9 240e-9} "no clean frame*"
+set stepped [frames::analyse [two_frames 0.85 0.87 1] $roles]
+check "a code step makes a frame unclean" {dict get [lindex $stepped 1] clean} 0
+fails "no clean frame after a code step" {frames::pick $stepped 300e-9 0.0} "no clean frame*"
+check "lock cycles" {frames::lock_cycles [two_frames 0.85 0.87] rst lock vdd} 1.6 1e-9
+fails "lock never rises" {
+    set d [two_frames 0.85 0.87]
+    dict set d lock [lrepeat [llength [dict get $d time]] 0.0]
+    frames::lock_cycles $d rst lock vdd
+} "LOCK never rises*"
+
+# the post script fails on a missing or garbled waveform
+set post [file join $here .. benches subtract_post.tcl]
+check "post script fails on a missing waveform" {
+    catch {exec tclsh $post [file join $cases no_such_file.dat]}
+} 1
+check "post script fails on a garbled waveform" {
+    catch {exec tclsh $post [file join $cases garbled_number.dat]}
+} 1
+
+# the ripple figure: a clean frame, then four frames with ripple; the worst shift is taken
+# whatever its sign and wherever it stands
+proc write_dat {path data} {
+    set names [dict keys $data]
+    set fh [open $path w]
+    puts $fh [join $names " "]
+    set n [llength [dict get $data time]]
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        foreach name $names {
+            lappend row [lindex [dict get $data $name] $i]
+        }
+        puts $fh [join $row " "]
+    }
+    close $fh
+}
+
+proc ripple_frames {widths} {
+    set arm {0.0 0.0}
+    set cka {0.0 0.0}
+    set ckb {0.0 0.0}
+    set cko {0.0 0.0}
+    set ripple {0.0 0.0 2.001e-6 0.0}
+    for {set k 0} {$k < 79} {incr k} {
+        set level [expr {$k % 2 ? -0.05 : 0.05}]
+        lappend ripple [expr {2.002e-6 + $k * 50e-9}] $level [expr {2.05e-6 + $k * 50e-9}] $level
+    }
+    set start 1.0e-6
+    foreach w $widths {
+        set arm [concat $arm [pulse [expr {$start + 80e-9}] 340e-9]]
+        set cka [concat $cka [pulse [expr {$start + 100e-9}] 240e-9]]
+        set ckb [concat $ckb [pulse [expr {$start + 100e-9}] 50e-9]]
+        set cko [concat $cko [pulse [expr {$start + 500e-9}] $w]]
+        set start [expr {$start + 1e-6}]
+    }
+    set data [sample [dict create vdd_pin {0.0 1.8 6.1e-6 1.8} arm_pin $arm lock_pin {0.0 1.8} \
+        rst_n_pin {0.0 1.8} cka_pin $cka ckb_pin $ckb cko_pin $cko ripple $ripple \
+        vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
+    foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} {
+        dict set data $pin [lrepeat [llength [dict get $data time]] 0.0]
+    }
+    return $data
+}
+
+set scratch [file join $here .. build tests]
+file mkdir $scratch
+set ripple_post [file join $here .. benches ripple_post.tcl]
+foreach {label widths expected} {
+    "largest shift last" {190e-9 190.5e-9 189e-9 191e-9 192e-9} 2.0
+    "largest shift first, negative" {190e-9 187.5e-9 190.5e-9 191e-9 189e-9} 2.5
+} {
+    write_dat [file join $scratch ripple.dat] [ripple_frames $widths]
+    check "ripple shift, $label" {
+        set out [exec tclsh $ripple_post [file join $scratch ripple.dat]]
+        regexp {cko_shift_ns = ([0-9.]+)} $out -> shift
+        set shift
+    } $expected 1e-6
+}
+write_dat [file join $scratch ripple.dat] [ripple_frames {190e-9 190e-9 190e-9}]
+check "ripple fails with fewer than four rippled frames" {
+    catch {exec tclsh $ripple_post [file join $scratch ripple.dat]}
+} 1
+
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
