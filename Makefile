@@ -2,7 +2,7 @@ RTL := rtl/kt_ctrl.sv rtl/kt_ctrl_cosim.sv
 COSIM := build/cosim
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all cosim clean
+.PHONY: all cosim clean demo test unit sim
 
 all: cosim
 
@@ -26,3 +26,23 @@ ctrl_tb: build/ctrl_tb/ctrl_tb.vvp
 build/ctrl_tb/ctrl_tb.vvp: benches/ctrl_tb.sv rtl/kt_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ benches/ctrl_tb.sv rtl/kt_ctrl.sv
+
+# whole macro at tt: lock cycles and CKO widths
+demo: cosim
+	signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 0
+
+# one bench at one corner while designing: make sim BENCH=dac CORNER=ss_cold
+BENCH ?= subtract
+CORNER ?= tt
+sim: cosim
+	signoff sim signoff/kawtimecal.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# measurement tests, the controller bench, then every configuration through signoff run
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+unit:
+	tclsh tests/measure_test.tcl
+
+test: cosim unit ctrl_tb
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status

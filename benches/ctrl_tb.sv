@@ -4,7 +4,7 @@ module ctrl_tb;
 
   localparam real PERIOD_NS = 20.0;
   localparam real CYCLE_NS = 500.0;
-  localparam int WAIT_EDGES = 302;
+  localparam int WAIT_EDGES = 227;
   localparam real START_DELAY_NS = 0.5;
   localparam real CLK_Q_NS = 0.35;
   localparam real WINDOW_CENTRE_NS = 394.5;

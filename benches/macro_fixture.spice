@@ -5,7 +5,7 @@
 * cks rises at tck0 + n 20 ns; the controller's enable wait ends before the reset release;
 * period 0 of cycle 0 starts at the second cks rising edge after rst_n rises, so frame n starts at tf0 + n us
 .param tck0=10n
-.param nrel=320
+.param nrel=235
 .param trel={tck0 + 10n + nrel*20n}
 .param tf0={tck0 + (nrel + 2)*20n}
 .param tin={100n}

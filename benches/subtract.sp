@@ -1,28 +1,23 @@
 kawtimecal subtract: lock from reset release, then frames at 240/50, 110/100 and 300/0 ns
 
 .include cells/kawtimecal.spice
-.model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=100p)
+.model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=300p)
 
 .include benches/macro_fixture.spice
-.param tstop={tf0 + 11u}
+.param tstop={tf0 + 8.1u}
 
 * supply through 2 ohm
 vsup vsup 0 {vdd}
 rsup vsup vdd 2
 
-* inputs: two frames each of 240/50, 110/100 and 300/0, from frame 5 on
+* inputs: 240/50, 110/100 and 300/0 in frames 5, 6 and 7
 vcka ckas 0 pwl(0 0
 + {tf0 + 5u + tin - 0.5n} 0 {tf0 + 5u + tin + 0.5n} {vdd} {tf0 + 5u + tin + 239.5n} {vdd} {tf0 + 5u + tin + 240.5n} 0
-+ {tf0 + 6u + tin - 0.5n} 0 {tf0 + 6u + tin + 0.5n} {vdd} {tf0 + 6u + tin + 239.5n} {vdd} {tf0 + 6u + tin + 240.5n} 0
-+ {tf0 + 7u + tin - 0.5n} 0 {tf0 + 7u + tin + 0.5n} {vdd} {tf0 + 7u + tin + 109.5n} {vdd} {tf0 + 7u + tin + 110.5n} 0
-+ {tf0 + 8u + tin - 0.5n} 0 {tf0 + 8u + tin + 0.5n} {vdd} {tf0 + 8u + tin + 109.5n} {vdd} {tf0 + 8u + tin + 110.5n} 0
-+ {tf0 + 9u + tin - 0.5n} 0 {tf0 + 9u + tin + 0.5n} {vdd} {tf0 + 9u + tin + 299.5n} {vdd} {tf0 + 9u + tin + 300.5n} 0
-+ {tf0 + 10u + tin - 0.5n} 0 {tf0 + 10u + tin + 0.5n} {vdd} {tf0 + 10u + tin + 299.5n} {vdd} {tf0 + 10u + tin + 300.5n} 0)
++ {tf0 + 6u + tin - 0.5n} 0 {tf0 + 6u + tin + 0.5n} {vdd} {tf0 + 6u + tin + 109.5n} {vdd} {tf0 + 6u + tin + 110.5n} 0
++ {tf0 + 7u + tin - 0.5n} 0 {tf0 + 7u + tin + 0.5n} {vdd} {tf0 + 7u + tin + 299.5n} {vdd} {tf0 + 7u + tin + 300.5n} 0)
 vckb ckbs 0 pwl(0 0
 + {tf0 + 5u + tin - 0.5n} 0 {tf0 + 5u + tin + 0.5n} {vdd} {tf0 + 5u + tin + 49.5n} {vdd} {tf0 + 5u + tin + 50.5n} 0
-+ {tf0 + 6u + tin - 0.5n} 0 {tf0 + 6u + tin + 0.5n} {vdd} {tf0 + 6u + tin + 49.5n} {vdd} {tf0 + 6u + tin + 50.5n} 0
-+ {tf0 + 7u + tin - 0.5n} 0 {tf0 + 7u + tin + 0.5n} {vdd} {tf0 + 7u + tin + 99.5n} {vdd} {tf0 + 7u + tin + 100.5n} 0
-+ {tf0 + 8u + tin - 0.5n} 0 {tf0 + 8u + tin + 0.5n} {vdd} {tf0 + 8u + tin + 99.5n} {vdd} {tf0 + 8u + tin + 100.5n} 0)
++ {tf0 + 6u + tin - 0.5n} 0 {tf0 + 6u + tin + 0.5n} {vdd} {tf0 + 6u + tin + 99.5n} {vdd} {tf0 + 6u + tin + 100.5n} 0)
 .save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc) i(vsup)

@@ -14,7 +14,7 @@ module kt_ctrl (
 );
 
   localparam int unsigned PERIODS = 25;
-  localparam int unsigned WAIT_CYCLES = 12;
+  localparam int unsigned WAIT_CYCLES = 9;
   localparam int unsigned WAIT_PERIODS = WAIT_CYCLES * PERIODS;
   localparam int unsigned WAIT_BITS = $clog2(WAIT_PERIODS + 1);
   localparam logic [WAIT_BITS-1:0] WAIT_END = WAIT_BITS'(WAIT_PERIODS);

@@ -3,3 +3,44 @@
 Each entry is a failure met while designing, with its cause and the fix. Figures name the run that
 showed them.
 
+## Bias, DAC and mirror
+- **Slow tail in the replica current.** With Rf-Cf taken straight from VG0, the filter's charging
+  current came out of the reference diode, and about 40% of a 64-LSB step settled with a time
+  constant near 300 ns (dac bench at tt: no settling to 0.25 LSB within 600 ns). Fix: a copy of the
+  reference current on its own diode of two master units feeds Rf-Cf; settle_ns became 63 ns at tt.
+- **VTS 15% low at ss_cold.** At -40 C the stack diodes carry about 0.1 pA, so only the stage
+  capacitors hold the ratio, and two OTA input gates on the tap pulled it low. Fix: one tap buffer
+  with a single small gate on the tap, 0.45 pF stage MIMs and a small trim MIM; the tap is within
+  0.15% after supply ramps and EN at ss_cold (startup bench).
+- **False loop gain at ff_hot.** The second copy of the circuit in ota_loop forced the tap from the
+  feedback node's source, whose large ff_hot stack current entered the reference branch. Fix: the
+  tap has its own source.
+- **Bias currents 8% low.** res_high_po of 0.35 um has an effective width of 0.326 um. Fix: the
+  segment length was trimmed from 40 to 36.6 um.
+- **pfet L = 40 um has no model bin.** Fix: two L = 20 um devices in series for the start-up pull-up.
+- **Follower loop gain of only 35.** Its PMOS loads ran at unequal VSD. Fix: W = 8, L = 1 loads (about 60).
+- **settle_ns of 81.5 ns at ff_hot.** The small unit is in strong inversion there and VG0 slows.
+  Fix: the master-diode copy uses one unit and the DAC switches are W = 0.42 um (76.4 ns).
+
+## Registers and comparators
+- **240 um2 input pair with a 4 uA tail.** The pair's gate-charge current moved S and pulled V_H
+  down 40 to 75 mV; the trip came 29 ns late and the swing was 1.17 V at tt. Fix: W/L of 120 in weak
+  inversion, 120 um2 a device, 8 uA tail.
+- **Latching cross-coupled loads (gain ratios 4/3 and 5/4).** Regeneration from a clamped node at
+  2 mV/ns took 15 to 30 ns. Fix: cross-coupling short of latching, hysteresis moved to the output stage.
+- **T_FS of 443 to 495 ns with a 4 pF MIM.** The pair's gate adds about 0.4 pF. Fix: a 3.58 pF MIM.
+- **Hold node 0.95 mV off at ss_cold** with W = 2 sample switches. Fix: W = 4 (0.35 mV).
+- **TRO high with the bias off and RST low.** Leakage pulled the output node low. Fix: a weak
+  pull-up gated by the tail node S.
+- **Masters 15 to 27% above the replica.** Master units (W = 2, L = 8) on the same gate voltage as
+  the small units (W = 1, L = 4) carry more current because of narrow-width effects. Fix: VGN comes
+  from its own diode of master units in kt_mirror, so masters and replica track (9.44 and 9.49 uA at tt).
+
+## Controller
+- **The search never tried code 0.** Keeping a bit on 00 and clearing it on 11 only tries codes
+  with one more bit set, so when code 0 was the only in-window code, LOCK came with the eighth
+  result at 8.11 cycles (ctrl_tb sweep). Fix: when every earlier trial read early, the last trial is
+  code 0; the worst lock time became 7.11 cycles. This relies on 1 LSB being under half the window.
+- **vlnggen names its library after a .v source**, and with .sv sources it wrote a hidden `.so`.
+  Fix: the Makefile renames it to kt_ctrl.so.
+- **Yosys read_verilog -sv fails** at the return of the search function. Fix: read_slang.
