@@ -57,7 +57,19 @@ CKS rising edge after its release, once the wait is over; a frame is two cycles 
 
 ## Results
 
-RESULTS_TABLE
+First-cut figures, schematic view, from `signoff sim signoff/kawtimecal.toml BENCH --corner tt`
+on 2026-12-22 before the commit that adds this table. The whole-macro figures come from one run;
+the other corners and the full sign-off run are not yet read (signoff/pending lists every open row).
+
+| figure | tt | limit | run |
+|---|---|---|---|
+| CKO at 240/50 ns | 189.94 ns | 182.4 to 197.6 ns | subtract, tt |
+| CKO at 110/100 ns | 9.99 ns | 8 to 12 ns | subtract, tt |
+| CKO at 300/0 ns | not measured: the frame fell past the run's end | 288 to 312 ns | subtract, tt |
+| DAC DNL | 0.042 LSB | 0.5 LSB | dac, tt |
+| DAC DNL, 30 samples | 0.770 LSB worst, 6 of 30 over | 0.5 LSB | dac, tt mismatch |
+| bias loop phase margin | 84.2 deg | 55 deg | ota_loop, tt |
+| bias start-up | 3.13 us | 20 us | startup, tt |
 
 ## Sign-off
 
@@ -68,12 +80,13 @@ signoff/kawtimecal.limits.toml; its last line is the verdict, and only SIGNOFF P
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which names every
 limit not yet met and every part not yet built.
 
-    make demo     # the whole macro at tt: lock cycles and CKO widths (about TIME_DEMO minutes)
+    make demo     # the whole macro at tt: lock cycles and CKO widths (about 20 minutes)
     make test     # measurement tests, the controller bench, and signoff run on every configuration
 
 `make sim BENCH=dac CORNER=ss_cold` runs one bench at one corner. CI (`.ci/run`) installs the
 Debian packages it uses, builds the d_cosim library from source and runs `make test`.
-TIME_NOTE
+A whole-macro run takes about 20 minutes on one core, and sign-off needs 22 of them (19 for
+subtract, 3 for ripple), so `make test` takes over an hour on 8 cores; that is where the time goes.
 
 ## Documents
 
