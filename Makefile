@@ -6,15 +6,25 @@ VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
 all: cosim
 
-cosim: $(COSIM)/kt_ctrl.so
+cosim: $(COSIM)/kt_ctrl.so $(COSIM)/kt_pattern.vvp
 
 # vlnggen names its output after a .v source and finds none among .sv files, so it writes .so
+# $(call vlnggen,library,top module,sources)
+define vlnggen
+	rm -rf $(COSIM)/$(1)
+	mkdir -p $(COSIM)/$(1)
+	cd $(COSIM)/$(1) && ngspice -b $(VLNGGEN) -- --top-module $(2) -Wno-fatal \
+		$(abspath $(3)) > vlnggen.log 2>&1 && test -f .so
+	mv $(COSIM)/$(1)/.so $(COSIM)/$(1).so
+endef
+
 $(COSIM)/kt_ctrl.so: $(RTL)
-	rm -rf $(COSIM)
+	$(call vlnggen,kt_ctrl,kt_ctrl_cosim,$(RTL))
+
+# the benches' input pattern, run by Icarus in d_cosim
+$(COSIM)/kt_pattern.vvp: benches/kt_pattern.sv
 	mkdir -p $(COSIM)
-	cd $(COSIM) && ngspice -b $(VLNGGEN) -- --top-module kt_ctrl_cosim -Wno-fatal \
-		$(abspath $(RTL)) > vlnggen.log 2>&1 && test -f .so
-	mv $(COSIM)/.so $@
+	iverilog -g2012 -o $@ $<
 
 clean:
 	rm -rf $(COSIM)

@@ -9,7 +9,8 @@ namespace eval frames {
     variable arm_delay 80e-9
 }
 
-# roles: vdd arm lock cka ckb cko code (list of pin columns) registers (list of capacitor columns)
+# roles: vdd arm lock cka ckb cko code (list of pin columns) registers (list of capacitor columns),
+# and optionally trim (list of pin columns)
 proc frames::analyse {data roles} {
     variable period
     variable arm_delay
@@ -65,26 +66,29 @@ proc frames::analyse {data roles} {
             set width [expr {$width + [lindex $p 1] - [lindex $p 0]}]
         }
 
-        # a frame counts only if LOCK stayed high and no CODE pin moved in it
-        set clean 1
+        # a frame is measured once LOCK is high at its start and stays high; code steps inside it
+        # are counted and reported, since a tracking step is part of the product's behaviour
+        set locked 1
         if {[wave::at $t $lock $start] < [wave::at $t $half $start]} {
-            set clean 0
+            set locked 0
         }
         if {[llength [wave::between [wave::crossings $t $lock $half fall] $start $end]] > 0} {
-            set clean 0
+            set locked 0
         }
-        set code 0
-        set bit 1
+        set steps 0
+        set code [frames::word $t $codes $half $start]
         foreach pin $codes {
             foreach dir {rise fall} {
-                if {[llength [wave::between [wave::crossings $t $pin $half $dir] $start $end]] > 0} {
-                    set clean 0
-                }
+                incr steps [llength [wave::between [wave::crossings $t $pin $half $dir] $start $end]]
             }
-            if {[wave::at $t $pin $start] > [wave::at $t $half $start]} {
-                incr code $bit
+        }
+        set trim ""
+        if {[dict exists $roles trim]} {
+            set trims {}
+            foreach name [dict get $roles trim] {
+                lappend trims [wave::column $data $name]
             }
-            set bit [expr {$bit * 2}]
+            set trim [frames::word $t $trims $half $start]
         }
 
         set swings {}
@@ -94,16 +98,29 @@ proc frames::analyse {data roles} {
         }
 
         lappend found [dict create start $start end $end wa [lindex $widths 0] \
-            wb [lindex $widths 1] cko $width pulses [llength $outputs] clean $clean \
-            code $code swing [wave::largest $swings]]
+            wb [lindex $widths 1] cko $width pulses [llength $outputs] locked $locked \
+            steps $steps code $code trim $trim swing [wave::largest $swings]]
     }
     return $found
 }
 
-# the first clean frame whose inputs are within tolerance of wa and wb (seconds)
+# a binary word from pin columns (least significant first) at time x
+proc frames::word {t pins half x} {
+    set value 0
+    set bit 1
+    foreach pin $pins {
+        if {[wave::at $t $pin $x] > [wave::at $t $half $x]} {
+            incr value $bit
+        }
+        set bit [expr {$bit * 2}]
+    }
+    return $value
+}
+
+# the first locked frame whose inputs are within tolerance of wa and wb (seconds)
 proc frames::pick {found wa wb {tolerance 3e-9}} {
     foreach frame $found {
-        if {![dict get $frame clean]} {
+        if {![dict get $frame locked]} {
             continue
         }
         if {abs([dict get $frame wa] - $wa) <= $tolerance
@@ -111,7 +128,7 @@ proc frames::pick {found wa wb {tolerance 3e-9}} {
             return $frame
         }
     }
-    error [format "no clean frame with tCKA %.0f ns and tCKB %.0f ns" [expr {$wa * 1e9}] [expr {$wb * 1e9}]]
+    error [format "no locked frame with tCKA %.0f ns and tCKB %.0f ns" [expr {$wa * 1e9}] [expr {$wb * 1e9}]]
 }
 
 # cycles of 500 ns from the first RST_N release to the first LOCK rise after it
@@ -131,4 +148,26 @@ proc frames::lock_cycles {data rst lock vdd} {
         error "LOCK never rises after the reset release"
     }
     return [expr {($locked - $release) / 500e-9}]
+}
+
+# worst |hold - reference| at the end of every sample phase (falling edge of sample) after from
+proc frames::hold_error {data sample holds reference vdd from} {
+    set t [wave::column $data time]
+    set half {}
+    foreach x [wave::column $data $vdd] {
+        lappend half [expr {0.5 * $x}]
+    }
+    set ends [wave::between [wave::crossings $t [wave::column $data $sample] $half fall] $from [lindex $t end]]
+    if {[llength $ends] == 0} {
+        error "no sample phase of $sample ends after $from"
+    }
+    set v_ref [wave::column $data $reference]
+    set errors {}
+    foreach name $holds {
+        set v_hold [wave::column $data $name]
+        foreach x $ends {
+            lappend errors [expr {abs([wave::at $t $v_hold $x] - [wave::at $t $v_ref $x])}]
+        }
+    }
+    return [wave::largest $errors]
 }

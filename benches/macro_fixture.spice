@@ -1,14 +1,13 @@
-* whole-macro fixture shared by the subtract and ripple decks: pins, the macro, its loads
-* the deck supplies vdd (the macro's supply pin) and the pulses on ckas and ckbs
+* whole-macro fixture shared by the subtract and ripple decks: pins, the macro, its loads and the
+* input pattern; the deck supplies vdd (the macro's supply pin), ripple_mode and the d_cosim models
 
 * timing
 * cks rises at tck0 + n 20 ns; the controller's enable wait ends before the reset release;
-* period 0 of cycle 0 starts at the second cks rising edge after rst_n rises, so frame n starts at tf0 + n us
+* period 0 of cycle 0 starts at the second cks rising edge after rst_n rises, so frames start at tf0 + n us
 .param tck0=10n
 .param nrel=235
 .param trel={tck0 + 10n + nrel*20n}
 .param tf0={tck0 + (nrel + 2)*20n}
-.param tin={100n}
 
 * pins through 1 kohm, 1 ns edges
 ven ens 0 {vdd}
@@ -20,7 +19,8 @@ rcks ckss cks 1k
 rcka ckas cka 1k
 rckb ckbs ckb 1k
 
-xdut vdd 0 en rst_n cks cka ckb cko arm lock code0 code1 code2 code3 code4 code5 code6 kawtimecal
+xdut vdd 0 en rst_n cks cka ckb cko arm lock code0 code1 code2 code3 code4 code5 code6
++ trim0 trim1 trim2 trim3 trim4 trim5 kawtimecal
 
 * next stages: cko into a kit buffer and 20 fF, other pins 20 fF
 xcko cko 0 0 vdd vdd ckoq sky130_fd_sc_hd__buf_1
@@ -34,3 +34,18 @@ ccode3 code3 0 20f
 ccode4 code4 0 20f
 ccode5 code5 0 20f
 ccode6 code6 0 20f
+ctrim0 trim0 0 20f
+ctrim1 trim1 0 20f
+ctrim2 trim2 0 20f
+ctrim3 trim3 0 20f
+ctrim4 trim4 0 20f
+ctrim5 trim5 0 20f
+
+* input pattern (benches/kt_pattern.sv): CKA and CKB in the frames after lock, and in ripple mode
+* the ripple's switch and phase index; done ends the run through the deck's stop condition
+vmode mode 0 {ripple_mode*vdd}
+apat_in [cks arm lock mode] [p_cks p_arm p_lock p_mode] kt_pattern_in
+apat [p_cks p_arm p_lock p_mode] [p_cka p_ckb p_ron p_ph1 p_ph0 p_done] kt_pattern_cosim
+apat_out [p_cka p_ckb p_ron p_ph1 p_ph0 p_done] [ckas ckbs ron ph1 ph0 done] kt_pattern_out
+.model kt_pattern_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
+.model kt_pattern_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)

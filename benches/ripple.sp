@@ -2,37 +2,29 @@ kawtimecal ripple: CKO at 240/50 ns, clean and under 100 mV square ripple on VDD
 
 .include cells/kawtimecal.spice
 .model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=300p)
+.model kt_pattern_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/kt_pattern.vvp"])
 
+.param ripple_mode=1
 .include benches/macro_fixture.spice
-.param tstop={tf0 + 10.1u}
-.param tr0={tf0 + 6u}
 
-* supply: ripple of 100 mV peak to peak at 10 MHz with 2 ns edges from frame 6 on, through 2 ohm
-* the ripple's phase against the frame steps by 25 ns in each of frames 6 to 9
+* the run ends when the pattern's last frame has; tstop only bounds a run that never locks
+.param tstop={tf0 + 13u}
+
+* supply: 100 mV peak to peak at 10 MHz with 2 ns edges, through 2 ohm, switched on by the pattern
+* 10 ns after its clean reference frame; the phase against the frame grid (tf0 + n us) steps by
+* 25 ns at each following frame boundary, from the pattern's phase index
 vsup vsup 0 {vdd}
-brip vrip vsup v = u(time - tr0) * 0.05 * max(-1, min(1, sin(2*pi*10e6*(time - tr0 - 25n*min(3, floor((time - tr0)/1u)))) / sin(2*pi*10e6*1n)))
+brip vrip vsup v = v(ron) / {vdd} * 0.05 * max(-1, min(1, sin(2*pi*10e6*(time - tf0 - 25n*floor((v(ph0) + 2*v(ph1)) / {vdd} + 0.5))) / sin(2*pi*10e6*1n)))
 rsup vrip vdd 2
 
-* inputs: 240/50 ns in frames 5 to 9
-vcka ckas 0 pwl(0 0
-+ {tf0 + 5u + tin - 0.5n} 0 {tf0 + 5u + tin + 0.5n} {vdd} {tf0 + 5u + tin + 239.5n} {vdd} {tf0 + 5u + tin + 240.5n} 0
-+ {tf0 + 6u + tin - 0.5n} 0 {tf0 + 6u + tin + 0.5n} {vdd} {tf0 + 6u + tin + 239.5n} {vdd} {tf0 + 6u + tin + 240.5n} 0
-+ {tf0 + 7u + tin - 0.5n} 0 {tf0 + 7u + tin + 0.5n} {vdd} {tf0 + 7u + tin + 239.5n} {vdd} {tf0 + 7u + tin + 240.5n} 0
-+ {tf0 + 8u + tin - 0.5n} 0 {tf0 + 8u + tin + 0.5n} {vdd} {tf0 + 8u + tin + 239.5n} {vdd} {tf0 + 8u + tin + 240.5n} 0
-+ {tf0 + 9u + tin - 0.5n} 0 {tf0 + 9u + tin + 0.5n} {vdd} {tf0 + 9u + tin + 239.5n} {vdd} {tf0 + 9u + tin + 240.5n} 0)
-vckb ckbs 0 pwl(0 0
-+ {tf0 + 5u + tin - 0.5n} 0 {tf0 + 5u + tin + 0.5n} {vdd} {tf0 + 5u + tin + 49.5n} {vdd} {tf0 + 5u + tin + 50.5n} 0
-+ {tf0 + 6u + tin - 0.5n} 0 {tf0 + 6u + tin + 0.5n} {vdd} {tf0 + 6u + tin + 49.5n} {vdd} {tf0 + 6u + tin + 50.5n} 0
-+ {tf0 + 7u + tin - 0.5n} 0 {tf0 + 7u + tin + 0.5n} {vdd} {tf0 + 7u + tin + 49.5n} {vdd} {tf0 + 7u + tin + 50.5n} 0
-+ {tf0 + 8u + tin - 0.5n} 0 {tf0 + 8u + tin + 0.5n} {vdd} {tf0 + 8u + tin + 49.5n} {vdd} {tf0 + 8u + tin + 50.5n} 0
-+ {tf0 + 9u + tin - 0.5n} 0 {tf0 + 9u + tin + 0.5n} {vdd} {tf0 + 9u + tin + 49.5n} {vdd} {tf0 + 9u + tin + 50.5n} 0)
-.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko)
+.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(done)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc) i(vsup) v(vrip) v(vsup)
 .tran 0.1n {tstop} 0 2n
 
 .control
 set num_threads=1
+stop when v(done) > 0.5
 run
 let vdd_pin = v(vdd)
 let rst_n_pin = v(rst_n)

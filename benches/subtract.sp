@@ -1,30 +1,29 @@
-kawtimecal subtract: lock from reset release, then frames at 240/50, 110/100 and 300/0 ns
+kawtimecal subtract: lock from reset release, then frames at 240/50, 110/100, 300/0 and 0/0 ns
 
 .include cells/kawtimecal.spice
 .model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=300p)
+.model kt_pattern_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/kt_pattern.vvp"])
 
+.param ripple_mode=0
 .include benches/macro_fixture.spice
-.param tstop={tf0 + 8.1u}
+
+* the run ends when the pattern's last frame has; tstop only bounds a run that never locks
+.param tstop={tf0 + 12u}
 
 * supply through 2 ohm
 vsup vsup 0 {vdd}
 rsup vsup vdd 2
 
-* inputs: 240/50, 110/100 and 300/0 in frames 5, 6 and 7
-vcka ckas 0 pwl(0 0
-+ {tf0 + 5u + tin - 0.5n} 0 {tf0 + 5u + tin + 0.5n} {vdd} {tf0 + 5u + tin + 239.5n} {vdd} {tf0 + 5u + tin + 240.5n} 0
-+ {tf0 + 6u + tin - 0.5n} 0 {tf0 + 6u + tin + 0.5n} {vdd} {tf0 + 6u + tin + 109.5n} {vdd} {tf0 + 6u + tin + 110.5n} 0
-+ {tf0 + 7u + tin - 0.5n} 0 {tf0 + 7u + tin + 0.5n} {vdd} {tf0 + 7u + tin + 299.5n} {vdd} {tf0 + 7u + tin + 300.5n} 0)
-vckb ckbs 0 pwl(0 0
-+ {tf0 + 5u + tin - 0.5n} 0 {tf0 + 5u + tin + 0.5n} {vdd} {tf0 + 5u + tin + 49.5n} {vdd} {tf0 + 5u + tin + 50.5n} 0
-+ {tf0 + 6u + tin - 0.5n} 0 {tf0 + 6u + tin + 0.5n} {vdd} {tf0 + 6u + tin + 99.5n} {vdd} {tf0 + 6u + tin + 100.5n} 0)
-.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko)
+.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(done)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc) i(vsup)
++ v(xdut.vts) v(xdut.xcore.vha) v(xdut.xcore.vhb) v(xdut.xrep.vh) v(xdut.prem) v(xdut.prer)
 .tran 0.1n {tstop} 0 2n
 
 .control
 set num_threads=1
+stop when v(done) > 0.5
 run
 let vdd_pin = v(vdd)
 let rst_n_pin = v(rst_n)
@@ -40,13 +39,27 @@ let code3_pin = v(code3)
 let code4_pin = v(code4)
 let code5_pin = v(code5)
 let code6_pin = v(code6)
+let trim0_pin = v(trim0)
+let trim1_pin = v(trim1)
+let trim2_pin = v(trim2)
+let trim3_pin = v(trim3)
+let trim4_pin = v(trim4)
+let trim5_pin = v(trim5)
 let vc_a = v(xdut.xcore.vca)
 let vc_b = v(xdut.xcore.vcb)
 let vc_r = v(xdut.xrep.vc)
+let vts = v(xdut.vts)
+let vh_a = v(xdut.xcore.vha)
+let vh_b = v(xdut.xcore.vhb)
+let vh_r = v(xdut.xrep.vh)
+let prem = v(xdut.prem)
+let prer = v(xdut.prer)
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames
 wrdata subtract.dat vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin
-+ code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin vc_a vc_b vc_r idd
++ code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin
++ trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin vc_a vc_b vc_r
++ vts vh_a vh_b vh_r prem prer idd
 .endc
 .end

@@ -5,13 +5,15 @@ source [file join [file dirname [info script]] frames.tcl]
 
 set roles [dict create vdd vdd_pin arm arm_pin lock lock_pin cka cka_pin ckb ckb_pin cko cko_pin \
     code {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} \
+    trim {trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin} \
     registers {vc_a vc_b vc_r}]
 
 proc report {frame} {
-    puts [format "frame at %.3f us: tCKA %.2f ns, tCKB %.2f ns, CKO %.3f ns in %d pulse(s), code %d, clean %d, swing %.4f V" \
+    puts [format "frame at %.3f us: tCKA %.2f ns, tCKB %.2f ns, CKO %.3f ns in %d pulse(s), code %d, %d code step(s), trim %d, locked %d, swing %.4f V" \
         [expr {[dict get $frame start] * 1e6}] [expr {[dict get $frame wa] * 1e9}] \
         [expr {[dict get $frame wb] * 1e9}] [expr {[dict get $frame cko] * 1e9}] \
-        [dict get $frame pulses] [dict get $frame code] [dict get $frame clean] [dict get $frame swing]]
+        [dict get $frame pulses] [dict get $frame code] [dict get $frame steps] \
+        [dict get $frame trim] [dict get $frame locked] [dict get $frame swing]]
 }
 
 if {[catch {
@@ -29,9 +31,27 @@ if {[catch {
     set f190 [frames::pick $found 240e-9 50e-9]
     set f10 [frames::pick $found 110e-9 100e-9]
     set f300 [frames::pick $found 300e-9 0.0]
-    set swing [wave::largest [list [dict get $f190 swing] [dict get $f10 swing] [dict get $f300 swing]]]
+    set f0 [frames::pick $found 0.0 0.0]
+    set measured [list $f190 $f10 $f300 $f0]
+    set swings {}
+    set steps 0
+    foreach frame $measured {
+        lappend swings [dict get $frame swing]
+        incr steps [dict get $frame steps]
+    }
+    set swing [wave::largest $swings]
     set t [wave::column $data time]
     set idd [wave::mean $t [wave::column $data idd] [dict get $f190 start] [dict get $f190 end]]
+
+    # threshold hold error from the reset release on, masters and replica
+    set release [lindex [wave::crossings $t [wave::column $data rst_n_pin] \
+        [expr {0.5 * [lindex [wave::column $data vdd_pin] 0]}] rise] 0]
+    if {$release eq ""} {
+        error "RST_N never rises"
+    }
+    set hold [wave::largest [list \
+        [frames::hold_error $data prem {vh_a vh_b} vts vdd_pin $release] \
+        [frames::hold_error $data prer {vh_r} vts vdd_pin $release]]]
 } message]} {
     puts stderr "subtract: $message"
     exit 1
@@ -42,4 +62,13 @@ puts [format "cko_190_ns = %.4f" [expr {[dict get $f190 cko] * 1e9}]]
 puts [format "cko_10_ns = %.4f" [expr {[dict get $f10 cko] * 1e9}]]
 puts [format "cko_300_ns = %.4f" [expr {[dict get $f300 cko] * 1e9}]]
 puts [format "swing_v = %.4f" $swing]
-puts [format "idd_ua = %.3f" [expr {$idd * 1e6}]]
+
+# the supply-current row needs the controller's share from the flow's power report, which is not
+# built yet: the transistor part is printed under its own name, and no idd_ua
+puts [format "idd_transistor_ua = %.3f" [expr {$idd * 1e6}]]
+
+# not judged
+puts [format "cko_zero_ns = %.4f" [expr {[dict get $f0 cko] * 1e9}]]
+puts [format "trim_code = %d" [dict get $f190 trim]]
+puts [format "code_steps = %d" $steps]
+puts [format "hold_error_mv = %.4f" [expr {$hold * 1e3}]]

@@ -1,10 +1,10 @@
 * phase detector: replica trip sampled on both cks edges, pin buffers toward the bridges
 
-.subckt kt_pd VDD VSS CKS RST_N EN TROR CKSB RSTB ENB S390 S400
+.subckt kt_pd VDD VSS CKS RST_N EN TROR TROA TROB CKSB RSTB ENB S390 S400 ORD TROAB TROBB
 * supply: VDD VSS
 * pins in: CKS RST_N EN
-* replica trip in: TROR
-* toward the bridges: CKSB RSTB ENB S390 S400
+* trips in: TROR (replica) TROA TROB (masters)
+* toward the bridges: CKSB RSTB ENB S390 S400 ORD TROAB TROBB
 * about 10 uA at tt, mostly the clock buffers at 50 MHz
 
 * cks input buffer
@@ -18,6 +18,11 @@ xckb ckn VSS VSS VDD VDD CKSB sky130_fd_sc_hd__clkinv_2
 xs400 CKSB TROR VSS VSS VDD VDD S400 sky130_fd_sc_hd__dfxtp_1
 xs390 ckn TROR VSS VSS VDD VDD S390 sky130_fd_sc_hd__dfxtp_1
 
+* order flop for the offset trim: high when B tripped before A
+xord TROA TROB VSS VSS VDD VDD ORD sky130_fd_sc_hd__dfxtp_1
+xtroab TROA VSS VSS VDD VDD TROAB sky130_fd_sc_hd__buf_1
+xtrobb TROB VSS VSS VDD VDD TROBB sky130_fd_sc_hd__buf_1
+
 * reset and enable buffers
 xrstb RST_N VSS VSS VDD VDD RSTB sky130_fd_sc_hd__buf_1
 xenb EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__buf_1
@@ -29,6 +34,9 @@ cw_s400 S400 VSS 5f
 cw_s390 S390 VSS 5f
 cw_rstb RSTB VSS 5f
 cw_enb ENB VSS 5f
+cw_ord ORD VSS 5f
+cw_troab TROAB VSS 5f
+cw_trobb TROBB VSS 5f
 * trip line from the replica's comparator, about 100 um
 cw_tror TROR VSS 10f
 .ends kt_pd

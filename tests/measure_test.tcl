@@ -151,10 +151,51 @@ set found_swapped [frames::analyse [two_frames 0.87 0.85] $roles]
 check "swing, larger first" {dict get [lindex $found_swapped 0] swing} 0.87 1e-12
 check "pick 300/0" {dict get [frames::pick $found 300e-9 0.0] cko} 300e-9 1e-15
 check "pick 240/50" {dict get [frames::pick $found 240e-9 50e-9] start} 1.0e-6 1e-15
-fails "pick with inputs swapped" {frames::pick $found 50e-9 240e-9} "no clean frame*"
+fails "pick with inputs swapped" {frames::pick $found 50e-9 240e-9} "no locked frame*"
+check "no code step in frame 1" {dict get [lindex $found 0] steps} 0
 set stepped [frames::analyse [two_frames 0.85 0.87 1] $roles]
-check "a code step makes a frame unclean" {dict get [lindex $stepped 1] clean} 0
-fails "no clean frame after a code step" {frames::pick $stepped 300e-9 0.0} "no clean frame*"
+check "a code step is counted" {dict get [lindex $stepped 1] steps} 1
+check "a frame with a code step is still measured" {dict get [frames::pick $stepped 300e-9 0.0] cko} 300e-9 1e-15
+check "code read at the frame start, before the step" {dict get [lindex $stepped 1] code} 1
+set unlocked [two_frames 0.85 0.87]
+dict set unlocked lock [lrepeat [llength [dict get $unlocked time]] 0.0]
+fails "no locked frame while LOCK is low" {frames::pick [frames::analyse $unlocked $roles] 240e-9 50e-9} "no locked frame*"
+
+# trim pins read as a word at the frame start
+set trimmed [two_frames 0.85 0.87]
+foreach {name level} {t0 0.0 t1 1.8 t2 1.8} {
+    dict set trimmed $name [lrepeat [llength [dict get $trimmed time]] $level]
+}
+set trim_roles [dict merge $roles [dict create trim {t0 t1 t2}]]
+check "trim word" {dict get [lindex [frames::analyse $trimmed $trim_roles] 0] trim} 6
+
+# hold error: worst |hold - reference| at the falling edges of the sample signal after a time
+# sample falls at 1, 2 and 3 us; holds differ from the reference by 1, 4 and 2 mV (a), 3, -5, 0 mV (b)
+proc hold_case {a b} {
+    set sample {0.0 0.0}
+    foreach x {0.5e-6 1.5e-6 2.5e-6} {
+        lappend sample $x 0.0 [expr {$x + 1e-9}] 1.8 [expr {$x + 0.499e-6}] 1.8 [expr {$x + 0.5e-6}] 0.0
+    }
+    set traces [dict create vdd {0.0 1.8 4e-6 1.8} sample $sample ref {0.0 0.9 4e-6 0.9}]
+    foreach name {ha hb} offsets [list $a $b] {
+        set points {0.0 0.9}
+        foreach x {1e-6 2e-6 3e-6} offset $offsets {
+            set level [expr {0.9 + $offset}]
+            lappend points [expr {$x - 20e-9}] 0.9 [expr {$x - 15e-9}] $level \
+                [expr {$x + 15e-9}] $level [expr {$x + 20e-9}] 0.9
+        }
+        lappend points 4e-6 0.9
+        dict set traces $name $points
+    }
+    return [sample $traces]
+}
+set held [hold_case {1e-3 4e-3 2e-3} {3e-3 -5e-3 0.0}]
+check "hold error, worst of both holds" {frames::hold_error $held sample {ha hb} ref vdd 0.0} 5e-3 1e-9
+check "hold error, holds in the other order" {frames::hold_error $held sample {hb ha} ref vdd 0.0} 5e-3 1e-9
+check "hold error, one hold" {frames::hold_error $held sample {ha} ref vdd 0.0} 4e-3 1e-9
+check "hold error, only after a time" {frames::hold_error $held sample {ha hb} ref vdd 2.5e-6} 2e-3 1e-9
+fails "hold error, no sample phase after the time" {frames::hold_error $held sample {ha} ref vdd 3.5e-6} "no sample phase*"
+fails "hold error, missing hold column" {frames::hold_error $held sample {hc} ref vdd 0.0} "*no column hc"
 check "lock cycles" {frames::lock_cycles [two_frames 0.85 0.87] rst lock vdd} 1.6 1e-9
 fails "lock never rises" {
     set d [two_frames 0.85 0.87]
@@ -206,7 +247,7 @@ proc ripple_frames {widths} {
         set cko [concat $cko [pulse [expr {$start + 500e-9}] $w]]
         set start [expr {$start + 1e-6}]
     }
-    set data [sample [dict create vdd_pin {0.0 1.8 6.1e-6 1.8} arm_pin $arm lock_pin {0.0 1.8} \
+    set data [sample [dict create vdd_pin {0.0 1.8 6.1e-6 1.8} arm_pin $arm lock_pin {0.0 0.0 0.5e-6 0.0 0.501e-6 1.8} \
         rst_n_pin {0.0 1.8} cka_pin $cka ckb_pin $ckb cko_pin $cko ripple $ripple \
         vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
     foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} {
@@ -229,6 +270,20 @@ foreach {label widths expected} {
         set shift
     } $expected 1e-6
 }
+write_dat [file join $scratch ripple.dat] [ripple_frames {190e-9 190.5e-9 189e-9 191e-9 192e-9}]
+check "ripple counts no LOCK fall when LOCK stays high" {
+    set out [exec tclsh $ripple_post [file join $scratch ripple.dat]]
+    regexp {lock_falls = ([0-9]+)} $out -> falls
+    set falls
+} 0
+set dropped [ripple_frames {190e-9 190.5e-9 189e-9 191e-9 192e-9}]
+dict set dropped lock_pin [lmap x [dict get $dropped time] {expr {$x > 0.5e-6 && !($x > 3.55e-6 && $x < 3.6e-6) ? 1.8 : 0.0}}]
+write_dat [file join $scratch ripple.dat] $dropped
+check "ripple counts a LOCK fall" {
+    set out [exec tclsh $ripple_post [file join $scratch ripple.dat]]
+    regexp {lock_falls = ([0-9]+)} $out -> falls
+    set falls
+} 1
 write_dat [file join $scratch ripple.dat] [ripple_frames {190e-9 190e-9 190e-9}]
 check "ripple fails with fewer than four rippled frames" {
     catch {exec tclsh $ripple_post [file join $scratch ripple.dat]}
