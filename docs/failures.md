@@ -21,6 +21,28 @@ showed them.
 - **Follower loop gain of only 35.** Its PMOS loads ran at unequal VSD. Fix: W = 8, L = 1 loads (about 60).
 - **settle_ns of 81.5 ns at ff_hot.** The small unit is in strong inversion there and VG0 slows.
   Fix: the master-diode copy uses one unit and the DAC switches are W = 0.42 um (76.4 ns).
+- **Start-up of 2.5 us with the half-supply tap.** The 0.5 uA bias OTA slewed the 25 pF of unit
+  gates on VBP at 20 mV/us, and the 7 uA kick took 2 us to bring VBP down to the PMOS threshold
+  (startup bench at tt: 2.55 us). Fix: a kick of W/L 1/2 and a 2 uA OTA tail with its pair in strong
+  inversion; with the pair at L = 4 the loop crossed at 1.07 to 1.30 MHz, so it went to L = 8
+  (0.73 to 0.88 MHz). settle_us became 1.34 us at tt.
+- **False 9 us settling at ss_cold.** Trapezoidal integration rang on the mirror current whenever
+  the time step grew, with 2% excursions at 10 us and 434 us of the 600 us run. Fix: method=gear in
+  the startup bench (1.73 us).
+- **VTS 5 mV under the tap at ss_cold.** The follower's regular-Vt loads needed 1.24 V of VSG at
+  ss_cold, which left the tap-side input device at 0.14 V of VDS. Fix: low-Vt loads of W = 4,
+  L = 2, whose VSG sits near VDD/2; VTS minus the tap is +1.0, -1.4 and +3.7 mV at tt, ss_cold and
+  ff_hot (operating point).
+- **VTS tail of 2 us after enable at ff_hot.** With the follower off, VTS floated up to VDD, the
+  hold nodes followed it through the leakage of their open switches (hundreds of nA at ff_hot), and
+  after enable they leaked back into VTS for several microseconds (startup bench: 2.11 us). Fix:
+  VTS is held at VSS and the follower loads are switched off while EN is low (1.17 us).
+- **Hold node 63 mV off at ss_cold.** At -40 C and 1.62 V the W = 4, L = 0.15 sample switch pair
+  hardly conducts at 0.81 V. The nfet has 0.81 V of gate drive against a threshold raised by its
+  body, and the pfet has 0.81 V against a threshold near 1 V. A hold node that starts 100 mV above
+  VTS ends its 60 ns sample phase 62.9 mV away (hold-settling run, three hold loads, ss_cold). The
+  threshold driver cannot mend this. Low-Vt switches of W = 4, L = 0.35 end 0.43 mV away in the
+  same run; the registers' switches have not been changed yet.
 
 ## Registers and comparators
 - **240 um2 input pair with a 4 uA tail.** The pair's gate-charge current moved S and pulled V_H
