@@ -9,7 +9,7 @@
 * current at tt: 9.5 uA
 
 * register capacitor
-xcr VC VSS sky130_fd_pr__cap_mim_m3_1 w=42.1 l=42.1 $ 3.58 pf: with the pair 4.0 pf in all
+xcr VC VSS sky130_fd_pr__cap_mim_m3_1 w=39.8 l=39.8 $ 3.2 pf: with the pair 4.0 pf in all
 cwc VC VSS 20f $ about 150 um of met2 and met3 from switches to the pair
 
 * precharge to VDD
@@ -22,7 +22,7 @@ xch VH VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pf hold
 cwh VH VSS 10f $ about 80 um of met2
 
 * mirror bottom, small units on VG0
-xb1 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small unit, 2.375 ua
+xb1 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w/l and current of a master unit, 1/20 of its area
 xb2 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb3 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb4 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,6 +38,6 @@ xst VC STR ND VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xsd VDD STRN ND VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xst
 
 * comparator input pair, own well at SR
-xp1 DR1 VC SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ 120 um2, w/l 120: weak inversion
-xp2 DR2 VH SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ matches xp1
+xp1 DR1 VC SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ 240 um2 for 1.25 mv, w/l 60: weak inversion
+xp2 DR2 VH SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ matches xp1
 .ends kt_replica
