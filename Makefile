@@ -46,3 +46,16 @@ test: cosim unit ctrl_tb
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# sigma of T_FS,B - T_FS,A before trim, from fixed-seed samples of the core bench at tt
+# (the configuration must list the core bench): make mismatch-core CORE_SAMPLES=64
+CORE_CONFIG ?= signoff/kawtimecal.toml
+CORE_SAMPLES ?= 64
+.PHONY: mismatch-core
+mismatch-core:
+	mkdir -p build
+	signoff sim $(CORE_CONFIG) core --corner tt --samples $(CORE_SAMPLES) -j 3 \
+		--out build/signoff/mismatch-core > build/mismatch-core.log
+	cat build/mismatch-core.log
+	grep -o 'tfs_diff_ns=[^(]*(sigma [^)]*)' build/mismatch-core.log | \
+		sed 's/.*(sigma \([^)]*\))/tfs_diff_sigma_ns = \1/'

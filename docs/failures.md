@@ -35,6 +35,21 @@ showed them.
 - **Masters 15 to 27% above the replica.** Master units (W = 2, L = 8) on the same gate voltage as
   the small units (W = 1, L = 4) carry more current because of narrow-width effects. Fix: VGN comes
   from its own diode of master units in kt_mirror, so masters and replica track (9.44 and 9.49 uA at tt).
+- **Comparator delay of 43 to 54 ns with 16 um2 loads.** Two W = 2, L = 8 loads a side, a copy of
+  the same size and a 32 um2 PMOS mirror gave the first stage about 0.45 pF against 28 uS (delay 48 ns
+  at tt on a 2 mV/ns ramp). Fix: one W = 2, L = 4 load a side at gm/I near 5, copies of half its width,
+  a W = 2, L = 4 PMOS mirror and no cross-coupling; 21.6 to 26.2 ns over corners in the core bench.
+- **A 32 um2 PMOS mirror in the output stage** put a 30 ns pole on the hold side's path (46 ns at tt,
+  no trip in the ss_cold bench window). Fix: W = 2, L = 4 (pole under 8 ns).
+- **Master current sigma of 0.37% a register pair** (16 samples at tt, current times capacitance).
+  The bottom devices sat at VDS = 0.24 V, at the edge of saturation, so each cascode's threshold
+  reached the current. Fix: the VCN diode at L = 8 um (VCN 1.19 to 1.33 V, bottom VDS 0.35 to 0.56 V);
+  0.22%.
+- **Trim step spread of 0.052 to 0.066% over corners** with short ladder units (W = 0.6, L = 10.8).
+  Fix: ladder units at the masters' length (W = 0.96, L = 18): 0.055 to 0.062%.
+- **VGN settling of 215 to 374 ns** with a 4.75 uA master diode, Rf of 9.5 k and about 8 pF of master
+  and ladder gates. Fix: the master diode carries 9.5 uA and Rf is 1.9 k: 148 ns at tt and 144 ns at
+  ff_hot; ss_cold still settles in 352 ns (open).
 
 ## Controller
 - **The search never tried code 0.** Keeping a bit on 00 and clearing it on 11 only tries codes
