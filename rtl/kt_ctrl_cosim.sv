@@ -1,29 +1,43 @@
-// vlnggen orders the bits of a vector from its msb: the first node of the
-// d_cosim input list is inputs[4], the first of the output list outputs[12].
-module kt_ctrl_cosim (
-    input  logic [4:0]  inputs,
-    output logic [12:0] outputs
+// vlnggen orders the bits of a vector from its msb: the d_cosim input list
+// is cks rst_n en s390 s400 ord troa trob (inputs[7] down to inputs[0]), the
+// output list code0..code6 trim0..trim5 pre arm read ckr cki hold ckoe lock
+// (outputs[20] down to outputs[0]).
+module kt_ctrl_cosim #(
+    parameter int unsigned WAIT_CYCLES = 9
+) (
+    input  logic [7:0]  inputs,
+    output logic [20:0] outputs
 );
 
   logic [6:0] code;
-  logic pre, arm, read, ckr, cki, lock;
+  logic [5:0] trim;
+  logic pre, arm, read, ckr, cki, hold, ckoe, lock;
 
-  kt_ctrl ctrl (
-      .cks   (inputs[4]),
-      .rst_n (inputs[3]),
-      .en    (inputs[2]),
-      .s390  (inputs[1]),
-      .s400  (inputs[0]),
+  kt_ctrl #(
+      .WAIT_CYCLES(WAIT_CYCLES)
+  ) ctrl (
+      .cks   (inputs[7]),
+      .rst_n (inputs[6]),
+      .en    (inputs[5]),
+      .s390  (inputs[4]),
+      .s400  (inputs[3]),
+      .ord   (inputs[2]),
+      .troa  (inputs[1]),
+      .trob  (inputs[0]),
       .code  (code),
+      .trim  (trim),
       .pre   (pre),
       .arm   (arm),
       .read  (read),
       .ckr   (ckr),
       .cki   (cki),
+      .hold  (hold),
+      .ckoe  (ckoe),
       .lock  (lock)
   );
 
   assign outputs = {code[0], code[1], code[2], code[3], code[4], code[5], code[6],
-                    pre, arm, read, ckr, cki, lock};
+                    trim[0], trim[1], trim[2], trim[3], trim[4], trim[5],
+                    pre, arm, read, ckr, cki, hold, ckoe, lock};
 
 endmodule
