@@ -1,25 +1,38 @@
 `timescale 1ns / 1ps
 
-module ctrl_tb;
+module ctrl_tb #(
+    parameter int WAIT_CYCLES = 9
+);
 
   localparam real PERIOD_NS = 20.0;
   localparam real CYCLE_NS = 500.0;
-  localparam int WAIT_EDGES = 227;
+  localparam int WAIT_EDGES = 2 + 25 * WAIT_CYCLES;
+  localparam int LATE_RELEASE = WAIT_EDGES / 2;
+  localparam int TRIM_BITS = 6;
   localparam real START_DELAY_NS = 0.5;
   localparam real CLK_Q_NS = 0.35;
+  localparam real SETUP_NS = 0.1;
   localparam real WINDOW_CENTRE_NS = 394.5;
+  localparam real TRIM_STEP = 0.000625;
+  localparam int SCRIPT_CYCLES = 1024;
 
   logic cks = 1'b0;
-  logic rst_n;
-  logic en;
+  logic rst_n = 1'b0;
+  logic en = 1'b0;
   logic s390 = 1'b0;
   logic s400 = 1'b0;
+  logic ord = 1'b0;
+  logic troa = 1'b0;
+  logic trob = 1'b0;
   logic [6:0] code;
-  logic pre, arm, read, ckr, cki, lock;
+  logic [5:0] trim;
+  logic pre, arm, read, ckr, cki, hold, ckoe, lock;
 
-  kt_ctrl dut (
-      .cks, .rst_n, .en, .s390, .s400,
-      .code, .pre, .arm, .read, .ckr, .cki, .lock
+  kt_ctrl #(
+      .WAIT_CYCLES(WAIT_CYCLES)
+  ) dut (
+      .cks, .rst_n, .en, .s390, .s400, .ord, .troa, .trob,
+      .code, .trim, .pre, .arm, .read, .ckr, .cki, .hold, .ckoe, .lock
   );
 
   always #(PERIOD_NS / 2) cks = ~cks;
@@ -31,139 +44,361 @@ module ctrl_tb;
     if (ok) passed++;
     else begin
       failed++;
-      if (failed <= 40) $display("FAIL %0t: %s", $time, what);
+      if (failed <= 400) $display("FAIL %0t: %s", $time, what);
     end
   endtask
 
   // behavioural replica
-  // trip a / (0.6 + 0.8 k / 128) after cki rises plus the output path; reset by ckr
-  real a_ns = 300.0;
-  bit scripted = 1'b0;
+  // trip WINDOW_CENTRE (0.6 + 0.8 needed / 128) / (0.6 + 0.8 k / 128) after cki
+  // rises, plus the output path; it discharges only while cki is high
+  real needed = 64.0;
+  real ripple_lsb = 0.0;
   logic tror = 1'b0;
 
-  function automatic real trip_ns(input int k);
-    return a_ns / (0.6 + 0.8 * k / 128.0);
+  function automatic real trip_ns(input int k, input real shift_lsb);
+    return WINDOW_CENTRE_NS * (0.6 + 0.8 * (needed + shift_lsb) / 128.0) / (0.6 + 0.8 * k / 128.0);
   endfunction
 
-  // phase as the flops read it: s390 at 390 ns and s400 at 400 ns after the
-  // cks edge that starts the discharge
+  // phase as the flops read it, at 390 and 400 ns after the discharge starts
   function automatic logic [1:0] phase_of(input int k);
     real t;
-    t = trip_ns(k) + START_DELAY_NS;
+    t = trip_ns(k, 0.0) + START_DELAY_NS;
     return {t < 400.0, t < 390.0};
   endfunction
 
   always @(posedge cki) begin
-    if (!scripted && trip_ns(code) + START_DELAY_NS < 400.0)
-      tror <= #(START_DELAY_NS + trip_ns(code)) 1'b1;
+    real t;
+    t = trip_ns(code, ripple_lsb);
+    if (t + START_DELAY_NS < 400.0) tror <= #(START_DELAY_NS + t) 1'b1;
   end
 
   always @(posedge ckr) tror <= #(START_DELAY_NS) 1'b0;
 
-  always @(posedge cks) if (!scripted) s400 <= #(CLK_Q_NS) tror;
-  always @(negedge cks) if (!scripted) s390 <= #(CLK_Q_NS) tror;
+  // scripted phase codes replace the replica's in the cycles marked
+  logic [1:0] script[0:SCRIPT_CYCLES-1];
+  bit scripted[0:SCRIPT_CYCLES-1];
 
-  // edge count from period 0 of cycle 0
-  int edge_index = -1;
-  bit running = 1'b0;
-  logic [1:0] script[0:255];
+  function automatic bit scripted_at(input int cycle);
+    return cycle < SCRIPT_CYCLES && scripted[cycle];
+  endfunction
 
-  always @(posedge cks) begin
-    #0.5;
-    if (running) begin
-      int period, cycle;
-      edge_index++;
-      period = edge_index % 25;
-      cycle = edge_index / 25;
-      check(pre == (cycle % 2 == 0 && period <= 3), $sformatf("pre at edge %0d", edge_index));
-      check(arm == (cycle % 2 == 0 && period >= 4 && period <= 20), $sformatf("arm at edge %0d", edge_index));
-      check(read == ((cycle % 2 == 0) ? period >= 21 : period <= 21), $sformatf("read at edge %0d", edge_index));
-      check(ckr == (period >= 1 && period <= 4), $sformatf("ckr at edge %0d", edge_index));
-      check(cki == (period >= 5), $sformatf("cki at edge %0d", edge_index));
-      if (scripted && period == 22) begin
-        s390 <= #(CLK_Q_NS) script[cycle][0];
-        s400 <= #(CLK_Q_NS) script[cycle][1];
-      end
+  task automatic clear_script();
+    for (int i = 0; i < SCRIPT_CYCLES; i++) begin
+      scripted[i] = 1'b0;
+      script[i] = 2'b10;
     end
+  endtask
+
+  // behavioural masters
+  // both discharge from read with no input; b's full scale carries the a/b
+  // offset and the trim; the order flop samples trob on troa with its setup
+  // and clock-to-output times
+  real offset_ab = 0.0;
+  real master_ratio = 1.0;
+  bit mute_a[0:SCRIPT_CYCLES-1];
+  bit mute_b[0:SCRIPT_CYCLES-1];
+  real forced_a_ns[0:SCRIPT_CYCLES-1];
+  real forced_b_ns[0:SCRIPT_CYCLES-1];
+  int master_generation = 0;
+  realtime trob_at = 0.0;
+
+  task automatic clear_masters();
+    for (int i = 0; i < SCRIPT_CYCLES; i++) begin
+      mute_a[i] = 1'b0;
+      mute_b[i] = 1'b0;
+      forced_a_ns[i] = -1.0;
+      forced_b_ns[i] = -1.0;
+    end
+  endtask
+
+  // one task a register: icarus shares the frame of an automatic task between
+  // processes forked from it in the same time step
+  task automatic trip_a(input int generation, input real delay_ns);
+    fork
+      begin
+        #(delay_ns);
+        if (generation == master_generation && read) begin
+          troa = 1'b1;
+          ord <= #(CLK_Q_NS) trob && ($realtime - trob_at >= SETUP_NS);
+        end
+      end
+    join_none
+  endtask
+
+  task automatic trip_b(input int generation, input real delay_ns);
+    fork
+      begin
+        #(delay_ns);
+        if (generation == master_generation && read) begin
+          trob = 1'b1;
+          trob_at = $realtime;
+        end
+      end
+    join_none
+  endtask
+
+  // edge-by-edge reference of the sequencer
+  int en_edges = 0;
+  int rst_edges = 0;
+  bit ref_run = 1'b0;
+  int ref_period = 0;
+  int ref_cycle = 0;
+  int run_edges = -1;
+  int trims_counted = 0;
+  int search_results = 0;
+  bit searched = 1'b0;
+  bit ref_searching = 1'b1;
+  bit frames = 1'b0;
+  int first_arm_cycle = -1;
+  logic ref_s390 = 1'b0;
+
+  always @(posedge read) begin
+    real ta, tb;
+    int cycle;
+    master_generation++;
+    cycle = ref_cycle < SCRIPT_CYCLES ? ref_cycle : SCRIPT_CYCLES - 1;
+    ta = master_ratio * trip_ns(code, 0.0);
+    tb = ta * (1.0 + offset_ab) / (1.0 + ($itor(trim) - 32.0) * TRIM_STEP);
+    if (forced_a_ns[cycle] > 0.0) ta = forced_a_ns[cycle];
+    if (forced_b_ns[cycle] > 0.0) tb = forced_b_ns[cycle];
+    if (!mute_a[cycle]) trip_a(master_generation, START_DELAY_NS + ta);
+    if (!mute_b[cycle]) trip_b(master_generation, START_DELAY_NS + tb);
   end
 
-  task automatic all_low(input string when_);
-    check(!pre && !arm && !read && !ckr && !cki && !lock, {"outputs low ", when_});
-    check(code == 7'd64, {"code 64 ", when_});
-  endtask
+  always @(posedge pre) begin
+    troa <= #(START_DELAY_NS) 1'b0;
+    trob <= #(START_DELAY_NS) 1'b0;
+  end
 
-  // waits for the rising edge at which pre first rises; returns its index
-  // counted from 'from_time' (1 = first rising edge after it)
-  task automatic edges_to_start(input realtime from_time, input int limit, output int edges);
-    edges = 0;
-    while (edges < limit) begin
-      @(posedge cks);
-      edges++;
-      #1;
-      if (pre) begin
-        running = 1'b1;
-        edge_index = 0;
-        return;
+  always @(negedge cks)
+    if (ref_run && ref_period == 24 && scripted_at(ref_cycle)) s390 <= #(CLK_Q_NS) script[ref_cycle][0];
+    else s390 <= #(CLK_Q_NS) tror;
+
+  always @(posedge cks) begin
+    bit run_now, even;
+    int ending;
+    logic [6:0] expected, seen;
+
+    ending = ref_period;
+    if (ref_run && ending == 24 && scripted_at(ref_cycle)) s400 <= #(CLK_Q_NS) script[ref_cycle][1];
+    else s400 <= #(CLK_Q_NS) tror;
+
+    if (ref_run && ending == 24) begin
+      ref_s390 = s390;
+      if (trims_counted < TRIM_BITS && troa && trob) trims_counted++;
+    end
+    if (ref_run && ending == 0 && ref_cycle >= 1 && ref_searching) begin
+      if ({s400, ref_s390} == 2'b10) begin
+        ref_searching = 1'b0;
+        searched = 1'b1;
+      end else if ({s400, ref_s390} != 2'b01) begin
+        search_results++;
+        if (search_results == 7) begin
+          ref_searching = 1'b0;
+          searched = 1'b1;
+        end
       end
     end
-    edges = -1;
+    if (ref_run && ending == 3 && ref_cycle % 2 == 0 && trims_counted >= TRIM_BITS && searched)
+      frames = 1'b1;
+
+    en_edges = en ? en_edges + 1 : 0;
+    rst_edges = (en && rst_n) ? rst_edges + 1 : 0;
+    run_now = en_edges >= WAIT_EDGES && rst_edges >= 2;
+
+    if (en_edges <= 2 || (run_now && !ref_run)) begin
+      ref_period = 0;
+      ref_cycle = 0;
+    end else if (ref_period == 24) begin
+      ref_period = 0;
+      ref_cycle++;
+    end else begin
+      ref_period++;
+    end
+
+    if (!run_now || !ref_run) begin
+      trims_counted = 0;
+      search_results = 0;
+      searched = 1'b0;
+      ref_searching = 1'b1;
+      frames = 1'b0;
+      first_arm_cycle = -1;
+    end
+    run_edges = !run_now ? -1 : (!ref_run ? 0 : run_edges + 1);
+    ref_run = run_now;
+
+    #0.5;
+    even = ref_cycle % 2 == 0;
+    seen = {pre, arm, read, ckr, cki, hold, ckoe};
+    if (en_edges < 2) begin
+      expected = 7'b0;
+    end else if (!ref_run) begin
+      expected = {ref_period <= 3, 2'b00, ref_period >= 1 && ref_period <= 4, 3'b000};
+    end else if (frames) begin
+      expected[6] = even && ref_period <= 3;
+      expected[5] = even && ref_period >= 4 && ref_period <= 20;
+      expected[4] = even ? ref_period >= 21 : ref_period <= 21;
+      expected[1] = expected[5] | expected[4];
+      expected[0] = expected[4];
+    end else begin
+      expected[6] = ref_period <= 3;
+      expected[5] = 1'b0;
+      expected[4] = trims_counted < TRIM_BITS && ref_period >= 4;
+      expected[1] = expected[4];
+      expected[0] = 1'b0;
+    end
+    if (ref_run) begin
+      expected[3] = ref_period >= 1 && ref_period <= 4;
+      expected[2] = ref_period >= 5;
+    end
+    check(seen == expected, $sformatf("pre arm read ckr cki hold ckoe %b, expected %b, cycle %0d period %0d%s",
+                                      seen, expected, ref_cycle, ref_period, ref_run ? "" : " before the run"));
+    if (!ref_run)
+      check(!lock && code == 7'd64 && trim == 6'd32,
+            $sformatf("lock %b code %0d trim %0d before the run", lock, code, trim));
+    if (ref_run && arm && first_arm_cycle < 0) first_arm_cycle = ref_cycle;
+  end
+
+  int pre_rises = 0;
+  int ckr_rises = 0;
+  always @(posedge pre) pre_rises++;
+  always @(posedge ckr) ckr_rises++;
+
+  // sequencing
+  task automatic after_edges(input int count);
+    repeat (count) @(posedge cks);
+    #1;
   endtask
 
-  task automatic release_reset(output int edges, output realtime t_release);
-    @(posedge cks);
-    #5;
-    rst_n = 1'b1;
-    t_release = $realtime;
-    edges_to_start(t_release, 4000, edges);
+  // waits until the run has made 'index' edges; 1 ns after that edge
+  task automatic wait_run_edge(input int index);
+    int guard;
+    guard = 0;
+    while (run_edges != index && guard < 20000) begin
+      @(posedge cks);
+      #1;
+      guard++;
+    end
+    check(run_edges == index, $sformatf("run edge %0d never came", index));
+  endtask
+
+  // edges from now to the start of the run (period 0 of cycle 0)
+  task automatic edges_to_start(input int limit, output int count);
+    count = 0;
+    while (count < limit) begin
+      @(posedge cks);
+      count++;
+      #1;
+      if (run_edges == 0) return;
+    end
+    count = -1;
   endtask
 
   task automatic hold_reset();
     @(posedge cks);
     #3;
     rst_n = 1'b0;
-    running = 1'b0;
     #1;
-    all_low("in reset");
+    check(!arm && !read && !cki && !hold && !ckoe && !lock && code == 7'd64 && trim == 6'd32,
+          $sformatf("outputs at once after rst_n falls: arm %b read %b cki %b hold %b ckoe %b lock %b code %0d trim %0d",
+                    arm, read, cki, hold, ckoe, lock, code, trim));
   endtask
 
-  // lock sweep over the needed code
-  int worst_lock_edges_x100 = 0;
-  real worst_lock_cycles = 0.0;
+  task automatic release_reset(output int count, output realtime t_release);
+    @(posedge cks);
+    #5;
+    rst_n = 1'b1;
+    t_release = $realtime;
+    edges_to_start(4000, count);
+  endtask
 
-  task automatic sweep_one(input real needed);
-    int edges, k, first_window, last_window, previous_code, decisions;
-    bit exists, locked_once, searching_over;
+  task automatic restart(output realtime t_release);
+    int count;
+    hold_reset();
+    after_edges(2);
+    release_reset(count, t_release);
+    check(count == 2, $sformatf("start %0d edges after the release, expected 2", count));
+  endtask
+
+  // code and lock after each decision (period 1 of cycles 1 on)
+  int expected_code[0:63];
+  bit expected_lock[0:63];
+
+  task automatic expect_codes(input int decisions, input string name);
+    realtime t_release;
+    restart(t_release);
+    for (int i = 0; i < decisions; i++) begin
+      wait_run_edge(25 * (i + 1) + 1);
+      check(code == expected_code[i],
+            $sformatf("%s: code %0d after decision %0d, expected %0d", name, code, i + 1, expected_code[i]));
+      check(lock == expected_lock[i], $sformatf("%s: lock %0b after decision %0d", name, lock, i + 1));
+    end
+  endtask
+
+  task automatic expect_range(input int first, input int last, input int start_code, input int step,
+                              input bit locked);
+    for (int i = first; i <= last; i++) begin
+      expected_code[i] = start_code + step * (i - first);
+      expected_lock[i] = locked;
+    end
+  endtask
+
+  // code search over the needed code
+  real worst_lock_cycles = 0.0;
+  int restarts_seen = 0;
+
+  // the largest trim at which b is not faster than a
+  function automatic int expected_trim();
+    real ideal;
+    ideal = 32.0 + offset_ab / TRIM_STEP;
+    if (ideal < 0.0) ideal = 0.0;
+    if (ideal > 63.0) ideal = 63.0;
+    return $rtoi($floor(ideal));
+  endfunction
+
+  function automatic int trim_error();
+    return int'(trim) > expected_trim() ? int'(trim) - expected_trim() : expected_trim() - int'(trim);
+  endfunction
+
+  task automatic code_run(input real needed_code);
+    int first_window, last_window, previous_code, decisions, search_left;
+    bit exists, locked_once, restarted;
     realtime t_release, t_lock;
-    logic [1:0] phase;
     real lock_cycles;
 
-    a_ns = WINDOW_CENTRE_NS * (0.6 + 0.8 * needed / 128.0);
+    needed = needed_code;
     first_window = -1;
     last_window = -1;
-    for (k = 0; k < 128; k++) begin
-      phase = phase_of(k);
-      if (phase == 2'b10) begin
+    for (int k = 0; k < 128; k++) begin
+      if (phase_of(k) == 2'b10) begin
         if (first_window < 0) first_window = k;
         last_window = k;
       end
     end
     exists = first_window >= 0;
 
-    hold_reset();
-    release_reset(edges, t_release);
-    check(edges == 2, $sformatf("start %0d edges after release, needed %0.2f", edges, needed));
-
+    restart(t_release);
     locked_once = 1'b0;
+    restarted = 1'b0;
     previous_code = code;
     decisions = 0;
-    repeat (14 * 25) begin
+    search_left = 7;
+    repeat (16 * 25) begin
       @(posedge cks);
       #1;
-      if (edge_index % 25 == 1 && edge_index >= 26) begin
+      if (run_edges % 25 == 1 && run_edges >= 26) begin
         decisions++;
-        if (decisions > 7)
-          check(code - previous_code <= 1 && previous_code - code <= 1,
-                $sformatf("step %0d to %0d when tracking, needed %0.2f", previous_code, code, needed));
+        if (search_left > 0) begin
+          search_left--;
+        end else if (code == 7'd64 && (previous_code == 0 || previous_code == 127)) begin
+          restarted = 1'b1;
+          restarts_seen++;
+          search_left = 7;
+          check(!lock, $sformatf("lock high after a restart, needed %0.2f", needed_code));
+        end else begin
+          check(int'(code) - previous_code <= 1 && previous_code - int'(code) <= 1,
+                $sformatf("step %0d to %0d when tracking, needed %0.2f", previous_code, code, needed_code));
+        end
         previous_code = code;
       end
       if (lock && !locked_once) begin
@@ -173,147 +408,306 @@ module ctrl_tb;
         if (lock_cycles > worst_lock_cycles) worst_lock_cycles = lock_cycles;
       end
       if (locked_once) begin
-        check(lock, $sformatf("lock dropped, needed %0.2f", needed));
+        check(lock, $sformatf("lock dropped, needed %0.2f", needed_code));
         check(code >= first_window && code <= last_window,
               $sformatf("locked code %0d outside %0d..%0d", code, first_window, last_window));
       end
     end
 
     if (exists) begin
-      check(locked_once, $sformatf("no lock, needed %0.2f, window %0d..%0d", needed, first_window, last_window));
+      check(locked_once, $sformatf("no lock, needed %0.2f, window %0d..%0d", needed_code, first_window, last_window));
+      check(!restarted, $sformatf("restart with a window code, needed %0.2f", needed_code));
       if (locked_once)
-        check(lock_cycles < 8.0, $sformatf("lock in %0.3f cycles, needed %0.2f", lock_cycles, needed));
+        check(lock_cycles < 8.0, $sformatf("lock in %0.3f cycles, needed %0.2f", lock_cycles, needed_code));
     end else begin
-      check(!locked_once, $sformatf("lock without a window code, needed %0.2f", needed));
-      if (needed > 64) check(code == 7'd127, $sformatf("code %0d, needed %0.2f", code, needed));
-      else check(code == 7'd0, $sformatf("code %0d, needed %0.2f", code, needed));
+      check(!locked_once, $sformatf("lock without a window code, needed %0.2f", needed_code));
+      check(restarted, $sformatf("no restart at saturation, needed %0.2f", needed_code));
     end
   endtask
 
-  // scripted phases
-  task automatic run_script(input int cycles);
-    int edges;
+  // offset trim against the known answer
+  int worst_trim_error = 0;
+  int latest_frame_cycle = 0;
+
+  task automatic trim_run(input real offset, input int cycles);
     realtime t_release;
-    hold_reset();
-    scripted = 1'b1;
-    release_reset(edges, t_release);
-    repeat (cycles * 25 - 1) @(posedge cks);
-    #2;
+    int error;
+    offset_ab = offset;
+    restart(t_release);
+    wait_run_edge(25 * cycles);
+    check(first_arm_cycle >= 0, $sformatf("no frame after %0d cycles, offset %0.4f", cycles, offset));
+    error = trim_error();
+    if (error > worst_trim_error) worst_trim_error = error;
+    check(error <= 1, $sformatf("trim %0d, expected %0d, offset %0.4f", trim, expected_trim(), offset));
+    if (first_arm_cycle > latest_frame_cycle) latest_frame_cycle = first_arm_cycle;
   endtask
 
-  int expected_code[0:15];
-  bit expected_lock[0:15];
+  // ripple: the replica's trip moves by up to +-3 lsb from cycle to cycle
+  int seed = 12345;
 
-  task automatic expect_codes(input int cycles, input string name);
-    // code and lock after each decision (period 1 of cycles 1..)
-    int i;
-    hold_reset();
-    scripted = 1'b1;
-    begin
-      int edges;
-      realtime t_release;
-      release_reset(edges, t_release);
+  function automatic real ripple_draw();
+    seed = (seed * 1103515245 + 12345) & 32'h7fffffff;
+    return 6.0 * ((seed >> 8) % 1001) / 1000.0 - 3.0;
+  endfunction
+
+  task automatic ripple_run(input bit triangle, input int cycles);
+    realtime t_release;
+    int previous_code, level, direction;
+    bit locked_once;
+    needed = 70.3;
+    restart(t_release);
+    locked_once = 1'b0;
+    previous_code = code;
+    level = 0;
+    direction = 1;
+    for (int c = 0; c < cycles; c++) begin
+      wait_run_edge(25 * c + 1);
+      if (c >= 8) begin
+        check(int'(code) - previous_code <= 1 && previous_code - int'(code) <= 1,
+              $sformatf("ripple: step %0d to %0d in cycle %0d", previous_code, code, c));
+        check(lock, $sformatf("ripple: lock low in cycle %0d", c));
+      end
+      previous_code = code;
+      if (triangle) begin
+        ripple_lsb = level;
+        if (level == 3) direction = -1;
+        if (level == -3) direction = 1;
+        level += direction;
+      end else begin
+        ripple_lsb = ripple_draw();
+      end
     end
-    for (i = 0; i < cycles; i++) begin
-      wait (edge_index == 25 * (i + 1) + 1);
-      #1;
-      check(code == expected_code[i], $sformatf("%s: code %0d after decision %0d, expected %0d", name, code, i + 1, expected_code[i]));
-      check(lock == expected_lock[i], $sformatf("%s: lock %0b after decision %0d", name, lock, i + 1));
-    end
-    scripted = 1'b0;
+    ripple_lsb = 0.0;
   endtask
 
-  int i;
-  int edges;
+  int count;
+  int rises;
   realtime t_release;
-  real needed;
+  real sweep;
+  int decision_cycle;
+  int frame_cycle_clean;
+  int trim_before;
 
   initial begin
+    clear_script();
+    clear_masters();
     rst_n = 1'b0;
     en = 1'b0;
-    #1;
-    all_low("at start");
+    after_edges(3);
 
-    // enable wait with rst_n already high
+    // enable wait with rst_n already high: pre and ckr run through it
     rst_n = 1'b1;
     @(posedge cks);
     #5;
     en = 1'b1;
-    edges_to_start($realtime, 1000, edges);
-    check(edges == WAIT_EDGES, $sformatf("start %0d edges after en, expected %0d", edges, WAIT_EDGES));
+    pre_rises = 0;
+    ckr_rises = 0;
+    edges_to_start(1000, count);
+    check(count == WAIT_EDGES, $sformatf("start %0d edges after en, expected %0d", count, WAIT_EDGES));
+    check(pre_rises == WAIT_CYCLES + 1 && ckr_rises == WAIT_CYCLES,
+          $sformatf("%0d pre and %0d ckr pulses in the wait, expected %0d and %0d",
+                    pre_rises, ckr_rises, WAIT_CYCLES + 1, WAIT_CYCLES));
 
     // en low resets at once; en high waits again
-    repeat (100) @(posedge cks);
-    #7;
+    after_edges(100);
+    #6;
     en = 1'b0;
-    running = 1'b0;
     #1;
-    all_low("after en falls");
-    repeat (3) @(posedge cks);
-    #5;
+    check({pre, arm, read, ckr, cki, hold, ckoe, lock} == 8'b0 && code == 7'd64 && trim == 6'd32,
+          "outputs at once after en falls");
+    after_edges(3);
+    #4;
     en = 1'b1;
-    edges_to_start($realtime, 1000, edges);
-    check(edges == WAIT_EDGES, $sformatf("restart %0d edges after en, expected %0d", edges, WAIT_EDGES));
+    edges_to_start(1000, count);
+    check(count == WAIT_EDGES, $sformatf("restart %0d edges after en, expected %0d", count, WAIT_EDGES));
 
-    // rst_n released inside the wait: start when the wait ends
+    // rst_n low through the wait, released inside it: start when the wait ends
     en = 1'b0;
     rst_n = 1'b0;
-    running = 1'b0;
-    repeat (2) @(posedge cks);
-    #5;
+    after_edges(2);
+    #4;
     en = 1'b1;
-    repeat (100) @(posedge cks);
-    #5;
+    pre_rises = 0;
+    after_edges(LATE_RELEASE);
+    #4;
     rst_n = 1'b1;
-    edges_to_start($realtime, 1000, edges);
-    check(edges == WAIT_EDGES - 100, $sformatf("start %0d edges after late rst_n, expected %0d", edges, WAIT_EDGES - 100));
+    edges_to_start(1000, count);
+    check(count == WAIT_EDGES - LATE_RELEASE,
+          $sformatf("start %0d edges after a late rst_n, expected %0d", count, WAIT_EDGES - LATE_RELEASE));
+    check(pre_rises == WAIT_CYCLES + 1, $sformatf("%0d pre pulses with rst_n low in the wait", pre_rises));
 
-    // rst_n alone does not restart the wait
+    // rst_n low after the wait: pre and ckr go on, the wait does not restart
     hold_reset();
-    repeat (5) @(posedge cks);
-    release_reset(edges, t_release);
-    check(edges == 2, $sformatf("start %0d edges after rst_n, expected 2", edges));
+    pre_rises = 0;
+    ckr_rises = 0;
+    after_edges(20 * 25);
+    check(pre_rises >= 19 && pre_rises <= 21 && ckr_rises >= 19 && ckr_rises <= 21,
+          $sformatf("%0d pre and %0d ckr pulses in 20 cycles of reset", pre_rises, ckr_rises));
+    release_reset(count, t_release);
+    check(count == 2, $sformatf("start %0d edges after rst_n, expected 2", count));
 
-    // search path: early, late, late, early, late, in window at 84
-    for (i = 0; i < 256; i++) script[i] = 2'b10;
+    // search path: early, late, late, early, late, in window at 54
+    clear_script();
+    for (int i = 0; i < 64; i++) scripted[i] = 1'b1;
     script[0] = 2'b11; script[1] = 2'b00; script[2] = 2'b00; script[3] = 2'b11; script[4] = 2'b00;
-    script[5] = 2'b10;
-    expected_code[0] = 32; expected_code[1] = 48; expected_code[2] = 56; expected_code[3] = 52; expected_code[4] = 54; expected_code[5] = 54;
-    expected_lock[0] = 0; expected_lock[1] = 0; expected_lock[2] = 0; expected_lock[3] = 0; expected_lock[4] = 0; expected_lock[5] = 1;
+    expected_code[0] = 32; expected_code[1] = 48; expected_code[2] = 56; expected_code[3] = 52;
+    expected_code[4] = 54; expected_code[5] = 54;
+    for (int i = 0; i < 6; i++) expected_lock[i] = i == 5;
     expect_codes(6, "search");
 
-    // all early: the last trial is code 0
-    for (i = 0; i < 256; i++) script[i] = 2'b11;
-    script[6] = 2'b10;
-    expected_code[0] = 32; expected_code[1] = 16; expected_code[2] = 8; expected_code[3] = 4; expected_code[4] = 2; expected_code[5] = 0; expected_code[6] = 0; expected_code[7] = 0;
-    expected_lock[0] = 0; expected_lock[1] = 0; expected_lock[2] = 0; expected_lock[3] = 0; expected_lock[4] = 0; expected_lock[5] = 0; expected_lock[6] = 1; expected_lock[7] = 1;
+    // all early with a window at 0: the last trial is code 0
+    clear_script();
+    for (int i = 0; i < 64; i++) begin
+      scripted[i] = 1'b1;
+      script[i] = 2'b11;
+    end
+    for (int i = 6; i < 64; i++) script[i] = 2'b10;
+    expected_code[0] = 32; expected_code[1] = 16; expected_code[2] = 8; expected_code[3] = 4;
+    expected_code[4] = 2; expected_code[5] = 0; expected_code[6] = 0; expected_code[7] = 0;
+    for (int i = 0; i < 8; i++) expected_lock[i] = i >= 6;
     expect_codes(8, "bottom");
 
-    // lock rules and the impossible code
-    for (i = 0; i < 256; i++) script[i] = 2'b10;
+    // lock rules: the impossible code holds; eleven results on one side keep
+    // lock, a window result or the impossible code ends the run, twelve restart
+    clear_script();
+    for (int i = 0; i < 64; i++) scripted[i] = 1'b1;
     script[0] = 2'b01;
-    script[2] = 2'b00; script[3] = 2'b00; script[4] = 2'b00; script[5] = 2'b10;
-    script[6] = 2'b11; script[7] = 2'b11; script[8] = 2'b01; script[9] = 2'b11; script[10] = 2'b00;
-    script[11] = 2'b10;
-    expected_code[0] = 64; expected_code[1] = 64; expected_code[2] = 65; expected_code[3] = 66; expected_code[4] = 67; expected_code[5] = 67; expected_code[6] = 66; expected_code[7] = 65; expected_code[8] = 65; expected_code[9] = 64; expected_code[10] = 65; expected_code[11] = 65;
-    expected_lock[0] = 0; expected_lock[1] = 1; expected_lock[2] = 1; expected_lock[3] = 1; expected_lock[4] = 1; expected_lock[5] = 1; expected_lock[6] = 1; expected_lock[7] = 1; expected_lock[8] = 1; expected_lock[9] = 0; expected_lock[10] = 0; expected_lock[11] = 1;
-    expect_codes(12, "lock");
+    for (int i = 2; i <= 12; i++) script[i] = 2'b00;
+    for (int i = 14; i <= 24; i++) script[i] = 2'b11;
+    script[25] = 2'b01;
+    for (int i = 26; i <= 37; i++) script[i] = 2'b00;
+    expected_code[0] = 64; expected_lock[0] = 1'b0;
+    expected_code[1] = 64; expected_lock[1] = 1'b1;
+    expect_range(2, 12, 65, 1, 1'b1);
+    expected_code[13] = 75; expected_lock[13] = 1'b1;
+    expect_range(14, 24, 74, -1, 1'b1);
+    expected_code[25] = 64; expected_lock[25] = 1'b1;
+    expect_range(26, 36, 65, 1, 1'b1);
+    expected_code[37] = 64; expected_lock[37] = 1'b0;
+    expected_code[38] = 64; expected_lock[38] = 1'b1;
+    expect_codes(39, "lock");
     check(dut.phase_errors == 8'd2, $sformatf("phase errors %0d, expected 2", dut.phase_errors));
 
-    // saturation
-    for (i = 0; i < 256; i++) script[i] = 2'b00;
-    run_script(140);
-    check(code == 7'd127 && !lock, $sformatf("code %0d after 140 late results", code));
-    for (i = 0; i < 256; i++) script[i] = 2'b11;
-    run_script(140);
-    check(code == 7'd0 && !lock, $sformatf("code %0d after 140 early results", code));
-    scripted = 1'b0;
+    // saturation: the search ends at 127 or 0, the next result restarts it
+    clear_script();
+    for (int i = 0; i < 64; i++) begin
+      scripted[i] = 1'b1;
+      script[i] = 2'b00;
+    end
+    expected_code[0] = 96; expected_code[1] = 112; expected_code[2] = 120; expected_code[3] = 124;
+    expected_code[4] = 126; expected_code[5] = 127; expected_code[6] = 127; expected_code[7] = 64;
+    expected_code[8] = 96;
+    for (int i = 0; i < 9; i++) expected_lock[i] = 1'b0;
+    expect_codes(9, "top");
+    for (int i = 0; i < 64; i++) script[i] = 2'b11;
+    expected_code[0] = 32; expected_code[1] = 16; expected_code[2] = 8; expected_code[3] = 4;
+    expected_code[4] = 2; expected_code[5] = 0; expected_code[6] = 0; expected_code[7] = 64;
+    expected_code[8] = 32;
+    expect_codes(9, "floor");
+    clear_script();
 
-    // needed code from below 0 to above 127 in quarter-lsb steps
-    for (needed = -4.0; needed <= 131.0; needed += 0.25) sweep_one(needed);
+    // a wrong first trial: the search ends at 63, tracking climbs, and the
+    // twelfth late result restarts the search from 64
+    needed = 90.3;
+    offset_ab = 0.0;
+    scripted[0] = 1'b1;
+    script[0] = 2'b11;
+    expected_code[0] = 32; expected_code[1] = 48; expected_code[2] = 56; expected_code[3] = 60;
+    expected_code[4] = 62; expected_code[5] = 63; expected_code[6] = 63;
+    for (int i = 0; i < 7; i++) expected_lock[i] = 1'b0;
+    expect_range(7, 17, 64, 1, 1'b0);
+    expected_code[18] = 64; expected_lock[18] = 1'b0;
+    expect_codes(19, "wrong trial");
+    wait_run_edge(25 * 27 + 1);
+    check(lock && phase_of(code) == 2'b10, $sformatf("wrong trial: lock %b at code %0d after the restart", lock, code));
+    clear_script();
+
+    // needed code from below 0 to above 127 in quarter-lsb steps, masters
+    // 0.7% apart
+    offset_ab = 0.007;
+    for (sweep = -4.0; sweep <= 131.0; sweep += 0.25) code_run(sweep);
+    check(restarts_seen > 0, "no restart seen in the sweep");
+
+    // ripple, random and triangular
+    offset_ab = 0.003;
+    ripple_run(1'b0, 200);
+    ripple_run(1'b1, 200);
+
+    // offset trim over -2% to +2%
+    needed = 70.3;
+    for (sweep = -0.02; sweep <= 0.02001; sweep += 0.001) trim_run(sweep, 20);
+    master_ratio = 1.045;
+    trim_run(0.0123, 20);
+    trim_run(-0.0151, 20);
+    master_ratio = 1.0;
+
+    // masters silent in the window for three cycles: the trial repeats
+    offset_ab = 0.0055;
+    trim_run(offset_ab, 20);
+    frame_cycle_clean = first_arm_cycle;
+    restart(t_release);
+    while (trims_counted < 2) after_edges(1);
+    decision_cycle = ref_cycle;
+    mute_a[decision_cycle] = 1'b1;
+    mute_b[decision_cycle + 1] = 1'b1;
+    mute_a[decision_cycle + 2] = 1'b1;
+    mute_b[decision_cycle + 2] = 1'b1;
+    wait_run_edge(25 * decision_cycle + 5);
+    trim_before = trim;
+    for (int i = 1; i <= 3; i++) begin
+      wait_run_edge(25 * (decision_cycle + i) + 1);
+      check(trim == trim_before, $sformatf("trim %0d after a silent cycle, was %0d", trim, trim_before));
+      check(dut.trim_bit == 3'd3, $sformatf("trim bit %0d after a silent cycle", dut.trim_bit));
+    end
+    wait_run_edge(25 * 24);
+    check(trim_error() <= 1, $sformatf("trim %0d after silent cycles, expected %0d", trim, expected_trim()));
+    check(first_arm_cycle >= frame_cycle_clean + 2,
+          $sformatf("frames from cycle %0d with silent cycles, %0d without", first_arm_cycle, frame_cycle_clean));
+    clear_masters();
+
+    // troa in the window's last 0.35 ns, after trob: ord switches only after
+    // the edge that closes the window, and must still be read
+    offset_ab = 0.0;
+    needed = 64.3;
+    ord = 1'b0;
+    forced_a_ns[0] = 419.3;
+    forced_b_ns[0] = 300.0;
+    restart(t_release);
+    wait_run_edge(26);
+    check(trim == 6'd16, $sformatf("late troa with b first: trim %0d, expected 16", trim));
+    // trob in the window's last 0.35 ns, after troa: the comparison counts
+    ord = 1'b1;
+    forced_a_ns[0] = 300.0;
+    forced_b_ns[0] = 419.3;
+    restart(t_release);
+    wait_run_edge(26);
+    check(trim == 6'd48, $sformatf("late trob with a first: trim %0d, expected 48", trim));
+    clear_masters();
+
+    // rst_n low in the middle of a frame and released mid-frame
+    needed = 70.3;
+    offset_ab = -0.004;
+    restart(t_release);
+    wait_run_edge(25 * 16);
+    check(first_arm_cycle >= 0, "no frames before the mid-frame reset");
+    wait_run_edge(25 * 17 + 13);
+    #2;
+    hold_reset();
+    after_edges(7);
+    #3;
+    rst_n = 1'b1;
+    edges_to_start(10, count);
+    check(count == 2, $sformatf("start %0d edges after a mid-frame release", count));
+    wait_run_edge(25 * 20);
+    check(lock && first_arm_cycle >= 0, $sformatf("lock %b, first frame %0d after a mid-frame release",
+                                                  lock, first_arm_cycle));
 
     $display("worst_lock_cycles = %0.3f", worst_lock_cycles);
-    $display("%0d passed, %0d failed", passed, failed);
+    $display("worst_trim_error_steps = %0d", worst_trim_error);
+    $display("latest_first_frame_cycle = %0d", latest_frame_cycle);
+    $display("restarts_at_saturation = %0d", restarts_seen);
+    $display("%0d checks passed", passed);
+    $display("failures = %0d", failed);
     if (failed != 0) $fatal(1, "controller bench failed");
     $finish;
   end
