@@ -44,3 +44,18 @@ showed them.
 - **vlnggen names its library after a .v source**, and with .sv sources it wrote a hidden `.so`.
   Fix: the Makefile renames it to kt_ctrl.so.
 - **Yosys read_verilog -sv fails** at the return of the search function. Fix: read_slang.
+- **Trim read with a stale order bit.** With ord captured at the edge that closes the masters'
+  window, a TROA trip in the last 0.35 ns of the window reached ord only after that edge, and the
+  comparison counted with the previous order (ctrl_tb late-trip case: TRIM 48 where 16 is right).
+  Fix: TROA and TROB are captured at the closing edge and ord is read at the decision edge 20 ns
+  later. ord cannot change in between, because TROA is held in reset until the next READ.
+- **Codes and trim frozen in a d_cosim run.** In a short deck with EN and RST_N rising before the
+  first CKS edge, CODE and TRIM kept Verilator's initial values, because an asynchronous reset acts
+  in Verilator only at an event of the process (the falling edge, or a CKS edge while reset is low).
+  Fix: decks hold EN or RST_N low across at least one CKS rising edge, as the whole-macro fixture
+  does.
+- **Master A never tripped in the bench.** Icarus shared the frame of an automatic task between two
+  processes forked from it in the same time step, so both scheduled trips became register B's.
+  Fix: one task for each register.
+- **The tracking-step check could not pass a step down.** `code - previous_code` mixed an unsigned
+  code with an int and wrapped. Fix: the code is cast to int before the subtraction.
