@@ -6,7 +6,7 @@ VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
 all: cosim
 
-cosim: $(COSIM)/kt_ctrl.so $(COSIM)/kt_pattern.vvp
+cosim: $(COSIM)/kt_ctrl.so
 
 # vlnggen names its output after a .v source and finds none among .sv files, so it writes .so
 # $(call vlnggen,library,top module,sources)
@@ -20,11 +20,6 @@ endef
 
 $(COSIM)/kt_ctrl.so: $(RTL)
 	$(call vlnggen,kt_ctrl,kt_ctrl_cosim,$(RTL))
-
-# the benches' input pattern, run by Icarus in d_cosim
-$(COSIM)/kt_pattern.vvp: benches/kt_pattern.sv
-	mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ $<
 
 clean:
 	rm -rf $(COSIM)
@@ -58,8 +53,7 @@ test: cosim unit ctrl_tb
 	done; exit $$status
 
 # sigma of T_FS,B - T_FS,A before trim, from fixed-seed samples of the core bench at tt
-# (the configuration must list the core bench): make mismatch-core CORE_SAMPLES=64
-CORE_CONFIG ?= signoff/kawtimecal.toml
+CORE_CONFIG ?= signoff/kt_core.toml
 CORE_SAMPLES ?= 64
 .PHONY: mismatch-core
 mismatch-core:
@@ -69,3 +63,11 @@ mismatch-core:
 	cat build/mismatch-core.log
 	grep -o 'tfs_diff_ns=[^(]*(sigma [^)]*)' build/mismatch-core.log | \
 		sed 's/.*(sigma \([^)]*\))/tfs_diff_sigma_ns = \1/'
+
+# each block's shortest bench at the crossings of the ranges, outside CI (docs/crossings.md)
+CROSSINGS := ss_cold_hv,ff_hot_lv,sf_lv,sf_hv,fs_lv,fs_hv,ff_rc_high,ss_rc_low
+.PHONY: crossings
+crossings:
+	mkdir -p build
+	signoff sim benches/crossings.toml dac ota_loop startup core --corner $(CROSSINGS) -j 2 \
+		--out build/signoff/crossings | tee build/crossings.log

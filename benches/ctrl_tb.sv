@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module ctrl_tb #(
-    parameter int WAIT_CYCLES = 9
+    parameter int WAIT_CYCLES = 5
 );
 
   localparam real PERIOD_NS = 20.0;
@@ -149,6 +149,7 @@ module ctrl_tb #(
   bit searched = 1'b0;
   bit ref_searching = 1'b1;
   bit frames = 1'b0;
+  bit trim_settled = 1'b0;
   int first_arm_cycle = -1;
   logic ref_s390 = 1'b0;
 
@@ -199,8 +200,9 @@ module ctrl_tb #(
         end
       end
     end
-    if (ref_run && ending == 3 && ref_cycle % 2 == 0 && trims_counted >= TRIM_BITS && searched)
+    if (ref_run && ending == 3 && ref_cycle % 2 == 0 && trim_settled && searched)
       frames = 1'b1;
+    if (ref_run && ending == 3) trim_settled = trims_counted >= TRIM_BITS;
 
     en_edges = en ? en_edges + 1 : 0;
     rst_edges = (en && rst_n) ? rst_edges + 1 : 0;
@@ -222,6 +224,7 @@ module ctrl_tb #(
       searched = 1'b0;
       ref_searching = 1'b1;
       frames = 1'b0;
+      trim_settled = 1'b0;
       first_arm_cycle = -1;
     end
     run_edges = !run_now ? -1 : (!ref_run ? 0 : run_edges + 1);

@@ -66,13 +66,14 @@ proc frames::analyse {data roles} {
             set width [expr {$width + [lindex $p 1] - [lindex $p 0]}]
         }
 
-        # a frame is measured once LOCK is high at its start and stays high; code steps inside it
-        # are counted and reported, since a tracking step is part of the product's behaviour
+        # a frame is measured once LOCK is high when ARM rises and stays high to the frame's end
+        # (LOCK can rise in the frame's first period, before its conversion); code steps inside
+        # it are counted and reported, since a tracking step is part of the product's behaviour
         set locked 1
-        if {[wave::at $t $lock $start] < [wave::at $t $half $start]} {
+        if {[wave::at $t $lock $rise] < [wave::at $t $half $rise]} {
             set locked 0
         }
-        if {[llength [wave::between [wave::crossings $t $lock $half fall] $start $end]] > 0} {
+        if {[llength [wave::between [wave::crossings $t $lock $half fall] $rise $end]] > 0} {
             set locked 0
         }
         set steps 0

@@ -1,11 +1,11 @@
-* whole-macro fixture shared by the subtract and ripple decks: pins, the macro, its loads and the
-* input pattern; the deck supplies vdd (the macro's supply pin), ripple_mode and the d_cosim models
+* whole-macro fixture shared by the subtract and ripple decks: pins, the macro, its loads and a frame
+* counter; the deck supplies vdd (the macro's supply pin), the pulses on ckas and ckbs and the d_cosim model
 
 * timing
 * cks rises at tck0 + n 20 ns; the controller's enable wait ends before the reset release;
 * period 0 of cycle 0 starts at the second cks rising edge after rst_n rises, so frames start at tf0 + n us
 .param tck0=10n
-.param nrel=235
+.param nrel=135
 .param trel={tck0 + 10n + nrel*20n}
 .param tf0={tck0 + (nrel + 2)*20n}
 
@@ -41,11 +41,8 @@ ctrim3 trim3 0 20f
 ctrim4 trim4 0 20f
 ctrim5 trim5 0 20f
 
-* input pattern (benches/kt_pattern.sv): CKA and CKB in the frames after lock, and in ripple mode
-* the ripple's switch and phase index; done ends the run through the deck's stop condition
-vmode mode 0 {ripple_mode*vdd}
-apat_in [cks arm lock mode] [p_cks p_arm p_lock p_mode] kt_pattern_in
-apat [p_cks p_arm p_lock p_mode] [p_cka p_ckb p_ron p_ph1 p_ph0 p_done] kt_pattern_cosim
-apat_out [p_cka p_ckb p_ron p_ph1 p_ph0 p_done] [ckas ckbs ron ph1 ph0 done] kt_pattern_out
-.model kt_pattern_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
-.model kt_pattern_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
+* frame counter of the bench: each ARM pulse that LOCK sees high adds one volt (340 ns of 1 uA into
+* 340 fF); the decks end their run on it, and the ripple deck samples it at every frame boundary
+bcount 0 count i = 1u * v(arm) * v(lock) / ({vdd} * {vdd})
+ccount count 0 340f
+rcount count 0 1t

@@ -2,29 +2,42 @@ kawtimecal ripple: CKO at 240/50 ns, clean and under 100 mV square ripple on VDD
 
 .include cells/kawtimecal.spice
 .model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=300p)
-.model kt_pattern_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/kt_pattern.vvp"])
 
-.param ripple_mode=1
 .include benches/macro_fixture.spice
+.param tin=100n
 
-* the run ends when the pattern's last frame has; tstop only bounds a run that never locks
-.param tstop={tf0 + 13u}
+* the run ends during the sixth frame that LOCK sees: a clean reference frame and four with
+* ripple; tstop only bounds a run that never locks
+.param tstop={tf0 + 16u}
 
-* supply: 100 mV peak to peak at 10 MHz with 2 ns edges, through 2 ohm, switched on by the pattern
-* 10 ns after its clean reference frame; the phase against the frame grid (tf0 + n us) steps by
-* 25 ns at each following frame boundary, from the pattern's phase index
+* inputs: 240/50 ns, 100 ns into every frame
+vcka ckas 0 pulse(0 {vdd} {tf0 + 3u + tin - 0.5n} 1n 1n 239n 1u)
+vckb ckbs 0 pulse(0 {vdd} {tf0 + 3u + tin - 0.5n} 1n 1n 49n 1u)
+
+* locked frames counted so far, sampled 5 ns into every frame and held through it
+vgrid grid 0 pulse(0 1 {tf0 + 5n} 0.1n 0.1n 5n 1u)
+bheld_in heldin 0 v = v(count)
+sgrid heldin held grid 0 kt_sample
+.model kt_sample sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
+chold held 0 10p
+
+* supply: 100 mV peak to peak at 10 MHz with 2 ns edges, through 2 ohm, from the frame after the
+* first locked one; its phase against the frame grid (tf0 + n us) steps by 25 ns a frame after that,
+* and the switch-on ramps over about 2 ns with the held count
 vsup vsup 0 {vdd}
-brip vrip vsup v = v(ron) / {vdd} * 0.05 * max(-1, min(1, sin(2*pi*10e6*(time - tf0 - 25n*floor((v(ph0) + 2*v(ph1)) / {vdd} + 0.5))) / sin(2*pi*10e6*1n)))
+brip vrip vsup v = max(0, min(1, 2*(v(held) - 0.5))) * 0.05 * max(-1, min(1, sin(2*pi*10e6*(time - tf0 - 25n*floor(v(held) - 0.5 + 1e-3))) / sin(2*pi*10e6*1n)))
 rsup vrip vdd 2
 
-.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(done)
+.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(count) v(held)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc) i(vsup) v(vrip) v(vsup)
+* klu: 12% faster here, CKO within 0.04 ns of the default solver
+.options klu
 .tran 0.1n {tstop} 0 2n
 
 .control
 set num_threads=1
-stop when v(done) > 0.5
+stop when v(count) > 5.1
 run
 let vdd_pin = v(vdd)
 let rst_n_pin = v(rst_n)

@@ -28,7 +28,7 @@ xl2 D2 D2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rs VS VDD 2
 xbias VDD 0 EN VTS VBC VBP IREF kt_bias
 xdac VDD 0 VBP 0 0 0 0 0 0 VDD IREF kt_dac
-xmir VDD 0 VBP IREF VG0 VGN VCN kt_mirror
+xmir VDD 0 VBP IREF 0 VDD VG0 VGN VCN kt_mirror
 xrep RD VG0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.87 as=0.87 pd=6.9 ps=6.9
 vrd RD 0 0.2
 xmb1 MX VGN 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

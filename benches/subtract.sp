@@ -2,28 +2,39 @@ kawtimecal subtract: lock from reset release, then frames at 240/50, 110/100, 30
 
 .include cells/kawtimecal.spice
 .model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=300p)
-.model kt_pattern_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/kt_pattern.vvp"])
 
-.param ripple_mode=0
 .include benches/macro_fixture.spice
+.param tin=100n
 
-* the run ends when the pattern's last frame has; tstop only bounds a run that never locks
-.param tstop={tf0 + 12u}
+* the run ends during the fifth frame that LOCK sees, after four whole locked frames; tstop only
+* bounds a run that never locks
+.param tstop={tf0 + 16u}
+
+* inputs 100 ns into every frame, in turn 0/0, 240/50, 110/100, 300/0 ns, so that any four
+* frames in a row hold every case whenever the trim search lets the frames begin; each pin is
+* the sum of its cases' pulse trains
+vcka1 ckas cka2 pulse(0 {vdd} {tf0 + 4u + tin - 0.5n} 1n 1n 239n 4u)
+vcka2 cka2 cka3 pulse(0 {vdd} {tf0 + 5u + tin - 0.5n} 1n 1n 109n 4u)
+vcka3 cka3 0 pulse(0 {vdd} {tf0 + 6u + tin - 0.5n} 1n 1n 299n 4u)
+vckb1 ckbs ckb2 pulse(0 {vdd} {tf0 + 4u + tin - 0.5n} 1n 1n 49n 4u)
+vckb2 ckb2 0 pulse(0 {vdd} {tf0 + 5u + tin - 0.5n} 1n 1n 99n 4u)
 
 * supply through 2 ohm
 vsup vsup 0 {vdd}
 rsup vsup vdd 2
 
-.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(done)
+.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(count)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc) i(vsup)
-+ v(xdut.vts) v(xdut.xcore.vha) v(xdut.xcore.vhb) v(xdut.xrep.vh) v(xdut.prem) v(xdut.prer)
++ v(xdut.vts) v(xdut.xcore.vha) v(xdut.xcore.vhb) v(xdut.xrep.vh) v(xdut.prem) v(xdut.prer) v(xdut.vgn) v(xdut.vg0)
+* klu: 12% faster here, CKO within 0.04 ns of the default solver
+.options klu
 .tran 0.1n {tstop} 0 2n
 
 .control
 set num_threads=1
-stop when v(done) > 0.5
+stop when v(count) > 4.1
 run
 let vdd_pin = v(vdd)
 let rst_n_pin = v(rst_n)
@@ -54,12 +65,14 @@ let vh_b = v(xdut.xcore.vhb)
 let vh_r = v(xdut.xrep.vh)
 let prem = v(xdut.prem)
 let prer = v(xdut.prer)
+let vgn = v(xdut.vgn)
+let vg0 = v(xdut.vg0)
 let idd = -i(vsup)
 set wr_singlescale
 set wr_vecnames
 wrdata subtract.dat vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin
 + code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin
 + trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin vc_a vc_b vc_r
-+ vts vh_a vh_b vh_r prem prer idd
++ vts vh_a vh_b vh_r prem prer vgn vg0 idd
 .endc
 .end

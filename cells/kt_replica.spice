@@ -16,8 +16,8 @@ cwc VC VSS 20f $ about 150 um of met2 and met3 from switches to the pair
 xpre VC PRERN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tau under 5 ns against 4 pf
 
 * threshold sample and hold
-xsn VTS PRER VH VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 mv in 80 ns at ss_cold
-xsp VTS PRERN VH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels the nfet's injection
+xsn VTS PRER VH VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt: a regular switch barely conducts at 0.81 V, ss_cold
+xsp VTS PRERN VH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels the nfet's injection
 xch VH VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pf hold
 cwh VH VSS 10f $ about 80 um of met2
 

@@ -1,5 +1,5 @@
 module kt_ctrl #(
-    parameter int unsigned WAIT_CYCLES = 9
+    parameter int unsigned WAIT_CYCLES = 5
 ) (
     input  logic       cks,
     input  logic       rst_n,
@@ -237,10 +237,17 @@ module kt_ctrl #(
 
   // frames
   // they begin at period 4 of an even cycle once both searches have ended,
-  // since the first four periods of a trim cycle and of a frame are the same
-  logic framing, framing_next;
+  // since the first four periods of a trim cycle and of a frame are the same.
+  // the trim's last step lands at a decision edge, and the ladder's nanoampere
+  // nodes take about a microsecond to settle, so frames wait until the trim
+  // has been still for a whole cycle.
+  logic framing, framing_next, trim_settled;
   assign framing_next = framing
-                        | (run && !odd && period == 5'd3 && !trimming && searched);
+                        | (run && !odd && period == 5'd3 && trim_settled && searched);
+
+  always_ff @(posedge cks or negedge arst_n)
+    if (!arst_n) trim_settled <= 1'b0;
+    else if (run && period == 5'd3) trim_settled <= !trimming;
 
   always_ff @(posedge cks or negedge arst_n)
     if (!arst_n) framing <= 1'b0;

@@ -3,7 +3,7 @@
 // output list code0..code6 trim0..trim5 pre arm read ckr cki hold ckoe lock
 // (outputs[20] down to outputs[0]).
 module kt_ctrl_cosim #(
-    parameter int unsigned WAIT_CYCLES = 9
+    parameter int unsigned WAIT_CYCLES = 5
 ) (
     input  logic [7:0]  inputs,
     output logic [20:0] outputs

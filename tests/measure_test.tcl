@@ -160,6 +160,10 @@ check "code read at the frame start, before the step" {dict get [lindex $stepped
 set unlocked [two_frames 0.85 0.87]
 dict set unlocked lock [lrepeat [llength [dict get $unlocked time]] 0.0]
 fails "no locked frame while LOCK is low" {frames::pick [frames::analyse $unlocked $roles] 240e-9 50e-9} "no locked frame*"
+set late [two_frames 0.85 0.87]
+dict set late lock [lmap x [dict get $late time] {expr {$x >= 1.1e-6 ? 1.8 : 0.0}}]
+check "LOCK rising after ARM leaves the frame unlocked" {dict get [lindex [frames::analyse $late $roles] 0] locked} 0
+check "LOCK rising before ARM locks the frame" {dict get [lindex [frames::analyse [two_frames 0.85 0.87] $roles] 0] locked} 1
 
 # trim pins read as a word at the frame start
 set trimmed [two_frames 0.85 0.87]

@@ -5,36 +5,37 @@ time-to-digital converters and all-digital PLLs. Two master time registers store
 input pulses CKA and CKB as charge taken from precharged 4 pF MIM capacitors, a common readout
 discharges both until their comparators trip, and CKO is high for tCKA - tCKB. A matched replica
 register, two flip-flops on the 50 MHz bench clock CKS and a SystemVerilog controller trim the
-discharge current through a 7-bit DAC, so that the full-scale discharge time stays at 400 ns (20 CKS
-periods) and no register overflows over process, supply and temperature. The technique is the
+discharge current through a 7-bit DAC, so that the full-scale discharge time stays at 390 to 400 ns
+(20 CKS periods) and no register overflows over process, supply and temperature. A 6-bit offset trim
+of register B, found by a binary search at start-up, cancels the A/B mismatch. The technique is the
 master-slave replica calibration of "Automatic calibration circuit for time-register-based analog
 time-domain circuits" (Journal of Electronic Measurement and Instrumentation, 2025, title
 translated), sections 1 and 2.
 
-    T_FS = (1 - f) VDD C / I             f = 9/19, locked at 390 to 400 ns by the replica loop
+    T_FS = (1 - f) VDD C / I             f = 1/2, T_FS held at 390 to 400 ns by the replica loop
     CKO  = tCKA - tCKB + (T_FS,B - T_FS,A)
 
 ## Block diagram
 
-    CKS ──► kt_pd ── S390, S400 ─────────────► kt_ctrl (SV, d_cosim) ─┬─ CODE[6:0] ──► kt_dac
-            ▲ TROR                                                     ├─ CKR, CKI ──► kt_gate ─► kt_replica
-    EN ──► kt_bias ─ IREF ──► kt_mirror ◄── IDAC ─ kt_dac ◄─ VBP       ├─ PRE, ARM, READ ─► kt_gate
-           │ VTS, VBC, VBP      │ VG0 (fast), VGN (Rf-Cf), VCN          └─ LOCK, CODE ─► pins
-           │                    ├─VG0─► kt_replica ─► kt_cmp ─► TROR
-           │                    └─VGN─► kt_core (A and B) ─► kt_cmp x2 ─► TROA, TROB
+    CKS ──► kt_pd ── S390, S400, ORD ───────► kt_ctrl (SV, d_cosim) ─┬─ CODE[6:0] ──► kt_dac
+            ▲ TROR, TROA, TROB                                        ├─ TRIM[5:0] ──► kt_core (B's trim ladder)
+    EN ──► kt_bias ─ IREF ──► kt_mirror ◄── IDAC ─ kt_dac ◄─ VBP      ├─ HOLD ──► kt_mirror (VGN hold switch)
+           │ VTS, VBC, VBP      │ VG0 (fast), VGN (held Rf-Cf), VCN   ├─ CKR, CKI ──► kt_gate ─► kt_replica
+           │                    ├─VG0─► kt_replica ─► kt_cmp ─► TROR  ├─ PRE, ARM, READ, CKOE ─► kt_gate
+           │                    └─VGN─► kt_core (A, B) ─► kt_cmp x2   └─ LOCK, CODE, TRIM ─► pins
     CKA, CKB ─► kt_gate ─ STA, STB ─► kt_core;  TROA, TROB ─► kt_gate ─► CKO
 
 | cell | file | contents |
 |---|---|---|
-| kt_bias | cells/kt_bias.spice | PMOS-diode stack, 5T OTA loop forcing a fraction of VDD across a res_high_po, VTS follower, start-up, EN power-down |
-| kt_dac | cells/kt_dac.spice | 7-bit binary PMOS current steering into the reference diode |
-| kt_mirror | cells/kt_mirror.spice | cascoded reference diode on VG0, VCN bias, master diode and Rf-Cf to VGN |
-| kt_core | cells/kt_core.spice | registers A and B: MIM, precharge and sample switches, hold MIM, cascode mirror, steering pair, comparator input pairs |
+| kt_bias | cells/kt_bias.spice | two equal low-Vt PMOS diodes at VDD/2, 5T OTA loop forcing VDD/2 across a res_high_po, threshold driver with a 10 pF reservoir, start-up, EN power-down |
+| kt_dac | cells/kt_dac.spice | 7-bit current steering from VBP: three thermometer MSBs of 16 units, four binary bits |
+| kt_mirror | cells/kt_mirror.spice | cascoded reference diode on VG0, VCN bias, the masters' own diode fed by a copy of the reference current, hold switch and Rf-Cf to VGN |
+| kt_core | cells/kt_core.spice | registers A and B: MIM, precharge and sample switches, hold MIM, cascode mirror, steering pair, R-2R trim ladder (B's switched by TRIM, A's at mid-scale), comparator input pairs |
 | kt_replica | cells/kt_replica.spice | the replica register on VG0 |
-| kt_cmp | cells/kt_cmp.spice | hysteretic comparator with internal positive feedback and reset |
-| kt_pd | cells/kt_pd.spice | CKS buffer, rising- and falling-edge kit flip-flops sampling the replica |
-| kt_gate | cells/kt_gate.spice | kit gates for steering, CKO, pin buffers |
-| kt_ctrl | rtl/kt_ctrl.sv | frame and cycle counters, binary search, one-LSB tracking, LOCK, enable wait |
+| kt_cmp | cells/kt_cmp.spice | hysteretic comparator behind a register's input pair, with reset |
+| kt_pd | cells/kt_pd.spice | CKS buffer, rising- and falling-edge kit flip-flops sampling the replica, the order flop (TROA clocks, TROB data) |
+| kt_gate | cells/kt_gate.spice | kit gates for steering, CKO, the hold and trim drivers, pin buffers |
+| kt_ctrl | rtl/kt_ctrl.sv | cycle and frame counters, code search, tracking and re-search, offset trim search, LOCK, enable wait |
 | kawtimecal | cells/kawtimecal.spice | top level with the controller in ngspice's d_cosim |
 
 ## Pins
@@ -42,53 +43,76 @@ translated), sections 1 and 2.
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| EN | in | high: bias, replica and controller run; low: all off |
-| RST_N | in | low resets the controller; its release starts the binary search |
+| EN | in | high: bias, replica and controller run; low: all off (0.21 uA at ff_hot) |
+| RST_N | in | low resets the controller; its release starts the code and trim searches |
 | CKS | in | 50 MHz, 40 to 60% duty |
 | CKA, CKB | in | pulses of 0 to 300 ns inside ARM |
-| CKO | out | pulse of tCKA - tCKB during READ |
+| CKO | out | pulse of tCKA - tCKB during READ of a conversion frame |
 | ARM | out | high while input pulses are accepted (periods 4 to 20 of a 50-period frame) |
-| LOCK | out | high once the replica's discharge ends in the 390 to 400 ns window |
+| LOCK | out | high once the code search has ended in the 390 to 400 ns window; low after reset, EN low or a re-search |
 | CODE[6:0] | out | the applied DAC code |
+| TRIM[5:0] | out | the applied offset trim of register B (32 is mid-scale) |
 
-After EN rises the controller waits 9 cycles of 500 ns (4.5 us, longer than the bias start-up) before
-its search. RST_N is synchronised by two flip-flops, and period 0 of cycle 0 begins at the second
-CKS rising edge after its release, once the wait is over; a frame is two cycles (1 us).
+After EN rises the controller waits 5 cycles of 500 ns (2.5 us, longer than the bias start-up of
+2.17 us at the worst crossing); the precharge and threshold sample phases run through the wait.
+RST_N is synchronised by two flip-flops, and period 0 of cycle 0 begins at the second CKS rising edge
+after its release, once the wait is over. A calibration cycle is 25 CKS periods. From the release
+the masters make one comparison a cycle with no input (READ from period 4 to 24) while the replica's
+code is searched; conversion frames of two cycles (1 us) begin at the first even cycle after both
+searches have ended and the trim has been still for a whole cycle. LOCK comes with the code search
+alone. Release RST_N no sooner than 2.5 us after VDD and EN are up.
 
 ## Results
 
-First-cut figures, schematic view, from `signoff sim signoff/kawtimecal.toml BENCH --corner tt`
-on 2026-12-22 before the commit that adds this table. The whole-macro figures come from one run;
-the other corners and the full sign-off run are not yet read (signoff/pending lists every open row).
+Schematic view: the core is not drawn yet, so no figure comes from an extracted layout. Every figure
+comes from `signoff sim signoff/kawtimecal.toml BENCH --corner CORNER` on 2026-12-22, on the design
+of the commit that adds this table; the mismatch columns are fixed-seed samples at tt (`--samples
+16` for subtract, `--samples 30` for dac). The same rows are judged again by `signoff run` in CI.
 
-| figure | tt | limit | run |
-|---|---|---|---|
-| CKO at 240/50 ns | 189.94 ns | 182.4 to 197.6 ns | subtract, tt |
-| CKO at 110/100 ns | 9.99 ns | 8 to 12 ns | subtract, tt |
-| CKO at 300/0 ns | not measured: the frame fell past the run's end | 288 to 312 ns | subtract, tt |
-| DAC DNL | 0.042 LSB | 0.5 LSB | dac, tt |
-| DAC DNL, 30 samples | 0.770 LSB worst, 6 of 30 over | 0.5 LSB | dac, tt mismatch |
-| bias loop phase margin | 84.2 deg | 55 deg | ota_loop, tt |
-| bias start-up | 3.13 us | 20 us | startup, tt |
+| figure | tt | ss_cold | ff_hot | mismatch, tt | limit |
+|---|---|---|---|---|---|
+| CKO at 240/50 ns | 189.94 ns | 189.98 ns | 189.91 ns | 189.80 to 190.49 ns | 182.4 to 197.6 ns |
+| CKO at 110/100 ns | 9.98 ns | 9.71 ns | 9.76 ns | 9.73 to 10.47 ns | 8 to 12 ns |
+| CKO at 300/0 ns | 300.18 ns | 300.28 ns | 299.49 ns | 299.90 to 300.62 ns | 288 to 312 ns |
+| lock from reset release | 1.10 cycles | 4.10 cycles | 5.10 cycles | 1.10 to 5.10 cycles | 8 cycles |
+| capacitor swing | | 0.896 V | | | 0.9 V at ss_cold |
+| CKO shift under ripple | 0.19 ns | 1.79 ns | 0.52 ns | | 2 ns |
+| transistor supply current | 105.3 uA | 96.2 uA | 124.7 uA | 103.6 to 113.4 uA | 250 uA with the controller (its share not yet known) |
+| DAC DNL | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.285 LSB worst of 30 | 0.5 LSB |
+| bias loop phase margin (worst loop) | 81.0 deg | 79.7 deg | 82.6 deg | | 55 deg |
+| bias start-up | 1.66 us | 2.08 us | 1.52 us | | 20 us |
+| replica settling after a 64-LSB step | 68.6 ns | 49.7 ns | 81.3 ns | | 80 ns (design review R1) |
+| offset trim code after start-up | 32 | 33 | 32 | 18 to 63 | 0 to 63 |
+| worst hold error at a sample's end | 0.69 mV | 1.02 mV | 0.12 mV | 0.65 to 0.74 mV | 0.5 mV (design review L1) |
+
+The DAC's 30-sample figure, the phase margin and the start-up were run before the last change to
+kt_mirror's master copy (two units on VG0); the untrimmed A/B spread of T_FS is 1.48 ns sigma over
+64 samples of the core bench (`make mismatch-core`). Misses of design-review targets that no locked
+row holds (replica settling at ff_hot and three crossings, the hold error) are in docs/review.md.
+Each block's shortest bench at the crossings of the ranges is in docs/crossings.md.
 
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine (it is not part of this
 repository), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Tcl and the sky130A kit under
 PDK_ROOT. `signoff run` holds every figure to the specification's locked limits in
-signoff/kawtimecal.limits.toml; its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which names every
-limit not yet met and every part not yet built.
+signoff/kawtimecal.limits.toml and signoff/kt_core.limits.toml; its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which names every limit not yet met and every part not yet built.
 
-    make demo     # the whole macro at tt: lock cycles and CKO widths (about 20 minutes)
+    make demo     # the whole macro at tt: lock cycles and CKO widths (about 5 minutes)
     make test     # measurement tests, the controller bench, and signoff run on every configuration
 
-`make sim BENCH=dac CORNER=ss_cold` runs one bench at one corner. CI (`.ci/run`) installs the
-Debian packages it uses, builds the d_cosim library from source and runs `make test`.
-A whole-macro run takes about 20 minutes on one core, and sign-off needs 22 of them (19 for
-subtract, 3 for ripple), so `make test` takes over an hour on 8 cores; that is where the time goes.
+`make sim BENCH=dac CORNER=ss_cold` runs one bench at one corner, `make crossings` each block's
+shortest bench at the crossings, `make mismatch-core` the untrimmed A/B spread of the core. CI
+(`.ci/run`) installs the Debian packages it uses, builds the d_cosim library from source and runs
+`make test`.
+
+The whole-macro decks end their run on a frame counter once they have the frames they measure, and
+they are the only d_cosim user: ngspice 45 crashes with two d_cosim instances in one run.
 
 ## Documents
 
 docs/review.md holds the design review's findings and the tests that cover them, docs/failures.md
-the design failures met and their fixes, docs/attempts/ the attempts on rows still unmet.
+the design failures met and their fixes, docs/crossings.md the block benches at the crossings,
+docs/attempts/ the attempts on rows still unmet.

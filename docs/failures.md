@@ -43,6 +43,33 @@ showed them.
   VTS ends its 60 ns sample phase 62.9 mV away (hold-settling run, three hold loads, ss_cold). The
   threshold driver cannot mend this. Low-Vt switches of W = 4, L = 0.35 end 0.43 mV away in the
   same run; the registers' switches have not been changed yet.
+- **DAC DNL of 0.77 LSB under mismatch** (30 samples at tt, binary units of W = 1, L = 8 at about 30
+  nA, 3.3% sigma each). Fix: three thermometer MSBs of 16 units and four binary bits, units of
+  W = 2.75, L = 10: worst 0.285 LSB in the same 30 samples (`signoff sim signoff/kawtimecal.toml dac
+  --corner tt --samples 30`, 2026-12-22).
+- **DAC units 30% short of current at the planned W/L.** A W = 1.5, L = 12 unit carried 32 nA where
+  the bias's W = 1, L = 8 unit carries 46 nA at the same VBP: the narrow unit sits in another model
+  bin and carries more than its W/L says, so the range fell to 0.6 to 1.16 of I1. Fix: W = 2.75,
+  L = 10, chosen from a sweep of unit geometries at the tt VBP (44 to 48 nA).
+- **Replica settling of 190 to 230 ns after the segmented DAC landed.** A code step moves the cascode
+  sources of every mirror output, and their gates kicked VCN by about 2 mV, which recovered through
+  the weak VCN diode with a 150 ns tail (0.15 LSB of replica current). Fix: VCN's diode at twice the
+  current and a 2.9 pF MIM on VCN: settle_ns 64.6, 44.7 and 77.3 ns at tt, ss_cold and ff_hot.
+- **Masters 17% slower than the replica at ss_cold, so no trim comparison counted.** The W = 1 VGN
+  hold switch pair barely conducted at mid-rail at 1.62 V and -40 C, so the 80 ns refresh of each
+  cycle never brought VGN to the locked code and its injection pumped VGN down. The same switch at
+  ff_hot left CKO 1.6 ns off in both directions. Fix: low-Vt pair, W = 2 (subtract at ss_cold: trim
+  ended, CKO 190.19 and 9.73 ns; at ff_hot 189.86 and 9.98 ns).
+- **The first frame after the trim search off by 1.6 ns** (ripple bench at ff_hot: 191.45 ns in the
+  clean reference frame, 189.3 to 189.8 ns after it). The trim's last step lands at the decision
+  edge in the first frame's period 1, and the R-2R ladder's nanoampere nodes settle over about a
+  microsecond. Fix: frames begin only once the trim has been still for a whole cycle (ripple at
+  ff_hot: shift 0.52 ns).
+- **Three of 16 samples never began a frame** (subtract at tt, 16 samples): their masters ran more
+  than 5% slower than the replica, so no trim comparison fell inside the 420 ns window. The copy of
+  the reference current that feeds the masters' diode came through one W = 1, L = 4 unit and a
+  W = 4, L = 1 PMOS mirror, about 5% sigma together. Fix: two units on VG0 and a PMOS mirror of
+  128 and 256 um2: all 16 samples convert (CKO at 110/100 ns from 9.73 to 10.47 ns).
 
 ## Registers and comparators
 - **240 um2 input pair with a 4 uA tail.** The pair's gate-charge current moved S and pulled V_H
@@ -96,3 +123,9 @@ showed them.
   Fix: one task for each register.
 - **The tracking-step check could not pass a step down.** `code - previous_code` mixed an unsigned
   code with an int and wrapped. Fix: the code is cast to int before the subtraction.
+- **ngspice crashed with two d_cosim instances in one run** (ngspice 45: a segmentation fault at the
+  first time step, after a warning "Duplicate value 1 in cm_irreversible()"), whether the second was
+  a Verilator library or Icarus through ivlng. A bench-side input pattern in its own d_cosim was
+  planned for the whole-macro decks. Fix: the decks use pulse trains that repeat the cases every
+  four frames and an analog frame counter that ends the run, so the controller stays the only
+  d_cosim instance.
