@@ -64,32 +64,34 @@ alone. Release RST_N no sooner than 2.5 us after VDD and EN are up.
 
 ## Results
 
-Schematic view: the core is not drawn yet, so no figure comes from an extracted layout. Every figure
-comes from `signoff sim signoff/kawtimecal.toml BENCH --corner CORNER` on 2026-12-22, on the design
-of the commit that adds this table; the mismatch columns are fixed-seed samples at tt (`--samples
-16` for subtract, `--samples 30` for dac). The same rows are judged again by `signoff run` in CI.
+Schematic view: the core is not drawn yet, so no figure comes from an extracted layout. The figures
+come from `signoff run` as `.ci/run` calls it, on a clean clone of the commit before the one that adds
+this table (the same design), on 2026-12-22; the mismatch column is 16 fixed-seed samples at tt for
+subtract and 30 for dac. The hold error, the trim code and the replica settling are the benches'
+unjudged figures from the same run, except settling, from `signoff sim signoff/kawtimecal.toml dac`
+on the same day.
 
 | figure | tt | ss_cold | ff_hot | mismatch, tt | limit |
 |---|---|---|---|---|---|
-| CKO at 240/50 ns | 189.94 ns | 189.98 ns | 189.91 ns | 189.80 to 190.49 ns | 182.4 to 197.6 ns |
-| CKO at 110/100 ns | 9.98 ns | 9.71 ns | 9.76 ns | 9.73 to 10.47 ns | 8 to 12 ns |
-| CKO at 300/0 ns | 300.18 ns | 300.28 ns | 299.49 ns | 299.90 to 300.62 ns | 288 to 312 ns |
-| lock from reset release | 1.10 cycles | 4.10 cycles | 5.10 cycles | 1.10 to 5.10 cycles | 8 cycles |
+| CKO at 240/50 ns | 189.94 ns | 189.98 ns | 189.91 ns | 189.84 to 190.43 ns | 182.4 to 197.6 ns |
+| CKO at 110/100 ns | 9.97 ns | 9.69 ns | 9.76 ns | 9.89 to 10.40 ns | 8 to 12 ns |
+| CKO at 300/0 ns | 300.10 ns | 300.25 ns | 299.98 ns | | 288 to 312 ns |
+| lock from reset release | 1.10 cycles | 4.10 cycles | 5.10 cycles | | 8 cycles |
 | capacitor swing | | 0.896 V | | | 0.9 V at ss_cold |
-| CKO shift under ripple | 0.19 ns | 1.79 ns | 0.52 ns | | 2 ns |
-| transistor supply current | 105.3 uA | 96.2 uA | 124.7 uA | 103.6 to 113.4 uA | 250 uA with the controller (its share not yet known) |
-| DAC DNL | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.285 LSB worst of 30 | 0.5 LSB |
+| CKO shift under ripple | 0.23 ns | 1.80 ns | 0.62 ns | | 2 ns |
+| transistor supply current | 104.9 uA | 96.2 uA | 124.7 uA | | 250 uA with the controller, whose share is not known yet |
+| DAC DNL | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB worst of 30 | 0.5 LSB |
 | bias loop phase margin (worst loop) | 81.0 deg | 79.7 deg | 82.6 deg | | 55 deg |
-| bias start-up | 1.66 us | 2.08 us | 1.52 us | | 20 us |
+| bias start-up | 1.70 us | 2.16 us | 1.56 us | | 20 us (and under the 2.5 us enable wait) |
 | replica settling after a 64-LSB step | 68.6 ns | 49.7 ns | 81.3 ns | | 80 ns (design review R1) |
-| offset trim code after start-up | 32 | 33 | 32 | 18 to 63 | 0 to 63 |
-| worst hold error at a sample's end | 0.69 mV | 1.02 mV | 0.12 mV | 0.65 to 0.74 mV | 0.5 mV (design review L1) |
+| offset trim code after start-up | 32 | 33 | 32 | | 0 to 63 |
+| worst hold error at a sample's end | 0.69 mV | 1.02 mV | 0.12 mV | | 0.5 mV (design review L1) |
 
-The DAC's 30-sample figure, the phase margin and the start-up were run before the last change to
-kt_mirror's master copy (two units on VG0); the untrimmed A/B spread of T_FS is 1.48 ns sigma over
-64 samples of the core bench (`make mismatch-core`). Misses of design-review targets that no locked
-row holds (replica settling at ff_hot and three crossings, the hold error) are in docs/review.md.
-Each block's shortest bench at the crossings of the ranges is in docs/crossings.md.
+The untrimmed A/B spread of T_FS is 1.48 ns sigma over 64 samples of the core bench
+(`make mismatch-core`, 2026-12-22, before the sample switches became low-Vt). Misses of
+design-review targets that no locked row holds (replica settling at ff_hot and at three crossings,
+the hold error) are in docs/review.md; each block's shortest bench at the crossings of the ranges is
+in docs/crossings.md.
 
 ## Sign-off
 
@@ -108,8 +110,24 @@ shortest bench at the crossings, `make mismatch-core` the untrimmed A/B spread o
 (`.ci/run`) installs the Debian packages it uses, builds the d_cosim library from source and runs
 `make test`.
 
-The whole-macro decks end their run on a frame counter once they have the frames they measure, and
-they are the only d_cosim user: ngspice 45 crashes with two d_cosim instances in one run.
+## Where the time goes
+
+`.ci/run` on a clean clone took 21.7 minutes on 8 cores and 160 core-minutes of CPU (2026-12-22), so
+a 2-core machine needs about 80 minutes. Nearly all of it is the whole-macro transient runs, each a
+little over 10 us of the complete circuit with the controller in d_cosim:
+
+| part | runs | core-minutes |
+|---|---|---|
+| subtract: tt, ss_cold, ff_hot and 16 mismatch samples | 19 | 119.6 |
+| ripple: tt, ss_cold, ff_hot | 3 | 21.5 |
+| dac: three corners and 30 samples | 33 | 14.4 |
+| startup and ota_loop | 6 | 3.6 |
+| the DAC fault (dac at every corner), kt_core, the controller bench, builds | | about 1 |
+
+Each whole-macro run ends on a frame counter once it has the frames it measures, runs with
+`.options klu` (5.7 minutes at tt against 7.6 without, the two run side by side), and saves only the nodes it measures.
+The whole-macro decks are the only d_cosim users: ngspice 45 crashes with two d_cosim instances in
+one run.
 
 ## Documents
 

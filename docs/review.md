@@ -19,16 +19,16 @@ second review of the plan. Figures are schematic.
 | R7 s400 sampled on the edge that resets the replica | CKR starting on the edge ending period 24 | serious | CKR in periods 1 to 4 | subtract bench at ff_hot with bridge delays of 0.05 and 1 ns: open, the second bridge-delay run is not built yet | open: the second bridge-delay run is not built | none |
 | R8 EN and power-up started the search while the bias rose | EN and RST_N rising together | serious | EN low holds the controller in reset; W cycles of wait after EN | ctrl_tb enable-wait checks; `make enable` at ss_cold is open: not built yet | covered in ctrl_tb (enable wait, EN toggled, RST_N in the wait); make enable at ss_cold is not built (signoff/pending, long_runs) | make ctrl_tb, 2026-12-22 |
 | R9 the code could wrap | search result 127 plus one | serious | search stops at its first 10; CODE saturates | ctrl_tb with the needed code below 0 and above 127; the model's bench of the same is open | covered in ctrl_tb (needed code below 0 and above 127, saturation and restart); the model's bench is open | make ctrl_tb, 2026-12-22 |
-| R10 mismatch at the 10 ns row had no margin | 16 samples at tt: about 30% pass | serious | 4 pF registers, 1600 um2 mirror devices, 250 um2 comparator pairs, offset storage | rows cko_10_mismatch and cko_190_mismatch (16 samples); the 300-sample make target and the 16-sample runs at ss_cold and ff_hot are open: later work | covered by the offset trim (L3): 16 samples at tt give 9.73 to 10.47 ns and 189.80 to 190.49 ns; the 300-sample and ss_cold/ff_hot runs are not built (long_runs) | signoff sim subtract --samples 16, tt, 2026-12-22 |
+| R10 mismatch at the 10 ns row had no margin | 16 samples at tt: about 30% pass | serious | 4 pF registers, 1600 um2 mirror devices, 250 um2 comparator pairs, offset storage | rows cko_10_mismatch and cko_190_mismatch (16 samples); the 300-sample make target and the 16-sample runs at ss_cold and ff_hot are open: later work | covered by the offset trim (L3): 16 samples at tt give 9.89 to 10.40 ns and 189.84 to 190.43 ns; the 300-sample and ss_cold/ff_hot runs are not built (long_runs) | signoff run in .ci/run, clean clone, 2026-12-22 |
 | R11 the controller's current was left out of the 250 uA | tt, locked and converting | serious | transistor parts capped at 180 uA; the controller's figure from the flow's power report | subtract `idd_ua` at tt; each block's share and the flow's power figure are open: the flow is not built yet | open: the flow's power report is not built, so no idd_ua is printed (signoff/pending); transistor part 105.3 uA at tt | signoff sim subtract, tt, 2026-12-22 |
-| R12 DAC DNL over 30 samples had too little margin | 30 seeds at tt with 1.5% binary units | serious | units of at most 1.23% (binary) or 2.2% (segmented) | row dac_dnl_mismatch (30 samples); the 300-sample make target is open: later work | covered: worst 0.285 LSB in 30 samples (segmented units, L7); the 300-sample run is not built | signoff sim dac --samples 30, tt, 2026-12-22 |
+| R12 DAC DNL over 30 samples had too little margin | 30 seeds at tt with 1.5% binary units | serious | units of at most 1.23% (binary) or 2.2% (segmented) | row dac_dnl_mismatch (30 samples); the 300-sample make target is open: later work | covered: worst 0.308 LSB in 30 samples (segmented units, L7); the 300-sample run is not built | signoff run in .ci/run, clean clone, 2026-12-22 |
 | L1 hold capacitors not charged to V_T within a sample phase | ff_hot: VTS collapsed to 0.43 V, lock in 16 cycles | serious | threshold driver with a 10 pF reservoir; low-Vt sample switches; sample phases whenever EN is high | subtract `hold_error_mv` (worst at the end of every sample phase after the reset release) and `lock_cycles` at tt, ss_cold, ff_hot | covered for lock (1.10, 4.10, 5.10 cycles); the hold error reads 0.69 mV at tt and 1.02 mV at ss_cold against 0.5 mV, listed as a miss (switch injection left on the hold at the end of the phase) | signoff sim subtract, tt, ss_cold, ff_hot, 2026-12-22 |
 | L2 a failed search is never repaired | ff_hot: tracking walked 20 LSB one a cycle | serious | twelve same-side results or saturation restart the search | benches/ctrl_tb.sv: first trial forced wrong, restart on the twelfth late result; out-of-range codes restart at saturation | covered | make ctrl_tb, 2026-12-22 |
-| L3 A/B mismatch ten times the budget; offset storage cannot work | 16 samples at tt: sigma 5.8 ns | serious | 6-bit offset trim of register B's current (R-2R ladder on VGN), larger mirrors and comparator loads | rows cko_10_mismatch and cko_190_mismatch (16 samples); `make mismatch-core` prints the untrimmed sigma (1.48 ns over 64 samples); subtract prints trim_code and cko_zero_ns | see the rows' state in signoff/pending | signoff sim subtract --samples 16, tt, 2026-12-22 |
+| L3 A/B mismatch ten times the budget; offset storage cannot work | 16 samples at tt: sigma 5.8 ns | serious | 6-bit offset trim of register B's current (R-2R ladder on VGN), larger mirrors and comparator loads | rows cko_10_mismatch and cko_190_mismatch (16 samples); `make mismatch-core` prints the untrimmed sigma (1.48 ns over 64 samples); subtract prints trim_code and cko_zero_ns | covered: all 16 samples meet both rows (9.89 to 10.40 ns and 189.84 to 190.43 ns); trim codes 18 to 63 in a run of the same day, so one sample reached the end of the trim range | signoff run in .ci/run, clean clone, 2026-12-22 |
 | L4 swing misses at ss_cold; 19-diode tap undefined | ss_cold: 0.9015 V | serious | f = 1/2 from two equal low-Vt PMOS diodes | row swing at ss_cold; startup bench with well diodes on every PMOS well | covered: swing 0.8966 V at ss_cold, start-up 2.08 us | signoff sim subtract and startup, ss_cold, 2026-12-22 |
 | L5 a locked loop on the window edge leaves no frame to measure | tt sample 4: "no clean frame" | serious | frames after lock are measured whatever the code does; code steps counted and printed | tests/measure_test.tcl (a frame with a code step is measured); every sample of the 16-sample run gives a figure | covered | tclsh tests/measure_test.tcl; signoff sim subtract --samples 16, 2026-12-22 |
-| L6 the ripple bench never produced a figure | ripple began at the end of the reference frame | serious | the ripple starts 10 ns into the frame after the first locked frame, from a frame counter sampled at the frame boundary | row ripple at tt, ss_cold, ff_hot | covered: figures at every corner (see the ripple row in signoff/pending for its state) | signoff sim ripple, 2026-12-22 |
-| L7 DAC misses DNL under mismatch | 30 samples at tt: worst 0.770 LSB | serious | three thermometer MSBs and four binary bits, 27.5 um2 units | row dac_dnl_mismatch (30 samples) | covered: worst 0.285 LSB | signoff sim dac --samples 30, tt, 2026-12-22 |
+| L6 the ripple bench never produced a figure | ripple began at the end of the reference frame | serious | the ripple starts 10 ns into the frame after the first locked frame, from a frame counter sampled at the frame boundary | row ripple at tt, ss_cold, ff_hot | covered: 0.23, 1.80 and 0.62 ns at tt, ss_cold and ff_hot | signoff sim ripple, 2026-12-22 |
+| L7 DAC misses DNL under mismatch | 30 samples at tt: worst 0.770 LSB | serious | three thermometer MSBs and four binary bits, 27.5 um2 units | row dac_dnl_mismatch (30 samples) | covered: worst 0.308 LSB | signoff run in .ci/run, clean clone, 2026-12-22 |
 | L8 run cost does not fit a small CI machine | 50 minutes on 8 cores | serious | shorter enable wait (5 cycles), runs that end on a frame counter, README table of CI time | README "Where the time goes" | covered by the README's measured table | .ci/run on a clean clone, 2026-12-22 |
 | M1 the trim could never finish | ss_cold: masters beyond the replica's window | serious | masters' window holds T_FS to 420 ns; LOCK on the code search; frames once the trim has ended and been still for a cycle | subtract at ss_cold: trim ends and frames begin; ctrl_tb trim cases with silent masters | covered | signoff sim subtract, ss_cold, 2026-12-22; make ctrl_tb |
 | M2 the threshold driver was sized for one hold node | three hold nodes sampling together | serious | driver and reservoir sized for all three; sample phases run during the wait | subtract `hold_error_mv` | open: 1.02 mV at ss_cold against 0.5 mV (see L1) | signoff sim subtract, ss_cold, 2026-12-22 |
