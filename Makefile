@@ -71,3 +71,20 @@ crossings:
 	mkdir -p build
 	signoff sim benches/crossings.toml dac ota_loop startup core --corner $(CROSSINGS) -j 2 \
 		--out build/signoff/crossings | tee build/crossings.log
+
+# recorded long runs, outside CI (docs/long-runs.md); JOBS caps the cores they take
+JOBS ?= 3
+.PHONY: mismatch-64 mismatch-corners
+# 64 fixed-seed samples of the whole macro at tt, about 7 core-minutes each
+mismatch-64: cosim
+	mkdir -p build
+	signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 64 -j $(JOBS) \
+		--out build/signoff/mismatch-64 > build/mismatch-64.log 2>&1; status=$$?; \
+		cat build/mismatch-64.log build/signoff/mismatch-64/spec/table.md; exit $$status
+
+# 16 fixed-seed samples at ss_cold and at ff_hot
+mismatch-corners: cosim
+	mkdir -p build
+	signoff sim signoff/kawtimecal.toml subtract --corner ss_cold,ff_hot --samples 16 -j $(JOBS) \
+		--out build/signoff/mismatch-corners > build/mismatch-corners.log 2>&1; status=$$?; \
+		cat build/mismatch-corners.log build/signoff/mismatch-corners/spec/table.md; exit $$status
