@@ -88,3 +88,22 @@ mismatch-corners: cosim
 	signoff sim signoff/kawtimecal.toml subtract --corner ss_cold,ff_hot --samples 16 -j $(JOBS) \
 		--out build/signoff/mismatch-corners > build/mismatch-corners.log 2>&1; status=$$?; \
 		cat build/mismatch-corners.log build/signoff/mismatch-corners/spec/table.md; exit $$status
+
+# design-review R7: subtract at ff_hot with the logic's input bridges at 0.05 ns (the product) and at
+# 1 ns (tests/cases/bridge_delay_1ns.patch on a copy of the project's files); the same search
+# (code and trim a cycle) and lock_cycles in both runs (docs/long-runs.md)
+BRIDGE := build/bridge-delay
+.PHONY: bridge-delay
+bridge-delay: cosim
+	rm -rf $(BRIDGE) && mkdir -p $(BRIDGE)/copy/build
+	git ls-files -z | xargs -0 cp --parents -t $(BRIDGE)/copy
+	cp -r $(COSIM) $(BRIDGE)/copy/build/
+	if [ -d build/layout ]; then cp -r build/layout $(BRIDGE)/copy/build/; fi
+	cd $(BRIDGE)/copy && patch -s -p1 < $(CURDIR)/tests/cases/bridge_delay_1ns.patch
+	signoff sim signoff/kawtimecal.toml subtract --corner ff_hot --samples 0 \
+		--out $(BRIDGE)/fast > $(BRIDGE)/fast.log 2>&1 & fast=$$!; \
+	(cd $(BRIDGE)/copy && signoff sim signoff/kawtimecal.toml subtract --corner ff_hot --samples 0 \
+		--out build/signoff/slow) > $(BRIDGE)/slow.log 2>&1; slow=$$?; wait $$fast; \
+	test $$? -eq 0 -a $$slow -eq 0
+	tclsh benches/bridge_compare.tcl $(BRIDGE)/fast/spec/subtract/ff_hot/subtract.dat \
+		$(BRIDGE)/copy/build/signoff/slow/spec/subtract/ff_hot/subtract.dat | tee $(BRIDGE)/compare.log

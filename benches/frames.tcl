@@ -172,3 +172,37 @@ proc frames::hold_error {data sample holds reference vdd from} {
     }
     return [wave::largest $errors]
 }
+
+# the code and trim words in the middle of every pulse of phase that starts at or after from:
+# a list of {code trim} pairs, one a cycle
+proc frames::trace {data phase codes trims vdd from} {
+    set t [wave::column $data time]
+    set half {}
+    foreach x [wave::column $data $vdd] {
+        lappend half [expr {0.5 * $x}]
+    }
+    set v [wave::column $data $phase]
+    set rises [wave::between [wave::crossings $t $v $half rise] $from [lindex $t end]]
+    set falls [wave::crossings $t $v $half fall]
+    set code_columns {}
+    foreach pin $codes {
+        lappend code_columns [wave::column $data $pin]
+    }
+    set trim_columns {}
+    foreach pin $trims {
+        lappend trim_columns [wave::column $data $pin]
+    }
+    set found {}
+    foreach rise $rises {
+        set fall [lindex [wave::between $falls $rise [lindex $t end]] 0]
+        if {$fall eq ""} {
+            break
+        }
+        set x [expr {0.5 * ($rise + $fall)}]
+        lappend found [list [frames::word $t $code_columns $half $x] [frames::word $t $trim_columns $half $x]]
+    }
+    if {[llength $found] == 0} {
+        error "no whole pulse of $phase after $from"
+    }
+    return $found
+}

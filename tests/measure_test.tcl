@@ -293,5 +293,68 @@ check "ripple fails with fewer than four rippled frames" {
     catch {exec tclsh $ripple_post [file join $scratch ripple.dat]}
 } 1
 
+# trace: code and trim words in the middle of every pulse of a phase; codes change between pulses
+proc trace_case {} {
+    set phase {0.0 0.0}
+    foreach x {0.5e-6 1.5e-6 2.5e-6} {
+        set phase [concat $phase [pulse $x 0.2e-6]]
+    }
+    # code 1, 2, 3 and trim 0, 1, 0 in the three pulses; each bit changes at 1 and 2 us
+    set traces [dict create vdd {0.0 1.8 3e-6 1.8} phase $phase \
+        c0 {0.0 1.8 0.999e-6 1.8 1.001e-6 0.0 1.999e-6 0.0 2.001e-6 1.8} \
+        c1 {0.0 0.0 0.999e-6 0.0 1.001e-6 1.8} \
+        t0 {0.0 0.0 0.999e-6 0.0 1.001e-6 1.8 1.999e-6 1.8 2.001e-6 0.0}]
+    return [sample $traces]
+}
+set traced [trace_case]
+check "trace, every pulse" {frames::trace $traced phase {c0 c1} {t0} vdd 0.0} {{1 0} {2 1} {3 0}}
+check "trace, bits in the other order" {frames::trace $traced phase {c1 c0} {t0} vdd 0.0} {{2 0} {1 1} {3 0}}
+check "trace, only pulses after a time" {frames::trace $traced phase {c0 c1} {t0} vdd 1.0e-6} {{2 1} {3 0}}
+fails "trace, no pulse after the time" {frames::trace $traced phase {c0 c1} {t0} vdd 2.9e-6} "no whole pulse*"
+fails "trace, missing code column" {frames::trace $traced phase {c0 c2} {t0} vdd 0.0} "*no column c2"
+
+# the bridge comparison: the same run twice is the same search; a changed code is found
+proc bridge_run {path changed} {
+    # reset released at 0.2 us, LOCK at 1.2 us, a 100 ns replica phase every 500 ns from 0.3 us,
+    # code 0 throughout, or code 8 from 3.0 us (phase 6, counting from 0 at the release)
+    set prer {0.0 0.0}
+    for {set k 0} {$k < 12} {incr k} {
+        set prer [concat $prer [pulse [expr {0.3e-6 + $k * 500e-9}] 100e-9]]
+    }
+    set traces [dict create vdd_pin {0.0 1.8 6.2e-6 1.8} rst_n_pin {0.0 0.0 0.1995e-6 0.0 0.2005e-6 1.8} \
+        lock_pin {0.0 0.0 1.1995e-6 0.0 1.2005e-6 1.8} prer $prer]
+    set data [sample $traces]
+    set t [dict get $data time]
+    foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin \
+            trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin} {
+        dict set data $pin [lrepeat [llength $t] 0.0]
+    }
+    if {$changed} {
+        dict set data code3_pin [lmap x $t {expr {$x > 3.0e-6 ? 1.8 : 0.0}}]
+    }
+    write_dat $path $data
+}
+set compare [file join $here .. benches bridge_compare.tcl]
+set scratch_b [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] kt_bridge_[pid]]
+file mkdir $scratch_b
+bridge_run [file join $scratch_b a.dat] 0
+bridge_run [file join $scratch_b b.dat] 1
+check "bridge comparison, the same run twice" {
+    regexp {same_search = ([01])} [exec tclsh $compare [file join $scratch_b a.dat] [file join $scratch_b a.dat]] -> same
+    set same
+} 1
+check "bridge comparison, a changed code" {
+    regexp {first_difference_cycle = (-?[0-9]+)} [exec tclsh $compare [file join $scratch_b a.dat] [file join $scratch_b b.dat]] -> first
+    set first
+} 6
+check "bridge comparison, a changed code in the other order" {
+    regexp {same_search = ([01])} [exec tclsh $compare [file join $scratch_b b.dat] [file join $scratch_b a.dat]] -> same
+    set same
+} 0
+check "bridge comparison fails on a missing run" {
+    catch {exec tclsh $compare [file join $scratch_b a.dat] [file join $scratch_b none.dat]}
+} 1
+file delete -force $scratch_b
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
