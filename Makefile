@@ -70,7 +70,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,sf_lv,sf_hv,fs_lv,fs_hv,ff_rc_high,ss_rc_low
 crossings:
 	mkdir -p build
 	signoff sim benches/crossings.toml dac ota_loop startup core --corner $(CROSSINGS) -j 2 \
-		--out build/signoff/crossings | tee build/crossings.log
+		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # recorded long runs, outside CI (docs/long-runs.md); JOBS caps the cores they take
 JOBS ?= 3
@@ -106,4 +106,18 @@ bridge-delay: cosim
 		--out build/signoff/slow) > $(BRIDGE)/slow.log 2>&1; slow=$$?; wait $$fast; \
 	test $$? -eq 0 -a $$slow -eq 0
 	tclsh benches/bridge_compare.tcl $(BRIDGE)/fast/spec/subtract/ff_hot/subtract.dat \
-		$(BRIDGE)/copy/build/signoff/slow/spec/subtract/ff_hot/subtract.dat | tee $(BRIDGE)/compare.log
+		$(BRIDGE)/copy/build/signoff/slow/spec/subtract/ff_hot/subtract.dat > $(BRIDGE)/compare.log; \
+		status=$$?; cat $(BRIDGE)/compare.log; exit $$status
+
+# design-review R8: VDD ramp, EN and RST_N together, EN toggled after lock, at ss_cold
+.PHONY: enable sweep
+enable: cosim
+	mkdir -p build
+	signoff sim benches/long.toml enable --corner ss_cold --out build/signoff/enable > build/enable.log 2>&1; \
+		status=$$?; cat build/enable.log; exit $$status
+
+# CKO against tCKA - tCKB over 0 to 300 ns at tt, thirteen cases after lock
+sweep: cosim
+	mkdir -p build
+	signoff sim benches/long.toml sweep --corner tt --out build/signoff/sweep > build/sweep.log 2>&1; \
+		status=$$?; cat build/sweep.log; exit $$status

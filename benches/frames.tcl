@@ -206,3 +206,27 @@ proc frames::trace {data phase codes trims vdd from} {
     }
     return $found
 }
+
+# cycles of 500 ns from every rise of enable to the first LOCK rise after it, one a rise; LOCK must
+# rise before the next rise of enable
+proc frames::relocks {data enable lock vdd} {
+    set t [wave::column $data time]
+    set half {}
+    foreach x [wave::column $data $vdd] {
+        lappend half [expr {0.5 * $x}]
+    }
+    set starts [wave::crossings $t [wave::column $data $enable] $half rise]
+    if {[llength $starts] == 0} {
+        error "$enable never rises"
+    }
+    set rises [wave::crossings $t [wave::column $data $lock] $half rise]
+    set found {}
+    foreach start $starts next [concat [lrange $starts 1 end] [list [lindex $t end]]] {
+        set locked [lindex [wave::between $rises $start $next] 0]
+        if {$locked eq ""} {
+            error [format "LOCK never rises after the rise of $enable at %.3f us" [expr {$start * 1e6}]]
+        }
+        lappend found [expr {($locked - $start) / 500e-9}]
+    }
+    return $found
+}

@@ -356,5 +356,116 @@ check "bridge comparison fails on a missing run" {
 } 1
 file delete -force $scratch_b
 
+# relocks: cycles from each EN rise to the next LOCK rise; the enable figures from a whole run
+proc enable_run {widths {second_lock 1}} {
+    set arm {0.0 0.0}
+    set cka {0.0 0.0}
+    set ckb {0.0 0.0}
+    set cko {0.0 0.0}
+    foreach start {2e-6 3e-6 4e-6 8e-6 9e-6 10e-6} w $widths {
+        set arm [concat $arm [pulse [expr {$start + 80e-9}] 340e-9]]
+        set cka [concat $cka [pulse [expr {$start + 100e-9}] 240e-9]]
+        set ckb [concat $ckb [pulse [expr {$start + 100e-9}] 50e-9]]
+        set cko [concat $cko [pulse [expr {$start + 500e-9}] $w]]
+    }
+    set lock {0.0 0.0 1.1995e-6 0.0 1.2005e-6 1.8 5.4995e-6 1.8 5.5005e-6 0.0}
+    if {$second_lock} {
+        lappend lock 7.6995e-6 0.0 7.7005e-6 1.8
+    }
+    set data [sample [dict create vdd_pin {0.0 1.8 11e-6 1.8} arm_pin $arm lock_pin $lock \
+        en_pin {0.0 0.0 0.1995e-6 0.0 0.2005e-6 1.8 5.4995e-6 1.8 5.5005e-6 0.0 6.1995e-6 0.0 6.2005e-6 1.8} \
+        rst_n_pin {0.0 0.0 0.1995e-6 0.0 0.2005e-6 1.8} cka_pin $cka ckb_pin $ckb cko_pin $cko \
+        vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
+    foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin \
+            trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin} {
+        dict set data $pin [lrepeat [llength [dict get $data time]] 0.0]
+    }
+    return $data
+}
+set relocked [frames::relocks [enable_run {190e-9 190e-9 190e-9 190e-9 190e-9 190e-9}] en_pin lock_pin vdd_pin]
+check "relocks, one a rise of EN" {llength $relocked} 2
+check "relocks, first enable" {lindex $relocked 0} 2.0 1e-9
+check "relocks, second enable" {lindex $relocked 1} 3.0 1e-9
+fails "relocks, LOCK never rises after the second enable" {
+    frames::relocks [enable_run {190e-9 190e-9 190e-9 190e-9 190e-9 190e-9} 0] en_pin lock_pin vdd_pin
+} "LOCK never rises after the rise of en_pin at 6.200 us"
+set enable_post [file join $here .. benches enable_post.tcl]
+set scratch_e [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] kt_enable_[pid]]
+file mkdir $scratch_e
+foreach {label widths outside farthest} {
+    "all within"               {190e-9 191e-9 189e-9 190e-9 192e-9 190e-9} 0 192.0
+    "one high, after relock"   {190e-9 191e-9 189e-9 198e-9 192e-9 190e-9} 1 198.0
+    "one low, first"           {182e-9 191e-9 189e-9 190e-9 192e-9 190e-9} 1 182.0
+} {
+    write_dat [file join $scratch_e enable.dat] [enable_run $widths]
+    check "enable, frames outside the limits, $label" {
+        regexp {frames_outside_limits = ([0-9]+)} [exec tclsh $enable_post [file join $scratch_e enable.dat]] -> n
+        set n
+    } $outside
+    check "enable, farthest CKO, $label" {
+        regexp {cko_farthest_ns = ([0-9.]+)} [exec tclsh $enable_post [file join $scratch_e enable.dat]] -> w
+        set w
+    } $farthest 1e-3
+}
+check "enable, lock after the power-up enable" {
+    regexp {lock_cycles_power_up = ([0-9.]+)} [exec tclsh $enable_post [file join $scratch_e enable.dat]] -> c
+    set c
+} 2.0 1e-3
+check "enable fails on a missing waveform" {
+    catch {exec tclsh $enable_post [file join $scratch_e none.dat]}
+} 1
+check "enable fails on a garbled waveform" {
+    catch {exec tclsh $enable_post [file join $cases garbled_number.dat]}
+} 1
+file delete -force $scratch_e
+
+# the sweep: thirteen cases; CKO = gain (tCKA - tCKB) with the given gain, so the worst error is
+# at 300 ns, with its sign
+proc sweep_run {gain {offset 0.0}} {
+    set arm {0.0 0.0}
+    set cka {0.0 0.0}
+    set ckb {0.0 0.0}
+    set cko {0.0 0.0}
+    for {set k 0} {$k <= 12} {incr k} {
+        set start [expr {(2 + $k) * 1e-6}]
+        set wa [expr {(150 + 12.5 * $k) * 1e-9}]
+        set wb [expr {(150 - 12.5 * $k) * 1e-9}]
+        set arm [concat $arm [pulse [expr {$start + 80e-9}] 340e-9]]
+        set cka [concat $cka [pulse [expr {$start + 100e-9}] $wa]]
+        if {$k < 12} {
+            set ckb [concat $ckb [pulse [expr {$start + 100e-9}] $wb]]
+        }
+        if {$k > 0 || $offset > 0} {
+            set cko [concat $cko [pulse [expr {$start + 500e-9}] [expr {$gain * ($wa - $wb) + $offset}]]]
+        }
+    }
+    set data [sample [dict create vdd_pin {0.0 1.8 16e-6 1.8} arm_pin $arm lock_pin {0.0 0.0 1.0e-6 0.0 1.001e-6 1.8} \
+        cka_pin $cka ckb_pin $ckb cko_pin $cko vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
+    foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} {
+        dict set data $pin [lrepeat [llength [dict get $data time]] 0.0]
+    }
+    return $data
+}
+set sweep_post [file join $here .. benches sweep_post.tcl]
+set scratch_s [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] kt_sweep_[pid]]
+file mkdir $scratch_s
+foreach {label gain worst} {"gain above one" 1.01 3.0 "gain below one" 0.99 -3.0} {
+    write_dat [file join $scratch_s sweep.dat] [sweep_run $gain]
+    set out [exec tclsh $sweep_post [file join $scratch_s sweep.dat]]
+    check "sweep, worst error with its sign, $label" {regexp {cko_error_worst_ns = (-?[0-9.]+)} $out -> e; set e} $worst 1e-3
+    check "sweep, gain, $label" {regexp {gain = ([0-9.]+)} $out -> g; set g} $gain 1e-4
+    check "sweep, offset, $label" {regexp {offset_ns = (-?[0-9.]+)} $out -> o; set o} 0.0 1e-3
+}
+write_dat [file join $scratch_s sweep.dat] [sweep_run 1.0 2e-9]
+set out [exec tclsh $sweep_post [file join $scratch_s sweep.dat]]
+check "sweep, offset of 2 ns" {regexp {offset_ns = (-?[0-9.]+)} $out -> o; set o} 2.0 1e-3
+check "sweep, worst error of an offset" {regexp {cko_error_worst_ns = (-?[0-9.]+)} $out -> e; set e} 2.0 1e-3
+set partial [sweep_run 1.0]
+dict set partial lock_pin [lmap x [dict get $partial time] {expr {$x > 9e-6 ? 1.8 : 0.0}}]
+write_dat [file join $scratch_s sweep.dat] $partial
+check "sweep fails when a case has no locked frame" {catch {exec tclsh $sweep_post [file join $scratch_s sweep.dat]}} 1
+check "sweep fails on a missing waveform" {catch {exec tclsh $sweep_post [file join $scratch_s none.dat]}} 1
+file delete -force $scratch_s
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
