@@ -24,7 +24,7 @@ if {[catch {
         error "EN rises [llength $relocks] times, twice expected"
     }
     set en_rises [wave::crossings $t [wave::column $data en_pin] \
-        [lmap x [wave::column $data vdd_pin] {expr {0.5 * $x}}] rise]
+        [lrepeat [llength $t] [expr {0.5 * [lindex [wave::column $data vdd_pin] end]}]] rise]
     set locked {}
     set outside 0
     set worst 0.0

@@ -208,13 +208,11 @@ proc frames::trace {data phase codes trims vdd from} {
 }
 
 # cycles of 500 ns from every rise of enable to the first LOCK rise after it, one a rise; LOCK must
-# rise before the next rise of enable
+# rise before the next rise of enable. The threshold is half the supply's last value, since the
+# supply may ramp from zero, where half its own value would see noise on a low pin as a rise
 proc frames::relocks {data enable lock vdd} {
     set t [wave::column $data time]
-    set half {}
-    foreach x [wave::column $data $vdd] {
-        lappend half [expr {0.5 * $x}]
-    }
+    set half [lrepeat [llength $t] [expr {0.5 * [lindex [wave::column $data $vdd] end]}]]
     set starts [wave::crossings $t [wave::column $data $enable] $half rise]
     if {[llength $starts] == 0} {
         error "$enable never rises"

@@ -357,7 +357,7 @@ check "bridge comparison fails on a missing run" {
 file delete -force $scratch_b
 
 # relocks: cycles from each EN rise to the next LOCK rise; the enable figures from a whole run
-proc enable_run {widths {second_lock 1}} {
+proc enable_run {widths {second_lock 1} {ramp 0}} {
     set arm {0.0 0.0}
     set cka {0.0 0.0}
     set ckb {0.0 0.0}
@@ -372,8 +372,13 @@ proc enable_run {widths {second_lock 1}} {
     if {$second_lock} {
         lappend lock 7.6995e-6 0.0 7.7005e-6 1.8
     }
-    set data [sample [dict create vdd_pin {0.0 1.8 11e-6 1.8} arm_pin $arm lock_pin $lock \
-        en_pin {0.0 0.0 0.1995e-6 0.0 0.2005e-6 1.8 5.4995e-6 1.8 5.5005e-6 0.0 6.1995e-6 0.0 6.2005e-6 1.8} \
+    set vdd {0.0 1.8 11e-6 1.8}
+    set en {0.0 0.0 0.1995e-6 0.0 0.2005e-6 1.8 5.4995e-6 1.8 5.5005e-6 0.0 6.1995e-6 0.0 6.2005e-6 1.8}
+    if {$ramp} {
+        set vdd {0.0 1e-6 0.1e-6 1.8 11e-6 1.8}
+        set en [concat {0.0 0.0 1e-9 0.0108 0.1e-6 0.0} [lrange $en 2 end]]
+    }
+    set data [sample [dict create vdd_pin $vdd arm_pin $arm lock_pin $lock en_pin $en \
         rst_n_pin {0.0 0.0 0.1995e-6 0.0 0.2005e-6 1.8} cka_pin $cka ckb_pin $ckb cko_pin $cko \
         vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
     foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin \
@@ -386,6 +391,11 @@ set relocked [frames::relocks [enable_run {190e-9 190e-9 190e-9 190e-9 190e-9 19
 check "relocks, one a rise of EN" {llength $relocked} 2
 check "relocks, first enable" {lindex $relocked 0} 2.0 1e-9
 check "relocks, second enable" {lindex $relocked 1} 3.0 1e-9
+# the supply ramps from 1 uV over 0.1 us and EN leaks to 60% of it early on, above half of it
+set ramped [enable_run {190e-9 190e-9 190e-9 190e-9 190e-9 190e-9} 1 1]
+check "relocks, supply ramping from zero with EN leaking above half of it" {
+    llength [frames::relocks $ramped en_pin lock_pin vdd_pin]
+} 2
 fails "relocks, LOCK never rises after the second enable" {
     frames::relocks [enable_run {190e-9 190e-9 190e-9 190e-9 190e-9 190e-9} 0] en_pin lock_pin vdd_pin
 } "LOCK never rises after the rise of en_pin at 6.200 us"

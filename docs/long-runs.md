@@ -1,0 +1,46 @@
+# Recorded long runs
+
+Runs too long for CI, started by make targets and recorded here with the commit that made them,
+failures too. Each names its command, corner, date and commit; "schematic" means the core was
+simulated from cells/kt_core.spice, "extracted" from its drawn layout.
+
+## make bridge-delay (design-review R7)
+
+subtract at ff_hot twice: the product's input bridges (0.05 ns) and a copy of the project with
+tests/cases/bridge_delay_1ns.patch (1 ns); benches/bridge_compare.tcl compares the code and trim
+words of every replica cycle from the reset release, and lock_cycles.
+
+Run 2026-12-22, commit f294ea1, schematic core:
+
+| bridges | code/trim a cycle from the reset release (17 cycles) | lock_cycles | CKO 240/50 | CKO 110/100 |
+|---|---|---|---|---|
+| 0.05 ns | 64/32 32/48 48/40 40/36 44/34 44/33 44/32, then 44/32 | 5.1015 | 189.91 ns | 9.76 ns |
+| 1 ns | the same, cycle by cycle | 5.1034 | 190.15 ns | 9.95 ns |
+
+same_search = 1: the search reads the same phase bits with either delay. The 0.002-cycle
+difference in lock_cycles is the 1 ns bridge delay on the LOCK path itself. CKO moves by 0.24 ns
+and 0.19 ns, within both rows; the input bridge also delays the controller's view of TROA and
+TROB, which is not part of the design-review test and is not analysed further here.
+
+## make enable (design-review R8)
+
+benches/enable.sp at ss_cold: VDD from 0 to 1.62 V over 1 us; EN and RST_N rise together at 1 us;
+inputs 240/50 ns every frame; EN falls 14 us later and rises again 1 us after that, RST_N staying
+high. The design review asks for lock within W + 8 = 13 cycles of each EN rise and no frame with
+LOCK high and CKO outside 182.4 to 197.6 ns.
+
+Run 2026-12-22, deck at commit 37afd6f, schematic core. The post script of that commit read a rise
+of EN at 0 us from the ramp's first picosecond (half of a near-zero supply) and failed; the
+figures below are from benches/enable_post.tcl as mended in the next commit (its threshold is half
+the supply's final value, with a test of the case), run on that run's waveform.
+
+| figure | value |
+|---|---|
+| lock_cycles_power_up (from the EN rise at 1 us) | 9.10 |
+| lock_cycles_enable (from the second EN rise) | 9.10 |
+| locked frames | 9 (4 after the first EN rise, 5 after the second) |
+| frames_outside_limits | 0 |
+| cko_farthest_ns | 190.68 (the first locked frame; then 190.26 to 189.98) |
+
+Met: 9.1 cycles against 13 after each enable, every locked frame within the row's limits. Both
+runs end at code 88 and trim 33.
