@@ -44,3 +44,31 @@ the supply's final value, with a test of the case), run on that run's waveform.
 
 Met: 9.1 cycles against 13 after each enable, every locked frame within the row's limits. Both
 runs end at code 88 and trim 33.
+
+## make sweep
+
+benches/sweep.sp at tt: thirteen cases after lock, tCKA = 150 + 12.5k ns and tCKB = 150 - 12.5k ns
+(k = 0 to 12), so tCKA - tCKB runs from 0 to 300 ns in 25 ns steps with both registers in use;
+benches/sweep_post.tcl takes one locked frame a case and fits a line.
+
+Run 2026-12-22, commit 945c10f, schematic core: cko_error_worst_ns = +0.176 (at 300 ns),
+gain = 1.0002, offset_ns = -0.057. Every case, from the run's post.log:
+
+| tCKA - tCKB (ns) | CKO (ns) | error (ns) |
+|---|---|---|
+| 0.00 | 0.000 | -0.000 |
+| 25.00 | 24.938 | -0.062 |
+| 50.00 | 49.966 | -0.034 |
+| 75.00 | 74.991 | -0.009 |
+| 100.00 | 99.951 | -0.049 |
+| 125.00 | 124.906 | -0.094 |
+| 150.00 | 149.995 | -0.005 |
+| 175.00 | 175.004 | +0.004 |
+| 200.00 | 199.983 | -0.017 |
+| 225.00 | 224.869 | -0.131 |
+| 250.00 | 249.865 | -0.135 |
+| 275.00 | 275.049 | +0.049 |
+| 300.00 | 300.176 | +0.176 |
+
+The code stepped once in the 0 ns case's frame and four times in the 175 ns case's; both are
+measured as they are (docs/review.md, L5).
