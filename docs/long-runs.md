@@ -70,5 +70,5 @@ gain = 1.0002, offset_ns = -0.057. Every case, from the run's post.log:
 | 275.00 | 275.049 | +0.049 |
 | 300.00 | 300.176 | +0.176 |
 
-The code stepped once in the 0 ns case's frame and four times in the 175 ns case's; both are
-measured as they are (docs/review.md, L5).
+Code pins switched once inside the 0 ns case's frame and four times inside the 175 ns case's
+(tracking steps, counted as pin edges); both frames are measured as they are (docs/review.md, L5).
