@@ -4,20 +4,12 @@
 
 source [file join [file dirname [info script]] frames.tcl]
 
-set roles [dict create vdd vdd_pin arm arm_pin lock lock_pin cka cka_pin ckb ckb_pin cko cko_pin \
-    code {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} \
-    trim {trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin} \
-    registers {vc_a vc_b vc_r}]
+set roles [frames::pin_roles 1]
 set low 182.4e-9
 set high 197.6e-9
 
 if {[catch {
-    if {$argc > 0} {
-        set path [lindex $argv 0]
-    } else {
-        set path [file join $env(SIGNOFF_DIR) enable.dat]
-    }
-    set data [wave::read $path]
+    set data [frames::waveform $argv enable.dat]
     set t [wave::column $data time]
     set relocks [frames::relocks $data en_pin lock_pin vdd_pin]
     if {[llength $relocks] != 2} {

@@ -9,6 +9,27 @@ namespace eval frames {
     variable arm_delay 80e-9
 }
 
+# the whole-macro decks' column names: pins, code and trim words (least significant first) and
+# the registers' capacitors; with_trim 0 leaves the trim word out, for decks that do not write it
+proc frames::pin_roles {{with_trim 1}} {
+    set roles [dict create vdd vdd_pin arm arm_pin lock lock_pin cka cka_pin ckb ckb_pin cko cko_pin \
+        code {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} \
+        registers {vc_a vc_b vc_r}]
+    if {$with_trim} {
+        dict set roles trim {trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin}
+    }
+    return $roles
+}
+
+# a post script's waveform: its first argument, else name in the run's folder $SIGNOFF_DIR
+proc frames::waveform {argv name} {
+    global env
+    if {[llength $argv] > 0} {
+        return [wave::read [lindex $argv 0]]
+    }
+    return [wave::read [file join $env(SIGNOFF_DIR) $name]]
+}
+
 # roles: vdd arm lock cka ckb cko code (list of pin columns) registers (list of capacitor columns),
 # and optionally trim (list of pin columns)
 proc frames::analyse {data roles} {

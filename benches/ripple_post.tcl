@@ -5,17 +5,10 @@
 
 source [file join [file dirname [info script]] frames.tcl]
 
-set roles [dict create vdd vdd_pin arm arm_pin lock lock_pin cka cka_pin ckb ckb_pin cko cko_pin \
-    code {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} \
-    registers {vc_a vc_b vc_r}]
+set roles [frames::pin_roles 0]
 
 if {[catch {
-    if {$argc > 0} {
-        set path [lindex $argv 0]
-    } else {
-        set path [file join $env(SIGNOFF_DIR) ripple.dat]
-    }
-    set data [wave::read $path]
+    set data [frames::waveform $argv ripple.dat]
     set t [wave::column $data time]
     set ripple [wave::column $data ripple]
     set quiet {}

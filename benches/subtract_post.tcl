@@ -3,10 +3,7 @@
 
 source [file join [file dirname [info script]] frames.tcl]
 
-set roles [dict create vdd vdd_pin arm arm_pin lock lock_pin cka cka_pin ckb ckb_pin cko cko_pin \
-    code {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} \
-    trim {trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin} \
-    registers {vc_a vc_b vc_r}]
+set roles [frames::pin_roles 1]
 
 proc report {frame} {
     puts [format "frame at %.3f us: tCKA %.2f ns, tCKB %.2f ns, CKO %.3f ns in %d pulse(s), code %d, %d code step(s), trim %d, locked %d, swing %.4f V" \
@@ -17,12 +14,7 @@ proc report {frame} {
 }
 
 if {[catch {
-    if {$argc > 0} {
-        set path [lindex $argv 0]
-    } else {
-        set path [file join $env(SIGNOFF_DIR) subtract.dat]
-    }
-    set data [wave::read $path]
+    set data [frames::waveform $argv subtract.dat]
     set found [frames::analyse $data $roles]
     foreach frame $found {
         report $frame
