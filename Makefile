@@ -24,6 +24,17 @@ $(COSIM)/kt_ctrl.so: $(RTL)
 clean:
 	rm -rf $(COSIM)
 
+# drawn core: build/layout/kt_core.mag and .gds from the Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-png
+layout: build/layout/kt_core.mag
+
+build/layout/kt_core.mag: layout/kt_core.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_core.tcl < /dev/null > build/kt_core.magic.log 2>&1 \
+		|| (tail -20 build/kt_core.magic.log; exit 1)
+	test -f build/layout/kt_core.gds
+
 .PHONY: ctrl_tb
 ctrl_tb: build/ctrl_tb/ctrl_tb.vvp
 	vvp -n $<
@@ -47,7 +58,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 unit:
 	tclsh tests/measure_test.tcl
 
-test: cosim unit ctrl_tb
+test: cosim unit ctrl_tb layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
