@@ -35,6 +35,9 @@ build/layout/kt_core.mag: layout/kt_core.tcl
 		|| (tail -20 build/kt_core.magic.log; exit 1)
 	test -f build/layout/kt_core.gds
 
+layout-png: build/layout/kt_core.mag
+	$(PYTHON_EXE) layout/kt_core_png.py build/layout/kt_core.gds docs/plots/kt_core_layout.png
+
 .PHONY: ctrl_tb
 ctrl_tb: build/ctrl_tb/ctrl_tb.vvp
 	vvp -n $<

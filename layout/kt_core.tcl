@@ -293,16 +293,39 @@ proc fits {used lo hi} {
 
 proc allocate {spans} {
     # spans: dict net -> {lo hi}; pairs first so that A and B take the same track
+    # pairs that cross the axis go nearest the row, then the full-width shared lines, which keep
+    # the steering gates' rails away from them (STB on NBB once gave 0.5 ns of skew)
     set tracks {}
     set order {}
+    set crossing {}
+    set other {}
     foreach net [lsort [dict keys $spans]] {
-        if {[netside $net] eq "L"} {lappend order $net [mirror $net]}
+        set p [mirror $net]
+        if {[netside $net] ne "L" || ![dict exists $spans $p]} continue
+        lassign [dict get $spans $p] plo phi
+        if {[fits [list [dict get $spans $net]] $plo $phi]} {
+            lappend other $net $p
+        } else {
+            lappend crossing $net $p
+        }
     }
+    # crossing pairs take tracks of their own, nested (NDA NBA NBB NDB), so that each register's
+    # nodes have the mirror image of the other's neighbours
+    set alist {}
+    set blist {}
+    foreach {a b} $crossing {lappend alist $a; lappend blist $b}
+    set at {}
+    foreach net [concat [lreverse $alist] $blist] {
+        dict set at $net [llength $tracks]
+        lappend tracks [list {-1e9 1e9}]
+    }
+    set order {}
+    foreach net {VSS VDD VGN VCN VTS PREM PREMN} {if {[dict exists $spans $net]} {lappend order $net}}
     foreach net [lsort [dict keys $spans]] {if {[netside $net] eq "LR"} {lappend order $net}}
+    foreach net [lsort [dict keys $spans]] {if {[netside $net] eq "L" && $net ni $crossing} {lappend order $net [mirror $net]}}
     foreach net [lsort [dict keys $spans]] {
         if {[netside $net] eq "R" && ![info exists ::partner($net)]} {lappend order $net}
     }
-    set at {}
     foreach net $order {
         if {[dict exists $at $net] || ![dict exists $spans $net]} continue
         set want [list $net]
@@ -412,6 +435,7 @@ foreach r $rows {
     lassign [allocate $spans] ntrack at
     if {$r eq [lindex $rows end]} {incr ntrack}
     set track($r) $at
+    puts "tracks $r: $at"
     set ntracks($r) $ntrack
     set spanof($r) $spans
     dict set ybase $r $y
