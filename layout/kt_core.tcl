@@ -12,8 +12,13 @@ cd $out
 set swap {VCA VCB VHA VHB NBA NBB NDA NDB STA STB STAN STBN DA1 DB1 DA2 DB2 SA SB mat mbt}
 foreach k {0 1 2 3 4 5} {lappend swap la$k lb$k ma$k mb$k}
 foreach k {1 2 3 4 5} {lappend swap ka$k kb$k}
+# register A's trim switches are tied off on lines that mirror B's trim code lines
+foreach k {0 1 2 3 4 5} {
+    lappend swap TA$k T$k TA${k}N T${k}N
+    set tie(TA$k) [expr {$k == 5 ? "VDD" : "VSS"}]
+    set tie(TA${k}N) [expr {$k == 5 ? "VSS" : "VDD"}]
+}
 foreach {a b} $swap {set partner($a) $b; set partner($b) $a; set side($a) L; set side($b) R}
-foreach k {0 1 2 3 4 5} {set side(T$k) R; set side(T${k}N) R}
 
 set ports {VDD VSS VGN VCN VTS PREM PREMN STA STAN STB STBN T0 T1 T2 T3 T4 T5
     T0N T1N T2N T3N T4N T5N DA1 DA2 SA DB1 DB2 SB}
@@ -256,10 +261,8 @@ set rowspec(r1) [list p VSS 0.5 $devs]
 
 # row 2: trim switches, steering, cascodes, threshold sample
 set devs {{nv 0 {VTS VHA PREM}}}
-# register B's switch gates come from the trim code
 foreach k {5 4 3 2 1 0} {
-    if {$k == 5} {set gs VDD; set gd VSS} else {set gs VSS; set gd VDD}
-    lappend devs [list nw 0 [list NBA la$k $gs] T$k] [list nw 0 [list la$k VDD $gd] T${k}N]
+    lappend devs [list nw 0 [list NBA la$k TA$k]] [list nw 0 [list la$k VDD TA${k}N]]
 }
 lappend devs {ns 0 {VCA NDA STA}} {ns 0 {NDA VDD STAN}} {nc 0 {VSS VSS VSS}}
 foreach r {A B B A} {lappend devs [list nc 0 [list NB$r ND$r VCN]]}
@@ -309,18 +312,19 @@ proc allocate {spans} {
             lappend crossing $net $p
         }
     }
-    # crossing pairs take tracks of their own, nested (NDA NBA NBB NDB), so that each register's
-    # nodes have the mirror image of the other's neighbours
+    # crossing pairs take tracks of their own, nested (NDA NBA NBB NDB) between the VSS and VDD
+    # rails, so that each register's nodes have the mirror image of the other's neighbours
     set alist {}
     set blist {}
     foreach {a b} $crossing {lappend alist $a; lappend blist $b}
+    if {[llength $crossing] && [dict exists $spans VSS]} {set alist [linsert $alist end VSS]}
     set at {}
     foreach net [concat [lreverse $alist] $blist] {
         dict set at $net [llength $tracks]
         lappend tracks [list {-1e9 1e9}]
     }
     set order {}
-    foreach net {VSS VDD VGN VCN VTS PREM PREMN} {if {[dict exists $spans $net]} {lappend order $net}}
+    foreach net {VDD VSS VGN VCN VTS PREM PREMN} {if {[dict exists $spans $net]} {lappend order $net}}
     foreach net [lsort [dict keys $spans]] {if {[netside $net] eq "LR"} {lappend order $net}}
     foreach net [lsort [dict keys $spans]] {if {[netside $net] eq "L" && $net ni $crossing} {lappend order $net [mirror $net]}}
     foreach net [lsort [dict keys $spans]] {
@@ -435,7 +439,6 @@ foreach r $rows {
     lassign [allocate $spans] ntrack at
     if {$r eq [lindex $rows end]} {incr ntrack}
     set track($r) $at
-    puts "tracks $r: $at"
     set ntracks($r) $ntrack
     set spanof($r) $spans
     dict set ybase $r $y
@@ -541,6 +544,15 @@ foreach sign {1 -1} a {VCA VCB} h {VHA VHB} half {L R} {
     set sx $spine($h,$half)
     paintbox metal4 [expr {$sx - 0.2 * $sign}] [expr {$hy - 0.5}] [expr {$sign * ($hcx - 5)}] [expr {$hy + 0.5}]
     stack $sx $hy $h
+}
+
+# A's tie lines down their spines to VSS or VDD in the same channel
+foreach net [array names tie] {
+    set sx $spine($net,L)
+    set k [dict get $track(r2) $tie($net)]
+    set ty [expr {$rowtop(r2) + 0.6 + $k * $pitch + 0.2}]
+    paintbox via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
+    lappend spiney($net,$sx) $ty
 }
 
 # spines

@@ -129,3 +129,21 @@ showed them.
   planned for the whole-macro decks. Fix: the decks use pulse trains that repeat the cases every
   four frames and an analog frame counter that ends the run, so the controller stays the only
   d_cosim instance.
+
+## Drawn core
+- **SA and SB shorted in the first extraction.** The pair wells were painted from the far edge to
+  the axis with the sign applied to both ends, so the right well spanned the whole width. Fix: each
+  well runs from its own outer edge to 0.7 um short of the axis (1.4 um between the wells).
+- **DRC: capm.11, met3.6 and LU.2 on the first drawing.** The VSS rail ran 1.2 um under the
+  capacitors against the 1.34 um that a MIM keeps from other met3, the met3 landing pads of the
+  top-plate straps were 0.16 um2 against 0.24 um2, and the 18.6 um tall L = 18 units had a tap on
+  one side only (the far end of a unit 19 um from it against 15 um). Fix: the capacitors 2 um over
+  the rail, 0.5 um pads, a second tap row above the tall units.
+- **0.48 to 0.52 ns of A/B skew on the extracted core** (core bench at tt, 2026-12-22; the same
+  deck gives 0 ns on the schematic). The track packing put the steering gate rail STB beside
+  NBB, the cascode source of register B, for about 75 um (5.4 fF against 2.7 fF on A's side). STB
+  rises when READ starts, lifts NBB for about a nanosecond, and register B loses that much of its
+  discharge. Pairs whose rails cross the axis (NBA/NBB, NDA/NDB) had taken ordinary packed tracks,
+  so each register's neighbours differed. Fix: crossing pairs get tracks of their own nearest the
+  row, nested as NDA, NBA, NBB, NDB so that each register sees the mirror image of the other's
+  neighbours, and the remaining pairs pack above them; skew 0.033 ns at tt.
