@@ -127,7 +127,7 @@ proc turn {r rot x y} {
 # stubs: net, x, bottom y, row; rails are made per channel once both halves are known
 set stubs {}
 set insts {}
-proc stub {net x y row {bnet ""}} {lappend ::stubs [list $net $x $y $row $bnet]}
+proc stub {net x y row} {lappend ::stubs [list $net $x $y $row]}
 
 # a device's extent with its gate via, which sits left of the first strip when upright
 proc footprint {cell rot} {
@@ -143,7 +143,7 @@ proc footprint {cell rot} {
 
 # place a device with its left edge at x and bottom at y; nets: strips left to right (before
 # turning), then the gate; returns the right edge
-proc put {cell rot x y nets row {bgate ""}} {
+proc put {cell rot x y nets row} {
     lassign [footprint $cell $rot] bx1 by1 bx2 by2 gx
     set cx [expr {$x - $bx1}]
     set cy [expr {$y - $by1}]
@@ -181,13 +181,13 @@ proc put {cell rot x y nets row {bgate ""}} {
         shape metal1 [expr {$gx - 0.16}] [expr {$gy - 0.13}] [expr {$gx + 0.16}] [expr {$gy + 0.13}]
         shape via1 [expr {$gx - 0.13}] [expr {$gy - 0.13}] [expr {$gx + 0.13}] [expr {$gy + 0.13}]
         shape metal2 [expr {$gx - 0.14}] [expr {$gy - 0.16}] [expr {$gx + 0.14}] [expr {$gy + 0.16}]
-        stub $gnet $gx $gy $row $bgate
+        stub $gnet $gx $gy $row
     } else {
         set gx [expr {($x1 + $x2) / 2}]
         set gy [expr {$cy + $by2 + 0.45}]
         shape metal1 $x1 $y1 $x2 [expr {$gy + 0.16}]
         via1 $gx $gy
-        stub $gnet $gx $gy $row $bgate
+        stub $gnet $gx $gy $row
     }
     return [expr {$x + $bx2 - $bx1}]
 }
@@ -217,8 +217,8 @@ proc row {name y kind tapnet gap devices} {
     set dy [expr {$y + 0.9}]
     set top $dy
     foreach d $devices {
-        lassign $d cell rot nets bgate
-        set x [expr {[put $cell $rot $x $dy $nets $name $bgate] + 0.5}]
+        lassign $d cell rot nets
+        set x [expr {[put $cell $rot $x $dy $nets $name] + 0.5}]
         lassign [footprint $cell $rot] bx1 by1 bx2 by2
         set h [expr {$by2 - $by1}]
         set top [expr {max($top, $dy + $h + ($rot == 90 ? 0.65 : 0))}]
@@ -279,7 +279,7 @@ set rowspec(r5) [list n SA 1.4 [list $q2 $q1 $q1 $q2]]
 set rows {r1 r2 r3 r4 r5}
 
 # rails: one met3 track a net in the channel above each row, shared where the spans allow
-set pitch 0.8
+set pitch 0.7
 proc span {list} {
     set lo 1e9; set hi -1e9
     foreach x $list {set lo [expr {min($lo,$x)}]; set hi [expr {max($hi,$x)}]}
@@ -295,22 +295,15 @@ proc fits {used lo hi} {
 }
 
 proc allocate {spans} {
-    # spans: dict net -> {lo hi}; pairs first so that A and B take the same track
-    # pairs that cross the axis go nearest the row, then the full-width shared lines, which keep
-    # the steering gates' rails away from them (STB on NBB once gave 0.5 ns of skew)
+    # spans: dict net -> {lo hi}; a pair takes one track where its spans allow, so that A and B
+    # lie alike (STB packed beside NBB once gave 0.5 ns of skew)
     set tracks {}
-    set order {}
     set crossing {}
-    set other {}
     foreach net [lsort [dict keys $spans]] {
         set p [mirror $net]
         if {[netside $net] ne "L" || ![dict exists $spans $p]} continue
         lassign [dict get $spans $p] plo phi
-        if {[fits [list [dict get $spans $net]] $plo $phi]} {
-            lappend other $net $p
-        } else {
-            lappend crossing $net $p
-        }
+        if {![fits [list [dict get $spans $net]] $plo $phi]} {lappend crossing $net $p}
     }
     # crossing pairs take tracks of their own, nested (NDA NBA NBB NDB) between the VSS and VDD
     # rails, so that each register's nodes have the mirror image of the other's neighbours
@@ -326,9 +319,8 @@ proc allocate {spans} {
     set order {}
     foreach net {VDD VSS VGN VCN VTS PREM PREMN} {if {[dict exists $spans $net]} {lappend order $net}}
     foreach net [lsort [dict keys $spans]] {if {[netside $net] eq "LR"} {lappend order $net}}
-    foreach net [lsort [dict keys $spans]] {if {[netside $net] eq "L" && $net ni $crossing} {lappend order $net [mirror $net]}}
     foreach net [lsort [dict keys $spans]] {
-        if {[netside $net] eq "R" && ![info exists ::partner($net)]} {lappend order $net}
+        if {[netside $net] eq "L" && $net ni $crossing} {lappend order $net [mirror $net]}
     }
     foreach net $order {
         if {[dict exists $at $net] || ![dict exists $spans $net]} continue
@@ -366,10 +358,8 @@ proc allocate {spans} {
 proc allstubs {} {
     set all {}
     foreach s $::stubs {
-        lassign $s net x y row bnet
-        lappend all [list $net $x $y $row]
-        if {$bnet eq ""} {set bnet [mirror $net]}
-        lappend all [list $bnet [expr {-$x}] $y $row]
+        lassign $s net x y row
+        lappend all [list $net $x $y $row] [list [mirror $net] [expr {-$x}] $y $row]
     }
     return $all
 }
@@ -405,20 +395,13 @@ foreach key [array names seen] {
 }
 foreach net {VSS VCA VCB VHA VHB} {if {$net ni $global} {lappend global $net}}
 
-# spines: left for A and shared nets, mirrored on the right, trim code lines after them
+# spines: left for A and shared nets, mirrored on the right
 set x [expr {$xmin - 1.2}]
 foreach net [lsort $global] {
     if {[netside $net] in {L LR}} {
         set spine($net,L) $x
         set spine([mirror $net],R) [expr {-$x}]
-        set x [expr {$x - 0.7}]
-    }
-}
-set xl $x
-foreach net [lsort $global] {
-    if {[netside $net] eq "R" && ![info exists spine($net,R)]} {
-        set spine($net,R) [expr {-$x}]
-        set x [expr {$x - 0.7}]
+        set x [expr {$x - 0.55}]
     }
 }
 
@@ -442,11 +425,9 @@ foreach r $rows {
     set ntracks($r) $ntrack
     set spanof($r) $spans
     dict set ybase $r $y
-    set h [expr {$rowtop($r) - 0}]
-    set y [expr {$y + $h + 0.6 + $ntrack * $pitch + 0.4}]
+    set y [expr {$y + $rowtop($r) + 0.6 + $ntrack * $pitch + 0.4}]
 }
 build $ybase
-set ytop $y
 
 # shapes of both halves
 proc paintall {} {
@@ -475,7 +456,6 @@ foreach sign {-1 1} {
 }
 
 # rails, stubs and vias
-set railtop 0
 foreach s [allstubs] {
     lassign $s net x y row
     set k [dict get $track($row) $net]
@@ -520,8 +500,8 @@ getcell cm h child 0 0 parent [um [expr {-$mcx}]] [um $mcy]
 getcell ch h child 0 0 parent [um [expr {-$hcx}]] [um $hcy]
 foreach {cx cy x1 x2} [list $mcx $mcy $mx1 $mx2 $hcx $hcy $hx1 $hx2] {
     foreach sign {-1 1} {
-        # bottom plate down to the VSS rail
-        paintbox metal3 [expr {$sign * ($cx - 4)}] [expr {$vy - 0.2}] [expr {$sign * ($cx + 4)}] [expr {$ycap + 0.5}]
+        # bottom plate down to the VSS rail, under 3 um wide to keep the narrow spacing rules
+        paintbox metal3 [expr {$sign * ($cx - 1)}] [expr {$vy - 0.2}] [expr {$sign * ($cx + 1)}] [expr {$ycap + 0.5}]
     }
 }
 
