@@ -46,8 +46,11 @@ proc paintbox {layer x1 y1 x2 y2} {
 set shapes {}
 proc shape {layer x1 y1 x2 y2} {lappend ::shapes [list $layer $x1 $y1 $x2 $y2]}
 
+# in the upper rows the terminal's own met1 goes on up to the channel, so only its pad is drawn
+set up 0
 proc via1 {x y} {
     shape metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    if {$::up} return
     shape via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     shape metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
 }
@@ -66,6 +69,7 @@ proc readcell name {
     set scale 0.01
     set layer ""
     set m1 {}
+    set v3 {}
     set all {}
     foreach line [split [read $f] \n] {
         if {[regexp {^magscale 1 2} $line]} {set scale 0.005}
@@ -73,11 +77,14 @@ proc readcell name {
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
             set r [list [expr {$a*$scale}] [expr {$b*$scale}] [expr {$c*$scale}] [expr {$d*$scale}]]
             if {$layer eq "metal1"} {lappend m1 $r}
+            if {$layer eq "via3"} {lappend v3 $r}
             if {$layer ni {checkpaint}} {lappend all $r}
         }
     }
     close $f
     set ::bbox($name) [bounds $all]
+    # a capacitor's bottom plate comes up to met4 along one edge
+    if {[llength $v3]} {set ::strip($name) [bounds $v3]}
 
     # metal1 pieces merged into strips
     set groups {}
@@ -179,8 +186,10 @@ proc put {cell rot x y nets row} {
         set gy [expr {($y1 + $y2) / 2}]
         shape metal1 [expr {$gx - 0.16}] $y1 $x2 $y2
         shape metal1 [expr {$gx - 0.16}] [expr {$gy - 0.13}] [expr {$gx + 0.16}] [expr {$gy + 0.13}]
-        shape via1 [expr {$gx - 0.13}] [expr {$gy - 0.13}] [expr {$gx + 0.13}] [expr {$gy + 0.13}]
-        shape metal2 [expr {$gx - 0.14}] [expr {$gy - 0.16}] [expr {$gx + 0.14}] [expr {$gy + 0.16}]
+        if {!$::up} {
+            shape via1 [expr {$gx - 0.13}] [expr {$gy - 0.13}] [expr {$gx + 0.13}] [expr {$gy + 0.13}]
+            shape metal2 [expr {$gx - 0.14}] [expr {$gy - 0.16}] [expr {$gx + 0.14}] [expr {$gy + 0.16}]
+        }
         stub $gnet $gx $gy $row
     } else {
         set gx [expr {($x1 + $x2) / 2}]
@@ -207,6 +216,7 @@ proc tap {kind net x1 x2 y row} {
 
 # a row of the left half, listed from the outside in, ending 'gap' um left of the axis
 proc row {name y kind tapnet gap devices} {
+    set ::up [expr {$name in $::upper}]
     set width 0
     foreach d $devices {
         lassign [footprint {*}[lrange $d 0 1]] bx1 by1 bx2 by2
@@ -278,8 +288,11 @@ set rowspec(r4) [list n SA 1.4 [list $q1 $q2 $q2 $q1]]
 set rowspec(r5) [list n SA 1.4 [list $q2 $q1 $q1 $q2]]
 set rows {r1 r2 r3 r4 r5}
 
-# rails: one met3 track a net in the channel above each row, shared where the spans allow
-set pitch 0.7
+# rails: one track a net in the channel above each row, shared where the spans allow; met3 above
+# the lower rows, met2 above the upper ones, which lie under the capacitors
+set upper {r3 r4 r5}
+proc pitchof row {expr {$row in $::upper ? 0.6 : 0.7}}
+proc railof {row k} {expr {$::rowtop($row) + 0.6 + $k * [pitchof $row] + 0.2}}
 proc span {list} {
     set lo 1e9; set hi -1e9
     foreach x $list {set lo [expr {min($lo,$x)}]; set hi [expr {max($hi,$x)}]}
@@ -401,7 +414,7 @@ foreach net [lsort $global] {
     if {[netside $net] in {L LR}} {
         set spine($net,L) $x
         set spine([mirror $net],R) [expr {-$x}]
-        set x [expr {$x - 0.55}]
+        set x [expr {$x - 0.7}]
     }
 }
 
@@ -420,12 +433,11 @@ foreach r $rows {
         dict set spans $net [span $xs]
     }
     lassign [allocate $spans] ntrack at
-    if {$r eq [lindex $rows end]} {incr ntrack}
     set track($r) $at
     set ntracks($r) $ntrack
     set spanof($r) $spans
     dict set ybase $r $y
-    set y [expr {$y + $rowtop($r) + 0.6 + $ntrack * $pitch + 0.4}]
+    set y [expr {$y + $rowtop($r) + 0.6 + $ntrack * [pitchof $r] + 0.4}]
 }
 build $ybase
 
@@ -455,39 +467,50 @@ foreach sign {-1 1} {
     paintbox nwell [expr {-$sign * ($rowx0(r4) - 0.2)}] [expr {$b4 - 0.2}] [expr {$sign * 0.7}] [expr {$rowtop(r5) + 0.2}]
 }
 
-# rails, stubs and vias
+# rails, stubs and vias; spines are met2 beside the lower channels and met3 beside the upper ones
+set ytrans [expr {[dict get $ybase r3] - 0.15}]
 foreach s [allstubs] {
     lassign $s net x y row
-    set k [dict get $track($row) $net]
-    set ty [expr {$rowtop($row) + 0.6 + $k * $pitch + 0.2}]
-    paintbox metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
-    paintbox via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+    set ty [railof $row [dict get $track($row) $net]]
+    if {$row in $upper} {
+        paintbox metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$ty + 0.16}]
+        paintbox metal1 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.16}]
+        paintbox via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
+    } else {
+        paintbox metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
+        paintbox via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+    }
 }
 foreach r $rows {
     dict for {net k} $track($r) {
         lassign [dict get $spanof($r) $net] lo hi
-        set ty [expr {$rowtop($r) + 0.6 + $k * $pitch + 0.2}]
-        paintbox metal3 $lo [expr {$ty - 0.2}] $hi [expr {$ty + 0.2}]
+        set ty [railof $r $k]
+        if {$r in $upper} {
+            paintbox metal2 $lo [expr {$ty - 0.18}] $hi [expr {$ty + 0.18}]
+            set part hi
+        } else {
+            paintbox metal3 $lo [expr {$ty - 0.2}] $hi [expr {$ty + 0.2}]
+            set part lo
+        }
         set sxs {}
         if {$net in $global} {set sxs [spinesof $net]}
         foreach sx $sxs {
             paintbox via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
-            lappend spiney($net,$sx) $ty
+            lappend spine$part\($net,$sx) $ty
         }
     }
 }
 
-# capacitors over a VSS rail on top of the last channel
-set last [lindex $rows end]
-set vy [expr {$rowtop($last) + 0.6 + ($ntracks($last) - 1) * $pitch + 0.2}]
-set lo [expr {min($spine(VSS,L), -$spine(VSS,L)) - 0.2}]
-paintbox metal3 $lo [expr {$vy - 0.2}] [expr {-$lo}] [expr {$vy + 0.2}]
-foreach sx [spinesof VSS] {
-    paintbox via2 [expr {$sx - 0.14}] [expr {$vy - 0.14}] [expr {$sx + 0.14}] [expr {$vy + 0.14}]
-    lappend spiney(VSS,$sx) $vy
+# A's tie lines down their spines to VSS or VDD in the same channel
+foreach net [array names tie] {
+    set sx $spine($net,L)
+    set ty [railof r2 [dict get $track(r2) $tie($net)]]
+    paintbox via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
+    lappend spinelo($net,$sx) $ty
 }
-# the plates keep 1.34 um from any other met3
-set ycap [expr {$vy + 2.0}]
+
+# capacitors over the upper rows, 1.34 um clear of the last met3 rail below
+set ycap [expr {[dict get $ybase r3] + 1.0}]
 lassign $bbox(cm) mx1 my1 mx2 my2
 lassign $bbox(ch) hx1 hy1 hx2 hy2
 set mcx [expr {-1.0 - $mx2}]
@@ -498,58 +521,66 @@ getcell cm child 0 0 parent [um $mcx] [um $mcy]
 getcell ch child 0 0 parent [um $hcx] [um $hcy]
 getcell cm h child 0 0 parent [um [expr {-$mcx}]] [um $mcy]
 getcell ch h child 0 0 parent [um [expr {-$hcx}]] [um $hcy]
-foreach {cx cy x1 x2} [list $mcx $mcy $mx1 $mx2 $hcx $hcy $hx1 $hx2] {
-    foreach sign {-1 1} {
-        # bottom plate down to the VSS rail, under 3 um wide to keep the narrow spacing rules
-        paintbox metal3 [expr {$sign * ($cx - 1)}] [expr {$vy - 0.2}] [expr {$sign * ($cx + 1)}] [expr {$ycap + 0.5}]
+
+# bottom plates down on met4 to the VSS rail of the lower channel
+set vy [railof r2 [dict get $track(r2) VSS]]
+foreach {cell cx cy} [list cm $mcx $mcy ch $hcx $hcy] {
+    lassign $strip($cell) sx1 sy1 sx2 sy2
+    set sxc [expr {$cx + ($sx1 + $sx2) / 2}]
+    foreach sign {1 -1} {
+        set x [expr {$sign * $sxc}]
+        paintbox metal4 [expr {$x - 0.24}] [expr {$vy - 0.2}] [expr {$x + 0.24}] [expr {$cy + $sy1 + 1}]
+        paintbox via3 [expr {$x - 0.16}] [expr {$vy - 0.16}] [expr {$x + 0.16}] [expr {$vy + 0.16}]
     }
 }
 
-proc stack {x y net} {
+proc landing {x y net} {
     paintbox via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     paintbox metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    paintbox via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    lappend ::spiney($net,$x) $y
+    lappend ::spinehi($net,$x) $y
 }
 
 # top plates to their spines on met4
 set ys [expr {$ycap + $my2 - $my1 + 1.5}]
-set hy [expr {$hcy}]
+set hy $hcy
 foreach sign {1 -1} a {VCA VCB} h {VHA VHB} half {L R} {
     set sx $spine($a,$half)
     paintbox metal4 [expr {$sign * ($mcx - 1)}] [expr {$mcy + 10}] [expr {$sign * ($mcx + 1)}] [expr {$ys + 0.5}]
     paintbox metal4 $sx [expr {$ys - 0.5}] [expr {$sign * ($mcx + 1)}] [expr {$ys + 0.5}]
     paintbox metal4 [expr {$sx - 0.2 * $sign}] [expr {$ys - 0.5}] [expr {$sx + 0.2 * $sign}] [expr {$ys + 0.5}]
-    stack $sx $ys $a
+    landing $sx $ys $a
     set sx $spine($h,$half)
     paintbox metal4 [expr {$sx - 0.2 * $sign}] [expr {$hy - 0.5}] [expr {$sign * ($hcx - 5)}] [expr {$hy + 0.5}]
-    stack $sx $hy $h
+    landing $sx $hy $h
 }
 
-# A's tie lines down their spines to VSS or VDD in the same channel
-foreach net [array names tie] {
-    set sx $spine($net,L)
-    set k [dict get $track(r2) $tie($net)]
-    set ty [expr {$rowtop(r2) + 0.6 + $k * $pitch + 0.2}]
-    paintbox via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
-    lappend spiney($net,$sx) $ty
-}
-
-# spines
-foreach key [array names spiney] {
+# spines, joined where a net has rails both below and above
+foreach key [lsort -unique [concat [array names spinelo] [array names spinehi]]] {
     lassign [split $key ,] net sx
-    set lo 1e9; set hi -1e9
-    foreach y $spiney($key) {set lo [expr {min($lo,$y)}]; set hi [expr {max($hi,$y)}]}
-    paintbox metal2 [expr {$sx - 0.14}] [expr {$lo - 0.2}] [expr {$sx + 0.14}] [expr {$hi + 0.2}]
-    set spinetop($net,$sx) $hi
+    set los [expr {[info exists spinelo($key)] ? $spinelo($key) : {}}]
+    set his [expr {[info exists spinehi($key)] ? $spinehi($key) : {}}]
+    if {[llength $los]} {
+        set top [expr {[llength $his] ? $ytrans : [tcl::mathfunc::max {*}$los]}]
+        paintbox metal2 [expr {$sx - 0.14}] [expr {[tcl::mathfunc::min {*}$los] - 0.2}] [expr {$sx + 0.14}] [expr {$top + 0.2}]
+        set spinetop($net,$sx) [list metal2 $top]
+    }
+    if {[llength $his]} {
+        set bottom [expr {[llength $los] ? $ytrans : [tcl::mathfunc::min {*}$his]}]
+        set top [expr {max([tcl::mathfunc::max {*}$his], $bottom + 0.3)}]
+        paintbox metal3 [expr {$sx - 0.2}] [expr {$bottom - 0.2}] [expr {$sx + 0.2}] [expr {$top + 0.2}]
+        if {[llength $los]} {
+            paintbox via2 [expr {$sx - 0.14}] [expr {$ytrans - 0.14}] [expr {$sx + 0.14}] [expr {$ytrans + 0.14}]
+        }
+        set spinetop($net,$sx) [list metal3 $top]
+    }
 }
 
-# ports on their spines, B's and the trim code on the right
+# ports on their spines, B's on the right
 foreach net $ports {
     set sx [expr {[info exists spine($net,L)] ? $spine($net,L) : $spine($net,R)}]
-    set y $spinetop($net,$sx)
+    lassign $spinetop($net,$sx) layer y
     box [um [expr {$sx - 0.14}]] [um [expr {$y - 0.1}]] [um [expr {$sx + 0.14}]] [um [expr {$y + 0.1}]]
-    label $net c metal2
+    label $net c $layer
     port make
 }
 

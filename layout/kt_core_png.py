@@ -27,5 +27,7 @@ while not it.at_end():
         view.set_layer_properties(it, props)
     it.next()
 
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 900
 view.zoom_fit()
-view.save_image(png, 900, 700)
+view.save_image(png, width, int(width * box.height() / box.width()) + 20)

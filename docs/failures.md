@@ -147,3 +147,11 @@ showed them.
   so each register's neighbours differed. Fix: crossing pairs get tracks of their own nearest the
   row, nested as NDA, NBA, NBB, NDB so that each register sees the mirror image of the other's
   neighbours, and the remaining pairs pack above them; skew 0.033 ns at tt.
+- **DRC after the pitch was cut to 0.7 um: met3.3c/3d and m3.3cd.** The 8 um wide met3 straps that
+  tied the capacitors' bottom plates to the VSS rail made the rail wide metal, which needs 0.4 um
+  to its neighbours against the 0.3 um of the new pitch. Fix: 2 um straps (later replaced by met4
+  straps when the capacitors moved over the upper rows).
+- **Core area of 0.025 mm2 with the capacitors in a row of their own.** Fix: the upper rows (supply
+  pfets and input pairs) are routed on met1 and met2 with met3 spines beside them, and the
+  capacitors lie over them; their bottom plates reach the VSS rail of the lower channel on met4.
+  0.0194 mm2, skew 0.006 ns at tt and 0.0003 ns at ff_hot (core bench, 2026-12-22).
