@@ -296,7 +296,9 @@ proc railof {row k} {expr {$::rowtop($row) + 0.6 + $k * [pitchof $row] + 0.2}}
 proc span {list} {
     set lo 1e9; set hi -1e9
     foreach x $list {set lo [expr {min($lo,$x)}]; set hi [expr {max($hi,$x)}]}
-    list [expr {$lo - 0.2}] [expr {$hi + 0.2}]
+    # a rail of one stub is drawn 0.7 um long for the met3 minimum area
+    set grow [expr {max(0.2, (0.7 - ($hi - $lo)) / 2)}]
+    list [expr {$lo - $grow}] [expr {$hi + $grow}]
 }
 
 proc fits {used lo hi} {
@@ -402,7 +404,7 @@ foreach s [allstubs] {
 set global {}
 foreach key [array names seen] {
     set net [lindex [split $key ,] 0]
-    if {[llength [array names seen $net,*]] > 1 || $net in $ports || [mirror $net] in $ports} {
+    if {[llength [array names seen $net,*]] > 1} {
         if {$net ni $global} {lappend global $net}
     }
 }
@@ -501,12 +503,12 @@ foreach r $rows {
     }
 }
 
-# A's tie lines down their spines to VSS or VDD in the same channel
-foreach net [array names tie] {
-    set sx $spine($net,L)
-    set ty [railof r2 [dict get $track(r2) $tie($net)]]
-    paintbox via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
-    lappend spinelo($net,$sx) $ty
+# A's tie lines: their gate stubs land on the VSS or VDD rail that they cross on the way up
+foreach s $stubs {
+    lassign $s net x y row
+    if {![info exists tie($net)]} continue
+    set ty [railof $row [dict get $track($row) $tie($net)]]
+    paintbox via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
 }
 
 # capacitors over the upper rows, 1.34 um clear of the last met3 rail below
@@ -575,11 +577,22 @@ foreach key [lsort -unique [concat [array names spinelo] [array names spinehi]]]
     }
 }
 
-# ports on their spines, B's on the right
+# ports on their spines, B's on the right; a port of one channel on its rail
 foreach net $ports {
-    set sx [expr {[info exists spine($net,L)] ? $spine($net,L) : $spine($net,R)}]
-    lassign $spinetop($net,$sx) layer y
-    box [um [expr {$sx - 0.14}]] [um [expr {$y - 0.1}]] [um [expr {$sx + 0.14}]] [um [expr {$y + 0.1}]]
+    if {$net in $global} {
+        set sx [expr {[info exists spine($net,L)] ? $spine($net,L) : $spine($net,R)}]
+        lassign $spinetop($net,$sx) layer y
+    } else {
+        foreach r $rows {
+            if {[dict exists $track($r) $net]} {
+                lassign [dict get $spanof($r) $net] lo hi
+                set sx [expr {($lo + $hi) / 2}]
+                set y [railof $r [dict get $track($r) $net]]
+                set layer [expr {$r in $upper ? "metal2" : "metal3"}]
+            }
+        }
+    }
+    box [um [expr {$sx - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$sx + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c $layer
     port make
 }
