@@ -31,6 +31,7 @@ layout: build/layout/kt_core.mag
 
 build/layout/kt_core.mag: layout/kt_core.tcl
 	rm -rf build/layout
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_core.tcl < /dev/null > build/kt_core.magic.log 2>&1 \
 		|| (tail -20 build/kt_core.magic.log; exit 1)
 	test -f build/layout/kt_core.gds
