@@ -1,8 +1,5 @@
-# kt_core drawn from the kit's device generators: magic -dnull -noconsole -rcfile sky130A.magicrc
-# Register A is drawn in the left half; the right half is its mirror image with A's nets swapped
-# for B's, so VCA and VCB see the same wiring. Devices sit in rows; every terminal goes up on met2
-# to a met3 rail in the channel above its row, and rails of different rows meet on met2 spines at
-# the two sides.
+# kt_core from the kit's device generators, run from the project root by make layout.
+# Register B is the mirror image of register A, so VCA and VCB see the same wiring.
 
 set out build/layout
 file mkdir $out
