@@ -155,3 +155,8 @@ showed them.
   pfets and input pairs) are routed on met1 and met2 with met3 spines beside them, and the
   capacitors lie over them; their bottom plates reach the VSS rail of the lower channel on met4.
   0.0194 mm2, skew 0.006 ns at tt and 0.0003 ns at ff_hot (core bench, 2026-12-22).
+- **Twelve full-width tracks for the trim code.** Every port had a spine, so each trim line ran
+  from its switch to the side of the core. Fix: a port that meets one channel is labelled on its
+  rail, and register A's tied-off switch gates land on the VSS or VDD rail they cross. 0.0152 mm2;
+  core_skew 0.023, 0.031 and 0.002 ns at tt, ss_cold and ff_hot (`signoff run
+  signoff/kt_core.toml`, 2026-12-22, comparators from their schematic).
