@@ -160,3 +160,17 @@ showed them.
   rail, and register A's tied-off switch gates land on the VSS or VDD rail they cross. 0.0152 mm2;
   core_skew 0.023, 0.031 and 0.002 ns at tt, ss_cold and ff_hot (`signoff run
   signoff/kt_core.toml`, 2026-12-22, comparators from their schematic).
+- **No frame at ff_hot on the extracted core** (`signoff sim signoff/kawtimecal.toml subtract
+  --corner ff_hot --samples 0`, 2026-12-22). LOCK rose at 5.27 us with code 44, but the offset trim
+  search stopped at code 34 and ARM never rose. Each register capacitor carries 258 fF of extracted
+  wiring against the 20 fF estimate that the replica's schematic still carries, so the masters'
+  full-scale time runs about 6% beyond the replica's, past the 5% that the masters' window allows,
+  and the trim comparisons stop counting. 138 fF of it is Magic's met4-to-met3 coupling under each
+  MIM top plate, which the kit's MIM model already counts (a lone 39.8 um MIM cell extracts the same
+  137.6 fF between its plates). Not fixed yet: the replica needs the same wiring (drawn, or an
+  estimate that includes the plate term), or the masters' window more room.
+- **Swing of 0.915 V at ss_cold on the extracted core** (subtract at ss_cold, 2026-12-22; 0.896 V
+  on the schematic). The pair's source node SA carries 253 fF after extraction, 150 fF of it the
+  pair well to substrate, which the schematic lacks, and the comparator's delay grows (26.4 against
+  23.5 ns at tt in the core bench), so the capacitor falls further below V_T before the current is
+  steered away. Not fixed yet.
