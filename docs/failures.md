@@ -166,8 +166,8 @@ showed them.
   wiring against the 20 fF estimate that the replica's schematic still carries, so the masters'
   full-scale time runs about 6% beyond the replica's, past the 5% that the masters' window allows,
   and the trim comparisons stop counting. 138 fF of it is Magic's met4-to-met3 coupling under each
-  MIM top plate, which the kit's MIM model already counts (a lone 39.8 um MIM cell extracts the same
-  137.6 fF between its plates). Not fixed yet: the replica needs the same wiring (drawn, or an
+  MIM top plate (a lone 39.8 um MIM cell extracts the same 137.6 fF between its plates), although
+  capm lies between the two at the top plate's potential. Not fixed yet: the replica needs the same wiring (drawn, or an
   estimate that includes the plate term), or the masters' window more room.
 - **Swing of 0.915 V at ss_cold on the extracted core** (subtract at ss_cold, 2026-12-22; 0.896 V
   on the schematic). The pair's source node SA carries 253 fF after extraction, 150 fF of it the
