@@ -129,3 +129,48 @@ showed them.
   planned for the whole-macro decks. Fix: the decks use pulse trains that repeat the cases every
   four frames and an analog frame counter that ends the run, so the controller stays the only
   d_cosim instance.
+
+## Drawn core
+- **SA and SB shorted in the first extraction.** The pair wells were painted from the far edge to
+  the axis with the sign applied to both ends, so the right well spanned the whole width. Fix: each
+  well runs from its own outer edge to 0.7 um short of the axis (1.4 um between the wells).
+- **DRC: capm.11, met3.6 and LU.2 on the first drawing.** The VSS rail ran 1.2 um under the
+  capacitors against the 1.34 um that a MIM keeps from other met3, the met3 landing pads of the
+  top-plate straps were 0.16 um2 against 0.24 um2, and the 18.6 um tall L = 18 units had a tap on
+  one side only (the far end of a unit 19 um from it against 15 um). Fix: the capacitors 2 um over
+  the rail, 0.5 um pads, a second tap row above the tall units.
+- **0.48 to 0.52 ns of A/B skew on the extracted core** (core bench at tt, 2026-12-22; the same
+  deck gives 0 ns on the schematic). The track packing put the steering gate rail STB beside
+  NBB, the cascode source of register B, for about 75 um (5.4 fF against 2.7 fF on A's side). STB
+  rises when READ starts, lifts NBB for about a nanosecond, and register B loses that much of its
+  discharge. Pairs whose rails cross the axis (NBA/NBB, NDA/NDB) had taken ordinary packed tracks,
+  so each register's neighbours differed. Fix: crossing pairs get tracks of their own nearest the
+  row, nested as NDA, NBA, NBB, NDB so that each register sees the mirror image of the other's
+  neighbours, and the remaining pairs pack above them; skew 0.033 ns at tt.
+- **DRC after the pitch was cut to 0.7 um: met3.3c/3d and m3.3cd.** The 8 um wide met3 straps that
+  tied the capacitors' bottom plates to the VSS rail made the rail wide metal, which needs 0.4 um
+  to its neighbours against the 0.3 um of the new pitch. Fix: 2 um straps (later replaced by met4
+  straps when the capacitors moved over the upper rows).
+- **Core area of 0.025 mm2 with the capacitors in a row of their own.** Fix: the upper rows (supply
+  pfets and input pairs) are routed on met1 and met2 with met3 spines beside them, and the
+  capacitors lie over them; their bottom plates reach the VSS rail of the lower channel on met4.
+  0.0194 mm2, skew 0.006 ns at tt and 0.0003 ns at ff_hot (core bench, 2026-12-22).
+- **Twelve full-width tracks for the trim code.** Every port had a spine, so each trim line ran
+  from its switch to the side of the core. Fix: a port that meets one channel is labelled on its
+  rail, and register A's tied-off switch gates land on the VSS or VDD rail they cross. 0.0152 mm2;
+  core_skew 0.023, 0.031 and 0.002 ns at tt, ss_cold and ff_hot (`signoff run
+  signoff/kt_core.toml`, 2026-12-22, comparators from their schematic).
+- **No frame at ff_hot on the extracted core** (`signoff sim signoff/kawtimecal.toml subtract
+  --corner ff_hot --samples 0`, 2026-12-22). LOCK rose at 5.27 us with code 44, but the offset trim
+  search stopped at code 34 and ARM never rose. Each register capacitor carries 258 fF of extracted
+  wiring against the 20 fF estimate that the replica's schematic still carries, so the masters'
+  full-scale time runs about 6% beyond the replica's, past the 5% that the masters' window allows,
+  and the trim comparisons stop counting. 138 fF of it is Magic's met4-to-met3 coupling under each
+  MIM top plate (a lone 39.8 um MIM cell extracts the same 137.6 fF between its plates), although
+  capm lies between the two at the top plate's potential. Not fixed yet: the replica needs the same wiring (drawn, or an
+  estimate that includes the plate term), or the masters' window more room.
+- **Swing of 0.915 V at ss_cold on the extracted core** (subtract at ss_cold, 2026-12-22; 0.896 V
+  on the schematic). The pair's source node SA carries 253 fF after extraction, 150 fF of it the
+  pair well to substrate, which the schematic lacks, and the comparator's delay grows (26.4 against
+  23.5 ns at tt in the core bench), so the capacitor falls further below V_T before the current is
+  steered away. Not fixed yet.
