@@ -1,6 +1,6 @@
 kawtimecal core: A/B trip skew with no input, trim step and range
 
-* not covered: the drawn core's wiring (schematic estimates only), supply ripple, the real
+* not covered: the comparators' own layout (they are schematic), supply ripple, the real
 * bias and mirror blocks, VGN's hold switch
 
 vdd VDD 0 {vdd}
@@ -68,6 +68,9 @@ xti5 T5 0 0 VDD VDD T5N sky130_fd_sc_hd__inv_1
 * device under test
 xcore VDD 0 VGN VCN VTS PREM PREMN STA STAN STB STBN T0 T1 T2 T3 T4 T5 T0N T1N T2N T3N T4N T5N
 + DA1 DA2 SA DB1 DB2 SB kt_core
+* the comparators stay schematic: kt_cmp is not drawn, so this deck includes it and the core's
+* configuration lists kt_core alone
+.include cells/kt_cmp.spice
 xcmpa VDD 0 VBC DA1 DA2 SA PREM TROA kt_cmp
 xcmpb VDD 0 VBC DB1 DB2 SB PREM TROB kt_cmp
 
