@@ -5,7 +5,7 @@
 * bias in: VBP
 * code in: K0..K6 (K0 lsb), full swing
 * out: IDAC (k units of about 30 nA at tt, into the reference diode)
-* 3.8 uA at tt, code 127
+* 6.7 uA at tt at any code: 127 units and the dump's copy of I1
 
 * unit: W/L = 2.75/10, 27.5 um2 so its current sigma is under 2%, and as much current as the
 * bias's W = 1 L = 8 unit (narrow devices carry more than their W/L says)
@@ -88,8 +88,11 @@ xv6 V6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=10 nf=16 ad=6.38 as=7.1775 pd=
 xsov6 IDAC T6B V6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsdv6 DUMP T6D V6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* dump held near the IDAC node: same diode as the reference bottom
-xdump1 DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference bottom unit: the dump stays within 0.2 V of VG0
+* dump: the reference diode's twin, fed with a copy of I1 as well
+* the dump then falls as far as IDAC rises, so the charge that a code step puts on VBP through the
+* unit drains' overlap cancels; a bare diode let it hold the replica current 0.2 lsb off for 300 ns
+xib DUMP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=8 nf=96 ad=13.92 as=14.21 pd=123.84 ps=126.42 $ same as xi1 in kt_bias: equal overlap on both sides
+xdump1 DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference bottom unit
 xdump2 DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_idac IDAC VSS 15f $ 150 um to the mirror at 0.1 ff/um
 cw_vbp VBP VSS 20f $ 200 um of gate line over the unit array

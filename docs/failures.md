@@ -70,6 +70,22 @@ showed them.
   the reference current that feeds the masters' diode came through one W = 1, L = 4 unit and a
   W = 4, L = 1 PMOS mirror, about 5% sigma together. Fix: two units on VG0 and a PMOS mirror of
   128 and 256 um2: all 16 samples convert (CKO at 110/100 ns from 9.73 to 10.47 ns).
+- **Replica current 0.2 LSB off for 300 ns after a code step** (dac bench: settle_ns 81.3 ns at
+  ff_hot, 147.9 ns at ff_hot_lv, 112.4 ns at fs_hv). A code step moved the drains of the DAC units
+  and of I1's source one way, IDAC up and the bare dump diode down, and the units that switched
+  went from the low dump to IDAC; their gate-drain overlap put about 1 fC on VBP (0.05 mV), which
+  the bias loop took some 300 ns to remove. Fix: the dump is the reference diode's twin, fed with
+  a copy of I1, so it falls as far as IDAC rises and the charges cancel: 56.3 ns at ff_hot and
+  67.9 ns at ff_hot_lv, DNL unchanged (docs/attempts/replica_settle.md).
+- **Hold error read on the sample switch's edge** (subtract: 0.69 mV at tt, 1.02 mV at ss_cold).
+  Every hold is within 0.08 mV of VTS 2 ns before its phase ends; the error appears while the
+  switch opens, because PREMN's inverter is one stage faster than PREM's buffer and the NMOS's
+  charge lands on the hold alone. The threshold driver cannot mend it. Smaller switches (W = 2) in
+  kt_core and kt_replica give 0.26 and 0.56 mV; the change is proposed in
+  docs/attempts/hold_error.md, not made.
+- **A copied deck disagreed with signoff** (dac at ff_hot_lv: DNL 0.52 against 0.04 LSB, settle_ns
+  87.9 against 147.9 ns). signoff runs ngspice with its own start-up file (ngbehavior=hsa). Fix:
+  copies of its decks run with SPICE_USERINIT_DIR set to the spice folder of a signoff run.
 
 ## Registers and comparators
 - **240 um2 input pair with a 4 uA tail.** The pair's gate-charge current moved S and pulled V_H
