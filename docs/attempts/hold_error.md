@@ -33,9 +33,9 @@ phase and couples through the pair) are all absorbed within the phase. The error
 0.3 ns of the switch gate's edge. The inverting driver of PREMN (inv_4) is one stage faster than
 the buffer of PREM (buf_4), so the PMOS switch opens first and lifts the hold by about 0.9 mV
 through its overlap while the NMOS still conducts; the NMOS then opens and takes the hold about
-1 mV below VTS. The bench reads the hold half-way down that edge, and the comparator's reset
-release moves it a few millivolts more in the next nanoseconds (the pedestal, common to A and B
-within 0.03 mV). The replica's drivers (buf_2 and inv_2) do the same. The driver owns only the
+1 mV below VTS. The bench reads the hold half-way down that edge. In the next nanoseconds, while
+the other devices on PREM and PREMN switch, it moves a few millivolts more (the pedestal, common to
+A and B within 0.03 mV). The replica's drivers (buf_2 and inv_2) do the same. The driver owns only the
 part before the edge.
 
 ## Attempt 1: a faster follower (not kept)
