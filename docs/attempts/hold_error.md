@@ -27,16 +27,16 @@ instants around the end of every sample phase. The figure is not set by settling
 | error 5 ns after | -1.3 to -4.3 mV | -4.2 to -4.4 mV | -1.4 to -3.5 mV | -3.2 to -3.7 mV |
 
 Each hold has settled onto VTS to well under 0.1 mV before its phase ends, so the follower, the
-reservoir's droop and recovery, the switches' on-resistance at ss_cold and the trip kick (30 to
-55 mV, plus a jump of about 60 mV when the register's capacitor is precharged at the start of the
-phase and couples through the pair) are all absorbed within the phase. The error appears in the
-0.3 ns of the switch gate's edge. The inverting driver of PREMN (inv_4) is one stage faster than
-the buffer of PREM (buf_4), so the PMOS switch opens first and lifts the hold by about 0.9 mV
-through its overlap while the NMOS still conducts; the NMOS then opens and takes the hold about
-1 mV below VTS. The bench reads the hold half-way down that edge. In the next nanoseconds, while
-the other devices on PREM and PREMN switch, it moves a few millivolts more (the pedestal, common to
-A and B within 0.03 mV). The replica's drivers (buf_2 and inv_2) do the same. The driver owns only the
-part before the edge.
+reservoir's droop and recovery, the switches' on-resistance at ss_cold and the trip kick (30 to 55
+mV, plus a jump of about 60 mV when the register's capacitor is precharged at the start of the phase
+and couples through the pair) are all absorbed within the phase. The error appears in the 0.3 ns of
+the switch gate's edge. The inverting driver of PREMN (inv_4) is one stage faster than the buffer of
+PREM (buf_4), so the PMOS switch opens first and lifts the hold by about 0.9 mV through its overlap
+while the NMOS still conducts; the NMOS then opens and takes the hold about 1 mV below VTS. The
+bench reads the hold half-way down that edge. In the next nanoseconds, while the other devices on
+PREM and PREMN switch, it moves a few millivolts more (the pedestal, common to A and B within 0.03
+mV). The replica's drivers (buf_2 and inv_2) do the same. The driver owns only the part before the
+edge.
 
 ## Attempt 1: a faster follower (not kept)
 

@@ -23,17 +23,18 @@ Copies of the dac deck that write the replica current, VG0, VCN and VBP through 
 the project, same corner files and start-up file as signoff) show two parts at ff_hot_lv:
 
 - VG0's own time constant, about 11 ns: 15 LSB off at 20 ns, 0.6 LSB at 60 ns.
-- A tail of 0.2 LSB at 80 ns, 0.08 LSB at 300 ns, which follows VBP. VBP rises 0.05 mV after an up
-  step and returns with the bias loop (about 200 ns). A unit's current moves by about 0.2% per
-  0.1 mV of VBP, so this is enough to hold the current 0.2 LSB off.
+- A tail of about 0.2 LSB at 80 ns and 0.08 LSB at 300 ns, which follows VBP. VBP rises 0.05 mV
+  after an up step and returns with the bias loop (about 200 ns). A unit's current moves by about
+  0.2% per 0.1 mV of VBP, so this is enough to hold the current 0.2 LSB off.
 
 Holding VBP with an ideal 10 nF capacitor (a test only) removed the tail and gave 69.9 ns at
-ff_hot_lv; holding VCN the same way changed nothing. VBP moves because a code step moves the drains
-of the DAC units and of I1's source, and their gate-drain overlap carries the charge onto VBP. At
-ff_hot_lv IDAC rose 64 mV from code 32 to 96, the bare dump diode fell 109 mV, and the 64 units
-that switched moved from 0.705 V (dump) to 0.822 V (IDAC): every term pushed VBP the same way.
-With the DAC units' gates on an ideal copy of VBP the kick fell to 0.007 mV (so the units carry
-most of it), and with the dump held at a fixed 0.85 V it fell to 0.016 mV and settle_ns to 70.9 ns.
+ff_hot_lv; holding VCN the same way gave 114.9 ns and left the VBP tail as it was. VBP moves because
+a code step moves the drains of the DAC units and of I1's source, and their gate-drain overlap
+carries the charge onto VBP. At ff_hot_lv IDAC rose 64 mV from code 32 to 96, the bare dump diode
+fell 109 mV, and the 64 units that switched moved from 0.705 V (dump) to 0.822 V (IDAC): every term
+pushed VBP the same way. With the DAC units' gates on an ideal copy of VBP the kick fell to 0.007 mV
+(so the units carry most of it), and with the dump held at a fixed 0.85 V it fell to 0.016 mV and
+settle_ns to 70.9 ns.
 
 ## Attempt 1: the dump as the reference diode's twin (kept)
 
@@ -89,5 +90,22 @@ The whole macro still locks and subtracts (`signoff sim signoff/kawtimecal.toml 
 | idd_transistor_ua (was) | 108.13 (104.89) | 98.65 (96.25) | 128.02 (124.7) |
 | trim_code | 32 | 33 | 32 |
 | hold_error_mv | 0.689 | 1.018 | 0.123 |
+
+Other rows after the change, same day, schematic:
+
+| figure | run | after | before |
+|---|---|---|---|
+| dnl_max_lsb, 30 samples at tt | `signoff sim signoff/kawtimecal.toml dac --corner tt --samples 30` | 0.3075 LSB worst (sample 9) | 0.308 LSB |
+| settle_ns, 30 samples at tt | same run | 50.5 to 53.7 ns | not run |
+| pm_deg at the crossings, worst loop | `signoff sim benches/crossings.toml ota_loop --corner` (all eight) | 78.9 deg (ss_cold_hv) | 77.7 deg |
+| cko_shift_ns, ss_cold | `signoff sim signoff/kawtimecal.toml ripple --corner ss_cold --samples 0` | 1.8266 ns | 1.7961 ns |
+| cko_shift_ns, ff_hot | same, ff_hot | 0.6154 ns | 0.6154 ns |
+| cko_shift_ns, tt | same, tt | 0.2589 ns | 0.2294 ns |
+
+The "before" ripple figures come from the same commands run on an export of commit efe0901. The
+ripple row moved 0.03 ns toward its 2 ns limit at tt and at ss_cold and not at ff_hot. At ss_cold
+it is the first frame with ripple (188.320 against 188.351 ns, with the same four code steps inside
+the frame), at tt the second (190.190 against 190.167 ns); the cause was not traced. The transistor
+supply current grew by the copy of I1, 3.2 uA at tt.
 
 No second or third attempt was needed: every corner and crossing is within 80 ns.
