@@ -73,8 +73,8 @@ showed them.
 - **Replica current 0.2 LSB off for 300 ns after a code step** (dac bench: settle_ns 81.3 ns at
   ff_hot, 147.9 ns at ff_hot_lv, 112.4 ns at fs_hv). A code step moved the drains of the DAC units
   and of I1's source one way, IDAC up and the bare dump diode down, and the units that switched
-  went from the low dump to IDAC; their gate-drain overlap put about 1 fC on VBP (0.05 mV), which
-  the bias loop took some 300 ns to remove. Fix: the dump is the reference diode's twin, fed with
+  went from the low dump to IDAC; their gate-drain overlap lifted VBP by 0.05 mV, which the bias
+  loop took some 300 ns to remove. Fix: the dump is the reference diode's twin, fed with
   a copy of I1, so it falls as far as IDAC rises and the charges cancel: 56.3 ns at ff_hot and
   67.9 ns at ff_hot_lv, DNL unchanged (docs/attempts/replica_settle.md).
 - **Hold error read on the sample switch's edge** (subtract: 0.69 mV at tt, 1.02 mV at ss_cold).
