@@ -172,8 +172,9 @@ proc frames::lock_cycles {data rst lock vdd} {
     return [expr {($locked - $release) / 500e-9}]
 }
 
-# worst |hold - reference| at the end of every sample phase (falling edge of sample) after from
-proc frames::hold_error {data sample holds reference vdd from} {
+# worst |hold - reference| at the end of every sample phase after from: at the falling edge of
+# sample (its crossing of half the supply), or before seconds ahead of it
+proc frames::hold_error {data sample holds reference vdd from {before 0.0}} {
     set t [wave::column $data time]
     set half {}
     foreach x [wave::column $data $vdd] {
@@ -187,7 +188,8 @@ proc frames::hold_error {data sample holds reference vdd from} {
     set errors {}
     foreach name $holds {
         set v_hold [wave::column $data $name]
-        foreach x $ends {
+        foreach edge $ends {
+            set x [expr {$edge - $before}]
             lappend errors [expr {abs([wave::at $t $v_hold $x] - [wave::at $t $v_ref $x])}]
         }
     }

@@ -44,6 +44,11 @@ if {[catch {
     set hold [wave::largest [list \
         [frames::hold_error $data prem {vh_a vh_b} vts vdd_pin $release] \
         [frames::hold_error $data prer {vh_r} vts vdd_pin $release]]]
+    # the same 2 ns before the sample gate's edge, while both switches still conduct: the driver's
+    # settling, apart from the switches' turn-off, which the figure at the edge includes
+    set settle [wave::largest [list \
+        [frames::hold_error $data prem {vh_a vh_b} vts vdd_pin $release 2e-9] \
+        [frames::hold_error $data prer {vh_r} vts vdd_pin $release 2e-9]]]
 } message]} {
     puts stderr "subtract: $message"
     exit 1
@@ -64,3 +69,4 @@ puts [format "cko_zero_ns = %.4f" [expr {[dict get $f0 cko] * 1e9}]]
 puts [format "trim_code = %d" [dict get $f190 trim]]
 puts [format "code_steps = %d" $steps]
 puts [format "hold_error_mv = %.4f" [expr {$hold * 1e3}]]
+puts [format "hold_settle_mv = %.4f" [expr {$settle * 1e3}]]

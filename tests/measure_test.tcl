@@ -198,6 +198,24 @@ check "hold error, worst of both holds" {frames::hold_error $held sample {ha hb}
 check "hold error, holds in the other order" {frames::hold_error $held sample {hb ha} ref vdd 0.0} 5e-3 1e-9
 check "hold error, one hold" {frames::hold_error $held sample {ha} ref vdd 0.0} 4e-3 1e-9
 check "hold error, only after a time" {frames::hold_error $held sample {ha hb} ref vdd 2.5e-6} 2e-3 1e-9
+# a turn-off step: the holds sit on the reference until 1 ns before each fall and step off after it
+proc turn_off_case {steps} {
+    set sample {0.0 0.0}
+    foreach x {0.5e-6 1.5e-6 2.5e-6} {
+        lappend sample $x 0.0 [expr {$x + 1e-9}] 1.8 [expr {$x + 0.4995e-6}] 1.8 [expr {$x + 0.5005e-6}] 0.0
+    }
+    set points {0.0 0.9}
+    foreach x {1e-6 2e-6 3e-6} step $steps {
+        lappend points [expr {$x - 1e-9}] 0.9 [expr {$x + 1e-9}] [expr {0.9 + 2 * $step}] \
+            [expr {$x + 100e-9}] [expr {0.9 + 2 * $step}] [expr {$x + 110e-9}] 0.9
+    }
+    lappend points 4e-6 0.9
+    return [sample [dict create vdd {0.0 1.8 4e-6 1.8} sample $sample ref {0.0 0.9 4e-6 0.9} ha $points]]
+}
+set stepped_off [turn_off_case {1e-3 -3e-3 2e-3}]
+check "hold error at the edge, half the turn-off step" {frames::hold_error $stepped_off sample {ha} ref vdd 0.0} 3e-3 1e-9
+check "hold error 2 ns before the edge, settled" {frames::hold_error $stepped_off sample {ha} ref vdd 0.0 2e-9} 0.0 1e-9
+check "hold error 2 ns after the edge, the whole step" {frames::hold_error $stepped_off sample {ha} ref vdd 0.0 -2e-9} 6e-3 1e-9
 fails "hold error, no sample phase after the time" {frames::hold_error $held sample {ha} ref vdd 3.5e-6} "no sample phase*"
 fails "hold error, missing hold column" {frames::hold_error $held sample {hc} ref vdd 0.0} "*no column hc"
 check "lock cycles" {frames::lock_cycles [two_frames 0.85 0.87] rst lock vdd} 1.6 1e-9

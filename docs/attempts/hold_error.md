@@ -90,3 +90,16 @@ sample phase at tt and ss_cold, and no change to it moves the bench's figure, wh
 sample switches' turn-off in kt_core, kt_replica and kt_gate. Best figure in the project as it
 stands: 0.69 mV at tt and 1.02 mV at ss_cold; best figure shown with the proposed switch change:
 0.26 mV at tt and 0.54 to 0.56 mV at ss_cold. ff_hot was not rerun with the proposed switches.
+
+## The figure split in two
+
+The design review's target is the driver's: a hold node within 0.5 mV of VTS inside one sample
+phase. The subtract bench now prints that as `hold_settle_mv`, read 2 ns before each sample gate's
+falling edge, while both switches still conduct, and keeps `hold_error_mv`, read at the edge, as
+the figure that includes the switches' turn-off. On the waveforms of the schematic runs of
+2026-12-22 (`signoff sim` at tt in make mismatch-64's nominal run and at ss_cold and ff_hot in
+make mismatch-corners' nominal runs, commit 6d47122, benches/subtract_post.tcl of this change run
+on them): hold_settle_mv 0.040, 0.076 and 0.109 mV at tt, ss_cold and ff_hot (met); hold_error_mv
+0.689, 1.018 and 0.124 mV (the turn-off, missed at tt and ss_cold, listed in docs/review.md). The
+switch change of attempt 3 is not taken: the pedestal is common to A and B within 0.03 mV and the
+replica's own is inside the loop that sets T_FS, so the turn-off part moves no row.
