@@ -10,7 +10,6 @@
 
 * register capacitor
 xcr VC VSS sky130_fd_pr__cap_mim_m3_1 w=39.8 l=39.8 $ 3.2 pf: with the pair 4.0 pf in all
-cwc VC VSS 20f $ about 150 um of met2 and met3 from switches to the pair
 
 * precharge to VDD
 xpre VC PRERN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tau under 5 ns against 4 pf
@@ -19,7 +18,6 @@ xpre VC PRERN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xsn VTS PRER VH VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt: a regular switch barely conducts at 0.81 V, ss_cold
 xsp VTS PRERN VH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels the nfet's injection
 xch VH VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pf hold
-cwh VH VSS 10f $ about 80 um of met2
 
 * mirror bottom, small units on VG0
 xb1 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w/l and current of a master unit, 1/20 of its area
@@ -40,4 +38,20 @@ xsd VDD STRN ND VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * comparator input pair, own well at SR
 xp1 DR1 VC SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ 240 um2 for 1.25 mv, w/l 60: weak inversion
 xp2 DR2 VH SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ matches xp1
+
+* wiring and wells: register A of the drawn kt_core as Magic extracts it (signoff extract
+* signoff/kt_core.toml kt_core), since this register would be drawn the same way
+cwc VC VSS 170f $ mim plate term and straps
+cwh VH VSS 77f $ hold mim plate term and straps
+cws SR VSS 150f $ pair well to substrate
+cch VC VH 22f
+ccs VC SR 39f
+chs VH SR 30f
+cc1 VC DR1 10.5f
+ch2 VH DR2 9.5f
+c12 DR1 DR2 12f
+c1s DR1 SR 11f
+c2s DR2 SR 22f
+cw1 DR1 VSS 13f
+cw2 DR2 VSS 10f
 .ends kt_replica
