@@ -183,8 +183,11 @@ showed them.
   full-scale time runs about 6% beyond the replica's, past the 5% that the masters' window allows,
   and the trim comparisons stop counting. 138 fF of it is Magic's met4-to-met3 coupling under each
   MIM top plate (a lone 39.8 um MIM cell extracts the same 137.6 fF between its plates), although
-  capm lies between the two at the top plate's potential. Not fixed yet: the replica needs the same wiring (drawn, or an
-  estimate that includes the plate term), or the masters' window more room.
+  capm lies between the two at the top plate's potential. Fix: kt_replica, whose register would be
+  drawn as register A is, carries register A's extracted wiring, well and coupling capacitances as
+  its estimates (170 fF plate term and straps, 150 fF pair well, the couplings between capacitor,
+  hold and pair); frames at ff_hot again: CKO 189.99 and 10.00 ns, trim 32 (`signoff sim
+  signoff/kawtimecal.toml subtract --corner ff_hot --samples 0`, 2026-12-23, first drawing).
 - **Swing of 0.915 V at ss_cold on the extracted core** (subtract at ss_cold, 2026-12-22; 0.896 V
   on the schematic). The pair's source node SA carries 253 fF after extraction, 150 fF of it the
   pair well to substrate, which the schematic lacks, and the comparator's delay grows (26.4 against
