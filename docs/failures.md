@@ -193,3 +193,11 @@ showed them.
   pair well to substrate, which the schematic lacks, and the comparator's delay grows (26.4 against
   23.5 ns at tt in the core bench), so the capacitor falls further below V_T before the current is
   steered away. Not fixed yet.
+- **Swing of 0.915 V at ss_cold on the extracted core, first drawing** (`signoff sim
+  signoff/kawtimecal.toml subtract --corner ss_cold --samples 0`, 2026-12-22; 0.896 V on the
+  schematic). At the trip, the hold node had sagged 29 mV below VTS (18 mV on the schematic: the
+  pair's source moving under its gate, plus 22 fF from the capacitor and 30 fF from the pair's source
+  in the drawing), and the capacitor fell a further 73 mV before the current was steered away, with
+  the comparator at 26 ns of delay. Fix: the comparator's tail from 8 to 16 uA (delay 11.5 ns at
+  ss_cold in the core bench, extracted core), and shields between the register, hold and pair nets
+  in the drawing; swing 0.885 V at ss_cold with the tail change alone (same command, 2026-12-23).
