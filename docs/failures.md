@@ -199,5 +199,5 @@ showed them.
   pair's source moving under its gate, plus 22 fF from the capacitor and 30 fF from the pair's source
   in the drawing), and the capacitor fell a further 73 mV before the current was steered away, with
   the comparator at 26 ns of delay. Fix: the comparator's tail from 8 to 16 uA (delay 11.5 ns at
-  ss_cold in the core bench, extracted core), and shields between the register, hold and pair nets
-  in the drawing; swing 0.885 V at ss_cold with the tail change alone (same command, 2026-12-23).
+  ss_cold in the core bench, extracted core): swing 0.885 V at ss_cold (same command, 2026-12-23,
+  first drawing).
