@@ -187,7 +187,12 @@ proc put {cell rot x y nets row} {
             shape via1 [expr {$gx - 0.13}] [expr {$gy - 0.13}] [expr {$gx + 0.13}] [expr {$gy + 0.13}]
             shape metal2 [expr {$gx - 0.14}] [expr {$gy - 0.16}] [expr {$gx + 0.14}] [expr {$gy + 0.16}]
         }
-        stub $gnet $gx $gy $row
+        set i [lsearch $::rows $row]
+        if {[info exists ::down($row)] && $gnet in $::down($row)} {
+            stub $gnet $gx $gy [lindex $::rows [expr {$i - 1}]]
+        } else {
+            stub $gnet $gx $gy $row
+        }
     } else {
         set gx [expr {($x1 + $x2) / 2}]
         set gy [expr {$cy + $by2 + 0.45}]
@@ -285,6 +290,19 @@ set rowspec(r4) [list n SA 1.4 [list $q1 $q2 $q2 $q1]]
 set rowspec(r5) [list n SA 1.4 [list $q2 $q1 $q1 $q2]]
 set rows {r1 r2 r3 r4 r5}
 
+# tracks in a fixed order from the row up (A's nets; B's share the track), with shields between
+# the nodes that must not see each other: NET/k is a rail of NET across the core. In row 2 the
+# other nets pack below the stack, and the ladder lines (la*) above it.
+set stack(r2) {VTS VSS/1 PREM VSS/2 VCA VSS/3 VHA}
+set stack(r3) {VDD PREMN VSS/1 VTS VSS/2 VHA VDD/1 VCA}
+set stack(r4) {DA1 DA2 SA VSS/1 VHA VDD/1}
+set stack(r5) {DA1 DA2 SA VSS/1 VCA}
+# the pair's gates reach the nearest rail of their own without crossing the other's: row 4's VCA
+# quarters go down to the top of row 3's channel, row 5's VHA quarters down to row 4's
+set down(r4) {VCA VCB}
+set down(r5) {VHA VHB}
+proc realnet net {lindex [split $net /] 0}
+
 # rails: one track a net in the channel above each row, shared where the spans allow; met3 above
 # the lower rows, met2 above the upper ones, which lie under the capacitors
 set upper {r3 r4 r5}
@@ -306,7 +324,7 @@ proc fits {used lo hi} {
     return 1
 }
 
-proc allocate {spans} {
+proc allocate {spans row} {
     # spans: dict net -> {lo hi}; a pair takes one track where its spans allow, so that A and B
     # lie alike (STB packed beside NBB once gave 0.5 ns of skew)
     set tracks {}
@@ -334,6 +352,31 @@ proc allocate {spans} {
     foreach net [lsort [dict keys $spans]] {
         if {[netside $net] eq "L" && $net ni $crossing} {lappend order $net [mirror $net]}
     }
+    set stacked {}
+    if {[info exists ::stack($row)]} {
+        foreach net $::stack($row) {lappend stacked $net [mirror $net]}
+    }
+    set early {}
+    set late {}
+    foreach net $order {
+        if {$net in $stacked} continue
+        if {[llength $stacked] && [string match l?? $net]} {lappend late $net} else {lappend early $net}
+    }
+    set tracks [pack $spans $early $tracks at 0]
+    foreach net [expr {[info exists ::stack($row)] ? $::stack($row) : {}}] {
+        if {![dict exists $spans $net]} continue
+        dict set at $net [llength $tracks]
+        set p [mirror $net]
+        if {$p ne $net && [dict exists $spans $p]} {dict set at $p [llength $tracks]}
+        lappend tracks [list {-1e9 1e9}]
+    }
+    set tracks [pack $spans $late $tracks at [llength $tracks]]
+    list [llength $tracks] $at
+}
+
+# first fit of nets onto tracks from track 'floor' up; 'atvar' names the caller's net -> track dict
+proc pack {spans order tracks atvar floor} {
+    upvar $atvar at
     foreach net $order {
         if {[dict exists $at $net] || ![dict exists $spans $net]} continue
         set want [list $net]
@@ -344,7 +387,7 @@ proc allocate {spans} {
             # a pair whose spans cross the axis takes two tracks
             if {[fits [list [list $lo $hi]] $plo $phi]} {lappend want $p}
         }
-        set k 0
+        set k $floor
         while 1 {
             if {$k >= [llength $tracks]} {lappend tracks {}}
             set used [lindex $tracks $k]
@@ -363,7 +406,7 @@ proc allocate {spans} {
             incr k
         }
     }
-    list [llength $tracks] $at
+    return $tracks
 }
 
 # both halves of the stubs
@@ -408,8 +451,13 @@ foreach key [array names seen] {
 foreach net {VSS VCA VCB VHA VHB} {if {$net ni $global} {lappend global $net}}
 
 # spines: left for A and shared nets, mirrored on the right
+# VSS between SA and VHA, VDD between VHA and VCA; VCA outermost, as its rails from rows 3 and 5
+# would otherwise cross VHA's spine
 set x [expr {$xmin - 1.2}]
-foreach net [lsort $global] {
+set spineorder {}
+foreach net {DA1 DA2 NBA SA VSS VHA VDD VCA VTS} {if {$net in $global} {lappend spineorder $net}}
+foreach net [lsort $global] {if {$net ni $spineorder} {lappend spineorder $net}}
+foreach net $spineorder {
     if {[netside $net] in {L LR}} {
         set spine($net,L) $x
         set spine([mirror $net],R) [expr {-$x}]
@@ -431,7 +479,12 @@ foreach r $rows {
         if {$net in $global} {set xs [concat $xs [spinesof $net]]}
         dict set spans $net [span $xs]
     }
-    lassign [allocate $spans] ntrack at
+    if {[info exists stack($r)]} {
+        foreach net $stack($r) {
+            if {$net ne [realnet $net]} {dict set spans $net [span [spinesof [realnet $net]]]}
+        }
+    }
+    lassign [allocate $spans $r] ntrack at
     set track($r) $at
     set ntracks($r) $ntrack
     set spanof($r) $spans
@@ -472,7 +525,7 @@ foreach s [allstubs] {
     lassign $s net x y row
     set ty [railof $row [dict get $track($row) $net]]
     if {$row in $upper} {
-        paintbox metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$ty + 0.16}]
+        paintbox metal1 [expr {$x - 0.115}] [expr {min($y, $ty) - 0.16}] [expr {$x + 0.115}] [expr {max($y, $ty) + 0.16}]
         paintbox metal1 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.16}]
         paintbox via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
     } else {
@@ -492,10 +545,11 @@ foreach r $rows {
             set part lo
         }
         set sxs {}
-        if {$net in $global} {set sxs [spinesof $net]}
+        set rnet [realnet $net]
+        if {$rnet in $global} {set sxs [spinesof $rnet]}
         foreach sx $sxs {
             paintbox via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
-            lappend spine$part\($net,$sx) $ty
+            lappend spine$part\($rnet,$sx) $ty
         }
     }
 }
@@ -535,7 +589,8 @@ foreach {cell cx cy} [list cm $mcx $mcy ch $hcx $hcy] {
 
 proc landing {x y net} {
     paintbox via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    paintbox metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    # on the spine's own width, as its neighbours run past
+    paintbox metal3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
     lappend ::spinehi($net,$x) $y
 }
 
