@@ -293,7 +293,7 @@ set rows {r1 r2 r3 r4 r5}
 # tracks in a fixed order from the row up (A's nets; B's share the track), with shields between
 # the nodes that must not see each other: NET/k is a rail of NET across the core. In row 2 the
 # other nets pack below the stack, and the ladder lines (la*) above it.
-set stack(r2) {VTS VSS/1 PREM VSS/2 VCA VSS/3 VHA}
+set stack(r2) {VTS VSS/1 PREM VSS/2 VCA VSS/3 VHA VSS/4}
 set stack(r3) {VDD PREMN VSS/1 VTS VSS/2 VHA VDD/1 VCA}
 set stack(r4) {DA1 DA2 SA VSS/1 VHA VDD/1}
 set stack(r5) {DA1 DA2 SA VSS/1 VCA}
@@ -451,12 +451,13 @@ foreach key [array names seen] {
 foreach net {VSS VCA VCB VHA VHB} {if {$net ni $global} {lappend global $net}}
 
 # spines: left for A and shared nets, mirrored on the right
-# VSS between SA and VHA, VDD between VHA and VCA; VCA outermost, as its rails from rows 3 and 5
-# would otherwise cross VHA's spine
+# VSS between SA and VHA, VDD between VHA and VCA, VCA outside VHA (so that only row 3's VCA
+# rail crosses VHA's spine, against three VHA rails across VCA's); VTS beyond the ladder lines
 set x [expr {$xmin - 1.2}]
 set spineorder {}
-foreach net {DA1 DA2 NBA SA VSS VHA VDD VCA VTS} {if {$net in $global} {lappend spineorder $net}}
-foreach net [lsort $global] {if {$net ni $spineorder} {lappend spineorder $net}}
+foreach net {DA1 DA2 NBA SA VSS VHA VDD VCA} {if {$net in $global} {lappend spineorder $net}}
+foreach net [lsort $global] {if {$net ni $spineorder && $net ne "VTS"} {lappend spineorder $net}}
+lappend spineorder VTS
 foreach net $spineorder {
     if {[netside $net] in {L LR}} {
         set spine($net,L) $x
