@@ -512,12 +512,15 @@ foreach i $insts {
 }
 paintall
 
-# wells: the supply well across the axis, each pair's well on its own
+# wells: the supply well across the axis, each pair's well on its own in each row, with row 4's
+# channel left out of it (SA's well to substrate delays the comparator)
 set b3 [dict get $ybase r3]
 paintbox nwell [expr {$rowx0(r3) - 0.2}] [expr {$b3 - 0.2}] [expr {-$rowx0(r3) + 0.2}] [expr {$rowtop(r3) + 0.2}]
-set b4 [dict get $ybase r4]
-foreach sign {-1 1} {
-    paintbox nwell [expr {-$sign * ($rowx0(r4) - 0.2)}] [expr {$b4 - 0.2}] [expr {$sign * 0.7}] [expr {$rowtop(r5) + 0.2}]
+foreach r {r4 r5} {
+    foreach sign {-1 1} {
+        paintbox nwell [expr {-$sign * ($rowx0($r) - 0.2)}] [expr {[dict get $ybase $r] - 0.2}] \
+            [expr {$sign * 0.7}] [expr {$rowtop($r) + 0.2}]
+    }
 }
 
 # rails, stubs and vias; spines are met2 beside the lower channels and met3 beside the upper ones

@@ -173,4 +173,28 @@ showed them.
   on the schematic). The pair's source node SA carries 253 fF after extraction, 150 fF of it the
   pair well to substrate, which the schematic lacks, and the comparator's delay grows (26.4 against
   23.5 ns at tt in the core bench), so the capacitor falls further below V_T before the current is
-  steered away. Not fixed yet.
+  steered away. Most of the excess was the hold's coupling to VCA (the next note): with it fixed,
+  0.9019 V (subtract at ss_cold, 2026-12-23). The well is not the rest: with row 4's channel taken
+  out of the pair's wells (SA 139 fF to VSS against 168) the swing is 0.9021 V, while the same
+  netlist with every coupling of the core between two signal nets moved to VSS gives 0.8962 V,
+  the schematic's figure (ngspice on that run's deck, 2026-12-23). The last 2 mV lie in what
+  couples the pair's nodes, mostly the quarters' own gates to SA (about 15 fF each) and to their
+  drains. Not fixed yet.
+- **22.2 fF between each register capacitor and its hold node** (`signoff extract
+  signoff/kt_core.toml kt_core`, 2026-12-22). The hold is the comparator's threshold: as VCA falls
+  by about 0.81 V in a conversion, 22 fF into the 1.15 pF hold pulls it about 15 mV down before the
+  trip. The coupling lay in the wiring, not the capacitors (taking the capacitors out changed it by
+  0.2 fF): VCA and VHA took adjacent tracks, 0.24 um apart, in the channels of rows 3, 4 and 5 and
+  0.3 um apart in row 2's, each VHA gate crossed the VCA rail on its way up, and SA ran beside VCA
+  (39.4 fF, 30.2 fF to VHA). PREM likewise ran beside VTS for 80 um (10.7 fF) and VHA beside the
+  ladder line la0 (3.8 fF). Fix: the analog rails take a fixed order in each channel with VSS or
+  VDD rails between them (in row 2 VTS, PREM, VCA and VHA, shielded from each other and from the
+  ladder lines above; in the pair rows SA, VHA and VCA), row 4's VCA quarters and row 5's VHA
+  quarters reach a rail at the top of the channel below, so that no gate crosses the other node's
+  rail, and the spines run SA, VSS, VHA, VDD, VCA with VTS beyond the ladder lines. VCA-VHA 1.4 fF,
+  VCA-SA 24.8 fF, VHA-SA 23.7 fF, PREM-VTS 1.8 fF, PREM-VCA 0.05 fF (2.8), VHA-la0 0.1 fF; B the
+  same. About 15 fF of each SA coupling is the quarters' own gate beside their source strips and
+  over their well, and stays. VCA gains 19 fF to VSS (189.4 fF) and the core 0.0156 mm2 (+3%).
+  core_skew 0.030, 0.032 and 0.003 ns at tt, ss_cold and ff_hot (`signoff run
+  signoff/kt_core.toml -j 1`, 2026-12-23, comparators from their schematic). The whole macro at
+  ss_cold on this core runs in 8.0 minutes against 11.6 (subtract, one process each).
