@@ -40,18 +40,21 @@ xp1 DR1 VC SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=24 ad=17.4 as=18.85 pd
 xp2 DR2 VH SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ matches xp1
 
 * wiring and wells: register A of the drawn kt_core as Magic extracts it (signoff extract
-* signoff/kt_core.toml kt_core), since this register would be drawn the same way
-cwc VC VSS 170f $ mim plate term and straps
-cwh VH VSS 77f $ hold mim plate term and straps
-cws SR VSS 150f $ pair well to substrate
-cch VC VH 22f
-ccs VC SR 39f
-chs VH SR 30f
-cc1 VC DR1 10.5f
-ch2 VH DR2 9.5f
+* signoff/kt_core.toml kt_core, couplings over 1 fF), since this register would be drawn the same way
+cwc VC VSS 189f $ mim plate term, straps and shields
+cwh VH VSS 92f $ hold mim plate term, straps and shields
+cws SR VSS 139f $ pair wells to substrate
+cvc VC VDD 12f $ shield rails
+cvh VH VDD 17f $ shield rails
+cch VC VH 1.4f
+ccs VC SR 25f
+chs VH SR 24f
+cc1 VC DR1 11f
+ch2 VH DR2 9.4f
+ch1 VH DR1 1.2f
 c12 DR1 DR2 12f
-c1s DR1 SR 11f
-c2s DR2 SR 22f
-cw1 DR1 VSS 13f
+c1s DR1 SR 10f
+c2s DR2 SR 21f
+cw1 DR1 VSS 14f
 cw2 DR2 VSS 10f
 .ends kt_replica

@@ -72,3 +72,25 @@ gain = 1.0002, offset_ns = -0.057. Every case, from the run's post.log:
 
 Code pins switched once inside the 0 ns case's frame and four times inside the 175 ns case's
 (tracking steps, counted as pin edges); both frames are measured as they are (docs/review.md, L5).
+
+## make mismatch-64
+
+64 fixed-seed samples of subtract at tt (`make mismatch-64 JOBS=3`), started 2026-12-22 at
+commit 6d47122 on the schematic core (before the drawn core, the comparators' 16 uA tail, the
+replica's extracted wiring and the DAC's dump twin); signoff sim makes the netlists once at the
+start, so every sample ran that design. All 64 samples give a figure.
+
+| figure | nominal | 64 samples: least to greatest | sigma | limit |
+|---|---|---|---|---|
+| cko_190_ns | 189.94 | 189.73 to 190.43 | 0.144 | 182.4 to 197.6 |
+| cko_10_ns | 9.969 | 9.640 to 10.568 | 0.146 | 8 to 12 |
+| cko_300_ns | 300.10 | 299.90 to 300.63 | 0.138 | 288 to 312 (not a mismatch row) |
+| lock_cycles | 1.10 | 1.10 to 6.10 | 1.96 | 8 |
+| trim_code | 32 | 18 to 63 | 7.77 | 0 to 63 |
+| cko_zero_ns (0/0 input) | 0 | 0 to 0.436 | 0.055 | not judged |
+
+Every sample meets both mismatch rows, the closest cko_10_ns at 10.568 ns (1.43 ns inside the
+limit). One sample (16) ended its trim search at 63, the top of the range: its CKO figures,
+190.34 and 10.28 ns, carry the rest of its A/B offset. The trim codes spread with a sigma of 7.77
+steps about 32, so the 31 steps above mid-scale are 4.0 sigma: the trim range misses the design
+review's 5 sigma (docs/attempts/trim_range.md).
