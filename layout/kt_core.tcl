@@ -294,8 +294,8 @@ set rows {r1 r2 r3 r4 r5}
 # the nodes that must not see each other: NET/k is a rail of NET across the core. In row 2 the
 # other nets pack below the stack, and the ladder lines (la*) above it.
 set stack(r2) {VTS VSS/1 PREM VSS/2 VCA VSS/3 VHA VSS/4}
-set stack(r3) {VDD PREMN VSS/1 VTS VSS/2 VHA VDD/1 VCA}
-set stack(r4) {DA1 DA2 SA VSS/1 VHA VDD/1}
+set stack(r3) {VDD PREMN VSS/1 VTS VSS/2 VHA VSS/3 VCA}
+set stack(r4) {DA1 DA2 SA VSS/1 VHA VSS/2}
 set stack(r5) {DA1 DA2 SA VSS/1 VCA}
 # the pair's gates reach the nearest rail of their own without crossing the other's: row 4's VCA
 # quarters go down to the top of row 3's channel, row 5's VHA quarters down to row 4's
@@ -451,11 +451,14 @@ foreach key [array names seen] {
 foreach net {VSS VCA VCB VHA VHB} {if {$net ni $global} {lappend global $net}}
 
 # spines: left for A and shared nets, mirrored on the right
-# VSS between SA and VHA, VDD between VHA and VCA, VCA outside VHA (so that only row 3's VCA
-# rail crosses VHA's spine, against three VHA rails across VCA's); VTS beyond the ladder lines
+# VSS between SA and VHA and on both sides of VCA, VCA outside VHA (so that only row 3's VCA
+# rail crosses VHA's spine, against three VHA rails across VCA's); VTS beyond the ladder lines.
+# VSS/k is a shield spine of VSS: no VDD beside a comparator input (supply ripple)
 set x [expr {$xmin - 1.2}]
 set spineorder {}
-foreach net {DA1 DA2 NBA SA VSS VHA VDD VCA} {if {$net in $global} {lappend spineorder $net}}
+foreach net {DA1 DA2 NBA SA VSS VHA VSS/1 VCA VSS/2} {
+    if {[realnet $net] in $global} {lappend spineorder $net}
+}
 foreach net [lsort $global] {if {$net ni $spineorder && $net ne "VTS"} {lappend spineorder $net}}
 lappend spineorder VTS
 foreach net $spineorder {
@@ -468,7 +471,9 @@ foreach net $spineorder {
 
 proc spinesof net {
     set xs {}
-    foreach s {L R} {if {[info exists ::spine($net,$s)]} {lappend xs $::spine($net,$s)}}
+    foreach n [concat $net [lmap k {1 2} {string cat $net / $k}]] {
+        foreach s {L R} {if {[info exists ::spine($n,$s)]} {lappend xs $::spine($n,$s)}}
+    }
     return $xs
 }
 
