@@ -225,3 +225,19 @@ showed them.
   the comparator at 26 ns of delay. Fix: the comparator's tail from 8 to 16 uA (delay 11.5 ns at
   ss_cold in the core bench, extracted core): swing 0.885 V at ss_cold (same command, 2026-12-23,
   first drawing).
+- **Supply ripple into the comparator inputs, second drawing** (ripple bench at ff_hot on the
+  extracted core, 2026-12-23: CKO shift 2.3 ns against 0.6 ns on the schematic, at most 2 ns).
+  Some of the shields beside the hold and capacitor rails were VDD: a VDD rail between VHA and VCA
+  in row 3's channel, one above VHA in row 4's, and the VDD spine between the VHA and VCA spines.
+  VHA-VDD 16.8 fF and VCA-VDD 11.6 fF (B the same; 1.8 and 2.4 fF in the first drawing). A and B
+  trip about 190 ns apart, at different phases of the ripple, so the charge that VDD couples into
+  a 1.15 pF hold or into a capacitor moves the two trips differently. Fix: every shield beside a
+  comparator input is a VSS rail, and the spines run SA, VSS, VHA, VSS, VCA, VSS with VDD beyond.
+  VHA-VDD 0.69 fF, VCA-VDD 1.20 fF (what is left is the threshold-sample and precharge pfets' own
+  drains in the supply well), VCA-VHA 1.34 fF; VHB-VDD 0.34 fF plus 0.34 fF to the trim line T5,
+  which A's tied-off TA5 mirrors on VDD (`signoff extract signoff/kt_core.toml kt_core`,
+  2026-12-23). Each node's total is unchanged to within 4.4 fF (VCA 205.5 fF against 201.0 fF):
+  the coupling moved to VSS. VDD-VSS falls from 82 to 62 fF; the core is 2.8 um wider, 0.0159
+  mm2. core_skew 0.0065, 0.0313 and 0.0005 ns at tt, ss_cold and ff_hot (`signoff run
+  signoff/kt_core.toml -j 2`, 2026-12-23, comparators from their schematic). The ripple bench
+  was not rerun on this drawing.
