@@ -297,6 +297,7 @@ set stack(r2) {VTS VSS/1 PREM VSS/2 VCA VSS/3 VHA VSS/4}
 set stack(r3) {VDD PREMN VSS/1 VTS VSS/2 VHA VSS/3 VCA}
 set stack(r4) {DA1 DA2 SA VSS/1 VHA VSS/2}
 set stack(r5) {DA1 DA2 SA VSS/1 VCA}
+set first(r2) {STA STAN}
 # the pair's gates reach the nearest rail of their own without crossing the other's: row 4's VCA
 # quarters go down to the top of row 3's channel, row 5's VHA quarters down to row 4's
 set down(r4) {VCA VCB}
@@ -335,13 +336,22 @@ proc allocate {spans row} {
         lassign [dict get $spans $p] plo phi
         if {![fits [list [dict get $spans $net]] $plo $phi]} {lappend crossing $net $p}
     }
-    # crossing pairs take tracks of their own, nested (NDA NBA NBB NDB) between the VSS and VDD
-    # rails, so that each register's nodes have the mirror image of the other's neighbours
+    # crossing pairs take tracks of their own, nested (NDA NBA NBB NDB) between two VSS rails,
+    # so that each register's nodes have the mirror image of the other's neighbours (with VDD
+    # beside NDB, NBB had 6 fF more to VDD than NBA)
     set alist {}
     set blist {}
     foreach {a b} $crossing {lappend alist $a; lappend blist $b}
-    if {[llength $crossing] && [dict exists $spans VSS]} {set alist [linsert $alist end VSS]}
+    if {[llength $crossing] && [dict exists $spans VSS]} {
+        set alist [linsert $alist end VSS]
+        dict set spans VSS/0 [dict get $spans VSS]
+        lappend blist VSS/0
+    }
+    # the steering gates first, under the VSS rail: their stubs then run beside no other
+    # register's node, and NDA and NDB see them alike
     set at {}
+    if {[info exists ::first($row)]} {set tracks [pack $spans $::first($row) $tracks at 0]}
+    set nfirst [llength $tracks]
     foreach net [concat [lreverse $alist] $blist] {
         dict set at $net [llength $tracks]
         lappend tracks [list {-1e9 1e9}]
@@ -362,7 +372,7 @@ proc allocate {spans row} {
         if {$net in $stacked} continue
         if {[llength $stacked] && [string match l?? $net]} {lappend late $net} else {lappend early $net}
     }
-    set tracks [pack $spans $early $tracks at 0]
+    set tracks [pack $spans $early $tracks at $nfirst]
     foreach net [expr {[info exists ::stack($row)] ? $::stack($row) : {}}] {
         if {![dict exists $spans $net]} continue
         dict set at $net [llength $tracks]
@@ -371,7 +381,7 @@ proc allocate {spans row} {
         lappend tracks [list {-1e9 1e9}]
     }
     set tracks [pack $spans $late $tracks at [llength $tracks]]
-    list [llength $tracks] $at
+    list [llength $tracks] $at $spans
 }
 
 # first fit of nets onto tracks from track 'floor' up; 'atvar' names the caller's net -> track dict
@@ -490,7 +500,7 @@ foreach r $rows {
             if {$net ne [realnet $net]} {dict set spans $net [span [spinesof [realnet $net]]]}
         }
     }
-    lassign [allocate $spans $r] ntrack at
+    lassign [allocate $spans $r] ntrack at spans
     set track($r) $at
     set ntracks($r) $ntrack
     set spanof($r) $spans
