@@ -231,13 +231,17 @@ showed them.
   in row 3's channel, one above VHA in row 4's, and the VDD spine between the VHA and VCA spines.
   VHA-VDD 16.8 fF and VCA-VDD 11.6 fF (B the same; 1.8 and 2.4 fF in the first drawing). A and B
   trip about 190 ns apart, at different phases of the ripple, so the charge that VDD couples into
-  a 1.15 pF hold or into a capacitor moves the two trips differently. Fix: every shield beside a
-  comparator input is a VSS rail, and the spines run SA, VSS, VHA, VSS, VCA, VSS with VDD beyond.
-  VHA-VDD 0.69 fF, VCA-VDD 1.20 fF (what is left is the threshold-sample and precharge pfets' own
-  drains in the supply well), VCA-VHA 1.34 fF; VHB-VDD 0.34 fF plus 0.34 fF to the trim line T5,
-  which A's tied-off TA5 mirrors on VDD (`signoff extract signoff/kt_core.toml kt_core`,
-  2026-12-23). Each node's total is unchanged to within 4.4 fF (VCA 205.5 fF against 201.0 fF):
-  the coupling moved to VSS. VDD-VSS falls from 82 to 62 fF; the core is 2.8 um wider, 0.0159
-  mm2. core_skew 0.0065, 0.0313 and 0.0005 ns at tt, ss_cold and ff_hot (`signoff run
-  signoff/kt_core.toml -j 2`, 2026-12-23, comparators from their schematic). The ripple bench
-  was not rerun on this drawing.
+  a 1.15 pF hold or into a capacitor moves the two trips differently. The nested tracks had the
+  same fault on a smaller scale: NDB lay beside the VDD rail and NDA beside VSS, so NBB had 13.8 fF
+  to VDD (with T5) against NBA's 7.2 fF. Fix: every shield beside a comparator input is a VSS
+  rail, the spines run SA, VSS, VHA, VSS, VCA, VSS with VDD beyond, and the nested tracks lie
+  between two VSS rails. VHA-VDD 0.75 fF, VCA-VDD 1.45 fF (what is left is mostly the
+  threshold-sample and precharge pfets' own drains in the supply well), VCA-VHA 1.34 fF; B the
+  same, with T5 taking 0.41 fF of VHB's share as A's tied-off TA5 does on VDD; NBA-VDD 1.6 fF,
+  NBB-VDD 1.4 fF with T5 (`signoff extract signoff/kt_core.toml kt_core`, 2026-12-23). The
+  coupling moved to VSS: VCA's to the two supplies sum to 205.9 fF against 201.0 fF before, VHA's
+  to 108.9 against 108.4 fF; VDD-VSS is 95.6 fF against 82.2. The steering gates (STA, STAN) also take
+  a track of their own under the nested ones, so NDA-STAN and NDB-STBN are 0.66 fF each (0.78 and
+  1.09 before). Core 0.0163 mm2 (+4%); core_skew 0.0026, 0.0066 and 0.0033 ns at tt, ss_cold and
+  ff_hot (`signoff run signoff/kt_core.toml -j 2`, 2026-12-23, comparators from their schematic;
+  0.030, 0.032 and 0.003 ns before). The ripple bench was not rerun on this drawing.
