@@ -6,27 +6,26 @@
 * input pair terminals: D1 D2 (drains) S (common source)
 * control: RST (high holds TRO low)
 * out: TRO (high once the capacitor side falls below the hold side)
-* current at tt: 20 uA
+* current at tt: 16 uA
 
-* tail, 16 uA: 11.5 ns of delay at ss_cold against 26 ns with 8 uA (core bench, extracted core),
-* which keeps the capacitor's overshoot past the trip inside the swing row
+* tail, 12 uA: the capacitor's overshoot past the trip against the comparator's supply ripple;
+* on the extracted core (second drawing) swing 0.886 V at ss_cold and ripple shift 1.90 ns at
+* ff_hot, where 8 uA gave 0.902 and 0.99 and 16 uA 0.871 and 2.25 (subtract and ripple, 2026-12-23)
 xt1 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xt2 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt3 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt4 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt5 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt6 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt7 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt8 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamp loads, low gain, no cross-coupling
 * a load's threshold error reaches the input as a mirror error over the pair's gm/I (about 22);
-* w/l 0.5 keeps the loads' gm/I well under the pair's, now at 8 ua a side
+* w/l 0.5 keeps the loads' gm/I well under the pair's, now at 6 ua a side
 xl1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2
 xl2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xl1
 
 * output stage, current comparison at OUT
-xo1 OUT D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the load: 4 ua
+xo1 OUT D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the load: 3 ua
 xo2 PG D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xo1
 xm1 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pole under 8 ns: a larger mirror missed 25 ns
 xm2 OUT PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm1

@@ -41,12 +41,11 @@ xp2 DR2 VH SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=24 ad=17.4 as=18.85 pd
 
 * wiring and wells: register A of the drawn kt_core as Magic extracts it (signoff extract
 * signoff/kt_core.toml kt_core, couplings over 1 fF), since this register would be drawn the same way
-cwc VC VSS 189f $ mim plate term, straps and shields
-cwh VH VSS 92f $ hold mim plate term, straps and shields
-cws SR VSS 139f $ pair wells to substrate
-cvc VC VDD 12f $ shield rails
-cvh VH VDD 17f $ shield rails
-cch VC VH 1.4f
+cwc VC VSS 204f $ mim plate term, straps and shields
+cwh VH VSS 108f $ hold mim plate term, straps and shields
+cws SR VSS 140f $ pair wells to substrate
+cvc VC VDD 1.4f $ precharge and sample pfets' drains
+cch VC VH 1.3f
 ccs VC SR 25f
 chs VH SR 24f
 cc1 VC DR1 11f
@@ -55,6 +54,6 @@ ch1 VH DR1 1.2f
 c12 DR1 DR2 12f
 c1s DR1 SR 10f
 c2s DR2 SR 21f
-cw1 DR1 VSS 14f
-cw2 DR2 VSS 10f
+cw1 DR1 VSS 14.5f
+cw2 DR2 VSS 10.5f
 .ends kt_replica

@@ -94,3 +94,27 @@ limit). One sample (16) ended its trim search at 63, the top of the range: its C
 190.34 and 10.28 ns, carry the rest of its A/B offset. The trim codes spread with a sigma of 7.77
 steps about 32, so the 31 steps above mid-scale are 4.0 sigma: the trim range misses the design
 review's 5 sigma (docs/attempts/trim_range.md).
+
+## make mismatch-corners (stopped)
+
+Started 2026-12-22 at commit 945c10f with `JOBS=2`, on the schematic core, and stopped after the
+nominal ss_cold and ff_hot runs and 8 of the 16 samples at ss_cold, to free the cores for the drawn
+core's runs; it has not run on the drawn core (signoff/pending, long_runs). What it gave, from each
+run's post.log:
+
+| run | lock_cycles | cko_190_ns | cko_10_ns | cko_300_ns | swing_v | trim_code |
+|---|---|---|---|---|---|---|
+| ss_cold | 4.1021 | 189.9759 | 9.6945 | 300.2492 | 0.8963 | 33 |
+| ff_hot | 5.1015 | 189.9097 | 9.7566 | 299.9792 | 1.1185 | 32 |
+| ss_cold_sample_1 | 4.1021 | 190.1588 | 9.7633 | 300.3146 | 0.8998 | 29 |
+| ss_cold_sample_2 | 5.1021 | 189.9260 | 9.5371 | 300.0361 | 0.8985 | 45 |
+| ss_cold_sample_3 | 4.1022 | 190.1688 | 9.8822 | 300.4350 | 0.9012 | 14 |
+| ss_cold_sample_4 | 5.1023 | 189.8006 | 9.5664 | 300.2236 | 0.8931 | 48 |
+| ss_cold_sample_5 | 3.1021 | 190.5179 | 10.0844 | 300.5787 | 0.8906 | 31 |
+| ss_cold_sample_6 | 3.1021 | 190.2721 | 10.0828 | 300.3607 | 0.8996 | 36 |
+| ss_cold_sample_7 | 5.1023 | 190.1533 | 9.8364 | 300.3798 | 0.9013 | 29 |
+| ss_cold_sample_8 | 4.1023 | 190.1859 | 9.9663 | 300.4900 | 0.9056 | 45 |
+
+Every run meets the CKO rows. Three of the eight ss_cold samples swing past 0.9 V (0.9012, 0.9013
+and 0.9056 V): the swing row holds the nominal ss_cold run only, but the margin it leaves under
+mismatch was thin on that design; the comparators' tail has since doubled for it.
