@@ -64,39 +64,51 @@ alone. Release RST_N no sooner than 2.5 us after VDD and EN are up.
 
 ## Results
 
-Schematic view: the core is not drawn yet, so no figure comes from an extracted layout. The figures
-come from `signoff run` as `.ci/run` calls it, on a clean clone of the commit before the one that adds
-this table (the same design), on 2026-12-22; the mismatch column is 16 fixed-seed samples at tt for
-subtract and 30 for dac. The hold error, the trim code and the replica settling are the benches'
-unjudged figures from the same run, except settling, from `signoff sim signoff/kawtimecal.toml dac`
-on the same day.
+Extracted core: every whole-macro run (subtract, ripple, samples too) simulates kt_core from its
+drawn layout as Magic extracts it (layout/kt_core.tcl, capacitance only); the other blocks are
+schematic, so signoff labels the rows "met on the schematic". The block benches (dac, ota_loop,
+startup) do not contain kt_core. The figures come from `signoff run` as `.ci/run` calls it, on a
+clean clone of commit d2867fe with ../shared beside it, on 2026-12-23; the mismatch column is 16
+fixed-seed samples at tt for subtract and 30 for dac. Hold error, trim code, settling and CKO at
+0/0 ns are the benches' unjudged figures from the same run.
 
 | figure | tt | ss_cold | ff_hot | mismatch, tt | limit |
 |---|---|---|---|---|---|
-| CKO at 240/50 ns | 189.94 ns | 189.98 ns | 189.91 ns | 189.84 to 190.43 ns | 182.4 to 197.6 ns |
-| CKO at 110/100 ns | 9.97 ns | 9.69 ns | 9.76 ns | 9.89 to 10.40 ns | 8 to 12 ns |
-| CKO at 300/0 ns | 300.10 ns | 300.25 ns | 299.98 ns | | 288 to 312 ns |
-| lock from reset release | 1.10 cycles | 4.10 cycles | 5.10 cycles | | 8 cycles |
-| capacitor swing | | 0.896 V | | | 0.9 V at ss_cold |
-| CKO shift under ripple | 0.23 ns | 1.80 ns | 0.62 ns | | 2 ns |
-| transistor supply current | 104.9 uA | 96.2 uA | 124.7 uA | | 250 uA with the controller, whose share is not known yet |
+| CKO at 240/50 ns | 189.95 ns | 189.99 ns | 190.01 ns | 189.71 to 190.42 ns | 182.4 to 197.6 ns |
+| CKO at 110/100 ns | 10.03 ns | 9.85 ns | 10.00 ns | 9.75 to 10.49 ns | 8 to 12 ns |
+| CKO at 300/0 ns | 300.27 ns | 300.74 ns | 300.03 ns | | 288 to 312 ns |
+| CKO at 0/0 ns | 0 ns | 0 ns | 0 ns | | not judged |
+| lock from reset release | 4.10 cycles | 2.10 cycles | 4.10 cycles | | 8 cycles |
+| capacitor swing | | 0.886 V | | | 0.9 V at ss_cold |
+| CKO shift under ripple | 0.11 ns | 1.37 ns | 0.76 ns | | 2 ns |
+| transistor supply current | 125.7 uA | 110.2 uA | 151.0 uA | | 250 uA with the controller, whose share is not known yet |
 | DAC DNL | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB worst of 30 | 0.5 LSB |
-| bias loop phase margin (worst loop) | 81.0 deg | 79.7 deg | 82.6 deg | | 55 deg |
-| bias start-up | 1.70 us | 2.16 us | 1.56 us | | 20 us (and under the 2.5 us enable wait) |
-| replica settling after a 64-LSB step | 68.6 ns | 49.7 ns | 81.3 ns | | 80 ns (design review R1) |
-| offset trim code after start-up | 32 | 33 | 32 | | 0 to 63 |
-| worst hold error at a sample's end | 0.69 mV | 1.02 mV | 0.12 mV | | 0.5 mV (design review L1) |
+| bias loop phase margin (worst loop) | 81.9 deg | 80.7 deg | 83.3 deg | | 55 deg |
+| bias start-up | 1.80 us | 2.18 us | 1.67 us | | 20 us (and under the 2.5 us enable wait) |
+| replica settling after a 64-LSB step | 52.6 ns | 46.7 ns | 56.3 ns | | 80 ns (design review R1) |
+| offset trim code after start-up | 32 | 32 | 32 | | 0 to 63 |
+| hold error 2 ns before a sample's end | 0.035 mV | 0.052 mV | 0.217 mV | | 0.5 mV (design review L1) |
+| hold error at the sample gate's edge | 0.62 mV | 0.90 mV | 0.24 mV | | includes the switches' turn-off |
+| core A/B skew (core bench, extracted) | 0.004 ns | 0.006 ns | 0.005 ns | | 0.25 ns (kt_core.limits.toml) |
 
-The untrimmed A/B spread of T_FS is 1.48 ns sigma over 64 samples of the core bench
-(`make mismatch-core`, 2026-12-22, before the sample switches became low-Vt). Misses of
-design-review targets that no locked row holds (replica settling at ff_hot and at three crossings,
-the hold error) are in docs/review.md; each block's shortest bench at the crossings of the ranges is
-in docs/crossings.md.
+signoff/kt_core.toml ends SIGNOFF PASS in the same run: zero DRC errors (KLayout deck and Magic),
+an LVS match, core_skew at every corner, and the layout fault (a master unit of B left open,
+tests/faults/core_master_unit_open.patch) caught by LVS. The drawn core is 16,250 um2
+(docs/plots/kt_core_layout.png, made by `make layout-png`).
+
+Long runs outside CI are recorded in docs/long-runs.md with their commits: `make mismatch-64`
+(schematic core, every sample within both mismatch rows, worst cko_10 10.57 ns), `make enable`
+(lock 9.1 cycles after each enable at ss_cold against 13), `make sweep` (CKO error within 0.18 ns
+from 0 to 300 ns at tt), `make bridge-delay` (design review R7: the same search with 0.05 and 1 ns
+bridges); `make mismatch-corners` has not run on the drawn core (signoff/pending). Each block's
+shortest bench at the crossings of the ranges is in docs/crossings.md. Misses of design-review
+targets that no locked row holds (the trim range, 4.0 sigma against 5; the hold error at the
+sample edge) are in docs/review.md and docs/attempts/.
 
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine (it is not part of this
-repository), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Tcl and the sky130A kit under
+repository), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Tcl and the sky130A kit under
 PDK_ROOT. `signoff run` holds every figure to the specification's locked limits in
 signoff/kawtimecal.limits.toml and signoff/kt_core.limits.toml; its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -106,28 +118,35 @@ signoff/pending, which names every limit not yet met and every part not yet buil
     make test     # measurement tests, the controller bench, and signoff run on every configuration
 
 `make sim BENCH=dac CORNER=ss_cold` runs one bench at one corner, `make crossings` each block's
-shortest bench at the crossings, `make mismatch-core` the untrimmed A/B spread of the core. CI
+shortest bench at the crossings, `make mismatch-core` the untrimmed A/B spread of the core,
+`make layout` draws the core, and `make mismatch-64`, `mismatch-corners`, `enable`, `sweep` and
+`bridge-delay` are the recorded long runs. CI
 (`.ci/run`) installs the Debian packages it uses, builds the d_cosim library from source and runs
 `make test`.
 
 ## Where the time goes
 
-`.ci/run` on a clean clone took 21.7 minutes on 8 cores and 160 core-minutes of CPU (2026-12-22), so
-a 2-core machine needs about 80 minutes. Nearly all of it is the whole-macro transient runs, each a
-little over 10 us of the complete circuit with the controller in d_cosim:
+`.ci/run` on a clean clone took 24.1 minutes on 8 cores (2026-12-23, commit d2867fe). Summing
+each simulation's wall time in that run's folders (one thread a run) gives about 172 core-minutes,
+plus a few for the builds, the layout, the faults and the tests, so about 176 in all against the
+180 budget: a 2-core machine needs about 90 minutes. Nearly all of it is the whole-macro transient
+runs, each a little over 10 us of the complete circuit with the extracted core and the controller
+in d_cosim:
 
-| part | runs | core-minutes |
+| configuration and part | runs | core-minutes |
 |---|---|---|
-| subtract: tt, ss_cold, ff_hot and 16 mismatch samples | 19 | 119.6 |
-| ripple: tt, ss_cold, ff_hot | 3 | 21.5 |
-| dac: three corners and 30 samples | 33 | 14.4 |
-| startup and ota_loop | 6 | 3.6 |
-| the DAC fault (dac at every corner), kt_core, the controller bench, builds | | about 1 |
+| kawtimecal: subtract, tt, ss_cold, ff_hot and 16 mismatch samples | 19 | 130.4 |
+| kawtimecal: ripple, tt, ss_cold, ff_hot | 3 | 25.4 |
+| kawtimecal: dac, three corners and 30 samples | 33 | 12.3 |
+| kawtimecal: startup and ota_loop | 6 | 3.3 |
+| kt_core: core bench at three corners, DRC, LVS, extraction, the layout fault | 3 | about 1.5 |
+| the DAC fault, the layout, the controller bench, the measurement tests, builds | | about 3 |
 
-Each whole-macro run ends on a frame counter once it has the frames it measures, runs with
-`.options klu` (5.7 minutes at tt against 7.6 without, the two run side by side), and saves only the nodes it measures.
-The whole-macro decks are the only d_cosim users: ngspice 45 crashes with two d_cosim instances in
-one run.
+A whole-macro run on the extracted core costs about 1.26 times one on the schematic core (the same
+time points, more load per point: ngspice on the same deck to 5 us, 172 against 137 s, 2026-12-23).
+Each run ends on a frame counter once it has the frames it measures, runs with `.options klu`,
+and saves only the nodes it measures. The whole-macro decks are the only d_cosim users: ngspice 45
+crashes with two d_cosim instances in one run.
 
 ## Documents
 

@@ -222,9 +222,11 @@ showed them.
   schematic). At the trip, the hold node had sagged 29 mV below VTS (18 mV on the schematic: the
   pair's source moving under its gate, plus 22 fF from the capacitor and 30 fF from the pair's source
   in the drawing), and the capacitor fell a further 73 mV before the current was steered away, with
-  the comparator at 26 ns of delay. Fix: the comparator's tail from 8 to 16 uA (delay 11.5 ns at
-  ss_cold in the core bench, extracted core): swing 0.885 V at ss_cold (same command, 2026-12-23,
-  first drawing).
+  the comparator at 26 ns of delay. The comparator's tail at 16 uA (delay 11.5 ns at ss_cold in the
+  core bench) gave 0.885 V on the first drawing but a ripple shift of 2.25 ns at ff_hot on the
+  second (0.99 ns with 8 uA, 1.90 ns with 12 uA): the faster comparator follows the supply more.
+  Fix: the tail at 12 uA; on the second drawing swing 0.886 V at ss_cold (`signoff sim
+  signoff/kawtimecal.toml subtract --corner ss_cold` and `ripple --corner ff_hot`, 2026-12-23).
 - **Supply ripple into the comparator inputs, second drawing** (ripple bench at ff_hot on the
   extracted core, 2026-12-23: CKO shift 2.3 ns against 0.6 ns on the schematic, at most 2 ns).
   Some of the shields beside the hold and capacitor rails were VDD: a VDD rail between VHA and VCA

@@ -117,4 +117,4 @@ run's post.log:
 
 Every run meets the CKO rows. Three of the eight ss_cold samples swing past 0.9 V (0.9012, 0.9013
 and 0.9056 V): the swing row holds the nominal ss_cold run only, but the margin it leaves under
-mismatch was thin on that design; the comparators' tail has since doubled for it.
+mismatch was thin on that design; the comparators' tail has since gone from 8 to 12 uA for it.
