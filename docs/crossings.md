@@ -33,3 +33,17 @@ register discharged from VDD with no input and is not the swing row, which the s
 slow and cold; it is recorded here.
 
 Not run at the crossings: the whole macro (subtract and ripple), mismatch.
+
+## After the DAC's dump became the reference diode's twin
+
+The dac bench alone was run again at the eight crossings on that change (`signoff sim
+benches/crossings.toml dac` at every crossing, 2026-12-22, docs/attempts/replica_settle.md):
+
+| crossing | ss_cold_hv | ff_hot_lv | sf_lv | sf_hv | fs_lv | fs_hv | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|---|---|
+| settle_ns | 41.5 | 67.9 | 49.2 | 45.3 | 58.0 | 53.4 | 56.4 | 47.1 |
+| dnl_max_lsb | 0.042 | 0.040 | 0.143 | 0.131 | 0.146 | 0.140 | 0.041 | 0.035 |
+
+Every crossing now settles within the 80 ns of finding R1. The startup bench gave 2.34 us at sf_lv
+on that design (2.17 us before), inside the 2.5 us enable wait by 0.16 us. The other columns of the
+table above, and the core bench, were not rerun on the drawn core or with the comparators' 12 uA tail.
