@@ -54,7 +54,7 @@ translated), sections 1 and 2.
 | TRIM[5:0] | out | the applied offset trim of register B (32 is mid-scale) |
 
 After EN rises the controller waits 5 cycles of 500 ns (2.5 us, longer than the bias start-up of
-2.17 us at the worst crossing); the precharge and threshold sample phases run through the wait.
+2.34 us at the worst crossing, sf_lv); the precharge and threshold sample phases run through the wait.
 RST_N is synchronised by two flip-flops, and period 0 of cycle 0 begins at the second CKS rising edge
 after its release, once the wait is over. A calibration cycle is 25 CKS periods. From the release
 the masters make one comparison a cycle with no input (READ from period 4 to 24) while the replica's
