@@ -100,7 +100,7 @@ Long runs outside CI are recorded in docs/long-runs.md with their commits: `make
 (schematic core, every sample within both mismatch rows, worst cko_10 10.57 ns), `make enable`
 (lock 9.1 cycles after each enable at ss_cold against 13), `make sweep` (CKO error within 0.18 ns
 from 0 to 300 ns at tt), `make bridge-delay` (design review R7: the same search with 0.05 and 1 ns
-bridges); `make mismatch-corners` has not run on the drawn core (signoff/pending). Each block's
+bridges); `make mismatch-corners` ran part-way on the drawn core and has one ff_hot sample at cko_10 7.63 ns, outside its row (signoff/pending, long_runs). Each block's
 shortest bench at the crossings of the ranges is in docs/crossings.md. Misses of design-review
 targets that no locked row holds (the trim range, 4.0 sigma against 5; the hold error at the
 sample edge) are in docs/review.md and docs/attempts/.

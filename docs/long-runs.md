@@ -118,3 +118,47 @@ run's post.log:
 Every run meets the CKO rows. Three of the eight ss_cold samples swing past 0.9 V (0.9012, 0.9013
 and 0.9056 V): the swing row holds the nominal ss_cold run only, but the margin it leaves under
 mismatch was thin on that design; the comparators' tail has since gone from 8 to 12 uA for it.
+
+### make mismatch-corners on the drawn core (partial)
+
+Run again with `JOBS=8` from 2026-12-23 03:05 at commit d6cd080 (the design of d2867fe, extracted
+core); recorded while still running, with 28 of its 34 runs finished (the nominal ss_cold and
+ff_hot runs and the samples below). The rest is not recorded here, and long_runs stays in
+signoff/pending.
+
+| run | lock_cycles | cko_190_ns | cko_10_ns | cko_300_ns | swing_v | trim_code |
+|---|---|---|---|---|---|---|
+| ff_hot | 4.1015 | 190.0141 | 9.9975 | 300.0265 | 1.1176 | 32 |
+| ff_hot_sample_1 | 4.1015 | 190.0627 | 10.0492 | 300.1173 | 1.1214 | 38 |
+| ff_hot_sample_2 | 4.1015 | 189.6263 | 9.6289 | 299.6944 | 1.1161 | 36 |
+| ff_hot_sample_3 | 5.1015 | 189.9804 | 10.0923 | 300.0696 | 1.1130 | 37 |
+| ff_hot_sample_4 | 5.1015 | 191.2730 | 7.6267 | 300.1811 | 1.1149 | 32 |
+| ff_hot_sample_5 | 5.1015 | 189.5669 | 9.7333 | 297.9098 | 1.1146 | 34 |
+| ff_hot_sample_6 | 5.1015 | 190.1511 | 10.1163 | 300.1520 | 1.1193 | 36 |
+| ff_hot_sample_7 | 4.1015 | 190.1202 | 10.2888 | 298.6058 | 1.1182 | 40 |
+| ff_hot_sample_8 | 4.1015 | 190.3021 | 10.8542 | 300.7932 | 1.1226 | 30 |
+| ff_hot_sample_9 | 3.1014 | 190.2487 | 10.1270 | 300.1605 | 1.1221 | 38 |
+| ff_hot_sample_10 | 5.1016 | 192.3389 | 10.0934 | 300.1205 | 1.1161 | 26 |
+| ss_cold | 2.1022 | 189.9907 | 9.8503 | 300.7365 | 0.8861 | 32 |
+| ss_cold_sample_1 | 2.1022 | 189.5719 | 9.3692 | 300.3398 | 0.8944 | 43 |
+| ss_cold_sample_2 | 5.1022 | 189.9943 | 9.8690 | 300.6253 | 0.8825 | 38 |
+| ss_cold_sample_3 | 5.1022 | 189.8954 | 9.9284 | 300.8362 | 0.8826 | 38 |
+| ss_cold_sample_4 | 4.1022 | 190.0051 | 9.8036 | 300.5638 | 0.8783 | 33 |
+| ss_cold_sample_5 | 4.1021 | 189.4409 | 9.2965 | 300.2860 | 0.8802 | 36 |
+| ss_cold_sample_6 | 5.1021 | 189.6497 | 9.6650 | 300.6011 | 0.8868 | 40 |
+| ss_cold_sample_7 | 2.1022 | 189.8047 | 9.6604 | 300.6037 | 0.8898 | 46 |
+| ss_cold_sample_8 | 5.1022 | 189.8103 | 9.6650 | 300.5898 | 0.8906 | 31 |
+| ss_cold_sample_9 | 4.1020 | 189.6681 | 9.6776 | 300.4858 | 0.8856 | 39 |
+| ss_cold_sample_10 | 4.1023 | 189.9894 | 9.8664 | 300.5595 | 0.8825 | 20 |
+| ss_cold_sample_11 | 5.1021 | 189.8470 | 9.7391 | 300.5315 | 0.8849 | 36 |
+| ss_cold_sample_12 | 5.1022 | 189.7230 | 9.5516 | 300.3335 | 0.8867 | 34 |
+| ss_cold_sample_13 | 5.1021 | 190.2666 | 10.1378 | 300.9918 | 0.8880 | 31 |
+| ss_cold_sample_14 | 5.1021 | 189.8137 | 9.6831 | 300.4340 | 0.8826 | 30 |
+| ss_cold_sample_15 | 2.1023 | 190.0486 | 10.1180 | 300.6927 | 0.8898 | 30 |
+| ss_cold_sample_16 | 5.1022 | 190.0578 | 9.9173 | 300.6823 | 0.8857 | 30 |
+
+All 16 samples at ss_cold meet both CKO rows and swing 0.878 to 0.891 V. At ff_hot, sample 4 gives
+cko_10_ns = 7.63 ns, outside the row's 8 to 12 ns (its cko_190_ns, 191.27 ns, and its trim at
+mid-scale, 32, suggest an A/B error that the trim search did not take out at ff_hot); the mismatch
+rows are locked to tt, where CI's 16 samples all pass, so this is a miss of the recorded run, not
+of CI. Its cause is not analysed yet.

@@ -20,7 +20,7 @@ older ones, and those of block benches, are schematic.
 | R7 s400 sampled on the edge that resets the replica | CKR starting on the edge ending period 24 | serious | CKR in periods 1 to 4 | `make bridge-delay`: subtract at ff_hot with input bridges of 0.05 ns and 1 ns (tests/cases/bridge_delay_1ns.patch on a copy), benches/bridge_compare.tcl compares code and trim every cycle and lock_cycles | covered: the same search in all 17 cycles, lock_cycles 5.1015 and 5.1034 (docs/long-runs.md) | make bridge-delay, f294ea1, schematic core, 2026-12-22 |
 | R8 EN and power-up started the search while the bias rose | EN and RST_N rising together | serious | EN low holds the controller in reset; W cycles of wait after EN | ctrl_tb enable-wait checks; `make enable` at ss_cold (benches/enable.sp: 1 us VDD ramp, EN and RST_N together, EN toggled after lock) | covered: lock 9.10 cycles after each EN rise against W + 8 = 13, no locked frame outside 182.4 to 197.6 ns (docs/long-runs.md) | make enable, 37afd6f (post script of 945c10f), schematic core, 2026-12-22 |
 | R9 the code could wrap | search result 127 plus one | serious | search stops at its first 10; CODE saturates | ctrl_tb with the needed code below 0 and above 127; the model's bench of the same is open | covered in ctrl_tb (needed code below 0 and above 127, saturation and restart); the model's bench is open | make ctrl_tb, 2026-12-22 |
-| R10 mismatch at the 10 ns row had no margin | 16 samples at tt: about 30% pass | serious | 4 pF registers, 1600 um2 mirror devices, 250 um2 comparator pairs, offset storage | rows cko_10_mismatch and cko_190_mismatch (16 samples); the 300-sample make target and the 16-sample runs at ss_cold and ff_hot are open: later work | covered by the offset trim (L3): 16 samples at tt give 9.75 to 10.49 ns and 189.71 to 190.42 ns on the extracted core; make mismatch-64 (schematic core) 9.64 to 10.57 ns; the 300-sample run is not built and make mismatch-corners has not run on the drawn core (long_runs) | signoff run in .ci/run, clean clone, d2867fe, 2026-12-23; make mismatch-64, 6d47122 |
+| R10 mismatch at the 10 ns row had no margin | 16 samples at tt: about 30% pass | serious | 4 pF registers, 1600 um2 mirror devices, 250 um2 comparator pairs, offset storage | rows cko_10_mismatch and cko_190_mismatch (16 samples); the 300-sample make target and the 16-sample runs at ss_cold and ff_hot are open: later work | covered by the offset trim (L3): 16 samples at tt give 9.75 to 10.49 ns and 189.71 to 190.42 ns on the extracted core; make mismatch-64 (schematic core) 9.64 to 10.57 ns; the 300-sample run is not built and make mismatch-corners on the drawn core (partial) has ff_hot sample 4 at cko_10 7.63 ns, a listed miss (docs/long-runs.md, long_runs) | signoff run in .ci/run, clean clone, d2867fe, 2026-12-23; make mismatch-64, 6d47122 |
 | R11 the controller's current was left out of the 250 uA | tt, locked and converting | serious | transistor parts capped at 180 uA; the controller's figure from the flow's power report | subtract `idd_ua` at tt; each block's share and the flow's power figure are open: the flow is not built yet | open: the flow's power report is not built, so no idd_ua is printed (signoff/pending); transistor part 105.3 uA at tt | signoff sim subtract, tt, 2026-12-22 |
 | R12 DAC DNL over 30 samples had too little margin | 30 seeds at tt with 1.5% binary units | serious | units of at most 1.23% (binary) or 2.2% (segmented) | row dac_dnl_mismatch (30 samples); the 300-sample make target is open: later work | covered: worst 0.308 LSB in 30 samples (segmented units, L7); the 300-sample run is not built | signoff run in .ci/run, clean clone, d2867fe, 2026-12-23 |
 | L1 hold capacitors not charged to V_T within a sample phase | ff_hot: VTS collapsed to 0.43 V, lock in 16 cycles | serious | threshold driver with a 10 pF reservoir; low-Vt sample switches; sample phases whenever EN is high | subtract `hold_error_mv` (worst at the end of every sample phase after the reset release) and `lock_cycles` at tt, ss_cold, ff_hot | covered for lock (4.10, 2.10, 4.10 cycles) and for settling (hold_settle_mv 0.035, 0.052, 0.217 mV, read 2 ns before each sample edge); the figure at the edge, hold_error_mv 0.62 and 0.90 mV at tt and ss_cold, is the switches' turn-off and stays a listed miss after three attempts (docs/attempts/hold_error.md) | signoff run in .ci/run, clean clone, d2867fe, 2026-12-23 |
