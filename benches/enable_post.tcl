@@ -15,8 +15,7 @@ if {[catch {
     if {[llength $relocks] != 2} {
         error "EN rises [llength $relocks] times, twice expected"
     }
-    set en_rises [wave::crossings $t [wave::column $data en_pin] \
-        [lrepeat [llength $t] [expr {0.5 * [lindex [wave::column $data vdd_pin] end]}]] rise]
+    set en_rises [wave::crossings $t [wave::column $data en_pin] [frames::half_final $data vdd_pin] rise]
     set locked {}
     set outside 0
     set worst 0.0

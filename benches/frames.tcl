@@ -30,16 +30,24 @@ proc frames::waveform {argv name} {
     return [wave::read [file join $env(SIGNOFF_DIR) $name]]
 }
 
+# half the supply at every time point, the logic threshold of the pins
+proc frames::half_vdd {data vdd} {
+    return [lmap x [wave::column $data $vdd] {expr {0.5 * $x}}]
+}
+
+# half the supply's last value at every time point, for runs whose supply ramps from zero
+proc frames::half_final {data vdd} {
+    set v [wave::column $data $vdd]
+    return [lrepeat [llength $v] [expr {0.5 * [lindex $v end]}]]
+}
+
 # roles: vdd arm lock cka ckb cko code (list of pin columns) registers (list of capacitor columns),
 # and optionally trim (list of pin columns)
 proc frames::analyse {data roles} {
     variable period
     variable arm_delay
     set t [wave::column $data time]
-    set half {}
-    foreach x [wave::column $data [dict get $roles vdd]] {
-        lappend half [expr {0.5 * $x}]
-    }
+    set half [frames::half_vdd $data [dict get $roles vdd]]
     set arm [wave::column $data [dict get $roles arm]]
     set lock [wave::column $data [dict get $roles lock]]
     set cka [wave::column $data [dict get $roles cka]]
@@ -156,10 +164,7 @@ proc frames::pick {found wa wb {tolerance 3e-9}} {
 # cycles of 500 ns from the first RST_N release to the first LOCK rise after it
 proc frames::lock_cycles {data rst lock vdd} {
     set t [wave::column $data time]
-    set half {}
-    foreach x [wave::column $data $vdd] {
-        lappend half [expr {0.5 * $x}]
-    }
+    set half [frames::half_vdd $data $vdd]
     set release [lindex [wave::crossings $t [wave::column $data $rst] $half rise] 0]
     if {$release eq ""} {
         error "RST_N never rises"
@@ -176,10 +181,7 @@ proc frames::lock_cycles {data rst lock vdd} {
 # sample (its crossing of half the supply), or before seconds ahead of it
 proc frames::hold_error {data sample holds reference vdd from {before 0.0}} {
     set t [wave::column $data time]
-    set half {}
-    foreach x [wave::column $data $vdd] {
-        lappend half [expr {0.5 * $x}]
-    }
+    set half [frames::half_vdd $data $vdd]
     set ends [wave::between [wave::crossings $t [wave::column $data $sample] $half fall] $from [lindex $t end]]
     if {[llength $ends] == 0} {
         error "no sample phase of $sample ends after $from"
@@ -200,10 +202,7 @@ proc frames::hold_error {data sample holds reference vdd from {before 0.0}} {
 # a list of {code trim} pairs, one a cycle
 proc frames::trace {data phase codes trims vdd from} {
     set t [wave::column $data time]
-    set half {}
-    foreach x [wave::column $data $vdd] {
-        lappend half [expr {0.5 * $x}]
-    }
+    set half [frames::half_vdd $data $vdd]
     set v [wave::column $data $phase]
     set rises [wave::between [wave::crossings $t $v $half rise] $from [lindex $t end]]
     set falls [wave::crossings $t $v $half fall]
@@ -235,7 +234,7 @@ proc frames::trace {data phase codes trims vdd from} {
 # supply may ramp from zero, where half its own value would see noise on a low pin as a rise
 proc frames::relocks {data enable lock vdd} {
     set t [wave::column $data time]
-    set half [lrepeat [llength $t] [expr {0.5 * [lindex [wave::column $data $vdd] end]}]]
+    set half [frames::half_final $data $vdd]
     set starts [wave::crossings $t [wave::column $data $enable] $half rise]
     if {[llength $starts] == 0} {
         error "$enable never rises"
