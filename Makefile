@@ -48,13 +48,13 @@ build/ctrl_tb/ctrl_tb.vvp: benches/ctrl_tb.sv rtl/kt_ctrl.sv
 	iverilog -g2012 -o $@ benches/ctrl_tb.sv rtl/kt_ctrl.sv
 
 # whole macro at tt: lock cycles and CKO widths
-demo: cosim
+demo: cosim layout
 	signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 0
 
 # one bench at one corner while designing: make sim BENCH=dac CORNER=ss_cold
 BENCH ?= subtract
 CORNER ?= tt
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/kawtimecal.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # measurement tests, the controller bench, then every configuration through signoff run
@@ -71,7 +71,7 @@ test: cosim unit ctrl_tb layout
 CORE_CONFIG ?= signoff/kt_core.toml
 CORE_SAMPLES ?= 64
 .PHONY: mismatch-core
-mismatch-core:
+mismatch-core: layout
 	mkdir -p build
 	signoff sim $(CORE_CONFIG) core --corner tt --samples $(CORE_SAMPLES) -j 3 \
 		--out build/signoff/mismatch-core > build/mismatch-core.log
@@ -82,9 +82,9 @@ mismatch-core:
 # each block's shortest bench at the crossings of the ranges, outside CI (docs/crossings.md)
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_lv,sf_hv,fs_lv,fs_hv,ff_rc_high,ss_rc_low
 .PHONY: crossings
-crossings:
+crossings: layout
 	mkdir -p build
-	signoff sim benches/crossings.toml dac ota_loop startup core --corner $(CROSSINGS) -j 2 \
+	signoff sim benches/crossings.toml dac ota_loop startup core --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # recorded long runs, outside CI (docs/long-runs.md); JOBS caps the cores they take. signoff sim's
@@ -93,14 +93,14 @@ crossings:
 JOBS ?= 3
 .PHONY: mismatch-64 mismatch-corners
 # 64 fixed-seed samples of the whole macro at tt, about 7 core-minutes each
-mismatch-64: cosim
+mismatch-64: cosim layout
 	mkdir -p build
 	signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 64 -j $(JOBS) \
 		--out build/signoff/mismatch-64 > build/mismatch-64.log 2>&1; \
 		cat build/mismatch-64.log build/signoff/mismatch-64/spec/table.md
 
 # 16 fixed-seed samples at ss_cold and at ff_hot
-mismatch-corners: cosim
+mismatch-corners: cosim layout
 	mkdir -p build
 	signoff sim signoff/kawtimecal.toml subtract --corner ss_cold,ff_hot --samples 16 -j $(JOBS) \
 		--out build/signoff/mismatch-corners > build/mismatch-corners.log 2>&1; \
@@ -111,7 +111,7 @@ mismatch-corners: cosim
 # (code and trim a cycle) and lock_cycles in both runs (docs/long-runs.md)
 BRIDGE := build/bridge-delay
 .PHONY: bridge-delay
-bridge-delay: cosim
+bridge-delay: cosim layout
 	rm -rf $(BRIDGE) && mkdir -p $(BRIDGE)/copy/build
 	git ls-files -z | xargs -0 cp --parents -t $(BRIDGE)/copy
 	cp -r $(COSIM) $(BRIDGE)/copy/build/
@@ -127,13 +127,13 @@ bridge-delay: cosim
 
 # design-review R8: VDD ramp, EN and RST_N together, EN toggled after lock, at ss_cold
 .PHONY: enable sweep
-enable: cosim
+enable: cosim layout
 	mkdir -p build
 	signoff sim benches/long.toml enable --corner ss_cold --out build/signoff/enable > build/enable.log 2>&1; \
 		cat build/enable.log; grep -q '^enable ' build/enable.log
 
 # CKO against tCKA - tCKB over 0 to 300 ns at tt, thirteen cases after lock
-sweep: cosim
+sweep: cosim layout
 	mkdir -p build
 	signoff sim benches/long.toml sweep --corner tt --out build/signoff/sweep > build/sweep.log 2>&1; \
 		cat build/sweep.log; grep -q '^sweep ' build/sweep.log

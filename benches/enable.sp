@@ -44,7 +44,8 @@ rckb ckbs ckb 1k
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc)
 * klu: as in the subtract deck
 .options klu
-.tran 0.1n {tstop} 0 2n
+* step at most 1 ns: as in the subtract deck
+.tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1

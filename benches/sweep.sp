@@ -48,7 +48,8 @@ rsup vsup vdd 2
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc)
 * klu: as in the subtract deck
 .options klu
-.tran 0.1n {tstop} 0 2n
+* step at most 1 ns: as in the subtract deck
+.tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1

@@ -247,3 +247,16 @@ showed them.
   1.09 before). Core 0.0163 mm2 (+4%); core_skew 0.0026, 0.0066 and 0.0033 ns at tt, ss_cold and
   ff_hot (`signoff run signoff/kt_core.toml -j 2`, 2026-12-23, comparators from their schematic;
   0.030, 0.032 and 0.003 ns before). The ripple bench was not rerun on this drawing.
+- **ff_hot sample 4 of make mismatch-corners: CKO at 110/100 ns 7.63 ns, outside 8 to 12 ns** (the
+  run on d6cd080, 2026-12-23, docs/long-runs.md). Not the circuit: the whole-macro benches stepped at
+  most 2 ns, and a comparator's last regeneration (OUT from about 1.4 V to its trip) takes 1 to 2 ns
+  after some 20 ns of slow approach. A 2 ns step taken just before it let the trip land about 2 ns
+  early or late, so the same comparator's delay moved between 19.0 and 22.2 ns from frame to frame
+  in that sample (21.9 to 22.1 ns in the nominal run), and the trim search's own comparisons were
+  disturbed too (trim 32 against 30). The sample's deck run again by hand with ngspice and signoff's
+  start-up file (the run's run.sp and cells.spice, 2026-12-23) gave CKO 190.39, 10.34 and 300.32 ns
+  and trim 30 at a 1 ns step; 190.41, 10.33 and 300.34 ns at 0.25 ns with reltol 1e-4; 190.41,
+  10.38, 300.37 at 0.5 ns; and 190.40, 10.34, 300.29 at 2 ns with reltol 1e-4. Tying off the
+  comparator's weak output pull-up (xe1, on at ff_hot since the pair's source sits 0.8 V under
+  VDD there) changed nothing (7.51 ns), so that device is not the cause. Fix: the subtract,
+  ripple, enable and sweep benches step at most 1 ns (8% more time points in that sample).
