@@ -6,7 +6,9 @@ kawtimecal subtract: lock from reset release, then frames at 240/50, 110/100, 30
 .include benches/macro_fixture.spice
 .param tin=100n
 
-* the run ends during the fifth frame that LOCK sees, after four whole locked frames; tstop only
+* the run ends during the fifth frame that LOCK sees, after four whole locked frames; a mismatch
+* sample, judged on the 240/50 and 110/100 frames alone (cko_190_mismatch, cko_10_mismatch), ends
+* during its third when its first locked frame is a 240/50 frame, the usual start; tstop only
 * bounds a run that never locks
 .param tstop={tf0 + 16u}
 
@@ -19,11 +21,24 @@ vcka3 cka3 0 pulse(0 {vdd} {tf0 + 6u + tin - 0.5n} 1n 1n 299n 4u)
 vckb1 ckbs ckb2 pulse(0 {vdd} {tf0 + 4u + tin - 0.5n} 1n 1n 49n 4u)
 vckb2 ckb2 0 pulse(0 {vdd} {tf0 + 5u + tin - 0.5n} 1n 1n 99n 4u)
 
+* the end of the run: the frame counter, scaled so that 4.1 is reached at 2.5 frames in a sample
+* whose first locked frame is a 240/50 one. case: the frame in progress, 0 for 240/50, 1 110/100,
+* 2 300/0, 3 0/0, 4 before the inputs start; first: the case held once the first locked frame's
+* ARM has added 0.3 to the counter. MC_MM_SWITCH is 1 in the kit's mismatch samples
+vsample sample 0 {MC_MM_SWITCH}
+bcase case 0 v = time < tf0 + 4u ? 4 : floor((time - tf0 - 4u) / 1u) - 4 * floor((time - tf0 - 4u) / 4u)
+bgate gate 0 v = v(count) < 0.3 ? 1 : 0
+bfirst_in firstin 0 v = v(case)
+sfirst firstin first gate 0 kt_hold
+.model kt_hold sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
+cfirst first 0 10p
+bdone done 0 v = (v(sample) > 0.5 && v(first) < 0.5) ? v(count) * 4.1 / 2.5 : v(count)
+
 * supply through 2 ohm
 vsup vsup 0 {vdd}
 rsup vsup vdd 2
 
-.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(count)
+.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(count) v(done) v(sample)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc) i(vsup)
@@ -37,7 +52,7 @@ rsup vsup vdd 2
 
 .control
 set num_threads=1
-stop when v(count) > 4.1
+stop when v(done) > 4.1
 run
 let vdd_pin = v(vdd)
 let rst_n_pin = v(rst_n)
@@ -71,11 +86,12 @@ let prer = v(xdut.prer)
 let vgn = v(xdut.vgn)
 let vg0 = v(xdut.vg0)
 let idd = -i(vsup)
+let sample_run = v(sample)
 set wr_singlescale
 set wr_vecnames
 wrdata subtract.dat vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin
 + code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin
 + trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin vc_a vc_b vc_r
-+ vts vh_a vh_b vh_r prem prer vgn vg0 idd
++ vts vh_a vh_b vh_r prem prer vgn vg0 idd sample_run
 .endc
 .end

@@ -20,11 +20,23 @@ if {[catch {
         report $frame
     }
     set lock [frames::lock_cycles $data rst_n_pin lock_pin vdd_pin]
+    # a mismatch sample (sample_run 1) may end after the two frames its rows judge; a nominal
+    # run needs all four
+    set sample [expr {[lindex [wave::column $data sample_run] end] > 0.5}]
     set f190 [frames::pick $found 240e-9 50e-9]
     set f10 [frames::pick $found 110e-9 100e-9]
-    set f300 [frames::pick $found 300e-9 0.0]
-    set f0 [frames::pick $found 0.0 0.0]
-    set measured [list $f190 $f10 $f300 $f0]
+    set measured [list $f190 $f10]
+    foreach {name wa wb} {f300 300e-9 0.0 f0 0.0 0.0} {
+        if {[catch {frames::pick $found $wa $wb} frame]} {
+            if {!$sample} {
+                error $frame
+            }
+            set $name {}
+        } else {
+            set $name $frame
+            lappend measured $frame
+        }
+    }
     set swings {}
     set steps 0
     foreach frame $measured {
@@ -57,7 +69,9 @@ if {[catch {
 puts [format "lock_cycles = %.4f" $lock]
 puts [format "cko_190_ns = %.4f" [expr {[dict get $f190 cko] * 1e9}]]
 puts [format "cko_10_ns = %.4f" [expr {[dict get $f10 cko] * 1e9}]]
-puts [format "cko_300_ns = %.4f" [expr {[dict get $f300 cko] * 1e9}]]
+if {$f300 ne {}} {
+    puts [format "cko_300_ns = %.4f" [expr {[dict get $f300 cko] * 1e9}]]
+}
 puts [format "swing_v = %.4f" $swing]
 
 # the supply-current row needs the controller's share from the flow's power report, which is not
@@ -65,7 +79,9 @@ puts [format "swing_v = %.4f" $swing]
 puts [format "idd_transistor_ua = %.3f" [expr {$idd * 1e6}]]
 
 # not judged
-puts [format "cko_zero_ns = %.4f" [expr {[dict get $f0 cko] * 1e9}]]
+if {$f0 ne {}} {
+    puts [format "cko_zero_ns = %.4f" [expr {[dict get $f0 cko] * 1e9}]]
+}
 puts [format "trim_code = %d" [dict get $f190 trim]]
 puts [format "code_steps = %d" $steps]
 puts [format "hold_error_mv = %.4f" [expr {$hold * 1e3}]]

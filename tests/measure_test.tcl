@@ -495,5 +495,67 @@ check "sweep fails when a case has no locked frame" {catch {exec tclsh $sweep_po
 check "sweep fails on a missing waveform" {catch {exec tclsh $sweep_post [file join $scratch_s none.dat]}} 1
 file delete -force $scratch_s
 
+# the subtract figures: a nominal run needs all four frames; a mismatch sample (sample_run 1) may
+# end after its 240/50 and 110/100 frames and then prints no cko_300_ns or cko_zero_ns
+proc subtract_run {frames flag} {
+    set arm {0.0 0.0}
+    set cka {0.0 0.0}
+    set ckb {0.0 0.0}
+    set cko {0.0 0.0}
+    set prem {0.0 0.0}
+    set start 1.0e-6
+    foreach f $frames {
+        lassign $f wa wb w
+        set arm [concat $arm [pulse [expr {$start + 80e-9}] 340e-9]]
+        set prem [concat $prem [pulse [expr {$start + 10e-9}] 60e-9]]
+        if {$wa > 0} {
+            set cka [concat $cka [pulse [expr {$start + 100e-9}] $wa]]
+        }
+        if {$wb > 0} {
+            set ckb [concat $ckb [pulse [expr {$start + 100e-9}] $wb]]
+        }
+        if {$w > 0} {
+            set cko [concat $cko [pulse [expr {$start + 500e-9}] $w]]
+        }
+        set start [expr {$start + 1e-6}]
+    }
+    set end [expr {$start + 0.2e-6}]
+    set data [sample [dict create vdd_pin [list 0.0 1.8 $end 1.8] arm_pin $arm \
+        lock_pin {0.0 0.0 0.5e-6 0.0 0.501e-6 1.8} rst_n_pin {0.0 0.0 0.1e-6 0.0 0.101e-6 1.8} \
+        cka_pin $cka ckb_pin $ckb cko_pin $cko vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8} \
+        prem $prem prer $prem vts {0.0 0.9} vh_a {0.0 0.9} vh_b {0.0 0.9} vh_r {0.0 0.9} \
+        idd {0.0 100e-6} sample_run [list 0.0 $flag]]]
+    foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin \
+            trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin} {
+        dict set data $pin [lrepeat [llength [dict get $data time]] 0.0]
+    }
+    return $data
+}
+set subtract_post [file join $here .. benches subtract_post.tcl]
+set scratch_t [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] kt_subtract_[pid]]
+file mkdir $scratch_t
+set four {{240e-9 50e-9 191e-9} {110e-9 100e-9 9e-9} {300e-9 0.0 299e-9} {0.0 0.0 0.0}}
+set two {{240e-9 50e-9 191e-9} {110e-9 100e-9 9e-9}}
+write_dat [file join $scratch_t subtract.dat] [subtract_run $four 0]
+set out [exec tclsh $subtract_post [file join $scratch_t subtract.dat]]
+check "subtract, CKO at 240/50" {regexp {cko_190_ns = ([0-9.]+)} $out -> v; set v} 191.0 0.01
+check "subtract, CKO at 110/100, not the 240/50 frame's" {regexp {cko_10_ns = ([0-9.]+)} $out -> v; set v} 9.0 0.01
+check "subtract, CKO at 300/0" {regexp {cko_300_ns = ([0-9.]+)} $out -> v; set v} 299.0 0.01
+check "subtract, CKO at 0/0" {regexp {cko_zero_ns = ([0-9.]+)} $out -> v; set v} 0.0 0.01
+write_dat [file join $scratch_t subtract.dat] [subtract_run $two 1]
+set out [exec tclsh $subtract_post [file join $scratch_t subtract.dat]]
+check "subtract, a sample's two frames: CKO at 240/50" {regexp {cko_190_ns = ([0-9.]+)} $out -> v; set v} 191.0 0.01
+check "subtract, a sample's two frames: CKO at 110/100" {regexp {cko_10_ns = ([0-9.]+)} $out -> v; set v} 9.0 0.01
+check "subtract, a sample's two frames: no CKO at 300/0" {regexp {cko_300_ns} $out} 0
+write_dat [file join $scratch_t subtract.dat] [subtract_run $two 0]
+check "subtract fails when a nominal run lacks the 300/0 frame" {catch {exec tclsh $subtract_post [file join $scratch_t subtract.dat]}} 1
+write_dat [file join $scratch_t subtract.dat] [subtract_run {{240e-9 50e-9 191e-9} {300e-9 0.0 299e-9}} 1]
+check "subtract fails when a sample lacks the 110/100 frame" {catch {exec tclsh $subtract_post [file join $scratch_t subtract.dat]}} 1
+set nocolumn [subtract_run $four 0]
+dict unset nocolumn sample_run
+write_dat [file join $scratch_t subtract.dat] $nocolumn
+check "subtract fails without the sample_run column" {catch {exec tclsh $subtract_post [file join $scratch_t subtract.dat]}} 1
+file delete -force $scratch_t
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

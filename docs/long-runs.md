@@ -2,7 +2,10 @@
 
 Runs too long for CI, started by make targets and recorded here with the commit that made them,
 failures too. Each names its command, corner, date and commit; "schematic" means the core was
-simulated from cells/kt_core.spice, "extracted" from its drawn layout.
+simulated from cells/kt_core.spice, "extracted" from its drawn layout. Runs made before commit
+4635ff2 stepped at most 2 ns, at which a comparator's last regeneration could land a step early or
+late (docs/failures.md); their CKO figures can be off by up to about 2 ns in a few runs, and were
+not all run again.
 
 ## make bridge-delay (design-review R7)
 
@@ -119,6 +122,57 @@ Every run meets the CKO rows. Three of the eight ss_cold samples swing past 0.9 
 and 0.9056 V): the swing row holds the nominal ss_cold run only, but the margin it leaves under
 mismatch was thin on that design; the comparators' tail has since gone from 8 to 12 uA for it.
 
+### make mismatch-corners on the drawn core, 1 ns step
+
+`make mismatch-corners JOBS=7`, 2026-12-23 from 05:27 to 06:13 UTC, commit 4635ff2 (the design of
+d2867fe, extracted core, the whole-macro benches stepping at most 1 ns): all 34 runs finished. From
+each run's post.log:
+
+| run | lock_cycles | cko_190_ns | cko_10_ns | cko_300_ns | swing_v | trim_code |
+|---|---|---|---|---|---|---|
+| ss_cold | 2.1022 | 189.9690 | 9.9043 | 300.7662 | 0.8862 | 32 |
+| ss_cold_sample_1 | 2.1021 | 189.5984 | 9.5152 | 300.3904 | 0.8944 | 43 |
+| ss_cold_sample_2 | 5.1022 | 189.9999 | 9.8312 | 300.6357 | 0.8826 | 38 |
+| ss_cold_sample_3 | 5.1021 | 189.8247 | 9.9161 | 300.8941 | 0.8826 | 38 |
+| ss_cold_sample_4 | 4.1022 | 189.9873 | 9.7841 | 300.5951 | 0.8782 | 33 |
+| ss_cold_sample_5 | 4.1021 | 189.5249 | 9.3642 | 300.3813 | 0.8802 | 36 |
+| ss_cold_sample_6 | 5.1021 | 189.6486 | 9.6725 | 300.6566 | 0.8870 | 40 |
+| ss_cold_sample_7 | 2.1022 | 189.7910 | 9.6624 | 300.6218 | 0.8899 | 46 |
+| ss_cold_sample_8 | 5.1022 | 189.8108 | 9.7729 | 300.5977 | 0.8906 | 31 |
+| ss_cold_sample_9 | 4.1019 | 190.0016 | 9.9153 | 300.7422 | 0.8857 | 38 |
+| ss_cold_sample_10 | 4.1023 | 190.0231 | 9.8726 | 300.5022 | 0.8825 | 20 |
+| ss_cold_sample_11 | 5.1021 | 189.8312 | 9.7441 | 300.5533 | 0.8849 | 36 |
+| ss_cold_sample_12 | 5.1023 | 189.7226 | 9.5438 | 300.3120 | 0.8867 | 34 |
+| ss_cold_sample_13 | 5.1021 | 190.2988 | 10.1779 | 301.0129 | 0.8881 | 31 |
+| ss_cold_sample_14 | 5.1021 | 189.8321 | 9.6765 | 300.4534 | 0.8826 | 30 |
+| ss_cold_sample_15 | 2.1023 | 190.1662 | 9.8239 | 300.6670 | 0.8899 | 30 |
+| ss_cold_sample_16 | 5.1022 | 190.0513 | 9.9082 | 300.7043 | 0.8857 | 30 |
+| ff_hot | 4.1015 | 190.0050 | 10.0034 | 300.0171 | 1.1176 | 32 |
+| ff_hot_sample_1 | 4.1015 | 190.0265 | 10.0398 | 300.1283 | 1.1214 | 38 |
+| ff_hot_sample_2 | 4.1015 | 190.0832 | 10.0332 | 300.1545 | 1.1162 | 34 |
+| ff_hot_sample_3 | 5.1015 | 189.9867 | 10.0791 | 300.0788 | 1.1133 | 37 |
+| ff_hot_sample_4 | 5.1016 | 190.3906 | 10.3406 | 300.3152 | 1.1150 | 30 |
+| ff_hot_sample_5 | 5.1015 | 190.0260 | 10.0212 | 300.0951 | 1.1147 | 32 |
+| ff_hot_sample_6 | 5.1015 | 190.1519 | 10.2041 | 300.2173 | 1.1194 | 36 |
+| ff_hot_sample_7 | 4.1015 | 190.1260 | 10.0976 | 300.2518 | 1.1183 | 40 |
+| ff_hot_sample_8 | 4.1015 | 190.3783 | 10.2736 | 300.2610 | 1.1226 | 30 |
+| ff_hot_sample_9 | 3.1014 | 190.0820 | 10.1230 | 300.1780 | 1.1222 | 38 |
+| ff_hot_sample_10 | 5.1016 | 190.0622 | 10.0983 | 300.1597 | 1.1162 | 26 |
+| ff_hot_sample_11 | 5.1015 | 189.9938 | 9.9380 | 300.0833 | 1.1211 | 31 |
+| ff_hot_sample_12 | 5.1015 | 190.0051 | 10.0914 | 300.1009 | 1.1204 | 32 |
+| ff_hot_sample_13 | 5.1014 | 190.5227 | 10.6133 | 300.6694 | 1.1192 | 31 |
+| ff_hot_sample_14 | 4.1015 | 190.0074 | 9.9406 | 300.0051 | 1.1191 | 29 |
+| ff_hot_sample_15 | 4.1016 | 190.1189 | 10.1686 | 300.1276 | 1.1204 | 32 |
+| ff_hot_sample_16 | 5.1015 | 190.0324 | 10.0915 | 300.0904 | 1.1208 | 30 |
+
+All 32 samples meet both mismatch rows: CKO at 240/50 ns 189.52 to 190.52 ns and at 110/100 ns
+9.36 to 10.61 ns (limits 182.4 to 197.6 and 8 to 12 ns); the nominal runs lock within 4.1 cycles
+and the samples within 5.1. Swing at ss_cold is 0.878 to 0.894 V in the samples (0.886 V nominal;
+the row holds the nominal ss_cold run). ff_hot sample 4, which gave 7.63 ns at the former 2 ns step
+(below), gives 10.34 ns here, as its deck run by hand at 1 ns did (docs/failures.md). The trim codes
+of the 16 samples spread with a sigma of 6.2 steps at ss_cold (20 to 46, mean 34.6) and 3.9 steps
+at ff_hot (26 to 40, mean 32.9), against 31 steps above mid-scale (docs/attempts/trim_range.md).
+
 ### make mismatch-corners on the drawn core (partial)
 
 Run again with `JOBS=8` from 2026-12-23 03:05 at commit d6cd080 (the design of d2867fe, extracted
@@ -157,8 +211,8 @@ signoff/pending.
 | ss_cold_sample_15 | 2.1023 | 190.0486 | 10.1180 | 300.6927 | 0.8898 | 30 |
 | ss_cold_sample_16 | 5.1022 | 190.0578 | 9.9173 | 300.6823 | 0.8857 | 30 |
 
-All 16 samples at ss_cold meet both CKO rows and swing 0.878 to 0.891 V. At ff_hot, sample 4 gives
-cko_10_ns = 7.63 ns, outside the row's 8 to 12 ns (its cko_190_ns, 191.27 ns, and its trim at
-mid-scale, 32, suggest an A/B error that the trim search did not take out at ff_hot); the mismatch
-rows are locked to tt, where CI's 16 samples all pass, so this is a miss of the recorded run, not
-of CI. Its cause is not analysed yet.
+All 16 samples at ss_cold met both CKO rows and swing 0.878 to 0.891 V. At ff_hot, sample 4 gave
+cko_10_ns = 7.63 ns, outside the row's 8 to 12 ns. The cause was numerical: at a 2 ns step a
+comparator's last regeneration could land a step early or late, which moved CKO by up to 2.4 ns in
+some ff_hot samples (sample 10: 192.34 ns at 240/50) and disturbed the trim search
+(docs/failures.md). The benches now step at most 1 ns, and the run above replaces this one.

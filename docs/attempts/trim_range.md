@@ -28,5 +28,20 @@ spread, which takes the dominant contributors (the comparator pairs and the mast
 
 ## Attempts
 
-None yet: the range is recorded here as a miss of a design-review target, with the figures above,
-and stays listed in docs/review.md (L3).
+The untrimmed spread below is the core bench's sigma of T_FS,B - T_FS,A over 64 fixed-seed
+samples at tt (`signoff sim signoff/kt_core.toml core --corner tt --samples 64`, extracted core,
+comparators from their schematic, 2026-12-23), each attempt on a copy of the project's files with
+only kt_cmp changed. The same run on the design as it stands gave 1.32 ns, with the range above
+mid-scale 7.21 ns at tt (5.5 sigma by this bench), comparator delay 21.3 ns at tt, 18.6 ns at
+ss_cold and 23.9 ns at ff_hot, and core swing 0.991, 0.872 and 1.113 V.
+
+1. **Longer comparator loads and output mirrors** (xl1, xl2, xo1, xo2 from L = 4 to 8 um at the
+   same widths, so their gm/I halves with their threshold spread; tail 12 uA). Spread 1.04 ns
+   (7.18 ns above mid-scale, 6.9 sigma by the core bench), but the comparator's delay at tt rose
+   from 21.3 to 28.5 ns and the core swing from 0.991 to 1.012 V: the swing row at ss_cold
+   (0.886 V against 0.9) cannot take another 20 mV, and the delay would pass the 25 ns of M5.
+   Run at tt only. Not adopted.
+2. **As 1, with the tail at 16 uA** (eight units) to win the delay back. Spread 1.09 ns at tt;
+   at ss_cold delay 16.5 ns and core swing 0.867 V; but at ff_hot the comparator tripped 115 ns
+   late (cmp_delay_ns 114.9, swing 1.57 V against 23.9 ns and 1.113 V); the cause at ff_hot was not
+   analysed. Not adopted.
