@@ -96,14 +96,15 @@ an LVS match, core_skew at every corner, and the layout fault (a master unit of 
 tests/faults/core_master_unit_open.patch) caught by LVS. The drawn core is 16,250 um2
 (docs/plots/kt_core_layout.png, made by `make layout-png`).
 
-Long runs outside CI are recorded in docs/long-runs.md with their commits: `make mismatch-64`
-(schematic core, every sample within both mismatch rows, worst cko_10 10.57 ns), `make enable`
-(lock 9.1 cycles after each enable at ss_cold against 13), `make sweep` (CKO error within 0.18 ns
-from 0 to 300 ns at tt), `make bridge-delay` (design review R7: the same search with 0.05 and 1 ns
-bridges); `make mismatch-corners` ran part-way on the drawn core and has one ff_hot sample at cko_10 7.63 ns, outside its row (signoff/pending, long_runs). Each block's
-shortest bench at the crossings of the ranges is in docs/crossings.md. Misses of design-review
-targets that no locked row holds (the trim range, 4.0 sigma against 5; the hold error at the
-sample edge) are in docs/review.md and docs/attempts/.
+Long runs outside CI are recorded in docs/long-runs.md with their commits. On the extracted core
+with the benches' 1 ns step (commit 4635ff2, 2026-12-23): `make mismatch-corners` (16 samples at
+ss_cold and 16 at ff_hot, all within both mismatch rows: 189.52 to 190.52 ns and 9.36 to 10.61 ns),
+`make mismatch-64` (64 samples at tt, docs/long-runs.md), `make enable` (lock 7.1 cycles after each
+enable at ss_cold against 13) and `make sweep`. Earlier, on the schematic core at the former 2 ns
+step: `make bridge-delay` (design review R7: the same search with 0.05 and 1 ns bridges). Each
+block's shortest bench at the crossings of the ranges is in docs/crossings.md (commit 4635ff2).
+The hold error at the sample gate's edge, a design-review target that no locked row holds, is
+listed in docs/review.md and docs/attempts/.
 
 ## Sign-off
 

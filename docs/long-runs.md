@@ -48,6 +48,20 @@ the supply's final value, with a test of the case), run on that run's waveform.
 Met: 9.1 cycles against 13 after each enable, every locked frame within the row's limits. Both
 runs end at code 88 and trim 33.
 
+Run again 2026-12-23 (`make enable`, 06:39 to 07:03 UTC, 24 minutes), commit 4635ff2: the drawn
+core extracted (benches/long.toml now names the layout) and a 1 ns step.
+
+| figure | value |
+|---|---|
+| lock_cycles_power_up (from the EN rise at 1 us) | 7.10 |
+| lock_cycles_enable (from the second EN rise) | 7.10 |
+| locked frames | 9 (4 after the first EN rise, 5 after the second) |
+| frames_outside_limits | 0 |
+| cko_farthest_ns | 190.81 (the first locked frame; then 190.18 to 189.81, and 190.06 to 189.95 after the second rise) |
+
+Met: 7.1 cycles against 13 after each enable, every locked frame within the row's limits. Code 96
+in both runs, trim 33 after the first EN rise and 32 after the second.
+
 ## make sweep
 
 benches/sweep.sp at tt: thirteen cases after lock, tCKA = 150 + 12.5k ns and tCKB = 150 - 12.5k ns
