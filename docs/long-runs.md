@@ -90,7 +90,112 @@ gain = 1.0002, offset_ns = -0.057. Every case, from the run's post.log:
 Code pins switched once inside the 0 ns case's frame and four times inside the 175 ns case's
 (tracking steps, counted as pin edges); both frames are measured as they are (docs/review.md, L5).
 
+Run again 2026-12-23 (`make sweep`, 07:03 to 07:27 UTC), commit 4635ff2, extracted core, 1 ns
+step: cko_error_worst_ns = +0.250 (at 300 ns), gain = 1.0004, offset_ns = -0.082. Every case:
+
+| tCKA - tCKB (ns) | CKO (ns) | error (ns) |
+|---|---|---|
+| 0.00 | 0.000 | +0.000 |
+| 25.00 | 24.914 | -0.086 |
+| 50.00 | 49.988 | -0.012 |
+| 75.00 | 74.893 | -0.107 |
+| 100.00 | 99.971 | -0.029 |
+| 125.00 | 125.029 | +0.029 |
+| 150.00 | 149.909 | -0.091 |
+| 175.00 | 174.938 | -0.062 |
+| 200.00 | 199.990 | -0.010 |
+| 225.00 | 224.872 | -0.128 |
+| 250.00 | 249.968 | -0.032 |
+| 275.00 | 275.040 | +0.040 |
+| 300.00 | 300.250 | +0.250 |
+
+Code pins switched four times inside the 25 ns case's frame (tracking steps), measured as it is.
+
 ## make mismatch-64
+
+`make mismatch-64 JOBS=7`, 2026-12-23 from 06:13 to 07:50 UTC, commit 4635ff2 (extracted core, 1 ns
+step, the deck ending after four locked frames in every run). The post script changed while it ran
+(980fd39 reads a sample_run column that this run's deck does not write), so samples 8 and 13 to 27
+failed their post and signoff's table counts them as unmeasured; their waveforms were post-processed
+again with the post script of 4635ff2 (the one the deck was written for), and the table below is
+from every run's post.log.
+
+| run | lock_cycles | cko_190_ns | cko_10_ns | swing_v | trim_code |
+|---|---|---|---|---|---|
+| tt | 8.1017 | 189.9623 | 10.0457 | 0.9942 | 32 |
+| tt_sample_1 | 4.1016 | 189.7317 | 9.7386 | 1.0001 | 40 |
+| tt_sample_2 | 4.1016 | 190.2467 | 10.3432 | 0.9921 | 35 |
+| tt_sample_3 | 4.1016 | 189.9108 | 9.8992 | 0.9912 | 38 |
+| tt_sample_4 | 5.1017 | 190.4124 | 10.4486 | 0.9899 | 30 |
+| tt_sample_5 | 5.1016 | 189.8263 | 9.9513 | 0.9903 | 34 |
+| tt_sample_6 | 4.1016 | 189.9261 | 9.8830 | 0.9965 | 38 |
+| tt_sample_7 | 4.1017 | 190.0781 | 10.1408 | 0.9965 | 42 |
+| tt_sample_8 | 5.1017 | 189.9405 | 9.9547 | 0.9993 | 31 |
+| tt_sample_9 | 5.1015 | 190.2271 | 10.1599 | 0.9975 | 38 |
+| tt_sample_10 | 5.1018 | 190.0970 | 10.1414 | 0.9924 | 24 |
+| tt_sample_11 | 3.1016 | 189.8690 | 9.9581 | 0.9959 | 33 |
+| tt_sample_12 | 4.1018 | 189.8524 | 9.8602 | 0.9974 | 32 |
+| tt_sample_13 | 4.1016 | 190.4160 | 10.5023 | 0.9968 | 31 |
+| tt_sample_14 | 4.1017 | 189.8097 | 9.8473 | 0.9937 | 30 |
+| tt_sample_15 | 5.1017 | 190.1413 | 10.1359 | 0.9987 | 30 |
+| tt_sample_16 | 4.1017 | 190.1293 | 10.2767 | 0.9969 | 30 |
+| tt_sample_17 | 5.1018 | 190.0806 | 10.1014 | 0.9918 | 29 |
+| tt_sample_18 | 5.1017 | 189.9717 | 9.9895 | 1.0000 | 32 |
+| tt_sample_19 | 4.1016 | 190.2464 | 10.2142 | 0.9947 | 30 |
+| tt_sample_20 | 4.1017 | 190.0334 | 9.9672 | 0.9997 | 20 |
+| tt_sample_21 | 4.1017 | 189.9552 | 9.9664 | 1.0008 | 34 |
+| tt_sample_22 | 5.1015 | 190.1179 | 10.1023 | 0.9905 | 38 |
+| tt_sample_23 | 4.1018 | 190.1778 | 10.1258 | 1.0017 | 38 |
+| tt_sample_24 | 3.1018 | 189.8684 | 9.8643 | 0.9985 | 28 |
+| tt_sample_25 | 4.1017 | 190.1647 | 10.1625 | 1.0003 | 30 |
+| tt_sample_26 | 5.1016 | 190.1957 | 10.1602 | 1.0015 | 40 |
+| tt_sample_27 | 4.1018 | 190.0201 | 9.9988 | 0.9963 | 42 |
+| tt_sample_28 | 4.1017 | 190.1904 | 10.2612 | 0.9895 | 31 |
+| tt_sample_29 | 4.1018 | 189.8703 | 9.9123 | 0.9944 | 34 |
+| tt_sample_30 | 5.1017 | 190.1798 | 10.1959 | 0.9911 | 31 |
+| tt_sample_31 | 3.1017 | 190.1867 | 10.0639 | 0.9972 | 22 |
+| tt_sample_32 | 5.1018 | 190.0915 | 10.1129 | 0.9940 | 44 |
+| tt_sample_33 | 5.1016 | 190.1868 | 10.1365 | 0.9925 | 28 |
+| tt_sample_34 | 4.1016 | 189.9772 | 9.9636 | 0.9977 | 36 |
+| tt_sample_35 | 4.1017 | 189.9862 | 10.0651 | 0.9962 | 36 |
+| tt_sample_36 | 4.1016 | 190.1859 | 10.1295 | 0.9916 | 36 |
+| tt_sample_37 | 4.1016 | 190.1530 | 10.1340 | 0.9947 | 24 |
+| tt_sample_38 | 5.1017 | 189.7484 | 9.7343 | 0.9984 | 24 |
+| tt_sample_39 | 5.1017 | 189.9117 | 9.9794 | 0.9987 | 29 |
+| tt_sample_40 | 4.1018 | 190.1333 | 10.1685 | 0.9988 | 26 |
+| tt_sample_41 | 5.1017 | 190.1084 | 10.1449 | 0.9934 | 26 |
+| tt_sample_42 | 4.1017 | 190.1958 | 10.2825 | 0.9926 | 30 |
+| tt_sample_43 | 5.1016 | 190.1150 | 10.0316 | 0.9984 | 35 |
+| tt_sample_44 | 4.1017 | 189.9486 | 9.9689 | 0.9998 | 30 |
+| tt_sample_45 | 4.1017 | 189.9153 | 9.9487 | 0.9949 | 32 |
+| tt_sample_46 | 4.1016 | 190.3234 | 10.3437 | 0.9958 | 32 |
+| tt_sample_47 | 3.1018 | 190.1019 | 10.1378 | 0.9975 | 34 |
+| tt_sample_48 | 4.1017 | 190.1866 | 10.1304 | 0.9929 | 24 |
+| tt_sample_49 | 5.1018 | 190.2185 | 10.1597 | 0.9941 | 30 |
+| tt_sample_50 | 5.1017 | 190.1714 | 10.1584 | 1.0007 | 32 |
+| tt_sample_51 | 4.1017 | 190.1464 | 10.1723 | 0.9946 | 24 |
+| tt_sample_52 | 4.1017 | 190.0763 | 10.1540 | 0.9949 | 26 |
+| tt_sample_53 | 4.1018 | 190.3588 | 10.3354 | 0.9959 | 24 |
+| tt_sample_54 | 4.1017 | 190.2779 | 10.3299 | 0.9973 | 31 |
+| tt_sample_55 | 4.1017 | 189.8440 | 9.9147 | 0.9979 | 44 |
+| tt_sample_56 | 5.1018 | 190.2129 | 10.1880 | 0.9960 | 31 |
+| tt_sample_57 | 4.1018 | 190.1412 | 10.1636 | 1.0001 | 40 |
+| tt_sample_58 | 5.1017 | 190.0360 | 10.0277 | 1.0019 | 20 |
+| tt_sample_59 | 5.1015 | 190.0095 | 10.0016 | 0.9994 | 36 |
+| tt_sample_60 | 4.1016 | 190.0490 | 10.0959 | 0.9979 | 30 |
+| tt_sample_61 | 5.1017 | 189.9705 | 9.9159 | 0.9965 | 26 |
+| tt_sample_62 | 4.1015 | 189.8103 | 9.7338 | 0.9949 | 28 |
+| tt_sample_63 | 5.1016 | 189.8514 | 9.9421 | 0.9922 | 35 |
+| tt_sample_64 | 4.1017 | 190.0163 | 9.9974 | 0.9915 | 32 |
+
+All 64 samples meet both mismatch rows: CKO at 240/50 ns 189.73 to 190.42 ns (sigma 0.16 ns) and at
+110/100 ns 9.73 to 10.50 ns (sigma 0.16 ns); the samples lock within 5.1 cycles. The trim codes
+spread from 20 to 44, mean 31.7, sigma 5.62 steps: the 31 steps above mid-scale are 5.5 sigma
+(docs/attempts/trim_range.md). The nominal tt run locked at 8.10 cycles, over the lock row's 8: its
+search read early at code 71 on the seventh trial and needed an eighth (docs/failures.md, listed in
+signoff/pending as lock_search_worst); the same deck locks in 4.10 cycles at tt in other runs.
+
+### The first make mismatch-64
 
 64 fixed-seed samples of subtract at tt (`make mismatch-64 JOBS=3`), started 2026-12-22 at
 commit 6d47122 on the schematic core (before the drawn core, the comparators' 16 uA tail, the

@@ -8,14 +8,17 @@ rest of its offset in CKO, which the mismatch rows then judge.
 
 | run | figure |
 |---|---|
-| `make mismatch-core` (64 samples of the core bench at tt, 2026-12-22, before the sample switches became low-Vt) | untrimmed sigma of T_FS,B - T_FS,A 1.48 ns |
-| core bench at ss_cold (`signoff sim signoff/kt_core.toml core --corner ss_cold`, extracted core, 2026-12-23) | trim step 0.2154 ns (0.0560% of T_FS), 6.98 ns below mid-scale, 6.59 ns above |
-| `make crossings` (2026-12-22) | trim step 0.0553 to 0.0624% of T_FS over the crossings |
-| `make mismatch-64` (commit 6d47122, schematic core) | trim code sigma 7.77 steps; codes 18 to 63; one sample of 64 at the top |
+| `make mismatch-64`, commit 4635ff2, 2026-12-23, extracted core, 64 samples at tt | trim codes 20 to 44, mean 31.7, sigma 5.62 steps: 31 / 5.62 = 5.5 sigma above mid-scale |
+| `make mismatch-corners`, commit 4635ff2, 2026-12-23, 16 samples at ss_cold | codes 20 to 46, mean 34.6, sigma 6.18 steps: 5.0 sigma above mid-scale, 4.6 from the mean |
+| the same, 16 samples at ff_hot | codes 26 to 40, mean 32.9, sigma 3.90 steps: 7.9 sigma |
+| core bench, 64 samples at tt (`signoff sim signoff/kt_core.toml core --corner tt --samples 64`, 2026-12-23) | untrimmed sigma of T_FS,B - T_FS,A 1.32 ns, range above mid-scale 7.21 ns: 5.5 sigma |
+| `make crossings`, 4635ff2 | trim step 0.0559 to 0.0622% of T_FS over the crossings |
+| first `make mismatch-64` (6d47122, schematic core, 2 ns step) | trim code sigma 7.77 steps, codes 18 to 63: 4.0 sigma |
 
-Range above mid-scale against the spread: 6.59 / 1.48 = 4.5 sigma from the core bench, and
-31 / 7.77 = 4.0 sigma from the whole macro's trim codes (which include the comparators' offsets
-and the hold nodes). Both miss 5 sigma.
+At tt the range holds 5.5 sigma over 64 samples. At ss_cold, where the step is smallest (0.0551%
+of T_FS) and the spread in steps largest, 16 samples give 5.0 sigma from mid-scale and 4.6 from
+their own mean: no margin, on a sample too small to rule a miss in or out. The row stays listed in
+signoff/pending (trim_range) until a 64-sample run at ss_cold decides it.
 
 ## Why the step and the bits bound it
 
