@@ -262,8 +262,9 @@ showed them.
   ripple, enable and sweep benches step at most 1 ns (8% more time points in that sample).
 - **LOCK after 8.10 cycles at tt, over the lock row's 8** (nominal tt run of `make mismatch-64`,
   commit 4635ff2, 2026-12-23). The search went 64, 96, 80, 72, 68, 70, 71; the seventh trial, at
-  71, read early, so the search ended on code 70 by its last bit and LOCK waited for a trial in the
-  window, which came one cycle later at 71 as the loop tracked. The search ends on a tested 10 only
+  71, read late while 72 had read early, so the search ended on 71 with no code seen in the window,
+  and LOCK came from the next trial at 71, which read in the window: 71 sits at the window's edge,
+  so two trials at the same code read differently. The search ends on a tested 10 only
   when one of its seven trials lands in the window; that is certain only if the window holds two
   codes, and at tt one LSB moves T_FS by about 5.6 ns against the window's 10 ns. Other runs of the
   same design lock in 2.1 to 5.1 cycles. Not fixed in this round: listed in signoff/pending as

@@ -192,7 +192,7 @@ All 64 samples meet both mismatch rows: CKO at 240/50 ns 189.73 to 190.42 ns (si
 110/100 ns 9.73 to 10.50 ns (sigma 0.16 ns); the samples lock within 5.1 cycles. The trim codes
 spread from 20 to 44, mean 31.7, sigma 5.62 steps: the 31 steps above mid-scale are 5.5 sigma
 (docs/attempts/trim_range.md). The nominal tt run locked at 8.10 cycles, over the lock row's 8: its
-search read early at code 71 on the seventh trial and needed an eighth (docs/failures.md, listed in
+search read late at code 71 on the seventh trial (72 had read early) and LOCK came from an eighth (docs/failures.md, listed in
 signoff/pending as lock_search_worst); the same deck locks in 4.10 cycles at tt in other runs.
 
 ### The first make mismatch-64
