@@ -268,5 +268,5 @@ showed them.
   when one of its seven trials lands in the window; that is certain only if the window holds two
   codes, and at tt one LSB moves T_FS by about 5.6 ns against the window's 10 ns. Other runs of the
   same design lock in 2.1 to 5.1 cycles. Not fixed in this round: listed in signoff/pending as
-  lock_search_worst. Ways out, none tried yet: let the search lock on its last bit when the
-  trials on both sides of the final code read late and early, or widen the search's window.
+  lock_search_worst. Ways out, none tried yet: a window that holds at least two codes at
+  every corner (a finer DAC step or a wider search window).
