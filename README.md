@@ -67,29 +67,31 @@ alone. Release RST_N no sooner than 2.5 us after VDD and EN are up.
 Extracted core: every whole-macro run (subtract, ripple, samples too) simulates kt_core from its
 drawn layout as Magic extracts it (layout/kt_core.tcl, capacitance only); the other blocks are
 schematic, so signoff labels the rows "met on the schematic". The block benches (dac, ota_loop,
-startup) do not contain kt_core. The figures come from `signoff run` as `.ci/run` calls it, on a
-clean clone of commit d2867fe with ../shared beside it, on 2026-12-23; the mismatch column is 16
-fixed-seed samples at tt for subtract and 30 for dac. Hold error, trim code, settling and CKO at
-0/0 ns are the benches' unjudged figures from the same run.
+startup) do not contain kt_core; the core bench does (extracted). The figures come from `signoff
+run` as `.ci/run` calls it, on a clean clone of commit 9c7ea89 with ../shared beside it, on
+2026-12-23; the mismatch column is 16 fixed-seed samples at tt for subtract and 30 for dac. Hold
+error, trim code, settling and CKO at 0/0 ns are the benches' unjudged figures from the same run.
+The whole-macro benches step at most 1 ns (docs/failures.md).
 
 | figure | tt | ss_cold | ff_hot | mismatch, tt | limit |
 |---|---|---|---|---|---|
-| CKO at 240/50 ns | 189.95 ns | 189.99 ns | 190.01 ns | 189.71 to 190.42 ns | 182.4 to 197.6 ns |
-| CKO at 110/100 ns | 10.03 ns | 9.85 ns | 10.00 ns | 9.75 to 10.49 ns | 8 to 12 ns |
-| CKO at 300/0 ns | 300.27 ns | 300.74 ns | 300.03 ns | | 288 to 312 ns |
+| CKO at 240/50 ns | 189.97 ns | 189.97 ns | 190.01 ns | 189.72 to 190.40 ns | 182.4 to 197.6 ns |
+| CKO at 110/100 ns | 10.01 ns | 9.90 ns | 9.99 ns | 9.75 to 10.46 ns | 8 to 12 ns |
+| CKO at 300/0 ns | 300.25 ns | 300.77 ns | 300.00 ns | | 288 to 312 ns |
 | CKO at 0/0 ns | 0 ns | 0 ns | 0 ns | | not judged |
-| lock from reset release | 4.10 cycles | 2.10 cycles | 4.10 cycles | | 8 cycles |
+| lock from reset release | 4.10 cycles | 2.10 cycles | 4.10 cycles | 3.10 to 6.10 cycles | 8 cycles (8.10 seen once at tt: signoff/pending, lock_search_worst) |
 | capacitor swing | | 0.886 V | | | 0.9 V at ss_cold |
-| CKO shift under ripple | 0.11 ns | 1.37 ns | 0.76 ns | | 2 ns |
-| transistor supply current | 125.7 uA | 110.2 uA | 151.0 uA | | 250 uA with the controller, whose share is not known yet |
+| CKO shift under ripple | 0.13 ns | 1.37 ns | 0.72 ns | | 2 ns |
+| transistor supply current | 125.7 uA | 110.2 uA | 151.2 uA | | 250 uA with the controller, whose share is not known yet |
 | DAC DNL | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB worst of 30 | 0.5 LSB |
 | bias loop phase margin (worst loop) | 81.9 deg | 80.7 deg | 83.3 deg | | 55 deg |
 | bias start-up | 1.80 us | 2.18 us | 1.67 us | | 20 us (and under the 2.5 us enable wait) |
 | replica settling after a 64-LSB step | 52.6 ns | 46.7 ns | 56.3 ns | | 80 ns (design review R1) |
-| offset trim code after start-up | 32 | 32 | 32 | | 0 to 63 |
+| offset trim code after start-up | 32 | 32 | 32 | 24 to 42 | 0 to 63 |
 | hold error 2 ns before a sample's end | 0.035 mV | 0.052 mV | 0.217 mV | | 0.5 mV (design review L1) |
 | hold error at the sample gate's edge | 0.62 mV | 0.90 mV | 0.24 mV | | includes the switches' turn-off |
 | core A/B skew (core bench, extracted) | 0.004 ns | 0.006 ns | 0.005 ns | | 0.25 ns (kt_core.limits.toml) |
+| comparator delay (core bench, extracted) | 21.3 ns | 18.6 ns | 23.9 ns | | 25 ns at ss_cold (design review M5) |
 
 signoff/kt_core.toml ends SIGNOFF PASS in the same run: zero DRC errors (KLayout deck and Magic),
 an LVS match, core_skew at every corner, and the layout fault (a master unit of B left open,
@@ -99,8 +101,11 @@ tests/faults/core_master_unit_open.patch) caught by LVS. The drawn core is 16,25
 Long runs outside CI are recorded in docs/long-runs.md with their commits. On the extracted core
 with the benches' 1 ns step (commit 4635ff2, 2026-12-23): `make mismatch-corners` (16 samples at
 ss_cold and 16 at ff_hot, all within both mismatch rows: 189.52 to 190.52 ns and 9.36 to 10.61 ns),
-`make mismatch-64` (64 samples at tt, docs/long-runs.md), `make enable` (lock 7.1 cycles after each
-enable at ss_cold against 13) and `make sweep`. Earlier, on the schematic core at the former 2 ns
+`make mismatch-64` (64 samples at tt, all within both rows: 189.73 to 190.42 ns and 9.73 to
+10.50 ns; its nominal run locked at 8.10 cycles, listed in signoff/pending as lock_search_worst),
+`make enable` (lock 7.1 cycles after each enable at ss_cold against 13) and `make sweep` (CKO
+error within 0.25 ns from 0 to 300 ns at tt). The trim range is 5.5 sigma of the trim-code spread
+at tt over 64 samples, 5.0 at ss_cold over 16 (listed, trim_range; docs/attempts/trim_range.md). Earlier, on the schematic core at the former 2 ns
 step: `make bridge-delay` (design review R7: the same search with 0.05 and 1 ns bridges). Each
 block's shortest bench at the crossings of the ranges is in docs/crossings.md (commit 4635ff2).
 The hold error at the sample gate's edge, a design-review target that no locked row holds, is
@@ -127,26 +132,29 @@ shortest bench at the crossings, `make mismatch-core` the untrimmed A/B spread o
 
 ## Where the time goes
 
-`.ci/run` on a clean clone took 24.1 minutes on 8 cores (2026-12-23, commit d2867fe). Summing
-each simulation's wall time in that run's folders (one thread a run) gives about 172 core-minutes,
-plus a few for the builds, the layout, the faults and the tests, so about 176 in all against the
-180 budget: a 2-core machine needs about 90 minutes. Nearly all of it is the whole-macro transient
-runs, each a little over 10 us of the complete circuit with the extracted core and the controller
-in d_cosim:
+`.ci/run` on a clean clone took 22.0 minutes on 8 cores (2026-12-23, commit 9c7ea89); `time` around
+it gave 160.0 minutes of user and 0.8 of system CPU time, about 161 core-minutes against the 180
+budget, so a 2-core machine needs about 80 minutes. Summing each simulation's wall time in that
+run's folders (one thread a run, eight at once) gives 158 core-minutes. Nearly all of it is the
+whole-macro transient runs, each up to 11 us of the complete circuit with the extracted core and
+the controller in d_cosim:
 
-| configuration and part | runs | core-minutes |
+| configuration and part | runs | core-minutes (sum of run wall times) |
 |---|---|---|
-| kawtimecal: subtract, tt, ss_cold, ff_hot and 16 mismatch samples | 19 | 130.4 |
-| kawtimecal: ripple, tt, ss_cold, ff_hot | 3 | 25.4 |
-| kawtimecal: dac, three corners and 30 samples | 33 | 12.3 |
-| kawtimecal: startup and ota_loop | 6 | 3.3 |
-| kt_core: core bench at three corners, DRC, LVS, extraction, the layout fault | 3 | about 1.5 |
-| the DAC fault, the layout, the controller bench, the measurement tests, builds | | about 3 |
+| kawtimecal: subtract, tt, ss_cold, ff_hot (7.6 to 8.6 each) and 16 mismatch samples (6.0 each) | 19 | 120.6 |
+| kawtimecal: ripple, tt, ss_cold, ff_hot | 3 | 21.9 |
+| kawtimecal: dac, three corners and 30 samples | 33 | 11.9 |
+| kawtimecal: startup and ota_loop | 6 | 3.0 |
+| kt_core: core bench at three corners | 3 | 0.8 |
+| DRC, LVS, extraction, the two faults, the layout, the controller bench, the measurement tests, builds | | the rest, about 3 |
 
-A whole-macro run on the extracted core costs about 1.26 times one on the schematic core (the same
-time points, more load per point: ngspice on the same deck to 5 us, 172 against 137 s, 2026-12-23).
-Each run ends on a frame counter once it has the frames it measures, runs with `.options klu`,
-and saves only the nodes it measures. The whole-macro decks are the only d_cosim users: ngspice 45
+The 1 ns step costs more time points than the former 2 ns (8% in one ff_hot run, more in quiet
+stretches at ss_cold). A mismatch sample ends once it has its 240/50 and 110/100 frames, which
+its rows judge, when its first locked frame is a 240/50 one (every sample so far): 6.0 minutes
+against 7.6 to 8.6 for a nominal run, which measures all four frames. Each run ends on a frame
+counter, runs with `.options klu`, and saves only the nodes it measures. A whole-macro run on the
+extracted core costs about 1.26 times one on the schematic core (ngspice on the same deck to 5 us,
+172 against 137 s, 2026-12-23). The whole-macro decks are the only d_cosim users: ngspice 45
 crashes with two d_cosim instances in one run.
 
 ## Documents
