@@ -79,6 +79,9 @@ mismatch-core: layout
 	grep -o 'tfs_diff_ns=[^(]*(sigma [^)]*)' build/mismatch-core.log | \
 		sed 's/.*(sigma \([^)]*\))/tfs_diff_sigma_ns = \1/'
 
+# cores the long runs outside CI may take (make crossings, mismatch-64, mismatch-corners)
+JOBS ?= 3
+
 # each block's shortest bench at the crossings of the ranges, outside CI (docs/crossings.md)
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_lv,sf_hv,fs_lv,fs_hv,ff_rc_high,ss_rc_low
 .PHONY: crossings
@@ -90,7 +93,6 @@ crossings: layout
 # recorded long runs, outside CI (docs/long-runs.md); JOBS caps the cores they take. signoff sim's
 # exit status also counts rows judged away from their corners (swing at tt) and supply_current's
 # missing figure, so these targets read the run's table and its post scripts' output instead
-JOBS ?= 3
 .PHONY: mismatch-64 mismatch-corners
 # 64 fixed-seed samples of the whole macro at tt, about 7 core-minutes each
 mismatch-64: cosim layout

@@ -28,8 +28,7 @@ vckb2 ckb2 0 pulse(0 {vdd} {tf0 + 5u + tin - 0.5n} 1n 1n 99n 4u)
 vsample sample 0 {MC_MM_SWITCH}
 bcase case 0 v = time < tf0 + 4u ? 4 : floor((time - tf0 - 4u) / 1u) - 4 * floor((time - tf0 - 4u) / 4u)
 bgate gate 0 v = v(count) < 0.3 ? 1 : 0
-bfirst_in firstin 0 v = v(case)
-sfirst firstin first gate 0 kt_hold
+sfirst case first gate 0 kt_hold
 .model kt_hold sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
 cfirst first 0 10p
 bdone done 0 v = (v(sample) > 0.5 && v(first) < 0.5) ? v(count) * 4.1 / 2.5 : v(count)

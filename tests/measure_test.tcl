@@ -75,6 +75,19 @@ proc sample {traces} {
     return $data
 }
 
+# code (and trim) pins held at 0 through a synthetic waveform, named as the decks name them
+proc flat_pins {data with_trim} {
+    set roles [frames::pin_roles $with_trim]
+    set pins [dict get $roles code]
+    if {$with_trim} {
+        lappend pins {*}[dict get $roles trim]
+    }
+    foreach pin $pins {
+        dict set data $pin [lrepeat [llength [dict get $data time]] 0.0]
+    }
+    return $data
+}
+
 # a pulse of 50% width w starting at t0, 1 ns edges, on a 1.8 V level
 proc pulse {t0 w {high 1.8}} {
     return [list [expr {$t0 - 0.5e-9}] 0.0 [expr {$t0 + 0.5e-9}] $high \
@@ -272,9 +285,7 @@ proc ripple_frames {widths} {
     set data [sample [dict create vdd_pin {0.0 1.8 6.1e-6 1.8} arm_pin $arm lock_pin {0.0 0.0 0.5e-6 0.0 0.501e-6 1.8} \
         rst_n_pin {0.0 1.8} cka_pin $cka ckb_pin $ckb cko_pin $cko ripple $ripple \
         vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
-    foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} {
-        dict set data $pin [lrepeat [llength [dict get $data time]] 0.0]
-    }
+    set data [flat_pins $data 0]
     return $data
 }
 
@@ -343,10 +354,7 @@ proc bridge_run {path changed} {
         lock_pin {0.0 0.0 1.1995e-6 0.0 1.2005e-6 1.8} prer $prer]
     set data [sample $traces]
     set t [dict get $data time]
-    foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin \
-            trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin} {
-        dict set data $pin [lrepeat [llength $t] 0.0]
-    }
+    set data [flat_pins $data 1]
     if {$changed} {
         dict set data code3_pin [lmap x $t {expr {$x > 3.0e-6 ? 1.8 : 0.0}}]
     }
@@ -399,10 +407,7 @@ proc enable_run {widths {second_lock 1} {ramp 0}} {
     set data [sample [dict create vdd_pin $vdd arm_pin $arm lock_pin $lock en_pin $en \
         rst_n_pin {0.0 0.0 0.1995e-6 0.0 0.2005e-6 1.8} cka_pin $cka ckb_pin $ckb cko_pin $cko \
         vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
-    foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin \
-            trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin} {
-        dict set data $pin [lrepeat [llength [dict get $data time]] 0.0]
-    }
+    set data [flat_pins $data 1]
     return $data
 }
 set relocked [frames::relocks [enable_run {190e-9 190e-9 190e-9 190e-9 190e-9 190e-9}] en_pin lock_pin vdd_pin]
@@ -469,9 +474,7 @@ proc sweep_run {gain {offset 0.0}} {
     }
     set data [sample [dict create vdd_pin {0.0 1.8 16e-6 1.8} arm_pin $arm lock_pin {0.0 0.0 1.0e-6 0.0 1.001e-6 1.8} \
         cka_pin $cka ckb_pin $ckb cko_pin $cko vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
-    foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} {
-        dict set data $pin [lrepeat [llength [dict get $data time]] 0.0]
-    }
+    set data [flat_pins $data 0]
     return $data
 }
 set sweep_post [file join $here .. benches sweep_post.tcl]
@@ -525,37 +528,31 @@ proc subtract_run {frames flag} {
         cka_pin $cka ckb_pin $ckb cko_pin $cko vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8} \
         prem $prem prer $prem vts {0.0 0.9} vh_a {0.0 0.9} vh_b {0.0 0.9} vh_r {0.0 0.9} \
         idd {0.0 100e-6} sample_run [list 0.0 $flag]]]
-    foreach pin {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin \
-            trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin} {
-        dict set data $pin [lrepeat [llength [dict get $data time]] 0.0]
-    }
+    set data [flat_pins $data 1]
     return $data
 }
 set subtract_post [file join $here .. benches subtract_post.tcl]
-set scratch_t [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] kt_subtract_[pid]]
-file mkdir $scratch_t
 set four {{240e-9 50e-9 191e-9} {110e-9 100e-9 9e-9} {300e-9 0.0 299e-9} {0.0 0.0 0.0}}
 set two {{240e-9 50e-9 191e-9} {110e-9 100e-9 9e-9}}
-write_dat [file join $scratch_t subtract.dat] [subtract_run $four 0]
-set out [exec tclsh $subtract_post [file join $scratch_t subtract.dat]]
+write_dat [file join $scratch subtract.dat] [subtract_run $four 0]
+set out [exec tclsh $subtract_post [file join $scratch subtract.dat]]
 check "subtract, CKO at 240/50" {regexp {cko_190_ns = ([0-9.]+)} $out -> v; set v} 191.0 0.01
 check "subtract, CKO at 110/100, not the 240/50 frame's" {regexp {cko_10_ns = ([0-9.]+)} $out -> v; set v} 9.0 0.01
 check "subtract, CKO at 300/0" {regexp {cko_300_ns = ([0-9.]+)} $out -> v; set v} 299.0 0.01
 check "subtract, CKO at 0/0" {regexp {cko_zero_ns = ([0-9.]+)} $out -> v; set v} 0.0 0.01
-write_dat [file join $scratch_t subtract.dat] [subtract_run $two 1]
-set out [exec tclsh $subtract_post [file join $scratch_t subtract.dat]]
+write_dat [file join $scratch subtract.dat] [subtract_run $two 1]
+set out [exec tclsh $subtract_post [file join $scratch subtract.dat]]
 check "subtract, a sample's two frames: CKO at 240/50" {regexp {cko_190_ns = ([0-9.]+)} $out -> v; set v} 191.0 0.01
 check "subtract, a sample's two frames: CKO at 110/100" {regexp {cko_10_ns = ([0-9.]+)} $out -> v; set v} 9.0 0.01
 check "subtract, a sample's two frames: no CKO at 300/0" {regexp {cko_300_ns} $out} 0
-write_dat [file join $scratch_t subtract.dat] [subtract_run $two 0]
-check "subtract fails when a nominal run lacks the 300/0 frame" {catch {exec tclsh $subtract_post [file join $scratch_t subtract.dat]}} 1
-write_dat [file join $scratch_t subtract.dat] [subtract_run {{240e-9 50e-9 191e-9} {300e-9 0.0 299e-9}} 1]
-check "subtract fails when a sample lacks the 110/100 frame" {catch {exec tclsh $subtract_post [file join $scratch_t subtract.dat]}} 1
+write_dat [file join $scratch subtract.dat] [subtract_run $two 0]
+check "subtract fails when a nominal run lacks the 300/0 frame" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat]}} 1
+write_dat [file join $scratch subtract.dat] [subtract_run {{240e-9 50e-9 191e-9} {300e-9 0.0 299e-9}} 1]
+check "subtract fails when a sample lacks the 110/100 frame" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat]}} 1
 set nocolumn [subtract_run $four 0]
 dict unset nocolumn sample_run
-write_dat [file join $scratch_t subtract.dat] $nocolumn
-check "subtract fails without the sample_run column" {catch {exec tclsh $subtract_post [file join $scratch_t subtract.dat]}} 1
-file delete -force $scratch_t
+write_dat [file join $scratch subtract.dat] $nocolumn
+check "subtract fails without the sample_run column" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat]}} 1
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
