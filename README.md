@@ -68,7 +68,7 @@ Extracted core: every whole-macro run (subtract, ripple, samples too) simulates 
 drawn layout as Magic extracts it (layout/kt_core.tcl, capacitance only); the other blocks are
 schematic, so signoff labels the rows "met on the schematic". The block benches (dac, ota_loop,
 startup) do not contain kt_core; the core bench does (extracted). The figures come from `signoff
-run` as `.ci/run` calls it, on a clean clone of commit 9c7ea89 with ../shared beside it, on
+run` as `.ci/run` calls it, on a clean clone of commit a125142 with ../shared beside it, on
 2026-12-23; the mismatch column is 16 fixed-seed samples at tt for subtract and 30 for dac. Hold
 error, trim code, settling and CKO at 0/0 ns are the benches' unjudged figures from the same run.
 The whole-macro benches step at most 1 ns (docs/failures.md).
@@ -132,26 +132,27 @@ shortest bench at the crossings, `make mismatch-core` the untrimmed A/B spread o
 
 ## Where the time goes
 
-`.ci/run` on a clean clone took 22.0 minutes on 8 cores (2026-12-23, commit 9c7ea89); `time` around
-it gave 160.0 minutes of user and 0.8 of system CPU time, about 161 core-minutes against the 180
-budget, so a 2-core machine needs about 80 minutes. Summing each simulation's wall time in that
-run's folders (one thread a run, eight at once) gives 158 core-minutes. Nearly all of it is the
-whole-macro transient runs, each up to 11 us of the complete circuit with the extracted core and
-the controller in d_cosim:
+`.ci/run` on a clean clone took 20.3 minutes on 8 cores (2026-12-23, commit a125142); `time` around
+it gave 142.7 minutes of user and 0.8 of system CPU time, about 144 core-minutes against the 180
+budget, so a 2-core machine needs about 75 minutes. The run before it, on 9c7ea89 (the same
+figures), took 22.0 minutes and about 161 core-minutes: the machine's load moves these by about 10%.
+Summing each simulation's wall time in the a125142 run's folders (one thread a run, eight at
+once) gives 141 core-minutes. Nearly all of it is the whole-macro transient runs, each up to 11 us
+of the complete circuit with the extracted core and the controller in d_cosim:
 
 | configuration and part | runs | core-minutes (sum of run wall times) |
 |---|---|---|
-| kawtimecal: subtract, tt, ss_cold, ff_hot (7.6 to 8.6 each) and 16 mismatch samples (6.0 each) | 19 | 120.6 |
-| kawtimecal: ripple, tt, ss_cold, ff_hot | 3 | 21.9 |
-| kawtimecal: dac, three corners and 30 samples | 33 | 11.9 |
-| kawtimecal: startup and ota_loop | 6 | 3.0 |
-| kt_core: core bench at three corners | 3 | 0.8 |
+| kawtimecal: subtract, tt, ss_cold, ff_hot (6.2 to 6.6 each) and 16 mismatch samples (5.3 each on average) | 19 | 103.8 |
+| kawtimecal: ripple, tt, ss_cold, ff_hot | 3 | 21.4 |
+| kawtimecal: dac, three corners and 30 samples | 33 | 11.8 |
+| kawtimecal: startup and ota_loop | 6 | 3.1 |
+| kt_core: core bench at three corners | 3 | 0.9 |
 | DRC, LVS, extraction, the two faults, the layout, the controller bench, the measurement tests, builds | | the rest, about 3 |
 
-The 1 ns step costs more time points than the former 2 ns (8% in one ff_hot run, more in quiet
-stretches at ss_cold). A mismatch sample ends once it has its 240/50 and 110/100 frames, which
-its rows judge, when its first locked frame is a 240/50 one (every sample so far): 6.0 minutes
-against 7.6 to 8.6 for a nominal run, which measures all four frames. Each run ends on a frame
+The 1 ns step takes more time points than the former 2 ns (8% more in one ff_hot run that was
+counted). A mismatch sample ends once it has its 240/50 and 110/100 frames, which
+its rows judge, when its first locked frame is a 240/50 one (every sample so far), and so costs
+about a sixth less than a nominal run (5.3 against 6.2 to 6.6 minutes in the a125142 run), which measures all four frames. Each run ends on a frame
 counter, runs with `.options klu`, and saves only the nodes it measures. A whole-macro run on the
 extracted core costs about 1.26 times one on the schematic core (ngspice on the same deck to 5 us,
 172 against 137 s, 2026-12-23). The whole-macro decks are the only d_cosim users: ngspice 45
