@@ -37,7 +37,7 @@ build/layout/kt_core.mag: layout/kt_core.tcl
 	test -f build/layout/kt_core.gds
 
 layout-png: build/layout/kt_core.mag
-	$(PYTHON_EXE) layout/kt_core_png.py build/layout/kt_core.gds docs/plots/kt_core_layout.png
+	$(PYTHON_EXE) layout/kt_core_png.py build/layout/kt_core.gds doc/plots/kt_core_layout.png
 
 .PHONY: ctrl_tb
 ctrl_tb: build/ctrl_tb/ctrl_tb.vvp
@@ -82,7 +82,7 @@ mismatch-core: layout
 # cores the long runs outside CI may take (make crossings, mismatch-64, mismatch-corners)
 JOBS ?= 3
 
-# each block's shortest bench at the crossings of the ranges, outside CI (docs/crossings.md)
+# each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_lv,sf_hv,fs_lv,fs_hv,ff_rc_high,ss_rc_low
 .PHONY: crossings
 crossings: layout
@@ -90,7 +90,7 @@ crossings: layout
 	signoff sim benches/crossings.toml dac ota_loop startup core --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
-# recorded long runs, outside CI (docs/long-runs.md); JOBS caps the cores they take. signoff sim's
+# recorded long runs, outside CI (doc/long-runs.md); JOBS caps the cores they take. signoff sim's
 # exit status also counts rows judged away from their corners (swing at tt) and supply_current's
 # missing figure, so these targets read the run's table and its post scripts' output instead
 .PHONY: mismatch-64 mismatch-corners
@@ -110,7 +110,7 @@ mismatch-corners: cosim layout
 
 # design-review R7: subtract at ff_hot with the logic's input bridges at 0.05 ns (the product) and at
 # 1 ns (tests/cases/bridge_delay_1ns.patch on a copy of the project's files); the same search
-# (code and trim a cycle) and lock_cycles in both runs (docs/long-runs.md)
+# (code and trim a cycle) and lock_cycles in both runs (doc/long-runs.md)
 BRIDGE := build/bridge-delay
 .PHONY: bridge-delay
 bridge-delay: cosim layout

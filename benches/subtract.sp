@@ -46,7 +46,7 @@ rsup vsup vdd 2
 .options klu
 * step at most 1 ns: a comparator's regeneration takes 1 to 2 ns, and a 2 ns step let it land a
 * step early or late (ff_hot sample 4: CKO at 110/100 ns 7.63 ns at 2 ns against 10.34 ns at 1 ns,
-* 10.38 at 0.5 ns and 10.34 with reltol 1e-4; docs/failures.md)
+* 10.38 at 0.5 ns and 10.34 with reltol 1e-4; doc/failures.md)
 .tran 0.1n {tstop} 0 1n
 
 .control

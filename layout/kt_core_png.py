@@ -1,4 +1,4 @@
-# layout picture: python3 layout/kt_core_png.py build/layout/kt_core.gds docs/plots/kt_core_layout.png
+# layout picture: python3 layout/kt_core_png.py build/layout/kt_core.gds doc/plots/kt_core_layout.png
 import os
 import sys
 

@@ -71,7 +71,7 @@ startup) do not contain kt_core; the core bench does (extracted). The figures co
 run` as `.ci/run` calls it, on a clean clone of commit a125142 with ../shared beside it, on
 2026-12-23; the mismatch column is 16 fixed-seed samples at tt for subtract and 30 for dac. Hold
 error, trim code, settling and CKO at 0/0 ns are the benches' unjudged figures from the same run.
-The whole-macro benches step at most 1 ns (docs/failures.md).
+The whole-macro benches step at most 1 ns (doc/failures.md).
 
 | figure | tt | ss_cold | ff_hot | mismatch, tt | limit |
 |---|---|---|---|---|---|
@@ -96,20 +96,20 @@ The whole-macro benches step at most 1 ns (docs/failures.md).
 signoff/kt_core.toml ends SIGNOFF PASS in the same run: zero DRC errors (KLayout deck and Magic),
 an LVS match, core_skew at every corner, and the layout fault (a master unit of B left open,
 tests/faults/core_master_unit_open.patch) caught by LVS. The drawn core is 16,250 um2
-(docs/plots/kt_core_layout.png, made by `make layout-png`).
+(doc/plots/kt_core_layout.png, made by `make layout-png`).
 
-Long runs outside CI are recorded in docs/long-runs.md with their commits. On the extracted core
+Long runs outside CI are recorded in doc/long-runs.md with their commits. On the extracted core
 with the benches' 1 ns step (commit 4635ff2, 2026-12-23): `make mismatch-corners` (16 samples at
 ss_cold and 16 at ff_hot, all within both mismatch rows: 189.52 to 190.52 ns and 9.36 to 10.61 ns),
 `make mismatch-64` (64 samples at tt, all within both rows: 189.73 to 190.42 ns and 9.73 to
 10.50 ns; its nominal run locked at 8.10 cycles, listed in signoff/pending as lock_search_worst),
 `make enable` (lock 7.1 cycles after each enable at ss_cold against 13) and `make sweep` (CKO
 error within 0.25 ns from 0 to 300 ns at tt). The trim range is 5.5 sigma of the trim-code spread
-at tt over 64 samples, 5.0 at ss_cold over 16 (listed, trim_range; docs/attempts/trim_range.md). Earlier, on the schematic core at the former 2 ns
+at tt over 64 samples, 5.0 at ss_cold over 16 (listed, trim_range; doc/attempts/trim_range.md). Earlier, on the schematic core at the former 2 ns
 step: `make bridge-delay` (design review R7: the same search with 0.05 and 1 ns bridges). Each
-block's shortest bench at the crossings of the ranges is in docs/crossings.md (commit 4635ff2).
+block's shortest bench at the crossings of the ranges is in doc/crossings.md (commit 4635ff2).
 The hold error at the sample gate's edge, a design-review target that no locked row holds, is
-listed in docs/review.md and docs/attempts/.
+listed in doc/design_review.rst and doc/attempts/.
 
 ## Sign-off
 
@@ -160,6 +160,6 @@ crashes with two d_cosim instances in one run.
 
 ## Documents
 
-docs/review.md holds the design review's findings and the tests that cover them, docs/failures.md
-the design failures met and their fixes, docs/crossings.md the block benches at the crossings,
-docs/attempts/ the attempts on rows still unmet.
+doc/design_review.rst holds the design review's findings and the tests that cover them, doc/failures.md
+the design failures met and their fixes, doc/crossings.md the block benches at the crossings,
+doc/attempts/ the attempts on rows still unmet.

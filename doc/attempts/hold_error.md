@@ -100,7 +100,7 @@ the figure that includes the switches' turn-off. On the waveforms of the schemat
 2026-12-22 (`signoff sim` at tt in make mismatch-64's nominal run and at ss_cold and ff_hot in
 make mismatch-corners' nominal runs, commit 6d47122, benches/subtract_post.tcl of this change run
 on them): hold_settle_mv 0.040, 0.076 and 0.109 mV at tt, ss_cold and ff_hot (met); hold_error_mv
-0.689, 1.018 and 0.124 mV (the turn-off, missed at tt and ss_cold, listed in docs/review.md). The
+0.689, 1.018 and 0.124 mV (the turn-off, missed at tt and ss_cold, listed in doc/design_review.rst). The
 switch change of attempt 3 is not taken: the pedestal is common to A and B within 0.03 mV, so it
 cancels in CKO to that level, and the replica's own pedestal lies inside the loop that sets T_FS.
 That is reasoning from the waveforms; no run isolated the pedestal's effect on a row.

@@ -4,7 +4,7 @@ Runs too long for CI, started by make targets and recorded here with the commit 
 failures too. Each names its command, corner, date and commit; "schematic" means the core was
 simulated from cells/kt_core.spice, "extracted" from its drawn layout. Runs made before commit
 4635ff2 stepped at most 2 ns, at which a comparator's last regeneration could land a step early or
-late (docs/failures.md); their CKO figures can be off by up to about 2 ns in a few runs, and were
+late (doc/failures.md); their CKO figures can be off by up to about 2 ns in a few runs, and were
 not all run again.
 
 ## make bridge-delay (design-review R7)
@@ -88,7 +88,7 @@ gain = 1.0002, offset_ns = -0.057. Every case, from the run's post.log:
 | 300.00 | 300.176 | +0.176 |
 
 Code pins switched once inside the 0 ns case's frame and four times inside the 175 ns case's
-(tracking steps, counted as pin edges); both frames are measured as they are (docs/review.md, L5).
+(tracking steps, counted as pin edges); both frames are measured as they are (doc/design_review.rst, L5).
 
 Run again 2026-12-23 (`make sweep`, 07:03 to 07:27 UTC), commit 4635ff2, extracted core, 1 ns
 step: cko_error_worst_ns = +0.250 (at 300 ns), gain = 1.0004, offset_ns = -0.082. Every case:
@@ -191,8 +191,8 @@ from every run's post.log.
 All 64 samples meet both mismatch rows: CKO at 240/50 ns 189.73 to 190.42 ns (sigma 0.16 ns) and at
 110/100 ns 9.73 to 10.50 ns (sigma 0.16 ns); the samples lock within 5.1 cycles. The trim codes
 spread from 20 to 44, mean 31.7, sigma 5.62 steps: the 31 steps above mid-scale are 5.5 sigma
-(docs/attempts/trim_range.md). The nominal tt run locked at 8.10 cycles, over the lock row's 8: its
-search read late at code 71 on the seventh trial (72 had read early) and LOCK came from an eighth (docs/failures.md, listed in
+(doc/attempts/trim_range.md). The nominal tt run locked at 8.10 cycles, over the lock row's 8: its
+search read late at code 71 on the seventh trial (72 had read early) and LOCK came from an eighth (doc/failures.md, listed in
 signoff/pending as lock_search_worst); the same deck locks in 4.10 cycles at tt in other runs.
 
 ### The first make mismatch-64
@@ -215,7 +215,7 @@ Every sample meets both mismatch rows, the closest cko_10_ns at 10.568 ns (1.43 
 limit). One sample (16) ended its trim search at 63, the top of the range: its CKO figures,
 190.34 and 10.28 ns, carry the rest of its A/B offset. The trim codes spread with a sigma of 7.77
 steps about 32, so the 31 steps above mid-scale are 4.0 sigma: the trim range misses the design
-review's 5 sigma (docs/attempts/trim_range.md).
+review's 5 sigma (doc/attempts/trim_range.md).
 
 ## make mismatch-corners (stopped)
 
@@ -288,9 +288,9 @@ All 32 samples meet both mismatch rows: CKO at 240/50 ns 189.52 to 190.52 ns and
 9.36 to 10.61 ns (limits 182.4 to 197.6 and 8 to 12 ns); the nominal runs lock within 4.1 cycles
 and the samples within 5.1. Swing at ss_cold is 0.878 to 0.894 V in the samples (0.886 V nominal;
 the row holds the nominal ss_cold run). ff_hot sample 4, which gave 7.63 ns at the former 2 ns step
-(below), gives 10.34 ns here, as its deck run by hand at 1 ns did (docs/failures.md). The trim codes
+(below), gives 10.34 ns here, as its deck run by hand at 1 ns did (doc/failures.md). The trim codes
 of the 16 samples spread with a sigma of 6.2 steps at ss_cold (20 to 46, mean 34.6) and 3.9 steps
-at ff_hot (26 to 40, mean 32.9), against 31 steps above mid-scale (docs/attempts/trim_range.md).
+at ff_hot (26 to 40, mean 32.9), against 31 steps above mid-scale (doc/attempts/trim_range.md).
 
 ### make mismatch-corners on the drawn core (partial)
 
@@ -334,4 +334,4 @@ All 16 samples at ss_cold met both CKO rows and swing 0.878 to 0.891 V. At ff_ho
 cko_10_ns = 7.63 ns, outside the row's 8 to 12 ns. The cause was numerical: at a 2 ns step a
 comparator's last regeneration could land a step early or late, which moved CKO by up to 2.4 ns in
 some ff_hot samples (sample 10: 192.34 ns at 240/50) and disturbed the trim search
-(docs/failures.md). The benches now step at most 1 ns, and the run above replaces this one.
+(doc/failures.md). The benches now step at most 1 ns, and the run above replaces this one.

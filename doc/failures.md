@@ -76,13 +76,13 @@ showed them.
   went from the low dump to IDAC; their gate-drain overlap lifted VBP by 0.05 mV, which the bias
   loop took some 300 ns to remove. Fix: the dump is the reference diode's twin, fed with
   a copy of I1, so it falls as far as IDAC rises and the charges cancel: 56.3 ns at ff_hot and
-  67.9 ns at ff_hot_lv, DNL unchanged (docs/attempts/replica_settle.md).
+  67.9 ns at ff_hot_lv, DNL unchanged (doc/attempts/replica_settle.md).
 - **Hold error read on the sample switch's edge** (subtract: 0.69 mV at tt, 1.02 mV at ss_cold).
   Every hold is within 0.08 mV of VTS 2 ns before its phase ends; the error appears while the
   switch opens, because PREMN's inverter is one stage faster than PREM's buffer and the NMOS's
   charge lands on the hold alone. The threshold driver cannot mend it. Smaller switches (W = 2) in
   kt_core and kt_replica give 0.26 and 0.56 mV; the change is proposed in
-  docs/attempts/hold_error.md, not made.
+  doc/attempts/hold_error.md, not made.
 - **A copied deck disagreed with signoff** (dac at ff_hot_lv: DNL 0.52 against 0.04 LSB, settle_ns
   87.9 against 147.9 ns). signoff runs ngspice with its own start-up file (ngbehavior=hsa). Fix:
   copies of its decks run with SPICE_USERINIT_DIR set to the spice folder of a signoff run.
@@ -248,7 +248,7 @@ showed them.
   ff_hot (`signoff run signoff/kt_core.toml -j 2`, 2026-12-23, comparators from their schematic;
   0.030, 0.032 and 0.003 ns before). The ripple bench was not rerun on this drawing.
 - **ff_hot sample 4 of make mismatch-corners: CKO at 110/100 ns 7.63 ns, outside 8 to 12 ns** (the
-  run on d6cd080, 2026-12-23, docs/long-runs.md). Not the circuit: the whole-macro benches stepped at
+  run on d6cd080, 2026-12-23, doc/long-runs.md). Not the circuit: the whole-macro benches stepped at
   most 2 ns, and a comparator's last regeneration (OUT from about 1.4 V to its trip) takes 1 to 2 ns
   after some 20 ns of slow approach. A 2 ns step taken just before it let the trip land about 2 ns
   early or late, so the same comparator's delay moved between 19.0 and 22.2 ns from frame to frame

@@ -35,4 +35,4 @@ Not run at the crossings: the whole macro (subtract and ripple), mismatch.
 The first `make crossings` (2026-12-22, schematic core, the DAC's dump a plain diode, one master
 diode copy of one unit) had the replica settling at 153.9, 117.4 and 108.4 ns at ff_hot_lv, fs_hv
 and ff_rc_high, against 80 ns; the DAC's dump became the reference diode's twin
-(docs/attempts/replica_settle.md), and the run above settles within 68 ns at every crossing.
+(doc/attempts/replica_settle.md), and the run above settles within 68 ns at every crossing.
