@@ -128,7 +128,13 @@ bridge-delay: cosim layout
 		status=$$?; cat $(BRIDGE)/compare.log; exit $$status
 
 # design-review R8: VDD ramp, EN and RST_N together, EN toggled after lock, at ss_cold
-.PHONY: enable sweep
+.PHONY: enable sweep noise
+# noise estimate of one register and of CKO from .noise at the three corners (schematic core)
+noise:
+	mkdir -p build
+	signoff sim benches/long.toml noise --corner tt,ss_cold,ff_hot --schematic --out build/signoff/noise \
+		> build/noise.log 2>&1; status=$$?; cat build/noise.log; exit $$status
+
 enable: cosim layout
 	mkdir -p build
 	signoff sim benches/long.toml enable --corner ss_cold --out build/signoff/enable > build/enable.log 2>&1; \

@@ -3,7 +3,8 @@
 
 namespace eval wave {}
 
-proc wave::read {path} {
+# scale: the name of the first column, which must rise (time, or frequency for a spectrum)
+proc wave::read {path {scale time}} {
     if {![file readable $path]} {
         error "no waveform file $path"
     }
@@ -16,8 +17,8 @@ proc wave::read {path} {
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     set width [llength $names]
-    if {$width < 2 || [lindex $names 0] ne "time"} {
-        error "$path: first line is not a header starting with time"
+    if {$width < 2 || [lindex $names 0] ne $scale} {
+        error "$path: first line is not a header starting with $scale"
     }
     foreach name $names {
         set columns($name) {}
@@ -38,7 +39,7 @@ proc wave::read {path} {
         }
         set now [lindex $fields 0]
         if {$now < $previous} {
-            error "$path line $row: time runs backwards"
+            error "$path line $row: $scale runs backwards"
         }
         set previous $now
     }

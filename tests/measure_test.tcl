@@ -554,5 +554,32 @@ dict unset nocolumn sample_run
 write_dat [file join $scratch subtract.dat] $nocolumn
 check "subtract fails without the sample_run column" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat]}} 1
 
+# noise estimates
+source [file join $here .. benches noise_post.tcl]
+check "noise total of a flat density" {noise::total {0 4 10} {2.0 2.0 2.0}} 20.0 1e-9
+check "noise total of a ramp" {noise::total {0 10} {0.0 4.0}} 20.0 1e-9
+set grid {}
+for {set k 0} {$k <= 2400} {incr k} {
+    lappend grid [expr {1e3 * pow(10.0, $k / 300.0)}]
+}
+check "white current over 400 ns: S t / 2" \
+    {expr {[noise::charge_variance $grid [lrepeat [llength $grid] 1e-24] 400e-9] / 2e-31}} 1.0 0.02
+check "white current over 200 ns: half the variance of 400 ns" \
+    {expr {[noise::charge_variance $grid [lrepeat [llength $grid] 1e-24] 200e-9] / 1e-31}} 1.0 0.02
+fails "noise total, frequencies not rising" {noise::total {0 10 5} {1 1 1}} "frequencies do not rise*"
+fails "noise total, lengths differ" {noise::total {0 10} {1 1 1}} "a spectrum needs*"
+set noise_post [file join $here .. benches noise_post.tcl]
+check "noise post fails without its run" {catch {exec env SIGNOFF_VDD=1.8 tclsh $noise_post [file join $scratch none]}} 1
+file mkdir [file join $scratch noise]
+set fh [open [file join $scratch noise run.log] w]
+puts $fh "discharge_ua = 9.5"
+close $fh
+set fh [open [file join $scratch noise noise_current.dat] w]
+puts $fh " frequency si"
+puts $fh " 1e3 1e-24"
+puts $fh " 1e3 1e-24"
+close $fh
+check "noise post fails on a garbled spectrum" {catch {exec env SIGNOFF_VDD=1.8 tclsh $noise_post [file join $scratch noise]}} 1
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
