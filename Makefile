@@ -2,9 +2,9 @@ RTL := rtl/kt_ctrl.sv rtl/kt_ctrl_cosim.sv
 COSIM := build/cosim
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all cosim clean demo test unit sim
+.PHONY: all cosim clean demo test unit sim flow
 
-all: cosim
+all: cosim flow
 
 cosim: $(COSIM)/kt_ctrl.so
 
@@ -22,7 +22,31 @@ $(COSIM)/kt_ctrl.so: $(RTL)
 	$(call vlnggen,kt_ctrl,kt_ctrl_cosim,$(RTL))
 
 clean:
-	rm -rf $(COSIM)
+	rm -rf $(COSIM) $(FLOW)
+
+# the controller through the kit's stock OpenROAD flow (sky130hd), then its
+# slack at the slow and fast corners and its power at tt with the activity
+# of its routed netlist locked and converting; read by the ctrl_flow bench
+# and by subtract's post script, so it is built before signoff runs
+FLOW := build/flow
+FLOW_RESULTS := $(FLOW)/results/sky130hd/kt_ctrl/base
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+FLOW_CORES ?= 2
+flow: $(FLOW)/kt_ctrl_power.rpt
+
+$(FLOW)/kt_ctrl_power.rpt: rtl/kt_ctrl.sv flow/config.mk flow/kt_ctrl.sdc flow/report.tcl flow/activity_tb.sv
+	rm -rf $(FLOW) && mkdir -p $(FLOW)
+	cd $(FLOW) && env -u MAKEFLAGS -u MAKELEVEL TMPDIR=/tmp /usr/bin/time -f 'flow: %e s wall, %U s user, %S s system' \
+		make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk KT_ROOT=$(CURDIR) \
+		WORK_HOME=$(CURDIR)/$(FLOW) NUM_CORES=$(FLOW_CORES) > flow.log 2>&1 || (tail -30 flow.log; exit 1)
+	tail -1 $(FLOW)/flow.log
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $(FLOW)/activity.vvp flow/activity_tb.sv \
+		$(FLOW_RESULTS)/6_final.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	cd $(FLOW) && vvp -n activity.vvp > activity.log 2>&1 || (cat activity.log; exit 1)
+	KT_ROOT=$(CURDIR) KT_RESULTS=$(FLOW_RESULTS) KT_VCD=$(FLOW)/activity.vcd KT_SCOPE=activity_tb/dut \
+		KT_OUT=$(FLOW) openroad -no_init -exit flow/report.tcl > $(FLOW)/report.log 2>&1 \
+		|| (tail -20 $(FLOW)/report.log; exit 1)
+	cat $(FLOW)/kt_ctrl_timing.rpt $(FLOW)/kt_ctrl_power.rpt
 
 # drawn core: build/layout/kt_core.mag and .gds from the Magic script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -61,6 +85,8 @@ sim: cosim layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 unit:
 	tclsh tests/measure_test.tcl
+	tclsh tests/flow_report_test.tcl
+	tclsh tests/ctrl_sim_test.tcl
 
 test: cosim unit ctrl_tb layout
 	@status=0; for config in $(CONFIGS); do \

@@ -1,9 +1,20 @@
 # figures of the subtract bench from the waveform its deck wrote
-# usage: tclsh benches/subtract_post.tcl [waveform], default $SIGNOFF_DIR/subtract.dat
+# usage: tclsh benches/subtract_post.tcl [waveform [power report]], default $SIGNOFF_DIR/subtract.dat
+# and build/flow/kt_ctrl_power.rpt
 
 source [file join [file dirname [info script]] frames.tcl]
+source [file join [file dirname [info script]] ctrl_flow_report.tcl]
 
 set roles [frames::pin_roles 1]
+
+# the controller's current at tt from the flow's power report (make flow): d_cosim draws nothing
+# from VDD, so idd_ua is the transistors' mean plus this; no report, no figures
+proc controller_ua {argv} {
+    if {[llength $argv] > 1} {
+        return [flow_report::current_ua [lindex $argv 1]]
+    }
+    return [flow_report::current_ua [file join [file dirname [info script]] .. build flow kt_ctrl_power.rpt]]
+}
 
 proc report {frame} {
     puts [format "frame at %.3f us: tCKA %.2f ns, tCKB %.2f ns, CKO %.3f ns in %d pulse(s), code %d, %d code step(s), trim %d, locked %d, swing %.4f V" \
@@ -46,6 +57,7 @@ if {[catch {
     set swing [wave::largest $swings]
     set t [wave::column $data time]
     set idd [wave::mean $t [wave::column $data idd] [dict get $f190 start] [dict get $f190 end]]
+    set controller [controller_ua $argv]
 
     # threshold hold error from the reset release on, masters and replica
     set release [lindex [wave::crossings $t [wave::column $data rst_n_pin] \
@@ -74,9 +86,9 @@ if {$f300 ne {}} {
 }
 puts [format "swing_v = %.4f" $swing]
 
-# the supply-current row needs the controller's share from the flow's power report, which is not
-# built yet: the transistor part is printed under its own name, and no idd_ua
 puts [format "idd_transistor_ua = %.3f" [expr {$idd * 1e6}]]
+puts [format "idd_controller_ua = %.3f" $controller]
+puts [format "idd_ua = %.3f" [expr {$idd * 1e6 + $controller}]]
 
 # not judged
 if {$f0 ne {}} {

@@ -98,15 +98,34 @@ module kt_ctrl #(
       wait_count <= wait_count_next;
     end
 
-  // captures at the edge ending period 24
-  // s390 is taken before its falling-edge flop samples again, and troa and
-  // trob once each so that a trip at the edge cannot split the trim decision
+  // decision and capture edges
   logic s390_held, troa_held, trob_held, trial_done, decide;
   logic [1:0] phase;
   assign decide = run & trial_done & (period == 5'd0);
   assign phase = {s400, s390_held};
 
-  always_ff @(posedge cks or negedge arst_n)
+  // clock gates
+  // the search, tracking and trim registers change only at a decision edge
+  // and the captures only at the edge ending period 24, so their clocks run
+  // only at those edges: about half of the flops' clock power otherwise
+  logic cks_decide, cks_capture;
+
+  kt_clock_gate decide_gate (
+      .clk   (cks),
+      .enable(decide),
+      .gated (cks_decide)
+  );
+
+  kt_clock_gate capture_gate (
+      .clk   (cks),
+      .enable(run && period == LAST_PERIOD),
+      .gated (cks_capture)
+  );
+
+  // captures at the edge ending period 24
+  // s390 is taken before its falling-edge flop samples again, and troa and
+  // trob once each so that a trip at the edge cannot split the trim decision
+  always_ff @(posedge cks_capture or negedge arst_n)
     if (!arst_n) begin
       s390_held <= 1'b0;
       troa_held <= 1'b0;
@@ -171,7 +190,7 @@ module kt_ctrl #(
   // twelve same-side results or a saturated step restart the search from 64.
   // ripple moves the trip by a few lsb, which tracking follows well inside
   // twelve cycles, so only a wrong search result restarts it.
-  always_ff @(posedge cks or negedge arst_n)
+  always_ff @(posedge cks_decide or negedge arst_n)
     if (!arst_n) begin
       code <= CODE_RESET;
       searching <= 1'b1;
@@ -224,7 +243,7 @@ module kt_ctrl #(
     if (trim_bit != 3'd0) trim_trial[trim_bit-1] = 1'b1;
   end
 
-  always_ff @(posedge cks or negedge arst_n)
+  always_ff @(posedge cks_decide or negedge arst_n)
     if (!arst_n) begin
       trim <= TRIM_RESET;
       trim_bit <= 3'd5;
@@ -283,5 +302,29 @@ module kt_ctrl #(
       hold <= in_arm | in_frame_read | in_trim_read;
       ckoe <= in_frame_read;
     end
+
+endmodule
+
+// clock gate: the kit's integrated gate in synthesis, a latch open while the
+// clock is low and an and gate in simulation
+module kt_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gated)
+  );
+`else
+  logic enable_latched;
+
+  always_latch if (!clk) enable_latched = enable;
+
+  assign gated = clk & enable_latched;
+`endif
 
 endmodule

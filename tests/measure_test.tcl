@@ -532,27 +532,32 @@ proc subtract_run {frames flag} {
     return $data
 }
 set subtract_post [file join $here .. benches subtract_post.tcl]
+set power [file join $cases flow_power_ok.rpt]
 set four {{240e-9 50e-9 191e-9} {110e-9 100e-9 9e-9} {300e-9 0.0 299e-9} {0.0 0.0 0.0}}
 set two {{240e-9 50e-9 191e-9} {110e-9 100e-9 9e-9}}
 write_dat [file join $scratch subtract.dat] [subtract_run $four 0]
-set out [exec tclsh $subtract_post [file join $scratch subtract.dat]]
+set out [exec tclsh $subtract_post [file join $scratch subtract.dat] $power]
 check "subtract, CKO at 240/50" {regexp {cko_190_ns = ([0-9.]+)} $out -> v; set v} 191.0 0.01
 check "subtract, CKO at 110/100, not the 240/50 frame's" {regexp {cko_10_ns = ([0-9.]+)} $out -> v; set v} 9.0 0.01
 check "subtract, CKO at 300/0" {regexp {cko_300_ns = ([0-9.]+)} $out -> v; set v} 299.0 0.01
 check "subtract, CKO at 0/0" {regexp {cko_zero_ns = ([0-9.]+)} $out -> v; set v} 0.0 0.01
+check "subtract, idd_ua: 100 uA of transistors and the controller's 69.175" \
+    {regexp {idd_ua = ([0-9.]+)} $out -> v; set v} 169.175 0.001
+check "subtract fails without the controller's power report" \
+    {catch {exec tclsh $subtract_post [file join $scratch subtract.dat] [file join $cases none.rpt]}} 1
 write_dat [file join $scratch subtract.dat] [subtract_run $two 1]
-set out [exec tclsh $subtract_post [file join $scratch subtract.dat]]
+set out [exec tclsh $subtract_post [file join $scratch subtract.dat] $power]
 check "subtract, a sample's two frames: CKO at 240/50" {regexp {cko_190_ns = ([0-9.]+)} $out -> v; set v} 191.0 0.01
 check "subtract, a sample's two frames: CKO at 110/100" {regexp {cko_10_ns = ([0-9.]+)} $out -> v; set v} 9.0 0.01
 check "subtract, a sample's two frames: no CKO at 300/0" {regexp {cko_300_ns} $out} 0
 write_dat [file join $scratch subtract.dat] [subtract_run $two 0]
-check "subtract fails when a nominal run lacks the 300/0 frame" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat]}} 1
+check "subtract fails when a nominal run lacks the 300/0 frame" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat] $power}} 1
 write_dat [file join $scratch subtract.dat] [subtract_run {{240e-9 50e-9 191e-9} {300e-9 0.0 299e-9}} 1]
-check "subtract fails when a sample lacks the 110/100 frame" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat]}} 1
+check "subtract fails when a sample lacks the 110/100 frame" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat] $power}} 1
 set nocolumn [subtract_run $four 0]
 dict unset nocolumn sample_run
 write_dat [file join $scratch subtract.dat] $nocolumn
-check "subtract fails without the sample_run column" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat]}} 1
+check "subtract fails without the sample_run column" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat] $power}} 1
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,5 @@
+module broken;
+  initial begin
+    $display("checks = 1")
+  end
+endmodule

@@ -1,0 +1,6 @@
+module silent;
+  initial begin
+    $display("checks = 0");
+    $display("failures = 0");
+  end
+endmodule

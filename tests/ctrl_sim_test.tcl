@@ -1,0 +1,61 @@
+# known-answer tests of the controller benches' runner (benches/ctrl_bench_run.tcl)
+# run: tclsh tests/ctrl_sim_test.tcl (from the project's root)
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches ctrl_bench_run.tcl]
+set cases [file join $here cases]
+
+set passed 0
+set failed 0
+
+proc check {name script expected} {
+    global passed failed
+    if {[catch {uplevel 1 $script} got]} {
+        puts "FAIL $name: error $got"
+        incr failed
+    } elseif {$got ne $expected} {
+        puts "FAIL $name: got $got, expected $expected"
+        incr failed
+    } else {
+        incr passed
+    }
+}
+
+proc fails {name script pattern} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        if {[string match $pattern $message]} {
+            incr passed
+        } else {
+            puts "FAIL $name: wrong error '$message'"
+            incr failed
+        }
+    } else {
+        puts "FAIL $name: no error"
+        incr failed
+    }
+}
+
+proc log {name} {
+    global cases
+    set channel [open [file join $cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+check "failures" {ctrl_sim::count [log ctrl_log_ok.log] failures} 3
+check "checks" {ctrl_sim::count [log ctrl_log_ok.log] checks} 120
+fails "failures printed twice" {ctrl_sim::count [log ctrl_log_twice.log] failures} "2 'failures' lines *"
+fails "failures garbled" {ctrl_sim::count [log ctrl_log_garbled.log] failures} "unparsed failures: three"
+fails "no failures line" {ctrl_sim::count [log ctrl_log_nofailures.log] failures} "0 'failures' lines *"
+
+set env(SIGNOFF_DIR) [file join [pwd] build ctrl_sim_test]
+fails "a bench that does not compile" {ctrl_sim::run broken broken [list [file join $cases ctrl_broken.sv]]} "iverilog: *"
+fails "a bench that ran no check" {ctrl_sim::run silent silent [list [file join $cases ctrl_silent.sv]]} "no check ran"
+fails "a missing source" {ctrl_sim::run none none [list [file join $cases none.sv]]} "iverilog: *"
+unset env(SIGNOFF_DIR)
+file delete -force [file join [pwd] build ctrl_sim_test]
+
+puts "ctrl_sim: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
