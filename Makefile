@@ -63,13 +63,13 @@ build/layout/kt_core.mag: layout/kt_core.tcl
 layout-png: build/layout/kt_core.mag
 	$(PYTHON_EXE) layout/kt_core_png.py build/layout/kt_core.gds doc/plots/kt_core_layout.png
 
-.PHONY: ctrl_tb
-ctrl_tb: build/ctrl_tb/ctrl_tb.vvp
-	vvp -n $<
+# the controller's benches in Icarus, also run by signoff as ctrl_bench and ctrl_reset
+.PHONY: ctrl_bench ctrl_reset
+ctrl_bench:
+	tclsh benches/ctrl_bench.tcl
 
-build/ctrl_tb/ctrl_tb.vvp: benches/ctrl_tb.sv rtl/kt_ctrl.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ benches/ctrl_tb.sv rtl/kt_ctrl.sv
+ctrl_reset:
+	tclsh benches/ctrl_reset.tcl
 
 # whole macro at tt: lock cycles and CKO widths
 demo: cosim layout
@@ -88,7 +88,7 @@ unit:
 	tclsh tests/flow_report_test.tcl
 	tclsh tests/ctrl_sim_test.tcl
 
-test: cosim unit ctrl_tb layout
+test: cosim unit ctrl_bench layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
