@@ -107,18 +107,20 @@ module kt_ctrl #(
   // clock gates
   // the search, tracking and trim registers change only at a decision edge
   // and the captures only at the edge ending period 24, so their clocks run
-  // only at those edges: about half of the flops' clock power otherwise
+  // only at those edges: about half of the flops' clock power otherwise.
+  // they also run during reset, since verilator applies an asynchronous
+  // reset only at an event of its process
   logic cks_decide, cks_capture;
 
   kt_clock_gate decide_gate (
       .clk   (cks),
-      .enable(decide),
+      .enable(decide || !arst_n),
       .gated (cks_decide)
   );
 
   kt_clock_gate capture_gate (
       .clk   (cks),
-      .enable(run && period == LAST_PERIOD),
+      .enable((run && period == LAST_PERIOD) || !arst_n),
       .gated (cks_capture)
   );
 

@@ -145,6 +145,22 @@ showed them.
   planned for the whole-macro decks. Fix: the decks use pulse trains that repeat the cases every
   four frames and an analog frame counter that ends the run, so the controller stays the only
   d_cosim instance.
+- **The controller's current left under 10% of the supply row.** The first routed controller
+  drew 117.4 uA at tt (`make flow`, power of the routed netlist with its own activity in locked
+  frames, 2026-12-23): 54 flip-flops on one clock (112 uW) and a tree of clkbuf_16 cells (82 uW);
+  with 125.7 uA of transistors the macro came to 243 uA against 250. Fix: the search, tracking and
+  trim registers and the period-24 captures (32 flip-flops) run on two kit clock gates
+  (sky130_fd_sc_hd__dlclkp_1) that pass only their decision and capture edges, and the tree is built
+  from clkbuf_2 and clkbuf_4 cells; gating alone gave 109.1 uA, since the stock tree grew to
+  sixteen clkbuf_16 cells, and both together 69.2 uA.
+- **Gated registers kept Verilator's initial values.** With the gates' enables only the decision
+  and capture edges, the registers behind them saw no event while reset was low (a two-state
+  reset that starts low never falls), so in a Verilator run of the controller alone code, trim and
+  the search state started at zero: no search, and code 1 after 3 us where the first trial gives
+  96. Fix: the gates also pass every edge while reset is low, as the ungated flops see them.
+- **OpenROAD's read_vcd annotated only the ports** (29 of 1410 pins) from a dump of the netlist's
+  own nets: it takes a pin's activity from the cell instance's scope. Fix: the activity bench dumps
+  two levels, the netlist and its cells' pins.
 
 ## Drawn core
 - **SA and SB shorted in the first extraction.** The pair wells were painted from the far edge to
