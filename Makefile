@@ -71,6 +71,12 @@ ctrl_bench:
 ctrl_reset:
 	tclsh benches/ctrl_reset.tcl
 
+# the controller's bench inside the real-number model (model/), with the model's parameters at a
+# corner from its bench's block runs: make ctrl-bench-model MODEL_PARAMS=PATH
+.PHONY: ctrl-bench-model
+ctrl-bench-model:
+	tclsh benches/ctrl_bench_model.tcl $(MODEL_PARAMS)
+
 # whole macro at tt: lock cycles and CKO widths
 demo: cosim layout
 	signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 0
