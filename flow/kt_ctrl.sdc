@@ -35,6 +35,7 @@ set_input_delay -clock cks -min 0.10 [get_ports {troa trob rst_n en}]
 set_load 0.02 [all_outputs]
 # an output may lag its edge by 5 ns: phases last whole periods, a and b
 # read one read net, and the dac settles for 80 ns after a code step.
-# hazard: cki's lag shortens the replica's measured discharge by as much
+# hazard: cki's lag behind its edge shortens the locked full scale by as
+# much; the masters follow the same current, so it cancels in cko
 set_output_delay -clock cks -max 15.0 [all_outputs]
 set_output_delay -clock cks -min 0.0 [all_outputs]
