@@ -35,7 +35,9 @@ read_vcd -scope $::env(KT_SCOPE) $::env(KT_VCD)
 report_power -corner typical > $out/kt_ctrl_power_detail.rpt
 lassign [sta::design_power [sta::find_scene typical]] internal switching leakage total
 set power [open $out/kt_ctrl_power.rpt w]
-puts $power "# the routed controller at tt (sky130_fd_sc_hd__tt_025C_1v80), activity from its netlist locked and converting"
+puts $power "# the routed controller at tt (sky130_fd_sc_hd__tt_025C_1v80, spef from the flow)"
+puts $power "# activity: flow/activity_tb.sv, the routed netlist in icarus with the kit's functional cell"
+puts $power "# models (zero delay, no glitches), locked, 20 frames of 240/50 ns, no code step"
 puts $power [format "internal_w = %.6e" $internal]
 puts $power [format "switching_w = %.6e" $switching]
 puts $power [format "leakage_w = %.6e" $leakage]
