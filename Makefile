@@ -93,6 +93,11 @@ unit:
 	tclsh tests/measure_test.tcl
 	tclsh tests/flow_report_test.tcl
 	tclsh tests/ctrl_sim_test.tcl
+	rm -rf build/ctrl_twostate && mkdir -p build
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module ctrl_twostate \
+		-Mdir build/ctrl_twostate tests/ctrl_twostate.sv rtl/kt_ctrl.sv > build/ctrl_twostate.log 2>&1 \
+		|| (tail -20 build/ctrl_twostate.log; exit 1)
+	build/ctrl_twostate/Vctrl_twostate
 
 test: cosim unit ctrl_bench layout
 	@status=0; for config in $(CONFIGS); do \

@@ -157,7 +157,8 @@ showed them.
   and capture edges, the registers behind them saw no event while reset was low (a two-state
   reset that starts low never falls), so in a Verilator run of the controller alone code, trim and
   the search state started at zero: no search, and code 1 after 3 us where the first trial gives
-  96. Fix: the gates also pass every edge while reset is low, as the ungated flops see them.
+  96. Fix: the gates also pass every edge while reset is low, as the ungated flops see them;
+  tests/ctrl_twostate.sv (Verilator, in make unit) checks the reset values and the first trial.
 - **OpenROAD's read_vcd annotated only the ports** (29 of 1410 pins) from a dump of the netlist's
   own nets: it takes a pin's activity from the cell instance's scope. Fix: the activity bench dumps
   two levels, the netlist and its cells' pins.
