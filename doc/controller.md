@@ -1,0 +1,48 @@
+# Controller: flow, power and benches
+
+rtl/kt_ctrl.sv is taken through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, a
+step of `make all`, into build/flow/). flow/config.mk sets the slow (ss_n40C_1v60) and fast
+(ff_n40C_1v95) Liberty corners, a hold margin of 0.1 ns, OR_SEED 1 and a clock tree of clkbuf_2
+and clkbuf_4 cells. flow/kt_ctrl.sdc holds CKS at 50 MHz, a 5% derate, the inputs as the kit
+flip-flops and buffers of kt_pd drive them, and a 5 ns output budget into the kit gates of kt_gate.
+flow/report.tcl then reads the routed design with its extracted parasitics and writes the slack at
+both corners and the power at tt. The power uses the activity of the routed netlist itself,
+simulated in Icarus with the kit's functional cell models (flow/activity_tb.sv: locked, 20 frames
+of 240/50 ns, no code step; zero delay, so glitches are not counted).
+
+The search, tracking and trim registers change only at a decision edge, and the four captures only
+at the edge that ends period 24: they run on two kit clock gates (sky130_fd_sc_hd__dlclkp_1), which
+also pass every edge while the controller is in reset.
+
+## Results
+
+From `make flow` on commit 4d8075f, 2026-12-23 (the same figures from `make all` in a clean clone of
+6c1e9eb, whose flow time is given); CKI's delay from OpenSTA on the same routed design.
+
+| figure | value |
+|---|---|
+| cells | 425, of them 54 flip-flops, 2 clock gates, 16 clkbuf_4, 32 hold delay cells |
+| area | 4249 um2 at 54% utilisation |
+| worst setup slack | 0.81 ns at the slow corner (an output: code[6], 3.94 ns after CKS) |
+| worst hold slack | 0.09 ns at the fast corner |
+| router violations | 0, and no antenna violation |
+| power at tt | 125.6 uW: flip-flops 51.3, clock tree and gates 56.5, logic 17.9 |
+| current at tt | 69.80 uA at 1.8 V |
+| CKI after its CKS edge | 1.37 ns at tt, 2.73 ns at the slow corner |
+| flow time | 107 s wall and 2.4 core-minutes on 2 cores |
+
+With the transistors' 125.71 uA, the subtract bench at tt prints idd_ua = 195.51 uA against 250
+(`signoff sim signoff/kawtimecal.toml subtract --corner tt`, the gated controller in d_cosim). Before
+the clock gates the controller drew 117.4 uA (doc/failures.md).
+
+## Benches
+
+| bench | what it runs | figure |
+|---|---|---|
+| ctrl_flow | benches/ctrl_flow.tcl reads build/flow's timing, route and power reports | setup_slack_ns, hold_slack_ns, route_violations |
+| ctrl_reset | benches/ctrl_reset.sv in Icarus (four-state): EN low with X on every other input, EN high with RST_N low and X data through the wait, the release; X, Z or a wrong reset value on any output | failures |
+| ctrl_bench | benches/ctrl_bench.sv in Icarus around a behavioural replica, masters and glue: the search from needed codes -4 to 131 in quarter-LSB steps, trim, frames, VGN held, ripple, the supply step, inputs outside ARM, tCKB over tCKA, EN and RST_N | failures |
+| make ctrl-bench-model | benches/ctrl_bench_model.sv, the same kinds of check inside the real-number model, given its parameter file | failures |
+
+The ctrl_bench fault (tests/faults/ctrl_trim_wrong_half.patch) makes the trim search keep the wrong
+half, which ends the trim far from the balance, so ctrl_bench counts 54 failures.
