@@ -1,0 +1,298 @@
+# model bench: block runs at the corner give the model's parameters, the model runs the whole
+# macro's fixture, and at tt the transistors run the same fixture to the first locked 240/50 frame
+# usage (from the project's root, under signoff): tclsh benches/model.tcl [full|only]
+#   full  prints cko_diff_ns at tt and relock_cycles at every corner, with the figures compared
+#   only  prints the model's own cko_190_ns from block runs and the model alone
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches model_measure.tcl]
+
+namespace eval bench {
+    variable root
+    variable env_dir
+}
+set bench::root $root
+
+proc bench::need {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set: the model bench runs under signoff"
+    }
+    return $env($name)
+}
+
+# signoff's start-up file for ngspice (ngbehavior=hsa and the project's source path), from the
+# folder above the run's own
+proc bench::spiceinit {dir} {
+    set up $dir
+    for {set k 0} {$k < 6} {incr k} {
+        set up [file dirname $up]
+        set candidate [file join $up spice .spiceinit]
+        if {[file exists $candidate]} {
+            return $candidate
+        }
+    }
+    error "no signoff start-up file spice/.spiceinit above $dir"
+}
+
+# one ngspice run of a deck in its own folder, with the header and netlist after the title line
+proc bench::simulate {name deck {extra {}}} {
+    variable root
+    set dir [file join [bench::need SIGNOFF_DIR] $name]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [bench::spiceinit [bench::need SIGNOFF_DIR]] [file join $dir .spiceinit]
+    set fh [open [file join $root $deck] r]
+    set lines [split [read $fh] "\n"]
+    close $fh
+    set text [lindex $lines 0]\n
+    append text ".include [bench::need SIGNOFF_HEADER]\n.include [bench::need SIGNOFF_NETLIST]\n"
+    foreach line $extra {
+        append text $line\n
+    }
+    append text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] "\n"]]
+    set fh [open [file join $dir run.sp] w]
+    puts -nonewline $fh $text
+    close $fh
+    set start [clock milliseconds]
+    # notes on stderr would split the result lines on stdout: they go to a file of their own
+    if {[catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b run.sp > run.log 2> run.err"} message]} {
+        error "$name: ngspice failed ($message), see $dir/run.log"
+    }
+    set fh [open [file join $dir run.log] r]
+    set log [read $fh]
+    close $fh
+    set fh [open [file join $dir run.err] r]
+    set err [read $fh]
+    close $fh
+    foreach line [split $log\n$err "\n"] {
+        if {[regexp {^\s*Error} $line] || [regexp {simulation\(s\) aborted} $line]} {
+            error "$name: $line (see $dir/run.log)"
+        }
+    }
+    puts [format "%s: %.1f s of ngspice" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return [list $dir $log]
+}
+
+# "key = number" pairs from the lines of a log that start with prefix
+proc bench::pairs {log prefix} {
+    set found {}
+    foreach line [split $log "\n"] {
+        if {![string match "$prefix*" $line]} {
+            continue
+        }
+        set body [string range $line [string length $prefix] end]
+        set row {}
+        foreach {all key value} [regexp -all -inline {(\w+) = (\S+)} $body] {
+            if {![string is double -strict $value]} {
+                error "'$line': $key is not a number"
+            }
+            dict set row $key $value
+        }
+        lappend found $row
+    }
+    return $found
+}
+
+proc bench::one {log prefix} {
+    set rows [bench::pairs $log $prefix]
+    if {[llength $rows] != 1} {
+        error "[llength $rows] lines '$prefix' in a block run's log, not one"
+    }
+    return [lindex $rows 0]
+}
+
+# first-order lag of a ramp of duration ramp from 0 to 1 starting at 0: its value at time s
+proc bench::lagged_ramp {tau ramp s} {
+    if {$s <= $ramp} {
+        return [expr {($s - $tau + $tau * exp(-$s / $tau)) / $ramp}]
+    }
+    set end [expr {($ramp - $tau + $tau * exp(-$ramp / $tau)) / $ramp}]
+    return [expr {1.0 + ($end - 1.0) * exp(-($s - $ramp) / $tau)}]
+}
+
+# the time constant whose lagged ramp reaches one half at s, by bisection
+proc bench::lag_from_half {ramp s} {
+    if {$s <= 0.5 * $ramp} {
+        error "the response's half point leads the ramp's"
+    }
+    set low 1e-12
+    set high [expr {20.0 * $ramp}]
+    for {set k 0} {$k < 100} {incr k} {
+        set tau [expr {sqrt($low * $high)}]
+        if {[bench::lagged_ramp $tau $ramp $s] > 0.5} {
+            set low $tau
+        } else {
+            set high $tau
+        }
+    }
+    return $tau
+}
+
+# the model's parameters from the blocks and core decks' logs
+proc bench::parameters {blocks core} {
+    set p [dict create vdd_ref_v [bench::need SIGNOFF_VDD] temp_ref_c [bench::need SIGNOFF_TEMP] tick_ns 2.0]
+    set vref [dict get $p vdd_ref_v]
+
+    # dac table: i1 at code 64 is the table's reference
+    set k 0
+    foreach row [bench::pairs $blocks "code "] {
+        set expected "code $k:"
+        dict set p i_master_${k}_a [dict get $row i_master_a]
+        dict set p i_replica_${k}_a [dict get $row i_replica_a]
+        if {$k == 64} {
+            dict set p i1_dac_a [dict get $row i1_a]
+        }
+        incr k
+    }
+    if {$k != 128} {
+        error "the blocks run gave $k codes, not 128"
+    }
+
+    # bias: the corner, two supplies, two temperatures
+    set corner [bench::one $blocks "bias corner:"]
+    set i1 [dict get $corner i1_a]
+    set r [expr {$vref / (2.0 * $i1)}]
+    dict set p r_bias_ohm $r
+    set supplies [bench::pairs $blocks "bias supply:"]
+    set temps [bench::pairs $blocks "bias temperature:"]
+    if {[llength $supplies] != 2 || [llength $temps] != 2} {
+        error "the blocks run gave [llength $supplies] supplies and [llength $temps] temperatures, not two each"
+    }
+    lassign $supplies lo hi
+    set vlo [dict get $lo vdd]
+    set vhi [dict get $hi vdd]
+    set glo [expr {[dict get $lo i1_a] * 2.0 * $r / $vlo}]
+    set ghi [expr {[dict get $hi i1_a] * 2.0 * $r / $vhi}]
+    dict set p i1_supply_per_v [expr {($ghi - $glo) / ($vhi - $vlo)}]
+    dict set p vts_offset_v [expr {[dict get $corner vts_v] - $vref / 2.0}]
+    dict set p vts_supply_per_v [expr {([dict get $hi vts_v] - [dict get $lo vts_v]) / ($vhi - $vlo) - 0.5}]
+    lassign $temps cold hot
+    set span [expr {[dict get $hot temp] - [dict get $cold temp]}]
+    dict set p i1_temp_per_k [expr {([dict get $hot i1_a] - [dict get $cold i1_a]) / ($i1 * $span)}]
+    dict set p vts_temp_per_k [expr {([dict get $hot vts_v] - [dict get $cold vts_v]) / $span}]
+
+    # lags: the code step's edge at 200.1 ns; VDD's ramp from 1 to 2 us
+    if {![regexp {replica 63% at (\S+), master 63% at (\S+); i1 from \S+ to \S+, half at (\S+)} $blocks -> g0 gn half]} {
+        error "the blocks run gave no lag line"
+    }
+    dict set p tau_g0_ns [expr {($g0 - 200.1e-9) * 1e9}]
+    dict set p tau_gn_ns [expr {($gn - 200.1e-9) * 1e9}]
+    dict set p tau_bias_ns [expr {[bench::lag_from_half 1e-6 [expr {$half - 1e-6}]] * 1e9}]
+
+    # registers: swing to the crossing as the model sees it, delay after it; C from register A
+    set probes [bench::one $core "probes:"]
+    set trims [bench::pairs $core "trims:"]
+    if {[llength $trims] != 3} {
+        error "the core run gave [llength $trims] trim runs, not three"
+    }
+    set read [dict get [lindex $trims 0] read]
+    foreach name {a b r} {
+        set reg [bench::one $core "register $name:"]
+        set pedestal [expr {[dict get $reg hold_v] - [dict get $reg vts_v]}]
+        set fall [expr {[dict get $reg hold_v] - [dict get $reg hold_cross_v]}]
+        set cross [dict get $reg cross]
+        set tro [dict get [lindex $trims 0] tro_$name]
+        dict set p pedestal_${name}_v $pedestal
+        dict set p fall_${name}_v $fall
+        dict set p delay_${name}_ns [expr {($tro - $cross) * 1e9}]
+        set swing($name) [expr {$vref - ([dict get $reg vts_v] + $pedestal - $fall)}]
+        set fall_time($name) [expr {$cross - $read}]
+    }
+    set c [expr {[dict get $probes i_master_a] * $fall_time(a) / $swing(a)}]
+    dict set p c_f $c
+    dict set p gain_a 1.0
+    dict set p gain_b [expr {$c * $swing(b) / ([dict get $probes i_master_a] * $fall_time(b))}]
+    dict set p gain_r [expr {$c * $swing(r) / ([dict get $probes i_replica_a] * $fall_time(r))}]
+
+    # trim step from B at trims 0 and 63, less its delay
+    set delay_b [expr {[dict get $p delay_b_ns] * 1e-9}]
+    foreach row $trims {
+        set t([expr {int([dict get $row trim])}]) [expr {[dict get $row tro_b] - [dict get $row read] - $delay_b}]
+    }
+    if {![info exists t(0)] || ![info exists t(63)]} {
+        error "the core run lacks trim 0 or 63"
+    }
+    set ratio [expr {$t(0) / $t(63)}]
+    dict set p trim_step [expr {($ratio - 1.0) / (31.0 + 32.0 * $ratio)}]
+    return $p
+}
+
+proc bench::write_parameters {p path} {
+    set fh [open $path w]
+    dict for {key value} $p {
+        puts $fh "$key = $value"
+    }
+    close $fh
+}
+
+# the model, compiled once a run with Icarus Verilog
+proc bench::model {dir args} {
+    variable root
+    set sources {}
+    foreach name {kt_params kt_bias_m kt_dac_m kt_mirror_m kt_reg_m kt_pd_m kt_macro_m} {
+        lappend sources [file join $root model $name.sv]
+    }
+    lappend sources [file join $root rtl kt_ctrl.sv] [file join $root benches model_tb.sv]
+    set vvp [file join $dir model_tb.vvp]
+    if {![file exists $vvp]} {
+        exec iverilog -g2012 -o $vvp -s model_tb {*}$sources 2>@1
+    }
+    set log [exec vvp -n $vvp +kt_params=[file join $dir model.params] {*}$args 2>@1]
+    if {[string match *FATAL* $log] || [string match *ERROR* $log]} {
+        error "model: $log"
+    }
+    return $log
+}
+
+proc bench::main {mode} {
+    if {$mode ni {full only}} {
+        error "mode is full or only, not $mode"
+    }
+    set dir [bench::need SIGNOFF_DIR]
+    set corner [bench::need SIGNOFF_CORNER]
+    set temp [bench::need SIGNOFF_TEMP]
+    lassign [bench::simulate blocks benches/model_blocks.sp [list ".csparam tcorner=$temp"]] - blocks
+    lassign [bench::simulate core benches/model_core.sp] - core
+    set p [bench::parameters $blocks $core]
+    bench::write_parameters $p [file join $dir model.params]
+
+    # the model on the fixture
+    bench::model $dir +scenario=frames +wave=[file join $dir model.dat]
+    set m [model::figures [wave::read [file join $dir model.dat]]]
+    puts [format "model at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns, READ to TROA %.3f ns, lock %.2f cycles" \
+        [dict get $m cko_ns] [dict get $m code] [dict get $m trim] [dict get $m replica_trip_ns] \
+        [dict get $m read_troa_ns] [dict get $m lock_cycles]]
+    if {$mode eq "only"} {
+        puts [format "cko_190_ns = %.4f" [dict get $m cko_ns]]
+        return
+    }
+
+    # supply step after lock
+    set step_us 10.0
+    bench::model $dir +scenario=step +cycles=[file join $dir step.txt] +vdd_from=1.8 +vdd_to=1.62 \
+        +step_us=$step_us +stop_us=[expr {$step_us + 30.0}]
+    set fh [open [file join $dir step.txt] r]
+    set lines [split [read $fh] "\n"]
+    close $fh
+    set relock [model::relock $lines [expr {$step_us * 1000.0}]]
+
+    if {$corner eq "tt"} {
+        lassign [bench::simulate macro benches/model_macro.sp] macro_dir -
+        set x [model::figures [wave::read [file join $macro_dir macro.dat]]]
+        puts [format "transistors at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns, READ to TROA %.3f ns, lock %.2f cycles" \
+            [dict get $x cko_ns] [dict get $x code] [dict get $x trim] [dict get $x replica_trip_ns] \
+            [dict get $x read_troa_ns] [dict get $x lock_cycles]]
+        puts [format "cko_diff_ns = %.4f" [expr {abs([dict get $m cko_ns] - [dict get $x cko_ns])}]]
+        puts [format "code_diff_lsb = %d" [expr {[dict get $m code] - [dict get $x code]}]]
+        puts [format "trim_diff_lsb = %d" [expr {[dict get $m trim] - [dict get $x trim]}]]
+        puts [format "replica_trip_diff_ns = %.4f" [expr {[dict get $m replica_trip_ns] - [dict get $x replica_trip_ns]}]]
+        puts [format "read_troa_diff_ns = %.4f" [expr {[dict get $m read_troa_ns] - [dict get $x read_troa_ns]}]]
+    }
+    puts [format "relock_cycles = %.2f" $relock]
+}
+
+if {[catch {bench::main [expr {[llength $argv] > 0 ? [lindex $argv 0] : "full"}]} message]} {
+    puts stderr "model: $message"
+    exit 1
+}

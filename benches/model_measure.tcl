@@ -1,0 +1,97 @@
+# figures that the model bench compares between the model's waveform and the transistors'
+# both waveforms carry the whole-macro columns of frames::pin_roles plus troa tror read cki
+
+source [file join [file dirname [info script]] frames.tcl]
+
+namespace eval model {}
+
+# the first locked 240/50 frame: CKO, its code and trim, the replica's discharge time (TROR
+# rise less CKI rise, in the frame's first cycle), READ to TROA, and the lock time
+proc model::figures {data} {
+    set found [frames::analyse $data [frames::pin_roles 1]]
+    set frame [frames::pick $found 240e-9 50e-9]
+    set t [wave::column $data time]
+    set half [frames::half_vdd $data vdd_pin]
+    set start [dict get $frame start]
+    set end [dict get $frame end]
+    set trip [model::after $t $data $half cki tror $start $end]
+    set troa [model::after $t $data $half read troa $start $end]
+    return [dict create cko_ns [expr {[dict get $frame cko] * 1e9}] code [dict get $frame code] \
+        trim [dict get $frame trim] replica_trip_ns [expr {$trip * 1e9}] \
+        read_troa_ns [expr {$troa * 1e9}] \
+        lock_cycles [frames::lock_cycles $data rst_n_pin lock_pin vdd_pin]]
+}
+
+# from the first rise of column from inside [start, end] to the first rise of column to after it
+proc model::after {t data half from to start end} {
+    set first [lindex [wave::between [wave::crossings $t [wave::column $data $from] $half rise] $start $end] 0]
+    if {$first eq ""} {
+        error "$from does not rise between [model::us $start] and [model::us $end] us"
+    }
+    set next [lindex [wave::between [wave::crossings $t [wave::column $data $to] $half rise] $first $end] 0]
+    if {$next eq ""} {
+        error "$to does not rise after $from at [model::us $first] us inside its frame"
+    }
+    return [expr {$next - $first}]
+}
+
+proc model::us {x} {
+    return [format %.3f [expr {$x * 1e6}]]
+}
+
+# calibration cycles from the supply step's start until the loop is back in its window: lines
+# "time_ns vdd temp phase code trim lock trip_ns cko_ns", one a decision. The loop is back at the
+# first decision after the step from which every decision reads 10 with LOCK high up to the last
+# line; the figure counts cycles of 500 ns from the step to that decision, less the one cycle that
+# a decision takes to report. A loop that never leaves the window gives 0; one that is not back
+# with at least min_after decisions left gives an error
+proc model::relock {lines step_ns {min_after 10}} {
+    set decisions {}
+    foreach line $lines {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 9} {
+            error "cycle line '$line': [llength $fields] fields, not 9"
+        }
+        lassign $fields time vdd temp phase code trim lock trip cko
+        foreach value [list $time $vdd $temp $trip $cko] {
+            if {![string is double -strict $value]} {
+                error "cycle line '$line': '$value' is not a number"
+            }
+        }
+        if {$phase ni {00 01 10 11} || ![string is integer -strict $lock]} {
+            error "cycle line '$line': bad phase or lock"
+        }
+        lappend decisions [list $time [expr {$phase eq "10" && $lock == 1}]]
+    }
+    set after [lmap d $decisions {expr {[lindex $d 0] > $step_ns ? $d : [continue]}}]
+    if {[llength $after] < $min_after} {
+        error "only [llength $after] decisions after the step at $step_ns ns"
+    }
+    set back ""
+    set left 0
+    foreach d $after {
+        if {[lindex $d 1]} {
+            if {$back eq ""} {
+                set back [lindex $d 0]
+                set first $left
+            }
+        } else {
+            set back ""
+            set left 0
+        }
+        incr left
+    }
+    if {$back eq ""} {
+        error "the loop is out of its window at the last decision"
+    }
+    if {[llength $after] - $first < $min_after} {
+        error "the loop is back only [expr {[llength $after] - $first}] decisions before the end"
+    }
+    if {[lindex $after 0 0] == $back} {
+        return 0.0
+    }
+    return [expr {max(0.0, ($back - $step_ns) / 500.0 - 1.0)}]
+}
