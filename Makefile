@@ -139,3 +139,32 @@ sweep: cosim layout
 	mkdir -p build
 	signoff sim benches/long.toml sweep --corner tt --out build/signoff/sweep > build/sweep.log 2>&1; \
 		cat build/sweep.log; grep -q '^sweep ' build/sweep.log
+
+# the real-number model (model/, doc/model.md)
+.PHONY: model model-step model-ramps
+# its CI bench at tt: block runs, the model, and one transistor run to the first locked 240/50
+# frame (about 5 core-minutes)
+model: cosim layout
+	mkdir -p build
+	signoff sim signoff/kawtimecal.toml model --corner tt --samples 0 --out build/signoff/model \
+		> build/model.log 2>&1; status=$$?; cat build/model.log; exit $$status
+
+# recorded: the model and the transistors through VDD from 1.8 to 1.62 V in 1 us after lock, at tt
+# (about 15 core-minutes)
+model-step: cosim layout
+	mkdir -p build
+	signoff sim benches/long.toml model_step --corner tt --out build/signoff/model-step \
+		> build/model-step.log 2>&1; status=$$?; cat build/model-step.log \
+		build/signoff/model-step/spec/model_step/tt/step_cycles.txt; exit $$status
+
+# recorded: the model through 1.62 to 1.98 V and -40 to 125 C over 2 ms each, with parameters from
+# block runs at tt; plots in doc/plots
+RAMPS := build/signoff/model-ramps/spec/model_ramps/tt
+model-ramps: layout
+	mkdir -p build
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	signoff sim benches/long.toml model_ramps --corner tt --out build/signoff/model-ramps \
+		> build/model-ramps.log 2>&1; status=$$?; cat build/model-ramps.log; exit $$status
+	gnuplot -e "supply='$(RAMPS)/ramp_supply.txt'; temperature='$(RAMPS)/ramp_temperature.txt'; \
+		run='make model-ramps, commit $(shell git rev-parse --short HEAD), $(shell date -u +%Y-%m-%d)'" \
+		benches/model_ramps.gp

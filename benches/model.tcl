@@ -3,6 +3,9 @@
 # usage (from the project's root, under signoff): tclsh benches/model.tcl [full|only]
 #   full  prints cko_diff_ns at tt and relock_cycles at every corner, with the figures compared
 #   only  prints the model's own cko_190_ns from block runs and the model alone
+#   step  the model and the transistors through VDD from 1.8 to 1.62 V in 1 us after lock, cycle by
+#         cycle (a recorded run at tt, outside CI)
+#   ramps the model alone through supply and temperature ramps over milliseconds (outside CI)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_measure.tcl]
@@ -245,9 +248,80 @@ proc bench::model {dir args} {
     return $log
 }
 
+# the recorded comparison of the supply step: code and replica discharge time a cycle
+proc bench::step {dir} {
+    bench::model $dir +scenario=step +cycles=[file join $dir step.txt] +wave=[file join $dir model_step.dat] \
+        +vdd_from=1.8 +vdd_to=1.62 +step_us=10.0 +stop_us=25.0
+    set fh [open [file join $dir step.txt] r]
+    set lines [split [read $fh] "\n"]
+    close $fh
+    puts [format "model relock after the step: %.2f cycles" [model::relock $lines 10000.0]]
+    lassign [bench::simulate step benches/model_step.sp] step_dir -
+    set model [model::cycles [wave::read [file join $dir model_step.dat]]]
+    set transistors [model::cycles [wave::read [file join $step_dir step.dat]]]
+    set worst_trip 0.0
+    set worst_code 0
+    set fh [open [file join $dir step_cycles.txt] w]
+    puts $fh "start_us code_model code_transistors trip_model_ns trip_transistors_ns"
+    foreach row [model::pair $model $transistors 8e-6] {
+        lassign $row start cm ct tm tt
+        puts $fh [format "%.3f %d %d %.3f %.3f" [expr {$start * 1e6}] $cm $ct [expr {$tm * 1e9}] [expr {$tt * 1e9}]]
+        if {$tm > 0 && $tt > 0} {
+            set worst_trip [expr {max($worst_trip, abs($tm - $tt))}]
+        }
+        set worst_code [expr {max($worst_code, abs($cm - $ct))}]
+    }
+    close $fh
+    puts [format "step_trip_diff_max_ns = %.4f" [expr {$worst_trip * 1e9}]]
+    puts [format "step_code_diff_max_lsb = %d" $worst_code]
+}
+
+# long ramps on the model: a line a calibration cycle in ramp_supply.txt and ramp_temperature.txt
+proc bench::ramps {dir temp} {
+    set ramp_us 2000.0
+    foreach {name vfrom vto tfrom tto} [list supply 1.62 1.98 $temp $temp temperature 1.8 1.8 -40.0 125.0] {
+        set path [file join $dir ramp_$name.txt]
+        bench::model $dir +scenario=ramp +cycles=$path +vdd_from=$vfrom +vdd_to=$vto \
+            +temp_from=$tfrom +temp_to=$tto +ramp_us=$ramp_us +stop_us=[expr {$ramp_us + 10.0}]
+        set fh [open $path r]
+        set lines [split [string trim [read $fh]] "\n"]
+        close $fh
+        set codes {}
+        set widths {}
+        set drops 0
+        set was 0
+        foreach line $lines {
+            lassign $line time vdd t phase code trim lock trip cko
+            # from the ramp's start, 6.75 us: the first frame
+            if {$time < 6750.0} {
+                set was $lock
+                continue
+            }
+            lappend codes $code
+            if {$lock && $cko > 0} {
+                lappend widths $cko
+            }
+            if {$was && !$lock} {
+                incr drops
+            }
+            set was $lock
+        }
+        if {[llength $widths] == 0} {
+            error "ramp $name: no locked frame"
+        }
+        set codes [lsort -integer $codes]
+        set widths [lsort -real $widths]
+        puts [format "ramp %s: code %d to %d, CKO at 240/50 %.3f to %.3f ns in %d locked cycles, LOCK fell %d times" \
+            $name [lindex $codes 0] [lindex $codes end] [lindex $widths 0] [lindex $widths end] [llength $widths] $drops]
+        puts [format "ramp_${name}_cko_min_ns = %.4f" [lindex $widths 0]]
+        puts [format "ramp_${name}_cko_max_ns = %.4f" [lindex $widths end]]
+        puts [format "ramp_${name}_lock_drops = %d" $drops]
+    }
+}
+
 proc bench::main {mode} {
-    if {$mode ni {full only}} {
-        error "mode is full or only, not $mode"
+    if {$mode ni {full only step ramps}} {
+        error "mode is full, only, step or ramps, not $mode"
     }
     set dir [bench::need SIGNOFF_DIR]
     set corner [bench::need SIGNOFF_CORNER]
@@ -256,6 +330,15 @@ proc bench::main {mode} {
     lassign [bench::simulate core benches/model_core.sp] - core
     set p [bench::parameters $blocks $core]
     bench::write_parameters $p [file join $dir model.params]
+
+    if {$mode eq "step"} {
+        bench::step $dir
+        return
+    }
+    if {$mode eq "ramps"} {
+        bench::ramps $dir $temp
+        return
+    }
 
     # the model on the fixture
     bench::model $dir +scenario=frames +wave=[file join $dir model.dat]

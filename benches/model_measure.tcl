@@ -95,3 +95,50 @@ proc model::relock {lines step_ns {min_after 10}} {
     }
     return [expr {max(0.0, ($back - $step_ns) / 500.0 - 1.0)}]
 }
+
+# every calibration cycle from CKI's rises: {start code trip}, trip the replica's discharge time
+# (TROR's first rise after CKI's, before the next CKI rise) in seconds, or -1 where it did not trip
+proc model::cycles {data} {
+    set t [wave::column $data time]
+    set half [frames::half_vdd $data vdd_pin]
+    set codes {}
+    foreach name {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} {
+        lappend codes [wave::column $data $name]
+    }
+    set starts [wave::crossings $t [wave::column $data cki] $half rise]
+    if {[llength $starts] == 0} {
+        error "CKI never rises"
+    }
+    set trips [wave::crossings $t [wave::column $data tror] $half rise]
+    set found {}
+    foreach start $starts next [concat [lrange $starts 1 end] [list [lindex $t end]]] {
+        set trip [lindex [wave::between $trips $start $next] 0]
+        lappend found [list $start [frames::word $t $codes $half $start] \
+            [expr {$trip eq "" ? -1 : $trip - $start}]]
+    }
+    return $found
+}
+
+# the cycles of two runs side by side, matched by start within 5 ns, from the time from on:
+# {start code_a code_b trip_a trip_b}; a cycle of a with no partner in b is an error
+proc model::pair {a b from} {
+    set found {}
+    foreach ca $a {
+        lassign $ca start code trip
+        if {$start < $from} {
+            continue
+        }
+        set match ""
+        foreach cb $b {
+            if {abs([lindex $cb 0] - $start) < 5e-9} {
+                set match $cb
+                break
+            }
+        }
+        if {$match eq ""} {
+            error "no cycle of the other run starts within 5 ns of [model::us $start] us"
+        }
+        lappend found [list $start $code [lindex $match 1] $trip [lindex $match 2]]
+    }
+    return $found
+}

@@ -2,7 +2,7 @@
 // +scenario=frames  reset release, then 240/50, 110/100 and 300/0 ns frames; waveform to +wave=PATH,
 //                   ended 30 ns after the first locked 240/50 frame, as the transistor deck
 // +scenario=step    as frames, with VDD from +vdd_from to +vdd_to in 1 us at +step_us; a line a
-//                   calibration cycle to +cycles=PATH, until +stop_us
+//                   calibration cycle to +cycles=PATH, until +stop_us; +wave=PATH optional
 // +scenario=ramp    VDD from +vdd_from to +vdd_to and temperature from +temp_from to +temp_to over
 //                   +ramp_us, 240/50 ns in every frame; cycle lines to +cycles=PATH
 `timescale 1ns / 1ps
@@ -42,8 +42,7 @@ module model_tb;
     vdd = vdd_ref;
     wave_fd = 0;
     cycles_fd = 0;
-    if (scenario == "frames") begin
-      if (!$value$plusargs("wave=%s", wave_path)) $fatal(1, "no +wave");
+    if ($value$plusargs("wave=%s", wave_path)) begin
       wave_fd = $fopen(wave_path, "w");
       if (wave_fd == 0) $fatal(1, "cannot write %s", wave_path);
       $fwrite(wave_fd, "time vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin");
@@ -51,6 +50,9 @@ module model_tb;
       for (int k = 0; k < 6; k++) $fwrite(wave_fd, " trim%0d_pin", k);
       $fwrite(wave_fd, " vc_a vc_b vc_r troa trob tror read cki\n");
       last = row();
+    end
+    if (scenario == "frames") begin
+      if (wave_fd == 0) $fatal(1, "no +wave");
       stop_us = (TF0 + 9000.0) / 1000.0;
     end else if (scenario == "step" || scenario == "ramp") begin
       if (!$value$plusargs("cycles=%s", cycles_path)) $fatal(1, "no +cycles");

@@ -1,0 +1,67 @@
+kawtimecal model step: the whole macro through VDD from 1.8 to 1.62 V in 1 us at 10 us, after lock
+
+.include cells/kawtimecal.spice
+.model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=300p)
+
+.include benches/macro_fixture.spice
+
+* the subtract deck's pulse trains: 240/50 ns from tf0 + 4 us every 4 us, 100 ns into the frame
+.param tin=100n
+vcka1 ckas cka2 pulse(0 {vdd} {tf0 + 4u + tin - 0.5n} 1n 1n 239n 4u)
+vcka2 cka2 cka3 pulse(0 {vdd} {tf0 + 5u + tin - 0.5n} 1n 1n 109n 4u)
+vcka3 cka3 0 pulse(0 {vdd} {tf0 + 6u + tin - 0.5n} 1n 1n 299n 4u)
+vckb1 ckbs ckb2 pulse(0 {vdd} {tf0 + 4u + tin - 0.5n} 1n 1n 49n 4u)
+vckb2 ckb2 0 pulse(0 {vdd} {tf0 + 5u + tin - 0.5n} 1n 1n 99n 4u)
+
+* the supply step after lock, then 30 calibration cycles
+vsup vsup 0 pwl(0 1.8 10u 1.8 11u 1.62)
+rsup vsup vdd 2
+
+.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
++ v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc)
++ v(xdut.troa) v(xdut.trob) v(xdut.tror) v(xdut.g_read) v(xdut.g_cki)
+* the subtract deck's settings as they stand: klu, step at most 1 ns
+.options klu
+.tran 0.1n 25u 0 1n
+
+.control
+set num_threads=1
+run
+let vdd_pin = v(vdd)
+let rst_n_pin = v(rst_n)
+let lock_pin = v(lock)
+let arm_pin = v(arm)
+let cka_pin = v(cka)
+let ckb_pin = v(ckb)
+let cko_pin = v(cko)
+let code0_pin = v(code0)
+let code1_pin = v(code1)
+let code2_pin = v(code2)
+let code3_pin = v(code3)
+let code4_pin = v(code4)
+let code5_pin = v(code5)
+let code6_pin = v(code6)
+let trim0_pin = v(trim0)
+let trim1_pin = v(trim1)
+let trim2_pin = v(trim2)
+let trim3_pin = v(trim3)
+let trim4_pin = v(trim4)
+let trim5_pin = v(trim5)
+let vc_a = v(xdut.xcore.vca)
+let vc_b = v(xdut.xcore.vcb)
+let vc_r = v(xdut.xrep.vc)
+let troa = v(xdut.troa)
+let trob = v(xdut.trob)
+let tror = v(xdut.tror)
+let read = v(xdut.g_read)
+let cki = v(xdut.g_cki)
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin
++ code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin
++ trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin vc_a vc_b vc_r
++ troa trob tror read cki
+.endc
+.end
