@@ -92,6 +92,10 @@ xla TROA 0 0 vdd vdd TROAL sky130_fd_sc_hd__inv_1
 xlb TROB 0 0 vdd vdd TROBL sky130_fd_sc_hd__inv_1
 xlr TROR 0 0 vdd vdd TRORL sky130_fd_sc_hd__inv_1
 
+* the hold nodes start at half the supply: in the macro the enable wait's sample phases bring them
+* there, while from the operating point alone the first sample pulled VTS 0.3 V down at ff_hot
+.ic v(xcore.vha)={vdd/2} v(xcore.vhb)={vdd/2} v(xrep.vh)={vdd/2}
+
 .save v(READ) v(TROA) v(TROB) v(TROR) v(vts) i(vad) i(vrd)
 + v(xcore.vca) v(xcore.vha) v(xcore.vcb) v(xcore.vhb) v(xrep.vc) v(xrep.vh)
 

@@ -31,7 +31,7 @@ rsup vsup vdd 2
 + v(xdut.troa) v(xdut.trob) v(xdut.tror) v(xdut.g_read) v(xdut.g_cki)
 * the subtract deck's settings as they stand: klu, step at most 1 ns
 .options klu
-.tran 0.1n {tf0 + 9u} 0 1n
+.tran 0.1n {tf0 + 16u} 0 1n
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 //                   calibration cycle to +cycles=PATH, until +stop_us; +wave=PATH optional
 // +scenario=ramp    VDD from +vdd_from to +vdd_to and temperature from +temp_from to +temp_to over
 //                   +ramp_us, 240/50 ns in every frame; cycle lines to +cycles=PATH
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 module model_tb;
 
   // the fixture's timing: cks rises at 10 ns + n 20 ns, reset release at trel, frames from tf0
@@ -53,7 +53,7 @@ module model_tb;
     end
     if (scenario == "frames") begin
       if (wave_fd == 0) $fatal(1, "no +wave");
-      stop_us = (TF0 + 9000.0) / 1000.0;
+      stop_us = (TF0 + 16000.0) / 1000.0;
     end else if (scenario == "step" || scenario == "ramp") begin
       if (!$value$plusargs("cycles=%s", cycles_path)) $fatal(1, "no +cycles");
       cycles_fd = $fopen(cycles_path, "w");
@@ -179,9 +179,9 @@ module model_tb;
   always @(rst_n or lock or arm or cka or ckb or cko or code or trim or dut.troa or dut.trob
            or dut.tror or dut.read or dut.cki or dut.pre or dut.ckr or dut.sta or dut.stb or dut.str)
     if (wave_fd != 0) begin
-      $fwrite(wave_fd, "%.6e%s\n", $realtime * 1e-9, last);
+      $fwrite(wave_fd, "%.12e%s\n", $realtime * 1e-9, last);
       last = row();
-      $fwrite(wave_fd, "%.6e%s\n", $realtime * 1e-9, last);
+      $fwrite(wave_fd, "%.12e%s\n", $realtime * 1e-9, last);
     end
 
   // capacitor voltages every 10 ns between changes
@@ -191,7 +191,7 @@ module model_tb;
       #10.0;
       if (wave_fd != 0) begin
         last = row();
-        $fwrite(wave_fd, "%.6e%s\n", $realtime * 1e-9, last);
+        $fwrite(wave_fd, "%.12e%s\n", $realtime * 1e-9, last);
       end
     end
   end

@@ -1,5 +1,5 @@
 // bias loop: I1 = VDD / 2R(T) behind the loop's lag, VTS = VDD/2 + offset
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 module kt_bias_m (
     input  real  vdd,
     input  real  temp_c,

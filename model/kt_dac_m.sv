@@ -1,5 +1,5 @@
 // dac: master and replica currents per code, a table from the dac deck's .op, scaled with I1
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 module kt_dac_m (
     input  logic [6:0] code,
     input  real        i1,

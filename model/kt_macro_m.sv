@@ -1,5 +1,5 @@
 // kawtimecal real-number model: the blocks of the macro around the controller itself
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 module kt_macro_m (
     input  real        vdd,
     input  real        temp_c,
@@ -59,6 +59,7 @@ module kt_macro_m (
   assign sta = arm & cka | read & ~troa;
   assign stb = arm & ckb | read & ~trob;
   assign str = cki & ~tror;
-  assign cko = read & ckoe & (troa ^ trob);
+  // trips in the same time step would give CKO a pulse of no width: 1 fs of inertial delay drops it
+  assign #(1e-6) cko = read & ckoe & (troa ^ trob);
 
 endmodule

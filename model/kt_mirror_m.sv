@@ -1,5 +1,5 @@
 // mirror: VG0 a fast lag to the replica, VGN a slower lag held during ARM and READ, B's trim
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 module kt_mirror_m (
     input  real        i_master,
     input  real        i_replica,

@@ -1,5 +1,5 @@
 // phase flops on both edges of CKS, and the order flop clocked by TROA with TROB as data
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 module kt_pd_m (
     input  logic cks,
     input  logic tror,

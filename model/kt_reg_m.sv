@@ -1,6 +1,6 @@
 // time register: C precharged to VDD and discharged by I while steered; the comparator trips
 // when V falls below the held threshold, and its output follows after the delay t_d
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 module kt_reg_m #(
     parameter string NAME = "a"
 ) (
