@@ -61,6 +61,7 @@ sim: cosim layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 unit:
 	tclsh tests/measure_test.tcl
+	tclsh tests/model_test.tcl
 
 test: cosim unit ctrl_tb layout
 	@status=0; for config in $(CONFIGS); do \

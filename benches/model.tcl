@@ -77,61 +77,6 @@ proc bench::simulate {name deck {extra {}}} {
     return [list $dir $log]
 }
 
-# "key = number" pairs from the lines of a log that start with prefix
-proc bench::pairs {log prefix} {
-    set found {}
-    foreach line [split $log "\n"] {
-        if {![string match "$prefix*" $line]} {
-            continue
-        }
-        set body [string range $line [string length $prefix] end]
-        set row {}
-        foreach {all key value} [regexp -all -inline {(\w+) = (\S+)} $body] {
-            if {![string is double -strict $value]} {
-                error "'$line': $key is not a number"
-            }
-            dict set row $key $value
-        }
-        lappend found $row
-    }
-    return $found
-}
-
-proc bench::one {log prefix} {
-    set rows [bench::pairs $log $prefix]
-    if {[llength $rows] != 1} {
-        error "[llength $rows] lines '$prefix' in a block run's log, not one"
-    }
-    return [lindex $rows 0]
-}
-
-# first-order lag of a ramp of duration ramp from 0 to 1 starting at 0: its value at time s
-proc bench::lagged_ramp {tau ramp s} {
-    if {$s <= $ramp} {
-        return [expr {($s - $tau + $tau * exp(-$s / $tau)) / $ramp}]
-    }
-    set end [expr {($ramp - $tau + $tau * exp(-$ramp / $tau)) / $ramp}]
-    return [expr {1.0 + ($end - 1.0) * exp(-($s - $ramp) / $tau)}]
-}
-
-# the time constant whose lagged ramp reaches one half at s, by bisection
-proc bench::lag_from_half {ramp s} {
-    if {$s <= 0.5 * $ramp} {
-        error "the response's half point leads the ramp's"
-    }
-    set low 1e-12
-    set high [expr {20.0 * $ramp}]
-    for {set k 0} {$k < 100} {incr k} {
-        set tau [expr {sqrt($low * $high)}]
-        if {[bench::lagged_ramp $tau $ramp $s] > 0.5} {
-            set low $tau
-        } else {
-            set high $tau
-        }
-    }
-    return $tau
-}
-
 # the model's parameters from the blocks and core decks' logs
 proc bench::parameters {blocks core} {
     set p [dict create vdd_ref_v [bench::need SIGNOFF_VDD] temp_ref_c [bench::need SIGNOFF_TEMP] tick_ns 2.0]
@@ -139,8 +84,7 @@ proc bench::parameters {blocks core} {
 
     # dac table: i1 at code 64 is the table's reference
     set k 0
-    foreach row [bench::pairs $blocks "code "] {
-        set expected "code $k:"
+    foreach row [model::pairs $blocks "code "] {
         dict set p i_master_${k}_a [dict get $row i_master_a]
         dict set p i_replica_${k}_a [dict get $row i_replica_a]
         if {$k == 64} {
@@ -153,12 +97,12 @@ proc bench::parameters {blocks core} {
     }
 
     # bias: the corner, two supplies, two temperatures
-    set corner [bench::one $blocks "bias corner:"]
+    set corner [model::one $blocks "bias corner:"]
     set i1 [dict get $corner i1_a]
     set r [expr {$vref / (2.0 * $i1)}]
     dict set p r_bias_ohm $r
-    set supplies [bench::pairs $blocks "bias supply:"]
-    set temps [bench::pairs $blocks "bias temperature:"]
+    set supplies [model::pairs $blocks "bias supply:"]
+    set temps [model::pairs $blocks "bias temperature:"]
     if {[llength $supplies] != 2 || [llength $temps] != 2} {
         error "the blocks run gave [llength $supplies] supplies and [llength $temps] temperatures, not two each"
     }
@@ -181,17 +125,17 @@ proc bench::parameters {blocks core} {
     }
     dict set p tau_g0_ns [expr {($g0 - 200.1e-9) * 1e9}]
     dict set p tau_gn_ns [expr {($gn - 200.1e-9) * 1e9}]
-    dict set p tau_bias_ns [expr {[bench::lag_from_half 1e-6 [expr {$half - 1e-6}]] * 1e9}]
+    dict set p tau_bias_ns [expr {[model::lag_from_half 1e-6 [expr {$half - 1e-6}]] * 1e9}]
 
     # registers: swing to the crossing as the model sees it, delay after it; C from register A
-    set probes [bench::one $core "probes:"]
-    set trims [bench::pairs $core "trims:"]
+    set probes [model::one $core "probes:"]
+    set trims [model::pairs $core "trims:"]
     if {[llength $trims] != 3} {
         error "the core run gave [llength $trims] trim runs, not three"
     }
     set read [dict get [lindex $trims 0] read]
     foreach name {a b r} {
-        set reg [bench::one $core "register $name:"]
+        set reg [model::one $core "register $name:"]
         set pedestal [expr {[dict get $reg hold_v] - [dict get $reg vts_v]}]
         set fall [expr {[dict get $reg hold_v] - [dict get $reg hold_cross_v]}]
         set cross [dict get $reg cross]

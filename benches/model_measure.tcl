@@ -42,9 +42,8 @@ proc model::us {x} {
 # calibration cycles from the supply step's start until the loop is back in its window: lines
 # "time_ns vdd temp phase code trim lock trip_ns cko_ns", one a decision. The loop is back at the
 # first decision after the step from which every decision reads 10 with LOCK high up to the last
-# line; the figure counts cycles of 500 ns from the step to that decision, less the one cycle that
-# a decision takes to report. A loop that never leaves the window gives 0; one that is not back
-# with at least min_after decisions left gives an error
+# line; the figure counts cycles of 500 ns from the step to that decision. A loop that never leaves
+# the window gives 0; one that is not back with at least min_after decisions left is an error
 proc model::relock {lines step_ns {min_after 10}} {
     set decisions {}
     foreach line $lines {
@@ -93,7 +92,7 @@ proc model::relock {lines step_ns {min_after 10}} {
     if {[lindex $after 0 0] == $back} {
         return 0.0
     }
-    return [expr {max(0.0, ($back - $step_ns) / 500.0 - 1.0)}]
+    return [expr {($back - $step_ns) / 500.0}]
 }
 
 # every calibration cycle from CKI's rises: {start code trip}, trip the replica's discharge time
@@ -141,4 +140,59 @@ proc model::pair {a b from} {
         lappend found [list $start $code [lindex $match 1] $trip [lindex $match 2]]
     }
     return $found
+}
+
+# "key = number" pairs from the lines of a log that start with prefix
+proc model::pairs {log prefix} {
+    set found {}
+    foreach line [split $log "\n"] {
+        if {![string match "$prefix*" $line]} {
+            continue
+        }
+        set body [string range $line [string length $prefix] end]
+        set row {}
+        foreach {all key value} [regexp -all -inline {(\w+) = (\S+)} $body] {
+            if {![string is double -strict $value]} {
+                error "'$line': $key is not a number"
+            }
+            dict set row $key $value
+        }
+        lappend found $row
+    }
+    return $found
+}
+
+proc model::one {log prefix} {
+    set rows [model::pairs $log $prefix]
+    if {[llength $rows] != 1} {
+        error "[llength $rows] lines '$prefix' in a block run's log, not one"
+    }
+    return [lindex $rows 0]
+}
+
+# first-order lag of a ramp of duration ramp from 0 to 1 starting at 0: its value at time s
+proc model::lagged_ramp {tau ramp s} {
+    if {$s <= $ramp} {
+        return [expr {($s - $tau + $tau * exp(-$s / $tau)) / $ramp}]
+    }
+    set end [expr {($ramp - $tau + $tau * exp(-$ramp / $tau)) / $ramp}]
+    return [expr {1.0 + ($end - 1.0) * exp(-($s - $ramp) / $tau)}]
+}
+
+# the time constant whose lagged ramp reaches one half at s, by bisection
+proc model::lag_from_half {ramp s} {
+    if {$s <= 0.5 * $ramp} {
+        error "the response's half point leads the ramp's"
+    }
+    set low 1e-12
+    set high [expr {20.0 * $ramp}]
+    for {set k 0} {$k < 100} {incr k} {
+        set tau [expr {sqrt($low * $high)}]
+        if {[model::lagged_ramp $tau $ramp $s] > 0.5} {
+            set low $tau
+        } else {
+            set high $tau
+        }
+    }
+    return $tau
 }

@@ -1,0 +1,158 @@
+# known-answer tests of the model bench's measurements (benches/model_measure.tcl)
+# run: tclsh tests/model_test.tcl
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches model_measure.tcl]
+set cases [file join $here cases]
+
+set passed 0
+set failed 0
+
+proc check {name script expected {tolerance 0}} {
+    global passed failed
+    if {[catch {uplevel 1 $script} got]} {
+        puts "FAIL $name: error $got"
+        incr failed
+        return
+    }
+    if {$tolerance > 0} {
+        set ok [expr {abs($got - $expected) <= $tolerance}]
+    } else {
+        set ok [expr {$got eq $expected}]
+    }
+    if {$ok} {
+        incr passed
+    } else {
+        puts "FAIL $name: got $got, expected $expected"
+        incr failed
+    }
+}
+
+proc fails {name script pattern} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        if {[string match $pattern $message]} {
+            incr passed
+        } else {
+            puts "FAIL $name: wrong error '$message'"
+            incr failed
+        }
+    } else {
+        puts "FAIL $name: no error"
+        incr failed
+    }
+}
+
+proc lines {name} {
+    global cases
+    set fh [open [file join $cases $name] r]
+    set text [read $fh]
+    close $fh
+    return [split $text "\n"]
+}
+
+# relock: decisions every 500 ns, the step at 10000 ns
+check "relock after two out-of-window results" {model::relock [lines model_relock_two_out.txt] 10000.0} 2.54 1e-9
+check "relock counts from the last excursion, not the first" {model::relock [lines model_relock_late.txt] 10000.0} 6.54 1e-9
+check "relock counts LOCK low as out of the window" {model::relock [lines model_relock_lock_low.txt] 10000.0} 4.54 1e-9
+check "relock of a loop that never leaves its window" {model::relock [lines model_relock_never_out.txt] 10000.0} 0.0 1e-9
+fails "relock with a garbled number" {model::relock [lines model_relock_garbled.txt] 10000.0} "*is not a number*"
+fails "relock with too few decisions after the step" {model::relock [lines model_relock_short.txt] 10000.0} "*decisions after the step*"
+fails "relock with a short line" {model::relock [list "10270.000 1.8 27 10 72 32 1"] 10000.0} "*not 9*"
+fails "relock still out at the end" {model::relock [lrange [lines model_relock_two_out.txt] 0 3] 9000.0 2} "*out of its window at the last decision*"
+
+# a synthetic whole-macro waveform: reset release at 100 ns, LOCK at 600 ns, one frame from 1 us
+# with 240/50 ns inputs; CKI at 1.1 us and TROR 396 ns later; READ at 1.42 us, TROA at 1.57 us,
+# TROB at 1.76 us, so CKO is 190 ns; code 72, trim 32
+proc macro_wave {path {drop {}} {swap 0}} {
+    set vdd 1.8
+    set edges [dict create rst_n_pin {0.1e-6} lock_pin {0.6e-6} arm_pin {1.08e-6 1.42e-6} \
+        cka_pin {1.1e-6 1.34e-6} ckb_pin {1.1e-6 1.15e-6} cko_pin {1.57e-6 1.76e-6} \
+        cki {1.1e-6 1.5e-6} tror {1.496e-6 1.52e-6} read {1.42e-6 1.94e-6} \
+        troa {1.57e-6 1.99e-6} trob {1.76e-6 1.99e-6}]
+    if {$swap} {
+        dict set edges tror {1.1e-6 1.52e-6}
+        dict set edges cki {1.496e-6 1.5e-6}
+    }
+    set names {time vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin}
+    foreach k {0 1 2 3 4 5 6} {lappend names code${k}_pin}
+    foreach k {0 1 2 3 4 5} {lappend names trim${k}_pin}
+    lappend names vc_a vc_b vc_r troa trob tror read cki
+    set names [lmap n $names {expr {$n in $drop ? [continue] : $n}}]
+    set times {0.0 2.05e-6}
+    dict for {name list} $edges {
+        lappend times {*}$list
+    }
+    set times [lsort -real -unique $times]
+    set fh [open $path w]
+    puts $fh [join $names " "]
+    foreach t $times {
+        foreach side {before after} {
+            set row {}
+            foreach name $names {
+                if {$name eq "time"} {
+                    lappend row $t
+                } elseif {$name eq "vdd_pin"} {
+                    lappend row $vdd
+                } elseif {[dict exists $edges $name]} {
+                    set level 0
+                    foreach e [dict get $edges $name] {
+                        if {$e < $t || ($e == $t && $side eq "after")} {
+                            set level [expr {1 - $level}]
+                        }
+                    }
+                    lappend row [expr {$level * $vdd}]
+                } elseif {$name in {code3_pin code6_pin trim5_pin}} {
+                    lappend row $vdd
+                } elseif {[string match vc_* $name]} {
+                    lappend row 1.0
+                } else {
+                    lappend row 0.0
+                }
+            }
+            puts $fh [join $row " "]
+        }
+    }
+    close $fh
+}
+
+set scratch [file join [pwd] build tests model]
+file mkdir $scratch
+set wave [file join $scratch macro.dat]
+macro_wave $wave
+set figures [model::figures [wave::read $wave]]
+check "figures: CKO at 240/50" {dict get $figures cko_ns} 190.0 1e-6
+check "figures: replica discharge" {dict get $figures replica_trip_ns} 396.0 1e-6
+check "figures: READ to TROA" {dict get $figures read_troa_ns} 150.0 1e-6
+check "figures: lock" {dict get $figures lock_cycles} 1.0 1e-9
+check "figures: code" {dict get $figures code} 72
+check "figures: trim" {dict get $figures trim} 32
+macro_wave $wave {} 1
+fails "figures with TROR before CKI" {model::figures [wave::read $wave]} "*tror does not rise after cki*"
+macro_wave $wave {troa}
+fails "figures without TROA" {model::figures [wave::read $wave]} "*no column troa*"
+
+macro_wave $wave
+set cycles [model::cycles [wave::read $wave]]
+check "cycles: one cycle" {llength $cycles} 1
+check "cycles: trip" {expr {[lindex $cycles 0 2] * 1e9}} 396.0 1e-6
+check "cycles: code" {lindex $cycles 0 1} 72
+check "pair: matched within 5 ns" {llength [model::pair {{1.0e-6 72 396e-9}} {{1.003e-6 71 399e-9}} 0.0]} 1
+fails "pair: no partner" {model::pair {{1.0e-6 72 396e-9}} {{1.01e-6 71 399e-9}} 0.0} "*no cycle of the other run*"
+
+# block logs and lags
+check "pairs: two keys" {dict get [model::one "bias corner: vdd = 1.8 i1_a = 2.86E-06 vts_v = 0.9" "bias corner:"] i1_a} 2.86e-6 1e-12
+fails "pairs: garbled value" {model::one "bias corner: vdd = 1.8 i1_a = 2.86Q-06" "bias corner:"} "*is not a number*"
+fails "pairs: missing line" {model::one "bias supply: vdd = 1.62 i1_a = 2.5e-6" "bias corner:"} "*not one*"
+foreach tau {100e-9 300e-9} {
+    # the half point of the lagged ramp for this tau, found by a fine scan, then inverted
+    set s 0.5e-6
+    while {[model::lagged_ramp $tau 1e-6 $s] < 0.5} {
+        set s [expr {$s + 1e-11}]
+    }
+    check "lag from the half point, tau $tau" {model::lag_from_half 1e-6 $s} $tau [expr {$tau * 1e-3}]
+}
+fails "lag ahead of the ramp" {model::lag_from_half 1e-6 0.4e-6} "*leads*"
+
+puts "model: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
