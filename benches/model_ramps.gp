@@ -14,8 +14,10 @@ set ylabel "replica discharge (ns)"
 plot supply using 2:($7 == 1 ? $8 : 1/0) with points pt 7 ps 0.2 title "TROR after CKI, window 390 to 400 ns"
 set xlabel "VDD (V)"
 set ylabel "CKO - 190 ns (ns)"
-plot supply using 2:(($7 == 1 && $1 > 6750) ? $9 - 190 : 1/0) with points pt 7 ps 0.2 title "CKO at 240/50 ns, less 190 ns"
+set yrange [-1:1]
+plot supply using 2:(($7 == 1 && $1 > 6750 && $9 > 0) ? $9 - 190 : 1/0) with points pt 7 ps 0.2 title "CKO at 240/50 ns, less 190 ns"
 unset multiplot
+set autoscale y
 
 set output "doc/plots/model_ramp_temperature.png"
 set multiplot layout 3,1 title "Model, -40 to 125 C over 2 ms at 1.8 V (".run.")"
@@ -26,5 +28,7 @@ set ylabel "replica discharge (ns)"
 plot temperature using 3:($7 == 1 ? $8 : 1/0) with points pt 7 ps 0.2 title "TROR after CKI, window 390 to 400 ns"
 set xlabel "temperature (C)"
 set ylabel "CKO - 190 ns (ns)"
-plot temperature using 3:(($7 == 1 && $1 > 6750) ? $9 - 190 : 1/0) with points pt 7 ps 0.2 title "CKO at 240/50 ns, less 190 ns"
+set yrange [-1:1]
+plot temperature using 3:(($7 == 1 && $1 > 6750 && $9 > 0) ? $9 - 190 : 1/0) with points pt 7 ps 0.2 title "CKO at 240/50 ns, less 190 ns"
 unset multiplot
+set autoscale y

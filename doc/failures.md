@@ -270,3 +270,25 @@ showed them.
   same design lock in 2.1 to 5.1 cycles. Not fixed in this round: listed in signoff/pending as
   lock_search_worst. Ways out, none tried yet: a window that holds at least two codes at
   every corner (a finer DAC step or a wider search window).
+
+## Real-number model
+- **Threshold 0.3 V low in the model's core deck at ff_hot.** From the operating point the hold
+  nodes sat at 0 V behind their open switches; the first sample phase shared the three holds with
+  the 10 pF reservoir and VTS fell to 0.70 V, so the registers crossed at 0.48 V and B's trip at
+  trim 0 fell outside the 760 ns run (model bench, ff_hot, 2026-12-23). In the macro the enable
+  wait's sample phases charge the holds first. Fix: the deck starts the hold nodes at half the
+  supply with `.ic`; the fall before the trip came back to the tt deck's 30 mV.
+- **Order flop reading a tie.** At picosecond precision the nominal A and B (g_B = 1 - 2e-6) tripped
+  in the same time step at ss_cold, the order flop read "B first", and the trim search went to 16
+  and back up to 31 before frames could begin. Fix: the model files use `timescale 1ns / 1fs`, where
+  the two trips are 1 ps apart and the search keeps 32 as the transistors do.
+- **CKO pulse of no width.** With both trips in one time step, CKO = READ CKOE (TROA xor TROB) rose
+  and fell at the same instant in a 0/0 frame, and the frame measurement stopped on a pulse that
+  never ends. Fix: 1 fs of inertial delay on CKO drops such pulses.
+- **No locked 240/50 frame at ss_cold.** The first cut of the model's fixture ended at tf0 + 9 us,
+  before the first 240/50 frame after the trim search, which ends later at ss_cold. Fix: the
+  model's fixture and its transistor deck end by tf0 + 16 us at the latest, as subtract does.
+- **Icarus forks.** In Icarus Verilog 13 a `fork ... join_none` inside an automatic task whose
+  body used the task's own arguments never drove its pins, and an automatic variable declared in a
+  fork read its value from a later call. Fix: forks only call a task with its arguments
+  (kt_reg_m), and the bench's input pulses are plain timed loops.

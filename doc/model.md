@@ -1,0 +1,113 @@
+# Real-number model
+
+The model in model/ is a SystemVerilog description of the macro in which every analog block is
+replaced by its equations, and the controller is rtl/kt_ctrl.sv itself, unchanged. Its parameters
+are not typed in: the model bench takes them from short transistor runs of the blocks at the
+corner, so the model follows whatever the circuits do at that corner, including a slip in one
+register. It runs in Icarus Verilog 13 (`iverilog -g2012`), with real-valued ports, about 10,000
+times faster than the whole-macro transient.
+
+## Blocks
+
+| module | block | equations |
+|---|---|---|
+| kt_bias_m | kt_bias | I1 = VDD / 2R (1 + a_V (VDD - VDD_ref)) (1 + a_T (T - T_ref)) behind a first-order lag tau_bias; VTS = VDD/2 + offset + b_V (VDD - VDD_ref) + b_T (T - T_ref) |
+| kt_dac_m | kt_dac | I_master(code) and I_replica(code) from a table of 128 entries per gate line, scaled by I1 / I1_ref |
+| kt_mirror_m | kt_mirror, B's trim | replica gate VG0: first-order lag tau_G0; master gate VGN: first-order lag tau_GN, held while HOLD is high (ARM and READ); I_A = g_A I_GN, I_B = g_B I_GN (1 + s (TRIM - 32)), I_R = g_R I_G0 |
+| kt_reg_m | one register (A, B or R) | at the end of PRE (CKR for R): V = V_P = VDD, V_T = VTS + pedestal; dV/dt = -I/C while steered; the comparator decides when V falls below V_T - V_os, TRO rises t_d later, and PRE (CKR) resets it |
+| kt_pd_m | kt_pd | S400 samples TROR on CKS rising, S390 on CKS falling; ORD samples TROB on TROA rising |
+| kt_ctrl | kt_ctrl | rtl/kt_ctrl.sv, instance `ctrl` |
+| kt_macro_m | kawtimecal | the blocks above and kt_gate's logic: STA = ARM CKA + READ !TROA (B alike), STR = CKI !TROR, CKO = READ CKOE (TROA xor TROB) |
+
+V_os is the fall of the hold node before the trip (the pair's common source pulls it down as the
+capacitor approaches it), measured as a voltage. The comparator's hysteresis and any offset of the
+nominal circuit are inside t_d, which is measured from the crossing of the capacitor and hold
+voltages to TRO. Each register has its own current and its own V_os, pedestal and t_d, so a slip
+in one register moves only its own trip. C is common to the three registers and is defined by
+register A (g_A = 1): any difference of B or R, in capacitor or mirror, appears as g_B or g_R.
+
+## Interface
+
+    module kt_macro_m (input real vdd, input real temp_c, input logic en, rst_n, cks, cka, ckb,
+                       output logic cko, arm, lock, output logic [6:0] code, output logic [5:0] trim);
+
+| port | direction | description |
+|---|---|---|
+| vdd | in, real | supply in volts |
+| temp_c | in, real | temperature in C; the slopes of kt_bias_m apply from the corner's temperature |
+| en | in | as the EN pin; drive it low across time 0 (or a CKS edge), since it is the controller's only reset of its counters |
+| rst_n, cks, cka, ckb | in | as the pins |
+| cko, arm, lock, code, trim | out | as the pins |
+
+Sources, in this order: model/kt_params.sv, kt_bias_m.sv, kt_dac_m.sv, kt_mirror_m.sv,
+kt_reg_m.sv, kt_pd_m.sv, kt_macro_m.sv, rtl/kt_ctrl.sv, then the bench. The model files use
+`timescale 1ns / 1fs`; at picosecond precision two registers that trip within a picosecond tie,
+and the order flop then reads the tie.
+
+Parameters are read at time 0 from the file named by `+kt_params=PATH`, one `name = value` line
+each; a missing file or name stops the run with `$fatal`. The model bench writes this file as
+model.params in its run folder (after `make model`: build/signoff/model/spec/model/tt/model.params).
+Every parameter is held in a real variable of its block, so a bench may change one after time 0,
+for example `#1 dut.mirror.gain_b = 1.125;`.
+
+| module (instance) | variables | file names |
+|---|---|---|
+| kt_bias_m (bias) | vdd_ref, temp_ref, r_ref, i1_supply_per_v, i1_temp_per_k, vts_offset_v, vts_supply_per_v, vts_temp_per_k, tau_ns, tick_ns | vdd_ref_v, temp_ref_c, r_bias_ohm, i1_supply_per_v, i1_temp_per_k, vts_offset_v, vts_supply_per_v, vts_temp_per_k, tau_bias_ns, tick_ns |
+| kt_dac_m (dac) | master[128], replica[128], i1_ref | i_master_K_a, i_replica_K_a (K = 0 to 127), i1_dac_a |
+| kt_mirror_m (mirror) | tau_g0_ns, tau_gn_ns, gain_a, gain_b, gain_r, trim_step | tau_g0_ns, tau_gn_ns, gain_a, gain_b, gain_r, trim_step |
+| kt_reg_m (reg_a, reg_b, reg_r) | c, pedestal, fall, delay_ns | c_f, pedestal_X_v, fall_X_v, delay_X_ns (X = a, b, r) |
+
+Internal nets a bench may probe: tror, troa, trob, s390, s400, ord, pre, read, ckr, cki, hold,
+ckoe, sta, stb, str (logic); i1, vts, i_master, i_replica, i_a, i_b, i_r (real); and the
+capacitor voltage of a register through its function, `dut.reg_a.voltage()`.
+
+## Parameter extraction
+
+benches/model.tcl runs two decks at the corner through signoff's header and netlist (kt_core is
+the extracted layout, the other blocks their schematics), then fits the parameters:
+
+| deck | runs | parameters |
+|---|---|---|
+| benches/model_blocks.sp: bias, dac, mirror, a probe of four master units on VGN and four replica units on VG0 (drains at 0.9 V), I1 through a 0 V source | .op at each of the 128 codes; .op at code 64 at the corner, at 1.62 and 1.98 V, at -40 and 125 C; a transient with a code step 64 to 72 and VDD from 1.8 to 1.62 V in 1 us | the tables, R, the supply and temperature slopes of I1 and VTS, tau_G0 and tau_GN (63% of the step), tau_bias (the first-order lag whose response to the same ramp crosses its half-way point when I1 does) |
+| benches/model_core.sp: the same blocks with kt_core, the replica and the three comparators, code 64, hold switch closed | three 760 ns transients from a 80 ns precharge, B's trim at 32, 0 and 63 | per register: pedestal, fall before the trip, t_d; C from A and the master probe's current; g_B and g_R; the trim step s from B's discharge times at trims 0 and 63 |
+
+The hold nodes in the core deck start at half the supply (`.ic`); see doc/failures.md.
+
+## Benches
+
+| bench | corners | prints |
+|---|---|---|
+| model (`tclsh benches/model.tcl full`) | all three | at tt: cko_diff_ns (model_agreement), code_diff_lsb, trim_diff_lsb, replica_trip_diff_ns, read_troa_diff_ns (model less transistors, not judged); at every corner: relock_cycles (relock, stretch) |
+| model_only (`tclsh benches/model.tcl only`) | all three | cko_190_ns, held to 182.4 to 197.6 ns by the project row model_cko_190 |
+| model_step in benches/long.toml (`make model-step`) | tt, outside CI | the model and the transistors through the relock step, cycle by cycle |
+| model_ramps in benches/long.toml (`make model-ramps`) | tt, outside CI | supply and temperature ramps over 2 ms, plots in doc/plots |
+
+The transistor run of the model bench is the subtract fixture (benches/model_macro.sp: the same
+pins, pulse trains and settings as benches/subtract.sp, maximum step 1 ns and KLU), ended 30 ns
+after its first locked 240/50 frame. The model runs the same fixture (benches/model_tb.sv) and
+both waveforms go through the same frame measurement (benches/frames.tcl, benches/model_measure.tcl):
+CKO of the first locked 240/50 frame, its code and trim, the replica's discharge time (TROR after
+CKI) in the frame's first cycle, and READ to TROA.
+
+relock_cycles: after lock, with frames running, VDD falls from 1.8 to 1.62 V in 1 us from 10 us.
+The loop is back in its window at the first decision after the step from which every decision up
+to the end of the run (30 us) reads 10 with LOCK high; the figure is the time from the step's start
+to that decision in cycles of 500 ns, and 0 when no decision after the step is out of the window.
+
+CKO at 240/50 ns is a difference in which I, C, V_T and t_d cancel, and the start-up trim cancels
+most of what is left, so cko_diff_ns alone says little about the model; the code, the replica's
+trip time and READ to TROA are compared beside it. A slip in one register that the trim cannot
+cover (tests/faults/model_b_unit_short.patch: one of B's master units at L = 12 um, in schematic
+and layout alike) leaves cko_diff_ns small, because the model follows it, and is caught by
+model_cko_190 on the model's own CKO.
+
+## Not modelled
+
+- Mismatch: the block runs are nominal, so the model's A and B differ only by what the nominal
+  extracted layout gives (g_B within 1e-5 of 1), and the trim stays at 32.
+- The trim ladder's settling (about a microsecond): a trim step reaches B at once.
+- Temperature and supply dependence of the dac's ratios, of C, V_os, the pedestal and t_d: they are
+  taken at the corner; only I1 and VTS carry slopes.
+- Gate and bridge delays, clock-to-output times and setup times: the glue is ideal logic.
+- Supply ripple inside a discharge: V_P and V_T are held from the end of the sample phase, and the
+  current follows I1 through the lags only.
