@@ -209,7 +209,11 @@ proc bench::step {dir} {
     puts $fh "start_us code_model code_transistors trip_model_ns trip_transistors_ns"
     foreach row [model::pair $model $transistors 8e-6] {
         lassign $row start cm ct tm tt
-        puts $fh [format "%.3f %d %d %.3f %.3f" [expr {$start * 1e6}] $cm $ct [expr {$tm * 1e9}] [expr {$tt * 1e9}]]
+        set shown {}
+        foreach x [list $tm $tt] {
+            lappend shown [if {$x > 0} {format %.3f [expr {$x * 1e9}]} else {string cat none}]
+        }
+        puts $fh [format "%.3f %d %d %s %s" [expr {$start * 1e6}] $cm $ct {*}$shown]
         if {$tm > 0 && $tt > 0} {
             set worst_trip [expr {max($worst_trip, abs($tm - $tt))}]
         }
