@@ -335,3 +335,51 @@ cko_10_ns = 7.63 ns, outside the row's 8 to 12 ns. The cause was numerical: at a
 comparator's last regeneration could land a step early or late, which moved CKO by up to 2.4 ns in
 some ff_hot samples (sample 10: 192.34 ns at 240/50) and disturbed the trim search
 (doc/failures.md). The benches now step at most 1 ns, and the run above replaces this one.
+
+## make model-step (design-review P5)
+
+The model and the whole macro on transistors (extracted core, the subtract deck's settings: maximum
+step 1 ns, KLU) through VDD from 1.8 to 1.62 V in 1 us from 10 us, after lock, at tt; the model's
+parameters come from the model bench's block runs in the same command. Each calibration cycle's
+code and replica discharge time (TROR after CKI) are compared, matched by the cycle's start.
+Run 2026-12-23, commit 7c6e3b6 (benches/model.tcl step through benches/long.toml), 16.7 minutes of
+one core, nearly all of it the 25 us transistor run.
+
+| cycle from | model code | transistor code | model discharge | transistor discharge |
+|---|---|---|---|---|
+| 9.85 us | 72 | 72 | 396.51 ns | 398.43 ns |
+| 10.35 us (ramp) | 72 | 72 | 393.66 ns | 390.11 ns |
+| 10.85 us (ramp ends at 11 us) | 72 | 72 | 391.93 ns | 383.54 ns |
+| 11.35 us | 72 | 71 | 395.41 ns | 395.65 ns |
+| 11.85 us | 72 | 71 | 397.37 ns | 398.53 ns |
+| 12.35 us | 72 | 71 | 397.77 ns | 399.81 ns |
+| 12.85 us | 72 | 72 | 397.85 ns | 398.16 ns |
+| 13.35 us on | 72 | 72 | 397.86 ns | 397.86 to 398.38 ns |
+
+Both read the ramp early, as the bias loop's lag predicts (I1 stays above VDD / 2R while VDD falls),
+and settle to the same discharge time within 0.5 ns. The transistors read it about twice as early
+(8.4 ns more at the ramp's end, step_trip_diff_max_ns = 8.38): their loop leaves the window once,
+steps to 71 for three cycles and comes back, about 6.5 cycles after the step's start, where the
+model never leaves the window (relock_cycles = 0 at tt). The model's lag is fitted to I1 alone
+(tau_bias 312 ns, which the replica probe's current follows in the same run); what else speeds the
+replica through the ramp, perhaps the comparator's supply or the hold node's coupling during the
+discharge, is not found yet. Both stay far inside the relock row's 24 cycles.
+
+## make model-ramps
+
+The model alone (no transistor run) through VDD from 1.62 to 1.98 V over 2 ms at 27 C, and
+through -40 to 125 C over 2 ms at 1.8 V, with 240/50 ns inputs in every frame; parameters from the
+block runs at tt, so away from 27 C only the bias's slopes carry the temperature
+(doc/model.md, "Not modelled"). Plots: doc/plots/model_ramp_supply.png,
+doc/plots/model_ramp_temperature.png (each names its commit and date).
+
+Run 2026-12-23, commit 5ca20a4, about 2 minutes of one core (block runs 1 minute, each 2 ms
+ramp about 20 s of Icarus):
+
+| ramp | code while locked | replica discharge | CKO at 240/50 ns | LOCK falls |
+|---|---|---|---|---|
+| 1.62 to 1.98 V | 72 throughout | 397.9 ns falling to 394.6 ns | 190.006 ns | none |
+| -40 to 125 C | 68, then one step up every 11 C from 0 C to 80 | 392 to 400 ns, tracked in 1-LSB steps | 190.006 ns | none |
+
+The model's CKO stays at 190.006 ns because its nominal A and B are equal and their trim is taken
+once at 32; the ramps show the loop tracking, not a mismatch drift, which the model does not carry.
