@@ -101,6 +101,45 @@ cover (tests/faults/model_b_unit_short.patch: one of B's master units at L = 12 
 and layout alike) leaves cko_diff_ns small, because the model follows it, and is caught by
 model_cko_190 on the model's own CKO.
 
+## Results
+
+Model bench at tt (`make model`, commit bdc980c, 2026-12-23, 4.8 minutes of one core, of which
+3.8 are the transistor run): the transistors' first locked 240/50 frame against the model's.
+
+| figure | model | transistors | model less transistors |
+|---|---|---|---|
+| CKO at 240/50 ns | 190.006 ns | 189.962 ns | 0.043 ns (cko_diff_ns, limit 1 ns) |
+| locked code | 72 | 71 | 1 LSB |
+| trim | 32 | 32 | 0 |
+| replica discharge, TROR after CKI | 396.06 ns | 399.16 ns | -3.10 ns |
+| READ to TROA | 149.57 ns | 152.48 ns | -2.92 ns |
+| lock from the reset release | 4.11 cycles | 8.10 cycles | |
+
+The transistor run is the case of design-review N1 again: its search read code 72 as early and
+locked from an eighth trial at 71 (8.10 cycles), where the model, with no latch to flip, reads 72
+in the window and locks in 4.11 cycles, as the N1 review's corrected run did (4.10). One LSB at
+this code is about 2.2 ns of discharge, which accounts for most of the replica's and READ to
+TROA's 3 ns.
+
+| corner | model CKO at 240/50 (model_cko_190) | model code, trim | relock_cycles |
+|---|---|---|---|
+| tt | 190.006 ns | 72, 32 | 0 |
+| ss_cold | 190.001 ns | 92, 32 | 0 |
+| ff_hot | 190.004 ns | 52, 32 | 5.54 |
+
+model_cko_190 is from `signoff sim signoff/kawtimecal.toml model_only --corner tt,ss_cold,ff_hot`
+(commit 86e3548, about 1 minute of one core a corner), relock_cycles from the model bench at each
+corner (tt as above; ss_cold and ff_hot at commit 862c3b2, about 1.1 minutes a corner). At ff_hot
+the locked loop sits near the window's late edge: the step's tail gives one late result and a step
+to code 53. With tests/faults/model_b_unit_short.patch applied, model_cko_190 reads 155.84 to
+156.45 ns at the three corners, with the trim at 0: the faulted copy's run inside `signoff run
+--only faults` at commit f6a25b6, 2026-12-23. That command was stopped before its verdict, because
+it also runs the whole specification group on the clean copy; the clean row is the model_only run
+above.
+
+The recorded comparison of the relock step with the transistors, and the long ramps, are in
+doc/long-runs.md.
+
 ## Not modelled
 
 - Mismatch: the block runs are nominal, so the model's A and B differ only by what the nominal
