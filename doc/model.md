@@ -128,7 +128,7 @@ TROA's 3 ns.
 | ff_hot | 190.004 ns | 52, 32 | 5.54 |
 
 model_cko_190 is from `signoff sim signoff/kawtimecal.toml model_only --corner tt,ss_cold,ff_hot`
-(commit 86e3548, about 1 minute of one core a corner), relock_cycles from the model bench at each
+(commit 7cd6515, 3.5 minutes of one core for the three corners), relock_cycles from the model bench at each
 corner (tt as above; ss_cold and ff_hot at commit 862c3b2, about 1.1 minutes a corner). At ff_hot
 the locked loop sits near the window's late edge: the step's tail gives one late result and a step
 to code 53. With tests/faults/model_b_unit_short.patch applied, model_cko_190 reads 155.84 to
