@@ -63,10 +63,13 @@ build/layout/kt_core.mag: layout/kt_core.tcl
 layout-png: build/layout/kt_core.mag
 	$(PYTHON_EXE) layout/kt_core_png.py build/layout/kt_core.gds doc/plots/kt_core_layout.png
 
-# the controller's benches in Icarus, also run by signoff as ctrl_bench and ctrl_reset
+# the controller's benches in Icarus, also run by signoff as ctrl_bench and ctrl_reset; ctrl_bench
+# takes the model's parameters from its own block runs at tt (about 1.4 core-minutes)
 .PHONY: ctrl_bench ctrl_reset
-ctrl_bench:
-	tclsh benches/ctrl_bench.tcl
+ctrl_bench: layout
+	mkdir -p build
+	signoff sim signoff/kawtimecal.toml ctrl_bench --corner tt --samples 0 --out build/signoff/ctrl_bench \
+		> build/ctrl_bench.log 2>&1; status=$$?; cat build/ctrl_bench.log; exit $$status
 
 ctrl_reset:
 	tclsh benches/ctrl_reset.tcl

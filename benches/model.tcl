@@ -1,8 +1,9 @@
 # model bench: block runs at the corner give the model's parameters, the model runs the whole
 # macro's fixture, and at tt the transistors run the same fixture to the first locked 240/50 frame
-# usage (from the project's root, under signoff): tclsh benches/model.tcl [full|only]
+# usage (from the project's root, under signoff): tclsh benches/model.tcl [full|only|ctrl]
 #   full  prints cko_diff_ns at tt and relock_cycles at every corner, with the figures compared
 #   only  prints the model's own cko_190_ns from block runs and the model alone
+#   ctrl  the block runs alone: writes model.params in $SIGNOFF_DIR for the controller's bench
 #   step  the model and the transistors through VDD from 1.8 to 1.62 V in 1 us after lock, cycle by
 #         cycle (a recorded run at tt, outside CI)
 #   ramps the model alone through supply and temperature ramps over milliseconds (outside CI)
@@ -268,8 +269,8 @@ proc bench::ramps {dir temp} {
 }
 
 proc bench::main {mode} {
-    if {$mode ni {full only step ramps}} {
-        error "mode is full, only, step or ramps, not $mode"
+    if {$mode ni {full only ctrl step ramps}} {
+        error "mode is full, only, ctrl, step or ramps, not $mode"
     }
     set dir [bench::need SIGNOFF_DIR]
     set corner [bench::need SIGNOFF_CORNER]
@@ -278,6 +279,9 @@ proc bench::main {mode} {
     lassign [bench::simulate core benches/model_core.sp] - core
     set p [bench::parameters $blocks $core]
     bench::write_parameters $p [file join $dir model.params]
+    if {$mode eq "ctrl"} {
+        return
+    }
 
     if {$mode eq "step"} {
         bench::step $dir

@@ -57,5 +57,32 @@ fails "a missing source" {ctrl_sim::run none none [list [file join $cases none.s
 unset env(SIGNOFF_DIR)
 file delete -force [file join [pwd] build ctrl_sim_test]
 
+# ctrl_bench.tcl as signoff runs it: exit status, whether a failures line came out, and whether
+# the output names the cause
+proc bench_run {cause} {
+    set status [catch {exec -ignorestderr tclsh benches/ctrl_bench.tcl 2>@1} output]
+    return [list $status [regexp -line {^failures = } $output] [string match *$cause* $output]]
+}
+
+set work [file join [pwd] build ctrl_sim_test]
+file delete -force $work
+foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    unset -nocomplain env($name)
+}
+check "bench outside signoff" {bench_run "SIGNOFF_DIR is not set"} {1 0 1}
+set env(SIGNOFF_DIR) [file join $work spec ctrl_bench tt]
+file mkdir $env(SIGNOFF_DIR)
+check "bench with no corner" {bench_run "SIGNOFF_CORNER is not set"} {1 0 1}
+# a block run whose header is missing: ngspice reports an error
+file mkdir [file join $work spice]
+close [open [file join $work spice .spiceinit] w]
+array set env [list SIGNOFF_CORNER tt SIGNOFF_TEMP 27 SIGNOFF_VDD 1.8 \
+    SIGNOFF_HEADER [file join $cases none.spice] SIGNOFF_NETLIST [file join $cases none.spice]]
+check "bench whose block run fails" {bench_run "blocks: ngspice failed"} {1 0 1}
+foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    unset env($name)
+}
+file delete -force $work
+
 puts "ctrl_sim: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
