@@ -41,8 +41,32 @@ the clock gates the controller drew 117.4 uA (doc/failures.md).
 |---|---|---|
 | ctrl_flow | benches/ctrl_flow.tcl reads build/flow's timing, route and power reports | setup_slack_ns, hold_slack_ns, route_violations |
 | ctrl_reset | benches/ctrl_reset.sv in Icarus (four-state): EN low with X on every other input, EN high with RST_N low and X data through the wait, the release; X, Z or a wrong reset value on any output | failures |
-| ctrl_bench | benches/ctrl_bench.sv in Icarus around a behavioural replica, masters and glue: the search from needed codes -4 to 131 in quarter-LSB steps, trim, frames, VGN held, ripple, the supply step, inputs outside ARM, tCKB over tCKA, EN and RST_N | failures |
-| make ctrl-bench-model | benches/ctrl_bench_model.sv, the same kinds of check inside the real-number model, given its parameter file | failures |
+| ctrl_bench | two self-checking benches in Icarus around the same rtl/kt_ctrl.sv, failures summed (below) | failures |
+| make ctrl-bench-model | benches/ctrl_bench_model.sv alone, given a parameter file of the model at any corner | failures |
+
+ctrl_bench (benches/ctrl_bench.tcl) first makes the real-number model's parameters from its own
+block runs at tt (`tclsh benches/model.tcl ctrl`: benches/model_blocks.sp and benches/model_core.sp
+through signoff's header and netlist, kt_core extracted), writes them to model.params in its run
+folder, then runs two benches:
+
+| plant | bench | checks |
+|---|---|---|
+| the real-number model (model/, doc/model.md) | benches/ctrl_bench_model.sv | the code search from needed codes -4 to 131 in quarter-LSB steps, set by scaling the replica's capacitor, against the window codes from the model's own trip time per code; lock within 8 cycles; one LSB a cycle when tracking; restart at saturation; the trim against B's gain over -2% to +2%; five frames; VGN held through each frame; a 100 mV ripple for 40 cycles; VDD from 1.8 to 1.62 V in 1 us; EN and RST_N |
+| behavioural replica, masters and glue | benches/ctrl_bench.sv | the same kinds of check with trip times set exactly, plus scripted phase codes (a given search path, the lock rules, twelve same-side results, a wrong first trial), an edge-by-edge reference of the sequencer, the enable wait with RST_N released inside and after it, masters silent in the window, and comparator edges in the window's last 0.35 ns |
+
+It prints each bench's worst lock, worst trim error and restarts, model_checks, model_failures,
+plant_checks, plant_failures, and failures, their sum. A block run that fails, a compile or
+simulation that fails, or a missing count ends it with no failures line. signoff gives a command
+bench with no corners the typical corner's header, so the model's parameters are those of tt; the
+model bench runs the controller inside the model at all three corners.
+
+`make ctrl_bench` (`signoff sim signoff/kawtimecal.toml ctrl_bench --corner tt --samples 0`, commit
+58ba902, 2026-12-23): failures 0, model_checks 9119, plant_checks 578855, worst lock 7.11 cycles in
+both plants, worst trim error 1 step; 80 s of wall time and 1.3 minutes of one core (block runs 59
+s of ngspice, the model bench 12 s, the plant bench 6 s).
 
 The ctrl_bench fault (tests/faults/ctrl_trim_wrong_half.patch) makes the trim search keep the wrong
-half, which ends the trim far from the balance, so ctrl_bench counts 54 failures.
+half, which ends the trim far from the balance: on a copy of commit 58ba902 with the patch applied,
+`signoff sim signoff/kawtimecal.toml ctrl_bench --corner tt` counts 68 failures, 14 inside the
+model (the trim at 0 for every B offset from -2% to +2%, worst trim error 63 steps) and 54 in the
+behavioural plant.

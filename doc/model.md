@@ -46,7 +46,8 @@ and the order flop then reads the tie.
 
 Parameters are read at time 0 from the file named by `+kt_params=PATH`, one `name = value` line
 each; a missing file or name stops the run with `$fatal`. The model bench writes this file as
-model.params in its run folder (after `make model`: build/signoff/model/spec/model/tt/model.params).
+model.params in its run folder (after `make model`: build/signoff/model/spec/model/tt/model.params),
+and so does ctrl_bench (after `make ctrl_bench`: build/signoff/ctrl_bench/spec/ctrl_bench/tt/model.params).
 Every parameter is held in a real variable of its block, so a bench may change one after time 0,
 for example `#1 dut.mirror.gain_b = 1.125;`.
 
@@ -79,6 +80,7 @@ The hold nodes in the core deck start at half the supply (`.ic`); see doc/failur
 |---|---|---|
 | model (`tclsh benches/model.tcl full`) | all three | at tt: cko_diff_ns (model_agreement), code_diff_lsb, trim_diff_lsb, replica_trip_diff_ns, read_troa_diff_ns (model less transistors, not judged); at every corner: relock_cycles (relock, stretch) |
 | model_only (`tclsh benches/model.tcl only`) | all three | cko_190_ns, held to 182.4 to 197.6 ns by the project row model_cko_190 |
+| ctrl_bench (`tclsh benches/ctrl_bench.tcl`, its block runs through `tclsh benches/model.tcl ctrl`) | tt, the corner signoff gives a bench with no corners | failures of the controller's self-checking bench inside the model (benches/ctrl_bench_model.sv) and inside the behavioural plant, summed (doc/controller.md) |
 | model_step in benches/long.toml (`make model-step`) | tt, outside CI | the model and the transistors through the relock step, cycle by cycle |
 | model_ramps in benches/long.toml (`make model-ramps`) | tt, outside CI | supply and temperature ramps over 2 ms, plots in doc/plots |
 
