@@ -90,7 +90,7 @@ CORNER ?= tt
 sim: cosim layout
 	signoff sim signoff/kawtimecal.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# measurement tests, the controller bench, then every configuration through signoff run
+# measurement tests, then every configuration through signoff run (which runs ctrl_bench)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 unit:
 	tclsh tests/measure_test.tcl
@@ -103,7 +103,7 @@ unit:
 	build/ctrl_twostate/Vctrl_twostate
 	tclsh tests/model_test.tcl
 
-test: cosim unit ctrl_bench layout
+test: cosim unit layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
