@@ -45,6 +45,8 @@ current does.
 
 ## Attempts (enable case, sf_lv, the copied deck, 2026-12-23; none committed)
 
+Each row from the third keeps the kick-gate switch of the second.
+
 | change | current within 2% | VTS within 1 mV |
 |---|---|---|
 | none | 2.35 us | 1.99 us |
@@ -57,19 +59,32 @@ current does.
 | lvt W = 8 sense, OTA pair L = 16 with a 4 uA tail (twice the slew) | 2.51 | 2.03 (ugf 275 kHz) |
 | lvt W = 8 sense, VCN raised by a 10 uA diagnostic source for the first 0.2 us | 1.95 | 1.95 |
 | the same with 20 uA | 1.83 | 1.97 |
+| lvt W = 8 sense and a 1 pF pair of tap MIMs (instead of 0.25 pF) | 2.06 | 2.08 |
+| lvt W = 8 sense and an extra follower tail (W = 0.42, L = 8) gated by the kick: P | 2.09 | 1.81 |
+| P with VCN raised by the 20 uA diagnostic source | 1.77 | 1.75 |
+| P and a VCN boost in kt_mirror (pfet W = 1, L = 1 on VBP, through an nfet gated by IN) | 2.04 | 1.80 |
+| the same with pfet W = 4, L = 0.5 and an lvt nfet W = 4, L = 0.5: Q | 1.91 | 1.79 |
 
+At the other two 1.62 V crossings (same copied deck from `signoff sim benches/crossings.toml
+startup --corner ff_hot_lv,fs_lv`, whose nominal figures were 2.172 and 2.2285 us): P gives 1.43
+and 2.12 us, Q gives 1.40 and 1.96 us (the larger of the two columns). The supply-ramp cases, the
+samples and the other benches were not run on P or Q.
+
+Larger tap MIMs shrink the tap's dip but slow its return through the diodes, and VTS follows it.
 A stronger kick overshoots further (VBP to 0.49 V, VR to 1.54 V) and the OTA pulls VBP back at its
-slew rate, about 80 mV/us. The last two rows use an ideal source in the copied deck only, to
-weigh the VCN term: with VCN up before VBP lands, the start-up approaches 1.9 us but not with the
-30% margin in every case.
+slew rate, about 80 mV/us. The rows with a diagnostic source use an ideal current source in the
+copied deck only, to weigh the VCN term.
 
 ## Analysis
 
-Three terms add at 1.62 V: the kick's landing error (the VR sense lags VBP by tens of
-nanoseconds), the mirror's cascode bias VCN that is charged only after VBP is up, and the bias
-loop's closed-loop time constant, which its unity-gain frequency fixes (0.37 to 0.56 us at the
+Four terms add at 1.62 V: the kick's landing error (the VR sense lags VBP by tens of
+nanoseconds), the mirror's cascode bias VCN that is charged only after VBP is up, the tap's dip when
+the threshold driver's tail comes on, and the bias
+loop's closed-loop time constant, which its unity-gain frequency fixes (0.42 to 0.56 us at the
 1.62 V crossings) and which must not rise because it sets the rejection of the 10 MHz ripple. A
-start-up of 1.92 us at sf_lv needs all three: a kick that lands VBP within a few millivolts (about
+start-up of 1.92 us at sf_lv needs at least a kick that lands VBP within a few millivolts (about
 one loop time constant of recovery), a VCN that is up when VBP lands (a start-up path in
-kt_mirror), and both checked at every corner, crossing and ramp with the ota_loop and dac benches.
-Not done yet; the cell is unchanged.
+kt_mirror), and a filtered master gate VGN that does not start from 0.97 V. With the changes in
+kt_bias alone the best is 2.09 us at sf_lv and 2.12 us at fs_lv (P), and with the VCN boost in
+kt_mirror as well 1.91 and 1.96 us (Q), nominal and before the samples and the supply ramps: over the 1.92 us that a 5-cycle wait
+allows. kt_bias and kt_mirror are unchanged.
