@@ -78,13 +78,13 @@ copied deck only, to weigh the VCN term.
 ## Analysis
 
 Four terms add at 1.62 V: the kick's landing error (the VR sense lags VBP by tens of
-nanoseconds), the mirror's cascode bias VCN that is charged only after VBP is up, the tap's dip when
-the threshold driver's tail comes on, and the bias
-loop's closed-loop time constant, which its unity-gain frequency fixes (0.42 to 0.56 us at the
-1.62 V crossings) and which must not rise because it sets the rejection of the 10 MHz ripple. A
-start-up of 1.92 us at sf_lv needs at least a kick that lands VBP within a few millivolts (about
-one loop time constant of recovery), a VCN that is up when VBP lands (a start-up path in
-kt_mirror), and a filtered master gate VGN that does not start from 0.97 V. With the changes in
-kt_bias alone the best is 2.09 us at sf_lv and 2.12 us at fs_lv (P), and with the VCN boost in
-kt_mirror as well 1.91 and 1.96 us (Q), nominal and before the samples and the supply ramps: over the 1.92 us that a 5-cycle wait
-allows. kt_bias and kt_mirror are unchanged.
+nanoseconds), the mirror's cascode bias VCN, charged only after VBP is up, the tap's dip when the
+threshold driver's tail comes on, and the bias loop's closed-loop time constant, which its
+unity-gain frequency fixes (0.42 to 0.56 us at the 1.62 V crossings) and which must not shorten
+because that frequency sets the rejection of the 10 MHz ripple. A start-up within 1.92 us needs at
+least a kick that lands VBP within a few millivolts (about one loop time constant of recovery), a
+VCN that is up when VBP lands (a start-up path in kt_mirror), and a filtered master gate VGN that
+does not start from 0.97 V. With changes in kt_bias alone the best is 2.09 us at sf_lv and 2.12 us
+at fs_lv (P); with the VCN boost in kt_mirror as well, 1.91 and 1.96 us (Q), nominal, before the
+samples and the supply ramps. Neither meets 1.92 us at every 1.62 V crossing. kt_bias and
+kt_mirror are unchanged.
