@@ -139,3 +139,20 @@ sweep: cosim layout
 	mkdir -p build
 	signoff sim benches/long.toml sweep --corner tt --out build/signoff/sweep > build/sweep.log 2>&1; \
 		cat build/sweep.log; grep -q '^sweep ' build/sweep.log
+
+# design review N1: the kept case (tests/cases/subtract_4635ff2.sp) at tt, as it stood and with
+# today's subtract deck's .options and .tran lines in place of its own. The first must fail the
+# flop check (a latch flip at 1 ns), the second pass it (doc/long-runs.md)
+KEPT := build/kept-case
+.PHONY: kept-case
+kept-case: cosim layout
+	rm -rf $(KEPT) && mkdir -p $(KEPT)
+	grep -E '^\.(options|tran) ' benches/subtract.sp > $(KEPT)/settings
+	sed -e '/^\.options /d' -e '/^\.tran /{r $(KEPT)/settings' -e 'd' -e '}' \
+		tests/cases/subtract_4635ff2.sp > $(KEPT)/subtract_4635ff2_new.sp
+	signoff sim tests/cases/kept_case.toml kept_old kept_new --corner tt -j 2 \
+		--out $(KEPT)/signoff > $(KEPT)/run.log 2>&1; cat $(KEPT)/run.log
+	@grep -q 'latch changed state' $(KEPT)/signoff/spec/kept_old/tt/post.log \
+		|| (echo "kept case: as it stood, no late flop edge was found"; exit 1)
+	@grep -q '^flop_delay_worst_ns = ' $(KEPT)/signoff/spec/kept_new/tt/post.log \
+		|| (echo "kept case: with today's settings, the flop check fails"; exit 1)

@@ -11,6 +11,8 @@ set high 197.6e-9
 if {[catch {
     set data [frames::waveform $argv enable.dat]
     set t [wave::column $data time]
+    # no figure stands on a latch flip or a double trip, checked once the supply is up
+    set flop_delay [frames::check_logic $data [frames::half_final $data vdd_pin] [frames::supply_up $data vdd_pin]]
     set relocks [frames::relocks $data en_pin lock_pin vdd_pin]
     if {[llength $relocks] != 2} {
         error "EN rises [llength $relocks] times, twice expected"
@@ -52,3 +54,4 @@ puts [format "lock_cycles_enable = %.4f" [lindex $relocks 1]]
 puts [format "locked_frames = %d" [expr {[lindex $per_run 0] + [lindex $per_run 1]}]]
 puts [format "frames_outside_limits = %d" $outside]
 puts [format "cko_farthest_ns = %.4f" [expr {$worst * 1e9}]]
+puts [format "flop_delay_worst_ns = %.4f" [expr {$flop_delay * 1e9}]]

@@ -250,3 +250,99 @@ proc frames::relocks {data enable lock vdd} {
     }
     return $found
 }
+
+# the phase flops, the order flop and the comparators of the whole-macro decks, each with the
+# column of its clock (a flop) or its reset (a comparator)
+namespace eval frames {
+    variable flops {s390 ckn s400 cksb ord troa}
+    variable trips {troa prem trob prem tror prer}
+    # the kit's clock-to-Q reaches 1.4 ns at ss_cold with slow clock edges
+    variable flop_limit 3e-9
+}
+
+# every change of q at or after from, with the time since the last rising edge of clock before
+# it (Inf with no edge before it): a list of {change delay} pairs
+proc frames::flop_delays {t q clock half from} {
+    set edges [wave::crossings $t $clock $half rise]
+    set changes [lsort -real [concat [wave::crossings $t $q $half rise] [wave::crossings $t $q $half fall]]]
+    set found {}
+    foreach change [wave::between $changes $from Inf] {
+        set delay Inf
+        foreach edge $edges {
+            if {$edge > $change} {
+                break
+            }
+            set delay [expr {$change - $edge}]
+        }
+        lappend found [list $change $delay]
+    }
+    return $found
+}
+
+# the most changes of tro between two edges of reset (rising or falling), counted from from on:
+# a list {count from to} for the first stretch with that many
+proc frames::trip_count {t tro reset half from} {
+    set bounds [lsort -real [concat [wave::crossings $t $reset $half rise] [wave::crossings $t $reset $half fall]]]
+    set bounds [concat [list $from] [wave::between $bounds $from Inf] [list [lindex $t end]]]
+    set changes [lsort -real [concat [wave::crossings $t $tro $half rise] [wave::crossings $t $tro $half fall]]]
+    set worst [list 0 $from [lindex $t end]]
+    foreach a [lrange $bounds 0 end-1] b [lrange $bounds 1 end] {
+        set n [llength [wave::between $changes $a $b]]
+        if {$n > [lindex $worst 0]} {
+            set worst [list $n $a $b]
+        }
+    }
+    return $worst
+}
+
+# the whole-macro check that no figure rests on a numerical latch flip or a double trip
+# (design review N1, N4): S390, S400 and ORD change only within flop_limit after their clock's
+# rising edge, and TROA, TROB and TROR change at most once between two edges of their reset.
+# half is the threshold list (frames::half_vdd or frames::half_final), from the time the check
+# starts. Returns the longest clock-to-Q delay in seconds; an error names the first fault
+proc frames::check_logic {data half from} {
+    variable flops
+    variable trips
+    variable flop_limit
+    set t [wave::column $data time]
+    set longest 0.0
+    foreach {q clock} $flops {
+        set delays [frames::flop_delays $t [wave::column $data $q] [wave::column $data $clock] $half $from]
+        foreach pair $delays {
+            lassign $pair change delay
+            if {$delay > $flop_limit} {
+                if {$delay == Inf} {
+                    error [format "%s changes at %.3f ns with no rising edge of %s before it" \
+                        [string toupper $q] [expr {$change * 1e9}] $clock]
+                }
+                error [format "%s changes at %.3f ns, %.2f ns after the rising edge of %s (3 ns at most): a latch changed state away from its clock edge" \
+                    [string toupper $q] [expr {$change * 1e9}] [expr {$delay * 1e9}] $clock]
+            }
+            if {$delay > $longest} {
+                set longest $delay
+            }
+        }
+    }
+    foreach {tro reset} $trips {
+        lassign [frames::trip_count $t [wave::column $data $tro] [wave::column $data $reset] $half $from] n a b
+        if {$n > 1} {
+            error [format "%s changes %d times between %.3f and %.3f ns, two edges of %s (once at most): a double trip" \
+                [string toupper $tro] $n [expr {$a * 1e9}] [expr {$b * 1e9}] $reset]
+        }
+    }
+    return $longest
+}
+
+# the first time the supply reaches 95% of its last value, for runs whose supply ramps from zero
+proc frames::supply_up {data vdd} {
+    set t [wave::column $data time]
+    set v [wave::column $data $vdd]
+    if {[lindex $v 0] >= 0.95 * [lindex $v end]} {
+        return [lindex $t 0]
+    }
+    set up [lindex [wave::crossings $t $v [expr {0.95 * [lindex $v end]}] rise] 0]
+    if {$up eq ""} {
+        error "the supply never rises to 95% of its last value"
+    }
+    return $up
+}

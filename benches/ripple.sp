@@ -28,13 +28,15 @@ vsup vsup 0 {vdd}
 brip vrip vsup v = max(0, min(1, 2*(v(held) - 0.5))) * 0.05 * max(-1, min(1, sin(2*pi*10e6*(time - tf0 - 25n*floor(v(held) - 0.5 + 1e-3))) / sin(2*pi*10e6*1n)))
 rsup vrip vdd 2
 
+* last line: the flops with their clocks and the comparators with their resets (frames::check_logic)
 .save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(count) v(held)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc) i(vsup) v(vrip) v(vsup)
++ v(xdut.s390) v(xdut.s400) v(xdut.ord) v(xdut.xpd.ckn) v(xdut.cksb) v(xdut.troa) v(xdut.trob) v(xdut.tror) v(xdut.prem) v(xdut.prer)
 * klu: 12% faster here, CKO within 0.04 ns of the default solver
 .options klu
-* step at most 1 ns: as in the subtract deck
-.tran 0.1n {tstop} 0 1n
+* step at most 0.7 ns, against latch flips: as in the subtract deck
+.tran 0.1n {tstop} 0 0.7n
 
 .control
 set num_threads=1
@@ -59,9 +61,20 @@ let vc_b = v(xdut.xcore.vcb)
 let vc_r = v(xdut.xrep.vc)
 let idd = -i(vsup)
 let ripple = v(vrip) - v(vsup) v(vrip) v(vsup)
+let s390 = v(xdut.s390)
+let s400 = v(xdut.s400)
+let ord = v(xdut.ord)
+let ckn = v(xdut.xpd.ckn)
+let cksb = v(xdut.cksb)
+let troa = v(xdut.troa)
+let trob = v(xdut.trob)
+let tror = v(xdut.tror)
+let prem = v(xdut.prem)
+let prer = v(xdut.prer)
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin
 + code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin vc_a vc_b vc_r idd ripple
++ s390 s400 ord ckn cksb troa trob tror prem prer
 .endc
 .end

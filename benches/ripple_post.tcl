@@ -10,6 +10,8 @@ set roles [frames::pin_roles 0]
 if {[catch {
     set data [frames::waveform $argv ripple.dat]
     set t [wave::column $data time]
+    # no figure stands on a latch flip or a double trip
+    set flop_delay [frames::check_logic $data [frames::half_vdd $data vdd_pin] [lindex $t 0]]
     set ripple [wave::column $data ripple]
     set quiet {}
     set shaken {}
@@ -56,3 +58,4 @@ if {[catch {
 puts [format "cko_clean_ns = %.4f" [expr {[dict get $reference cko] * 1e9}]]
 puts [format "cko_shift_ns = %.4f" [expr {$worst * 1e9}]]
 puts [format "lock_falls = %d" $falls]
+puts [format "flop_delay_worst_ns = %.4f" [expr {$flop_delay * 1e9}]]

@@ -37,17 +37,21 @@ bdone done 0 v = (v(sample) > 0.5 && v(first) < 0.5) ? v(count) * 4.1 / 2.5 : v(
 vsup vsup 0 {vdd}
 rsup vsup vdd 2
 
+* last line: the flops with their clocks and the comparators with their resets (frames::check_logic)
 .save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(count) v(done) v(sample)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc) i(vsup)
 + v(xdut.vts) v(xdut.xcore.vha) v(xdut.xcore.vhb) v(xdut.xrep.vh) v(xdut.prem) v(xdut.prer) v(xdut.vgn) v(xdut.vg0)
++ v(xdut.s390) v(xdut.s400) v(xdut.ord) v(xdut.xpd.ckn) v(xdut.cksb) v(xdut.troa) v(xdut.trob) v(xdut.tror)
 * klu: 12% faster here, CKO within 0.04 ns of the default solver
 .options klu
-* step at most 1 ns: a comparator's regeneration takes 1 to 2 ns, and a 2 ns step let it land a
+* step at most 0.7 ns: a comparator's regeneration takes 1 to 2 ns, and a 2 ns step let it land a
 * step early or late (ff_hot sample 4: CKO at 110/100 ns 7.63 ns at 2 ns against 10.34 ns at 1 ns,
-* 10.38 at 0.5 ns and 10.34 with reltol 1e-4; doc/failures.md)
-.tran 0.1n {tstop} 0 1n
+* 10.38 at 0.5 ns and 10.34 with reltol 1e-4); at 1 ns a kit latch flipped in one 0.81 ns step with
+* its clock high (4635ff2 at tt, make kept-case), which 0.7 ns reads right for 5% more time, 0.5 ns
+* and gear for 20% (doc/failures.md, doc/long-runs.md). the post script checks every flop edge
+.tran 0.1n {tstop} 0 0.7n
 
 .control
 set num_threads=1
@@ -86,11 +90,20 @@ let vgn = v(xdut.vgn)
 let vg0 = v(xdut.vg0)
 let idd = -i(vsup)
 let sample_run = v(sample)
+let s390 = v(xdut.s390)
+let s400 = v(xdut.s400)
+let ord = v(xdut.ord)
+let ckn = v(xdut.xpd.ckn)
+let cksb = v(xdut.cksb)
+let troa = v(xdut.troa)
+let trob = v(xdut.trob)
+let tror = v(xdut.tror)
 set wr_singlescale
 set wr_vecnames
 wrdata subtract.dat vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin
 + code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin
 + trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin vc_a vc_b vc_r
 + vts vh_a vh_b vh_r prem prer vgn vg0 idd sample_run
++ s390 s400 ord ckn cksb troa trob tror
 .endc
 .end

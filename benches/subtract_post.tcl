@@ -15,6 +15,8 @@ proc report {frame} {
 
 if {[catch {
     set data [frames::waveform $argv subtract.dat]
+    # no figure stands on a latch flip or a double trip
+    set flop_delay [frames::check_logic $data [frames::half_vdd $data vdd_pin] [lindex [wave::column $data time] 0]]
     set found [frames::analyse $data $roles]
     foreach frame $found {
         report $frame
@@ -83,6 +85,7 @@ if {$f0 ne {}} {
     puts [format "cko_zero_ns = %.4f" [expr {[dict get $f0 cko] * 1e9}]]
 }
 puts [format "trim_code = %d" [dict get $f190 trim]]
+puts [format "flop_delay_worst_ns = %.4f" [expr {$flop_delay * 1e9}]]
 puts [format "code_steps = %d" $steps]
 puts [format "hold_error_mv = %.4f" [expr {$hold * 1e3}]]
 puts [format "hold_settle_mv = %.4f" [expr {$settle * 1e3}]]

@@ -43,13 +43,15 @@ vckb11 ckb11 0 pulse(0 {vdd} {tf0 + 15u + tin - 0.5n} 1n 1n 11.5n 13u)
 vsup vsup 0 {vdd}
 rsup vsup vdd 2
 
+* last line: the flops with their clocks and the comparators with their resets (frames::check_logic)
 .save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(count)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc)
++ v(xdut.s390) v(xdut.s400) v(xdut.ord) v(xdut.xpd.ckn) v(xdut.cksb) v(xdut.troa) v(xdut.trob) v(xdut.tror) v(xdut.prem) v(xdut.prer)
 * klu: as in the subtract deck
 .options klu
-* step at most 1 ns: as in the subtract deck
-.tran 0.1n {tstop} 0 1n
+* step at most 0.7 ns, against latch flips: as in the subtract deck
+.tran 0.1n {tstop} 0 0.7n
 
 .control
 set num_threads=1
@@ -72,9 +74,20 @@ let code6_pin = v(code6)
 let vc_a = v(xdut.xcore.vca)
 let vc_b = v(xdut.xcore.vcb)
 let vc_r = v(xdut.xrep.vc)
+let s390 = v(xdut.s390)
+let s400 = v(xdut.s400)
+let ord = v(xdut.ord)
+let ckn = v(xdut.xpd.ckn)
+let cksb = v(xdut.cksb)
+let troa = v(xdut.troa)
+let trob = v(xdut.trob)
+let tror = v(xdut.tror)
+let prem = v(xdut.prem)
+let prer = v(xdut.prer)
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin
 + code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin vc_a vc_b vc_r
++ s390 s400 ord ckn cksb troa trob tror prem prer
 .endc
 .end

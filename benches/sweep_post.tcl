@@ -7,7 +7,10 @@ source [file join [file dirname [info script]] frames.tcl]
 set roles [frames::pin_roles 0]
 
 if {[catch {
-    set found [frames::analyse [frames::waveform $argv sweep.dat] $roles]
+    set data [frames::waveform $argv sweep.dat]
+    # no figure stands on a latch flip or a double trip
+    set flop_delay [frames::check_logic $data [frames::half_vdd $data vdd_pin] [lindex [wave::column $data time] 0]]
+    set found [frames::analyse $data $roles]
     set xs {}
     set ys {}
     set errors {}
@@ -54,3 +57,4 @@ if {[catch {
 puts [format "cko_error_worst_ns = %.4f" [expr {$worst * 1e9}]]
 puts [format "gain = %.5f" $gain]
 puts [format "offset_ns = %.4f" [expr {$offset * 1e9}]]
+puts [format "flop_delay_worst_ns = %.4f" [expr {$flop_delay * 1e9}]]

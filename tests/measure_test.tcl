@@ -88,6 +88,16 @@ proc flat_pins {data with_trim} {
     return $data
 }
 
+# flops and comparators of the whole-macro check held still, for the post scripts' other tests
+proc quiet_logic {data} {
+    foreach name {s390 s400 ord ckn cksb troa trob tror prem prer} {
+        if {![dict exists $data $name]} {
+            dict set data $name [lrepeat [llength [dict get $data time]] 0.0]
+        }
+    }
+    return $data
+}
+
 # a pulse of 50% width w starting at t0, 1 ns edges, on a 1.8 V level
 proc pulse {t0 w {high 1.8}} {
     return [list [expr {$t0 - 0.5e-9}] 0.0 [expr {$t0 + 0.5e-9}] $high \
@@ -286,7 +296,7 @@ proc ripple_frames {widths} {
         rst_n_pin {0.0 1.8} cka_pin $cka ckb_pin $ckb cko_pin $cko ripple $ripple \
         vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
     set data [flat_pins $data 0]
-    return $data
+    return [quiet_logic $data]
 }
 
 set scratch [file join $here .. build tests]
@@ -408,7 +418,7 @@ proc enable_run {widths {second_lock 1} {ramp 0}} {
         rst_n_pin {0.0 0.0 0.1995e-6 0.0 0.2005e-6 1.8} cka_pin $cka ckb_pin $ckb cko_pin $cko \
         vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
     set data [flat_pins $data 1]
-    return $data
+    return [quiet_logic $data]
 }
 set relocked [frames::relocks [enable_run {190e-9 190e-9 190e-9 190e-9 190e-9 190e-9}] en_pin lock_pin vdd_pin]
 check "relocks, one a rise of EN" {llength $relocked} 2
@@ -475,7 +485,7 @@ proc sweep_run {gain {offset 0.0}} {
     set data [sample [dict create vdd_pin {0.0 1.8 16e-6 1.8} arm_pin $arm lock_pin {0.0 0.0 1.0e-6 0.0 1.001e-6 1.8} \
         cka_pin $cka ckb_pin $ckb cko_pin $cko vc_a {0.0 1.8} vc_b {0.0 1.8} vc_r {0.0 1.8}]]
     set data [flat_pins $data 0]
-    return $data
+    return [quiet_logic $data]
 }
 set sweep_post [file join $here .. benches sweep_post.tcl]
 set scratch_s [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] kt_sweep_[pid]]
@@ -529,7 +539,7 @@ proc subtract_run {frames flag} {
         prem $prem prer $prem vts {0.0 0.9} vh_a {0.0 0.9} vh_b {0.0 0.9} vh_r {0.0 0.9} \
         idd {0.0 100e-6} sample_run [list 0.0 $flag]]]
     set data [flat_pins $data 1]
-    return $data
+    return [quiet_logic $data]
 }
 set subtract_post [file join $here .. benches subtract_post.tcl]
 set four {{240e-9 50e-9 191e-9} {110e-9 100e-9 9e-9} {300e-9 0.0 299e-9} {0.0 0.0 0.0}}
@@ -553,6 +563,79 @@ set nocolumn [subtract_run $four 0]
 dict unset nocolumn sample_run
 write_dat [file join $scratch subtract.dat] $nocolumn
 check "subtract fails without the sample_run column" {catch {exec tclsh $subtract_post [file join $scratch subtract.dat]}} 1
+
+# the flop and comparator check (design review N1, N4): clock-to-Q after the clock's rising edge
+# at most 3 ns, one comparator change at most between two edges of its reset
+source [file join $cases logic_check.tcl]
+proc logic_case {name} {
+    global logic_base logic_cases
+    return [sample [dict merge $logic_base [dict get $logic_cases $name]]]
+}
+proc logic_check {name} {
+    set data [logic_case $name]
+    return [frames::check_logic $data [frames::half_vdd $data vdd_pin] 0.0]
+}
+check "logic, good edges at 1.4 ns pass with their delay" {logic_check good_1p4} 1.4e-9 1e-12
+check "logic, longest delay on the later flop" {logic_check s400_later} 1.8e-9 1e-12
+check "logic, longest delay on the earlier flop" {logic_check s390_later} 1.8e-9 1e-12
+fails "logic, a late flop edge" {logic_check s390_late} "S390 changes at 17.400 ns, 7.40 ns after the rising edge of ckn*"
+fails "logic, a change after the falling edge is late for a rising-edge flop" {logic_check s390_after_falling_edge} "S390 changes at 21.400 ns, 11.40 ns after*"
+fails "logic, a change with no clock edge before it" {logic_check s390_before_any_edge} "S390 changes at 5.000 ns with no rising edge of ckn*"
+fails "logic, a late order flop" {logic_check ord_late} "ORD changes at 35.000 ns, 5.00 ns after the rising edge of troa*"
+fails "logic, a late fall counts as a change" {logic_check s400_late_falling} "S400 changes at 26.000 ns, 6.00 ns after*"
+fails "logic, a double trip" {logic_check trob_double} "TROB changes 3 times between 0.000 and 40.000 ns*"
+fails "logic, the most changes, later stretch" {logic_check tror_two_trips_then_three} "TROR changes 3 times between 25.000 and 60.000 ns*"
+fails "logic, the most changes, earlier stretch" {logic_check tror_three_trips_then_two} "TROR changes 3 times between 0.000 and 20.000 ns*"
+fails "logic, a trip during the reset" {logic_check trip_in_reset} "TROA changes 2 times between 40.000 and 45.000 ns*"
+check "logic, a late edge before the check starts is not judged" {
+    set data [logic_case s390_late]
+    frames::check_logic $data [frames::half_vdd $data vdd_pin] 18e-9
+} 1.4e-9 1e-12
+fails "logic, a missing column" {
+    set data [logic_case good_1p4]
+    dict unset data ord
+    frames::check_logic $data [frames::half_vdd $data vdd_pin] 0.0
+} "waveform has no column ord"
+fails "logic, a garbled column" {wave::read [file join $cases logic_garbled.dat]} "*'1.8x' is not a number"
+
+# every whole-macro post script fails on a late flop edge, and prints no figure
+# (the clock steps at the first time point after 0.3 us, S390 at the first one 10 ns after that:
+# at least 5 ns apart at half the supply, whatever the spacing of the points)
+proc late_flop {data} {
+    set t [dict get $data time]
+    set edge [lsearch -inline -real -bisect $t 0.3e-6]
+    set edge [lindex $t [expr {[lsearch -exact -real $t $edge] + 1}]]
+    set q ""
+    foreach x $t {
+        if {$x >= $edge + 10e-9} {
+            set q $x
+            break
+        }
+    }
+    dict set data ckn [lmap x $t {expr {$x >= $edge ? 1.8 : 0.0}}]
+    dict set data s390 [lmap x $t {expr {$x >= $q ? 1.8 : 0.0}}]
+    return $data
+}
+foreach {name post data} [list \
+    subtract $subtract_post [subtract_run $four 0] \
+    ripple $ripple_post [ripple_frames {190e-9 190.5e-9 189e-9 191e-9 192e-9}] \
+    sweep $sweep_post [sweep_run 1.0] \
+    enable $enable_post [enable_run {190e-9 190e-9 190e-9 190e-9 190e-9 190e-9}]] {
+    set path [file join $scratch $name.dat]
+    write_dat $path $data
+    check "$name post script passes with the flops still" {catch {exec tclsh $post $path}} 0
+    write_dat $path [late_flop $data]
+    check "$name post script fails on a late flop edge" {catch {exec tclsh $post $path} out} 1
+    check "$name post script names the late edge and prints no figure" {
+        catch {exec tclsh $post $path} out
+        expr {[string match "*S390 changes at*" $out] && ![regexp { = } $out]}
+    } 1
+}
+check "kept case post script fails on a late flop edge" {
+    set d [late_flop [subtract_run $four 0]]
+    write_dat [file join $scratch kept.dat] $d
+    catch {exec tclsh [file join $here .. benches kept_post.tcl] [file join $scratch kept.dat]}
+} 1
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
