@@ -2,11 +2,23 @@ RTL := rtl/kt_ctrl.sv rtl/kt_ctrl_cosim.sv
 COSIM := build/cosim
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
+# the enable wait in cycles of 500 ns, set in rtl/kt_ctrl.sv alone: the controller bench gets it
+# as a parameter and the whole-macro decks as wait_cycles in build/wait.spice
+WAIT_CYCLES := $(shell sed -n 's/^ *parameter int unsigned WAIT_CYCLES = \([0-9][0-9]*\)$$/\1/p' rtl/kt_ctrl.sv)
+ifeq ($(WAIT_CYCLES),)
+$(error rtl/kt_ctrl.sv sets no WAIT_CYCLES)
+endif
+
 .PHONY: all cosim clean demo test unit sim
 
 all: cosim
 
-cosim: $(COSIM)/kt_ctrl.so
+cosim: $(COSIM)/kt_ctrl.so build/wait.spice
+
+build/wait.spice: rtl/kt_ctrl.sv
+	mkdir -p build
+	printf '* written by make from rtl/kt_ctrl.sv: the enable wait in cycles of 500 ns\n.param wait_cycles=%s\n' \
+		$(WAIT_CYCLES) > $@
 
 # vlnggen names its output after a .v source and finds none among .sv files, so it writes .so
 # $(call vlnggen,library,top module,sources)
@@ -45,7 +57,7 @@ ctrl_tb: build/ctrl_tb/ctrl_tb.vvp
 
 build/ctrl_tb/ctrl_tb.vvp: benches/ctrl_tb.sv rtl/kt_ctrl.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ benches/ctrl_tb.sv rtl/kt_ctrl.sv
+	iverilog -g2012 -Pctrl_tb.WAIT_CYCLES=$(WAIT_CYCLES) -o $@ benches/ctrl_tb.sv rtl/kt_ctrl.sv
 
 # whole macro at tt: lock cycles and CKO widths
 demo: cosim layout
@@ -140,19 +152,25 @@ sweep: cosim layout
 	signoff sim benches/long.toml sweep --corner tt --out build/signoff/sweep > build/sweep.log 2>&1; \
 		cat build/sweep.log; grep -q '^sweep ' build/sweep.log
 
-# design review N1: the kept case (tests/cases/subtract_4635ff2.sp) at tt, as it stood and with
-# today's subtract deck's .options and .tran lines in place of its own. The first must fail the
-# flop check (a latch flip at 1 ns), the second pass it (doc/long-runs.md)
+# design review N1: the kept case at tt, in a copy of the project as it stood at commit 4635ff2 (its
+# controller, fixture and cells): tests/cases/subtract_4635ff2.sp as it stood (kept_old), and with
+# today's subtract deck's .options and .tran lines in place of its own (kept_new), both read by
+# today's check. The first must fail it (a latch flip at 1 ns), the second pass (doc/long-runs.md)
 KEPT := build/kept-case
 .PHONY: kept-case
-kept-case: cosim layout
-	rm -rf $(KEPT) && mkdir -p $(KEPT)
+kept-case:
+	rm -rf $(KEPT) && mkdir -p $(KEPT)/tree
+	git archive 4635ff2 | tar -x -C $(KEPT)/tree
+	$(MAKE) -C $(KEPT)/tree all layout > $(KEPT)/build.log 2>&1 || (tail -20 $(KEPT)/build.log; exit 1)
+	cp tests/cases/subtract_4635ff2.sp $(KEPT)/tree/benches/subtract.sp
 	grep -E '^\.(options|tran) ' benches/subtract.sp > $(KEPT)/settings
 	sed -e '/^\.options /d' -e '/^\.tran /{r $(KEPT)/settings' -e 'd' -e '}' \
-		tests/cases/subtract_4635ff2.sp > $(KEPT)/subtract_4635ff2_new.sp
-	signoff sim tests/cases/kept_case.toml kept_old kept_new --corner tt -j 2 \
-		--out $(KEPT)/signoff > $(KEPT)/run.log 2>&1; cat $(KEPT)/run.log
-	@grep -q 'latch changed state' $(KEPT)/signoff/spec/kept_old/tt/post.log \
+		tests/cases/subtract_4635ff2.sp > $(KEPT)/tree/benches/subtract_new.sp
+	cp benches/kept_post.tcl benches/frames.tcl benches/measure.tcl $(KEPT)/tree/benches/
+	cp tests/cases/kept_case.toml $(KEPT)/tree/
+	cd $(KEPT)/tree && signoff sim kept_case.toml kept_old kept_new --corner tt -j 2 \
+		--out build/signoff/kept > ../run.log 2>&1; cat $(KEPT)/run.log
+	@grep -q 'latch changed state' $(KEPT)/tree/build/signoff/kept/spec/kept_old/tt/post.log \
 		|| (echo "kept case: as it stood, no late flop edge was found"; exit 1)
-	@grep -q '^flop_delay_worst_ns = ' $(KEPT)/signoff/spec/kept_new/tt/post.log \
+	@grep -q '^flop_delay_worst_ns = ' $(KEPT)/tree/build/signoff/kept/spec/kept_new/tt/post.log \
 		|| (echo "kept case: with today's settings, the flop check fails"; exit 1)

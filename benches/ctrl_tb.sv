@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
+// WAIT_CYCLES comes from rtl/kt_ctrl.sv through make (iverilog -P); 0 stops the bench
 module ctrl_tb #(
-    parameter int WAIT_CYCLES = 5
+    parameter int WAIT_CYCLES = 0
 );
 
   localparam real PERIOD_NS = 20.0;
@@ -492,6 +493,7 @@ module ctrl_tb #(
   int trim_before;
 
   initial begin
+    if (WAIT_CYCLES == 0) $fatal(1, "WAIT_CYCLES not set: make ctrl_tb passes rtl/kt_ctrl.sv's value");
     clear_script();
     clear_masters();
     rst_n = 1'b0;

@@ -5,13 +5,15 @@ kawtimecal enable: VDD ramp, EN and RST_N together, lock; EN low for 1 us after 
 
 * timing
 * cks rises at tck0 + n 20 ns; VDD ramps over the first 1 us; EN and RST_N rise together at ten,
-* 10 ns after a cks edge; the controller wakes two edges later and waits five cycles, so its cycle 0
+* 10 ns after a cks edge; the controller wakes two edges later and waits wait_cycles cycles
+* (rtl/kt_ctrl.sv through make, build/wait.spice), so its cycle 0
 * begins at tf0 and frames at tf0 + n us; EN falls at toff and rises again at ton = ten + 15 us,
 * which keeps the second run's frames on the same 1 us grid
+.include build/wait.spice
 .param tck0=10n
 .param nen=49
 .param ten={tck0 + 10n + nen*20n}
-.param tf0={tck0 + (nen + 2)*20n + 2.5u}
+.param tf0={tck0 + (nen + 2)*20n + wait_cycles*500n}
 .param toff={ten + 14u}
 .param ton={ten + 15u}
 .param tin=100n

@@ -3,10 +3,12 @@
 * ckas and ckbs and the d_cosim model
 
 * timing
-* cks rises at tck0 + n 20 ns; the controller's enable wait ends before the reset release;
+* cks rises at tck0 + n 20 ns; the controller's enable wait (wait_cycles of 25 periods, from
+* rtl/kt_ctrl.sv through make) ends before the reset release, ten periods after it as at five cycles;
 * period 0 of cycle 0 starts at the second cks rising edge after rst_n rises, so frames start at tf0 + n us
+.include build/wait.spice
 .param tck0=10n
-.param nrel=135
+.param nrel={25*wait_cycles + 10}
 .param trel={tck0 + 10n + nrel*20n}
 .param tf0={tck0 + (nrel + 2)*20n}
 

@@ -1,5 +1,8 @@
+// WAIT_CYCLES: the enable wait in cycles of 500 ns, the one place it is set (make reads it for
+// the decks and the bench); 3.5 us is 1.5 times the bias start-up at its slowest crossing, sf at
+// 1.62 V (doc/crossings.md)
 module kt_ctrl #(
-    parameter int unsigned WAIT_CYCLES = 5
+    parameter int unsigned WAIT_CYCLES = 7
 ) (
     input  logic       cks,
     input  logic       rst_n,

@@ -2,9 +2,7 @@
 // is cks rst_n en s390 s400 ord troa trob (inputs[7] down to inputs[0]), the
 // output list code0..code6 trim0..trim5 pre arm read ckr cki hold ckoe lock
 // (outputs[20] down to outputs[0]).
-module kt_ctrl_cosim #(
-    parameter int unsigned WAIT_CYCLES = 5
-) (
+module kt_ctrl_cosim (
     input  logic [7:0]  inputs,
     output logic [20:0] outputs
 );
@@ -13,9 +11,7 @@ module kt_ctrl_cosim #(
   logic [5:0] trim;
   logic pre, arm, read, ckr, cki, hold, ckoe, lock;
 
-  kt_ctrl #(
-      .WAIT_CYCLES(WAIT_CYCLES)
-  ) ctrl (
+  kt_ctrl ctrl (
       .cks   (inputs[7]),
       .rst_n (inputs[6]),
       .en    (inputs[5]),

@@ -1,6 +1,6 @@
-# the kept case of design review N1: the subtract deck of commit 4635ff2 at tt, as it stood
-# (kept_old) and with the settings of today's subtract deck (kept_new, written by make kept-case
-# under build/kept-case); outside CI, recorded in doc/long-runs.md
+# the kept case of design review N1, used by make kept-case in a copy of the project at commit
+# 4635ff2 (build/kept-case/tree): the subtract deck as it stood (kept_old) and with the settings of
+# today's subtract deck (kept_new); outside CI, recorded in doc/long-runs.md
 
 kind = "models"
 kit = "sky130"
@@ -25,12 +25,12 @@ temp = 27
 
 [[bench]]
 name = "kept_old"
-deck = "tests/cases/subtract_4635ff2.sp"
+deck = "benches/subtract.sp"
 post = "tclsh benches/kept_post.tcl"
 minutes = 30
 
 [[bench]]
 name = "kept_new"
-deck = "build/kept-case/subtract_4635ff2_new.sp"
+deck = "benches/subtract_new.sp"
 post = "tclsh benches/kept_post.tcl"
 minutes = 30

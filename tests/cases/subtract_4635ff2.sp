@@ -1,8 +1,8 @@
 kawtimecal subtract: lock from reset release, then frames at 240/50, 110/100, 300/0 and 0/0 ns
 * the subtract deck of commit 4635ff2, kept as the case of a kit latch flip at tt (design review N1,
 * doc/failures.md, doc/long-runs.md); only the flop and comparator nodes that the benches' check
-* reads are added to .save and wrdata. make kept-case runs it as it stood and with the settings of
-* today's whole-macro decks
+* reads are added to .save and wrdata. make kept-case runs it in a copy of the project at 4635ff2,
+* as it stood and with the settings of today's whole-macro decks
 
 .include cells/kawtimecal.spice
 .model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=300p)
