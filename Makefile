@@ -174,3 +174,12 @@ kept-case:
 		|| (echo "kept case: as it stood, no late flop edge was found"; exit 1)
 	@grep -q '^flop_delay_worst_ns = ' $(KEPT)/tree/build/signoff/kept/spec/kept_new/tt/post.log \
 		|| (echo "kept case: with today's settings, the flop check fails"; exit 1)
+
+# design review N2: the bias start-up in 16 fixed-seed samples at its slowest crossing (sf, 1.62 V),
+# each held to the enable wait over 1.3 (benches/startup_samples.toml, doc/crossings.md)
+.PHONY: startup-samples
+startup-samples:
+	mkdir -p build
+	signoff sim benches/startup_samples.toml startup --corner sf_lv --samples 16 -j $(JOBS) \
+		--out build/signoff/startup-samples > build/startup-samples.log 2>&1; \
+		status=$$?; cat build/startup-samples.log; exit $$status

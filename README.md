@@ -53,14 +53,15 @@ translated), sections 1 and 2.
 | CODE[6:0] | out | the applied DAC code |
 | TRIM[5:0] | out | the applied offset trim of register B (32 is mid-scale) |
 
-After EN rises the controller waits 5 cycles of 500 ns (2.5 us, longer than the bias start-up of
-2.34 us at the worst crossing, sf_lv); the precharge and threshold sample phases run through the wait.
+After EN rises the controller waits 7 cycles of 500 ns (3.5 us, WAIT_CYCLES in rtl/kt_ctrl.sv), 1.44
+times the slowest bias start-up met, 2.44 us in 16 mismatch samples at the slowest crossing, sf_lv
+(2.34 us nominal; doc/crossings.md); the precharge and threshold sample phases run through the wait.
 RST_N is synchronised by two flip-flops, and period 0 of cycle 0 begins at the second CKS rising edge
 after its release, once the wait is over. A calibration cycle is 25 CKS periods. From the release
 the masters make one comparison a cycle with no input (READ from period 4 to 24) while the replica's
 code is searched; conversion frames of two cycles (1 us) begin at the first even cycle after both
 searches have ended and the trim has been still for a whole cycle. LOCK comes with the code search
-alone. Release RST_N no sooner than 2.5 us after VDD and EN are up.
+alone. Release RST_N no sooner than 3.5 us after VDD and EN are up.
 
 ## Results
 
@@ -85,7 +86,7 @@ The whole-macro benches step at most 1 ns (doc/failures.md).
 | transistor supply current | 125.7 uA | 110.2 uA | 151.2 uA | | 250 uA with the controller, whose share is not known yet |
 | DAC DNL | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB worst of 30 | 0.5 LSB |
 | bias loop phase margin (worst loop) | 81.9 deg | 80.7 deg | 83.3 deg | | 55 deg |
-| bias start-up | 1.80 us | 2.18 us | 1.67 us | | 20 us (and under the 2.5 us enable wait) |
+| bias start-up | 1.80 us | 2.18 us | 1.67 us | | 20 us (and 3.5 us / 1.3 at every crossing: doc/crossings.md) |
 | replica settling after a 64-LSB step | 52.6 ns | 46.7 ns | 56.3 ns | | 80 ns (design review R1) |
 | offset trim code after start-up | 32 | 32 | 32 | 24 to 42 | 0 to 63 |
 | hold error 2 ns before a sample's end | 0.035 mV | 0.052 mV | 0.217 mV | | 0.5 mV (design review L1) |

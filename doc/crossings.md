@@ -22,13 +22,41 @@ and capacitors high, ss with them low, 1.8 V, 27 C).
 
 Every block works at every crossing: the DAC is monotonic with DNL under 0.15 LSB and the replica
 settles within the 80 ns of finding R1 (41.5 to 67.9 ns), both feedback loops keep more than 78
-degrees of phase margin, the bias starts within 2.34 us (sf_lv; inside the 2.5 us enable wait by
-0.16 us), and the drawn core's comparators trip within 24 ns with the trim stepping by 0.056 to
-0.062% of T_FS (at most 0.0625%). The core bench's swing at sf_lv and fs_lv (0.881 and 0.902 V) is
+degrees of phase margin, the bias starts within 2.34 us (sf_lv), and the drawn core's comparators
+trip within 24 ns with the trim stepping by 0.056 to 0.062% of T_FS (at most 0.0625%). The enable
+wait was then 2.5 us, 1.07 times that start-up; it is now 3.5 us (below). The core bench's swing at sf_lv and fs_lv (0.881 and 0.902 V) is
 a register discharged from VDD with no input, which is not the swing row (that row is set at slow
 and cold, 1.62 V); it is recorded here. The core bench's A/B skew is 0.001 to 0.007 ns.
 
 Not run at the crossings: the whole macro (subtract and ripple), mismatch.
+
+## Start-up against the enable wait (design review N2)
+
+The controller waits WAIT_CYCLES = 7 cycles of 500 ns (3.5 us, rtl/kt_ctrl.sv) after EN before its
+first trial; the wait must be at least 1.3 times the slowest bias start-up. The start-up bench alone
+was run again at the crossings, `signoff sim benches/crossings.toml startup --corner
+ss_cold_hv,ff_hot_lv,sf_lv,sf_hv,fs_lv,fs_hv,ff_rc_high,ss_rc_low -j 1` (2026-12-23, 7.1 minutes on
+one core, cells as at commit 4635ff2), and then in 16 fixed-seed mismatch samples at the slowest,
+sf_lv, with `make startup-samples JOBS=1` (benches/startup_samples.toml, whose row holds every sample
+to 3.5 us / 1.3 = 2.69 us; 2026-12-23, 13.9 minutes on one core). Each figure is the slowest of the
+bench's three cases; EN rising with the supply up is the slowest case everywhere.
+
+| crossing | ramp 1 us, us | enable, us | settle_us | wait over settle_us |
+|---|---|---|---|---|
+| ss_cold_hv | 1.34 | 1.45 | 1.45 | 2.41 |
+| ff_hot_lv | 2.15 | 2.17 | 2.17 | 1.61 |
+| sf_lv | 2.27 | 2.34 | 2.34 | 1.49 |
+| sf_hv | 1.43 | 1.58 | 1.58 | 2.21 |
+| fs_lv | 2.19 | 2.23 | 2.23 | 1.57 |
+| fs_hv | 1.47 | 1.57 | 1.57 | 2.23 |
+| ff_rc_high | 1.73 | 1.83 | 1.83 | 1.92 |
+| ss_rc_low | 1.75 | 1.84 | 1.84 | 1.90 |
+| sf_lv, 16 samples | 2.22 to 2.37 | 2.30 to 2.44 | 2.30 to 2.44 (sigma 0.036) | 1.44 at the slowest |
+
+Met: the slowest start-up, 2.44 us (sf_lv, sample 1), leaves the 3.5 us wait 1.44 times it, and the
+row startup_enable_margin passes in all 16 samples. The 100 us ramp settles before the ramp ends at
+every crossing. At the former 2.5 us wait the margin was 1.03 in sample 1. A faster start-up was
+tried first by hand and not taken (doc/failures.md, Enable wait with 6% margin).
 
 ## Earlier runs
 

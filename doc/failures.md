@@ -261,12 +261,30 @@ showed them.
   VDD there) changed nothing (7.51 ns), so that device is not the cause. Fix: the subtract,
   ripple, enable and sweep benches step at most 1 ns (8% more time points in that sample).
 - **LOCK after 8.10 cycles at tt, over the lock row's 8** (nominal tt run of `make mismatch-64`,
-  commit 4635ff2, 2026-12-23). The search went 64, 96, 80, 72, 68, 70, 71; the seventh trial, at
-  71, read late while 72 had read early, so the search ended on 71 with no code seen in the window,
-  and LOCK came from the next trial at 71, which read in the window: 71 sits at the window's edge,
-  so two trials at the same code read differently. The search ends on a tested 10 only
-  when one of its seven trials lands in the window; that is certain only if the window holds two
-  codes, and at tt one LSB moves T_FS by about 5.6 ns against the window's 10 ns. Other runs of the
-  same design lock in 2.1 to 5.1 cycles. Not fixed in this round: listed in signoff/pending as
-  lock_search_worst. Ways out, none tried yet: a window that holds at least two codes at
-  every corner (a finer DAC step or a wider search window).
+  commit 4635ff2, 2026-12-23). The search went 64, 96, 80, 72, 68, 70, 71, and LOCK came from an
+  eighth trial at 71. Cause: a kit latch that changed state in one time step, not the circuit
+  (design review N1). In cycle 3, at code 72, TROR rose 498.2 ns into the cycle, between the 390 ns
+  and 400 ns edges, so the phase code had to read in the window; S390 nevertheless rose 7.3 ns after
+  its clock's rising edge, with that clock still high: inside the falling-edge flop the master node
+  fell from 1.80 to 0.21 V in one 0.81 ns step (maximum step 1 ns) while its input inverter and both
+  transmission gates were unchanged. The search read 72 as early and went on to 68, 70 and 71, all
+  late. The cause first written here (one LSB of 5.6 ns, a window holding fewer than two codes) was
+  wrong: the tt waveform gives 396.0, 377.9, 361.2 and 333.0 ns of replica discharge at codes 64,
+  72, 80 and 96, about 2.2 ns of T_FS an LSB, four codes in the 10 ns window. Fix: the whole-macro
+  decks step at most 0.7 ns, and every whole-macro post script fails when S390, S400 or ORD changes
+  more than 3 ns after its clock's rising edge, or a comparator output changes more than once
+  between two edges of its reset (frames::check_logic, with tests). The deck is kept as
+  tests/cases/subtract_4635ff2.sp: as it stood it fails the check (S390 7.33 ns after its edge) and
+  locks in 8.10 cycles; with the 0.7 ns step it reads 72 in the window and locks in 4.10 cycles
+  (`make kept-case`, doc/long-runs.md).
+- **Enable wait with 6% margin over the bias start-up** (design review N2). The controller waited 5
+  cycles (2.5 us) after EN against a start-up of 2.34 us at sf and 1.62 V, and up to 2.44 us in
+  fixed-seed samples there; a trial read while the current still moves can cost the lock row. In the
+  start-up bench at sf_lv the kick pulls VBP 30 mV past its final value, the current overshoots to
+  twice its final value 1.25 us after EN, and the last 2% takes another 1.1 us through the bias loop
+  and the mirror's Rf-Cf. A faster bias loop was tried by hand on that bench (the OTA tail doubled:
+  2.28 us; the pair at W/L 2/4: 2.00 us, at 4/2: 2.10 us, at 8/1: 3.16 us; the tail at 4 uA with the
+  pair at 4/2 settled at a wrong operating point) and not taken: the loop was slowed to L = 8 on
+  purpose (Start-up of 2.5 us, above), and none reached the 1.92 us that 2.5 us over 1.3 allows.
+  Fix: a wait of 7 cycles (3.5 us), set once in rtl/kt_ctrl.sv; the controller bench and the decks
+  take it from there through make, and the fixture's reset release follows it.
