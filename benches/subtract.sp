@@ -46,12 +46,16 @@ rsup vsup vdd 2
 + v(xdut.s390) v(xdut.s400) v(xdut.ord) v(xdut.xpd.ckn) v(xdut.cksb) v(xdut.troa) v(xdut.trob) v(xdut.tror)
 * klu: 12% faster here, CKO within 0.04 ns of the default solver
 .options klu
-* step at most 0.7 ns: a comparator's regeneration takes 1 to 2 ns, and a 2 ns step let it land a
+* step at most 1 ns: a comparator's regeneration takes 1 to 2 ns, and a 2 ns step let it land a
 * step early or late (ff_hot sample 4: CKO at 110/100 ns 7.63 ns at 2 ns against 10.34 ns at 1 ns,
-* 10.38 at 0.5 ns and 10.34 with reltol 1e-4); at 1 ns a kit latch flipped in one 0.81 ns step with
-* its clock high (4635ff2 at tt, make kept-case), which 0.7 ns reads right for 5% more time, 0.5 ns
-* and gear for 20% (doc/failures.md, doc/long-runs.md). the post script checks every flop edge
-.tran 0.1n {tstop} 0 0.7n
+* 10.38 at 0.5 ns and 10.34 with reltol 1e-4; doc/failures.md)
+* xmu 0.4: damped trapezoidal steps. with the plain rule (0.5) a kit latch flipped in one 0.81 ns
+* step with its clock high (4635ff2 at tt, make kept-case), and the order flop fell with TROA at
+* 0.3 V, ringing after it (ff_hot, 1 ns and 0.7 ns steps); xmu 0.4 reads both right for about 5%
+* more time, a 0.5 ns step or gear for about 20% (doc/long-runs.md). the post script checks every
+* flop and comparator edge
+.options xmu=0.4
+.tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1

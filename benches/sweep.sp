@@ -50,8 +50,9 @@ rsup vsup vdd 2
 + v(xdut.s390) v(xdut.s400) v(xdut.ord) v(xdut.xpd.ckn) v(xdut.cksb) v(xdut.troa) v(xdut.trob) v(xdut.tror) v(xdut.prem) v(xdut.prer)
 * klu: as in the subtract deck
 .options klu
-* step at most 0.7 ns, against latch flips: as in the subtract deck
-.tran 0.1n {tstop} 0 0.7n
+* step at most 1 ns, damped trapezoidal steps against latch flips: as in the subtract deck
+.options xmu=0.4
+.tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1
