@@ -72,7 +72,10 @@ startup) do not contain kt_core; the core bench does (extracted). The figures co
 run` as `.ci/run` calls it, on a clean clone of commit a125142 with ../shared beside it, on
 2026-12-23; the mismatch column is 16 fixed-seed samples at tt for subtract and 30 for dac. Hold
 error, trim code, settling and CKO at 0/0 ns are the benches' unjudged figures from the same run.
-The whole-macro benches step at most 1 ns (doc/failures.md).
+The table's figures predate the 7-cycle enable wait and the checked run settings below. The
+whole-macro benches now step at most 1 ns with damped trapezoidal steps (xmu 0.4), and each fails
+when S390, S400 or ORD changes more than 3 ns after its clock's edge or a comparator output changes
+more than once between two edges of its reset (design review N1 and N4; doc/long-runs.md).
 
 | figure | tt | ss_cold | ff_hot | mismatch, tt | limit |
 |---|---|---|---|---|---|
@@ -80,7 +83,7 @@ The whole-macro benches step at most 1 ns (doc/failures.md).
 | CKO at 110/100 ns | 10.01 ns | 9.90 ns | 9.99 ns | 9.75 to 10.46 ns | 8 to 12 ns |
 | CKO at 300/0 ns | 300.25 ns | 300.77 ns | 300.00 ns | | 288 to 312 ns |
 | CKO at 0/0 ns | 0 ns | 0 ns | 0 ns | | not judged |
-| lock from reset release | 4.10 cycles | 2.10 cycles | 4.10 cycles | 3.10 to 6.10 cycles | 8 cycles (8.10 seen once at tt: signoff/pending, lock_search_worst) |
+| lock from reset release | 4.10 cycles | 2.10 cycles | 4.10 cycles | 3.10 to 6.10 cycles | 8 cycles (8.10 once at tt at 4635ff2: a latch flip, doc/failures.md) |
 | capacitor swing | | 0.886 V | | | 0.9 V at ss_cold |
 | CKO shift under ripple | 0.13 ns | 1.37 ns | 0.72 ns | | 2 ns |
 | transistor supply current | 125.7 uA | 110.2 uA | 151.2 uA | | 250 uA with the controller, whose share is not known yet |
@@ -103,7 +106,8 @@ Long runs outside CI are recorded in doc/long-runs.md with their commits. On the
 with the benches' 1 ns step (commit 4635ff2, 2026-12-23): `make mismatch-corners` (16 samples at
 ss_cold and 16 at ff_hot, all within both mismatch rows: 189.52 to 190.52 ns and 9.36 to 10.61 ns),
 `make mismatch-64` (64 samples at tt, all within both rows: 189.73 to 190.42 ns and 9.73 to
-10.50 ns; its nominal run locked at 8.10 cycles, listed in signoff/pending as lock_search_worst),
+10.50 ns; its nominal run locked at 8.10 cycles through a kit latch's flip, which the benches'
+check now catches and the damped steps read right: `make kept-case`),
 `make enable` (lock 7.1 cycles after each enable at ss_cold against 13) and `make sweep` (CKO
 error within 0.25 ns from 0 to 300 ns at tt). The trim range is 5.5 sigma of the trim-code spread
 at tt over 64 samples, 5.0 at ss_cold over 16 (listed, trim_range; doc/attempts/trim_range.md). Earlier, on the schematic core at the former 2 ns

@@ -5,7 +5,56 @@ failures too. Each names its command, corner, date and commit; "schematic" means
 simulated from cells/kt_core.spice, "extracted" from its drawn layout. Runs made before commit
 4635ff2 stepped at most 2 ns, at which a comparator's last regeneration could land a step early or
 late (doc/failures.md); their CKO figures can be off by up to about 2 ns in a few runs, and were
-not all run again.
+not all run again. Runs made before the benches checked their flops and comparators (commit 6933441
+on) used the plain trapezoidal rule at a 1 ns step, under which a kit latch could change state away
+from its clock edge unnoticed (design review N1); none of their figures was read by that check.
+
+## make kept-case and the run settings (design review N1)
+
+The case: the nominal tt subtract run of commit 4635ff2, which locked in 8.10 cycles.
+tests/cases/subtract_4635ff2.sp is that deck with the check's nodes added to .save and wrdata;
+`make kept-case` runs it at tt in a copy of the project at 4635ff2 (its controller with the 5-cycle
+wait, its fixture and cells), as it stood (kept_old) and with today's subtract deck's .options and
+.tran lines (kept_new), and reads both with today's benches/kept_post.tcl, which prints lock_cycles
+and runs frames::check_logic. The settings were chosen on this case and then on today's subtract
+deck at ff_hot, where the order flop fell away from its edge; each row is one `signoff sim` run.
+
+The kept case at tt, four runs side by side on 2026-12-23 from 11:54 UTC (commit 6ddbfc2 with the
+check added, the deck and fixture as at 4635ff2), and the damped rule in a second batch (12:34, in a
+copy of the project at 4635ff2, three other runs beside it):
+
+| setting | wall time | against 1 ns | lock_cycles | code a cycle from the release | check |
+|---|---|---|---|---|---|
+| 1 ns, plain trapezoidal (as it stood) | 323 s | 1.00 | 8.10 | 64 96 80 72 68 70 71 71 | fails: S390 changes at 4747.526 ns, 7.33 ns after the rising edge of ckn |
+| 0.7 ns | 338 s | 1.05 | 4.10 | 64 96 80 72 72 | passes, longest clock-to-Q 0.30 ns |
+| 0.5 ns | 388 s | 1.20 | 4.10 | 64 96 80 72 72 | passes, 0.30 ns |
+| gear, 1 ns | 395 s | 1.22 | 4.10 | 64 96 80 72 72 | passes, 0.30 ns |
+| xmu 0.4, 1 ns | 341 s (other batch) | about 1.06 | 4.10 | 64 96 80 72 72 | passes, 0.29 ns |
+
+Today's subtract deck at ff_hot with the 7-cycle enable wait (the deck of commit 0e0f0a1 with its
+settings varied in copies under build/, 2026-12-23 between 12:11 and 12:42 UTC, two to four runs at
+once, so times compare only roughly):
+
+| setting | wall time | CKO 240/50, 110/100, 300/0 | check |
+|---|---|---|---|
+| 1 ns, plain | 357 s | | fails: ORD changes at 4193.042 ns with no rising edge of TROA before it |
+| 0.7 ns, plain | 321 s | | fails: ORD changes at 6716.862 ns, 495.71 ns after the rising edge of TROA |
+| 0.5 ns, plain | 394 s | 190.03, 9.984, 300.06 ns | passes |
+| gear, 1 ns | 440 s | 190.02, 10.000, 300.03 ns | passes |
+| gear, 0.7 ns | 483 s | 190.02, 9.990, 300.04 ns | passes |
+| reltol 1e-4, 0.7 ns | 627 s | 190.04, 10.001, 300.04 ns | passes |
+| xmu 0.4, 1 ns | 396 s | 190.02, 10.006, 300.03 ns | passes |
+
+In both failing ff_hot runs TROA and TROB rise together over about 7 ns (a comparison with the
+registers equal), and ORD fell from 1.98 V to 0.33 V in one step while TROA was at 0.30 V, then rang
+about zero (0.33, -0.07, 0.045, -0.016 V on successive points), and rose again 0.16 ns after TROA
+crossed half the supply; with a tighter tolerance, gear or a 0.5 ns step ORD holds. With the 5-cycle
+wait, the same deck at 0.7 ns had passed the check at tt, ss_cold and ff_hot (lock 4.10, 2.10 and
+4.10 cycles), so that the 0.7 ns step, cheapest on the kept case, was dropped only on this run.
+
+The setting taken: the plain 1 ns step with damped trapezoidal steps, `.options xmu=0.4`, in the
+subtract, ripple, enable and sweep decks (commit fb4c3e4). It reads the kept case and the
+ff_hot case right, and its CKO figures at ff_hot are within 0.02 ns of the reltol 1e-4 run.
 
 ## make bridge-delay (design-review R7)
 
