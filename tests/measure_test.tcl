@@ -631,6 +631,11 @@ foreach {name post data} [list \
         expr {[string match "*S390 changes at*" $out] && ![regexp { = } $out]}
     } 1
 }
+check "kept case post script prints lock cycles when the flops are still" {
+    write_dat [file join $scratch kept.dat] [subtract_run $four 0]
+    regexp {lock_cycles = ([0-9.]+)} [exec tclsh [file join $here .. benches kept_post.tcl] [file join $scratch kept.dat]] -> c
+    set c
+} 0.8 1e-3
 check "kept case post script fails on a late flop edge" {
     set d [late_flop [subtract_run $four 0]]
     write_dat [file join $scratch kept.dat] $d
