@@ -48,8 +48,8 @@ rckb ckbs ckb 1k
 + v(xdut.s390) v(xdut.s400) v(xdut.ord) v(xdut.xpd.ckn) v(xdut.cksb) v(xdut.troa) v(xdut.trob) v(xdut.tror) v(xdut.prem) v(xdut.prer)
 * klu: as in the subtract deck
 .options klu
-* step at most 1 ns, damped trapezoidal steps against latch flips: as in the subtract deck
-.options xmu=0.4
+* step at most 1 ns, gear against latch flips: as in the subtract deck
+.options method=gear
 .tran 0.1n {tstop} 0 1n
 
 .control

@@ -35,8 +35,8 @@ rsup vrip vdd 2
 + v(xdut.s390) v(xdut.s400) v(xdut.ord) v(xdut.xpd.ckn) v(xdut.cksb) v(xdut.troa) v(xdut.trob) v(xdut.tror) v(xdut.prem) v(xdut.prer)
 * klu: 12% faster here, CKO within 0.04 ns of the default solver
 .options klu
-* step at most 1 ns, damped trapezoidal steps against latch flips: as in the subtract deck
-.options xmu=0.4
+* step at most 1 ns, gear against latch flips: as in the subtract deck
+.options method=gear
 .tran 0.1n {tstop} 0 1n
 
 .control

@@ -49,12 +49,12 @@ rsup vsup vdd 2
 * step at most 1 ns: a comparator's regeneration takes 1 to 2 ns, and a 2 ns step let it land a
 * step early or late (ff_hot sample 4: CKO at 110/100 ns 7.63 ns at 2 ns against 10.34 ns at 1 ns,
 * 10.38 at 0.5 ns and 10.34 with reltol 1e-4; doc/failures.md)
-* xmu 0.4: damped trapezoidal steps. with the plain rule (0.5) a kit latch flipped in one 0.81 ns
-* step with its clock high (4635ff2 at tt, make kept-case), and the order flop fell with TROA at
-* 0.3 V, ringing after it (ff_hot, 1 ns and 0.7 ns steps); xmu 0.4 reads both right for about 5%
-* more time, a 0.5 ns step or gear for about 20% (doc/long-runs.md). the post script checks every
-* flop and comparator edge
-.options xmu=0.4
+* gear: with the trapezoidal rule a kit latch changed state away from its clock edge while a slow
+* comparator output crossed about 0.3 V, in one step, and its output rang after it (4635ff2 at tt:
+* make kept-case; ff_hot at 1 and 0.7 ns; the sweep at tt with xmu 0.4). gear damps those stiff
+* latch nodes, for about 22% more time than the plain rule (doc/long-runs.md); the post script
+* checks every flop and comparator edge
+.options method=gear
 .tran 0.1n {tstop} 0 1n
 
 .control
