@@ -73,7 +73,7 @@ run` as `.ci/run` calls it, on a clean clone of commit a125142 with ../shared be
 2026-12-23; the mismatch column is 16 fixed-seed samples at tt for subtract and 30 for dac. Hold
 error, trim code, settling and CKO at 0/0 ns are the benches' unjudged figures from the same run.
 The table's figures predate the 7-cycle enable wait and the checked run settings below. The
-whole-macro benches now step at most 1 ns with damped trapezoidal steps (xmu 0.4), and each fails
+whole-macro benches now integrate with gear at a 1 ns step at most, and each fails
 when S390, S400 or ORD changes more than 3 ns after its clock's edge or a comparator output changes
 more than once between two edges of its reset (design review N1 and N4; doc/long-runs.md).
 
@@ -107,7 +107,7 @@ with the benches' 1 ns step (commit 4635ff2, 2026-12-23): `make mismatch-corners
 ss_cold and 16 at ff_hot, all within both mismatch rows: 189.52 to 190.52 ns and 9.36 to 10.61 ns),
 `make mismatch-64` (64 samples at tt, all within both rows: 189.73 to 190.42 ns and 9.73 to
 10.50 ns; its nominal run locked at 8.10 cycles through a kit latch's flip, which the benches'
-check now catches and the damped steps read right: `make kept-case`),
+check now catches and gear reads right: `make kept-case`),
 `make enable` (lock 7.1 cycles after each enable at ss_cold against 13) and `make sweep` (CKO
 error within 0.25 ns from 0 to 300 ns at tt). The trim range is 5.5 sigma of the trim-code spread
 at tt over 64 samples, 5.0 at ss_cold over 16 (listed, trim_range; doc/attempts/trim_range.md). Earlier, on the schematic core at the former 2 ns
@@ -153,6 +153,14 @@ of the complete circuit with the extracted core and the controller in d_cosim:
 | kawtimecal: startup and ota_loop | 6 | 3.1 |
 | kt_core: core bench at three corners | 3 | 0.9 |
 | DRC, LVS, extraction, the two faults, the layout, the controller bench, the measurement tests, builds | | the rest, about 3 |
+
+Two changes since that run add time, measured on single runs but not yet in a CI run: gear at
+the 1 ns step takes 22 to 23% more wall time than the trapezoidal rule (the kept case at tt, four
+runs side by side: 395 against 323 s; subtract at ff_hot: 440 against 357 s; doc/long-runs.md), and
+the 7-cycle enable wait adds 1 us of simulated time to every whole-macro run, about 0.5
+core-minute each. On the a125142 run's 125 core-minutes of subtract and ripple runs that is about
+28 and 13 more, some 185 core-minutes for the whole CI before the model, flow and logic add their
+25 or so: over the 180 budget, with no remedy chosen yet.
 
 The 1 ns step takes more time points than the former 2 ns (8% more in one ff_hot run that was
 counted). A mismatch sample ends once it has its 240/50 and 110/100 frames, which

@@ -270,12 +270,15 @@ showed them.
   transmission gates were unchanged. The search read 72 as early and went on to 68, 70 and 71, all
   late. The cause first written here (one LSB of 5.6 ns, a window holding fewer than two codes) was
   wrong: the tt waveform gives 396.0, 377.9, 361.2 and 333.0 ns of replica discharge at codes 64,
-  72, 80 and 96, about 2.2 ns of T_FS an LSB, four codes in the 10 ns window. Fix: the whole-macro
-  decks step at most 0.7 ns, and every whole-macro post script fails when S390, S400 or ORD changes
+  72, 80 and 96, about 2.2 ns of T_FS an LSB, four codes in the 10 ns window. The same jump met
+  again with the benches' check in place: the order flop at ff_hot at 1 ns and at 0.7 ns, and S390
+  in the sweep at tt under the damped trapezoidal rule (xmu 0.4), each while a slow comparator
+  output crossed about 0.3 V at the flop (doc/long-runs.md). Fix: the whole-macro decks integrate
+  with gear at the 1 ns step, and every whole-macro post script fails when S390, S400 or ORD changes
   more than 3 ns after its clock's rising edge, or a comparator output changes more than once
   between two edges of its reset (frames::check_logic, with tests). The deck is kept as
   tests/cases/subtract_4635ff2.sp: as it stood it fails the check (S390 7.33 ns after its edge) and
-  locks in 8.10 cycles; with the 0.7 ns step it reads 72 in the window and locks in 4.10 cycles
+  locks in 8.10 cycles; with gear it reads 72 in the window and locks in 4.10 cycles
   (`make kept-case`, doc/long-runs.md).
 - **Enable wait with 6% margin over the bias start-up** (design review N2). The controller waited 5
   cycles (2.5 us) after EN against a start-up of 2.34 us at sf and 1.62 V, and up to 2.44 us in

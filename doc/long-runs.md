@@ -52,9 +52,16 @@ crossed half the supply; with a tighter tolerance, gear or a 0.5 ns step ORD hol
 wait, the same deck at 0.7 ns had passed the check at tt, ss_cold and ff_hot (lock 4.10, 2.10 and
 4.10 cycles), so that the 0.7 ns step, cheapest on the kept case, was dropped only on this run.
 
-The setting taken: the plain 1 ns step with damped trapezoidal steps, `.options xmu=0.4`, in the
-subtract, ripple, enable and sweep decks (commit fb4c3e4). It reads the kept case and the
-ff_hot case right, and its CKO figures at ff_hot are within 0.02 ns of the reltol 1e-4 run.
+The damped trapezoidal rule (xmu 0.4 at 1 ns, commit fb4c3e4) was taken first, as the cheapest
+that read both cases right, and failed on the next deck: `make sweep` at tt (2026-12-23, 901 s)
+stopped on "S390 changes at 10746.851 ns, 6.64 ns after the rising edge of ckn", S390 rising in
+0.1 ns while its clock was high and TROR, its input, had only reached 0.28 V on its slow rise, the
+same pattern as the kept case and the ff_hot order flop: the flop's output jumps while a slow
+comparator output crosses about 0.3 V at its input or clock. The trapezoidal rule, damped or not,
+leaves the latches' stiff internal nodes undamped from step to step, and gear damps them; a
+smaller step only makes the jump less likely. The setting taken: gear at the 1 ns step,
+`.options method=gear`, in the subtract, ripple, enable and sweep decks (commit 26ed12b), with every
+run's figures standing only when its post script's check passes.
 
 ## make bridge-delay (design-review R7)
 
