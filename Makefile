@@ -168,7 +168,7 @@ kept-case:
 		tests/cases/subtract_4635ff2.sp > $(KEPT)/tree/benches/subtract_new.sp
 	cp benches/kept_post.tcl benches/frames.tcl benches/measure.tcl $(KEPT)/tree/benches/
 	cp tests/cases/kept_case.toml $(KEPT)/tree/
-	cd $(KEPT)/tree && signoff sim kept_case.toml kept_old kept_new --corner tt -j 2 \
+	cd $(KEPT)/tree && signoff sim kept_case.toml kept_old kept_new --corner tt -j $(JOBS) \
 		--out build/signoff/kept > ../run.log 2>&1; cat $(KEPT)/run.log
 	@grep -q 'latch changed state' $(KEPT)/tree/build/signoff/kept/spec/kept_old/tt/post.log \
 		|| (echo "kept case: as it stood, no late flop edge was found"; exit 1)
