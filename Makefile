@@ -169,7 +169,7 @@ kept-case:
 	cp benches/kept_post.tcl benches/frames.tcl benches/measure.tcl $(KEPT)/tree/benches/
 	cp tests/cases/kept_case.toml $(KEPT)/tree/
 	cd $(KEPT)/tree && signoff sim kept_case.toml kept_old kept_new --corner tt -j $(JOBS) \
-		--out build/signoff/kept > ../run.log 2>&1; cat $(KEPT)/run.log
+		--out build/signoff/kept > ../run.log 2>&1; cat ../run.log
 	@grep -q 'latch changed state' $(KEPT)/tree/build/signoff/kept/spec/kept_old/tt/post.log \
 		|| (echo "kept case: as it stood, no late flop edge was found"; exit 1)
 	@grep -q '^flop_delay_worst_ns = ' $(KEPT)/tree/build/signoff/kept/spec/kept_new/tt/post.log \
