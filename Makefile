@@ -2,11 +2,23 @@ RTL := rtl/kt_ctrl.sv rtl/kt_ctrl_cosim.sv
 COSIM := build/cosim
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
+# the enable wait in cycles of 500 ns, set in rtl/kt_ctrl.sv alone: the controller bench gets it
+# as a parameter and the whole-macro decks as wait_cycles in build/wait.spice
+WAIT_CYCLES := $(shell sed -n 's/^ *parameter int unsigned WAIT_CYCLES = \([0-9][0-9]*\)$$/\1/p' rtl/kt_ctrl.sv)
+ifeq ($(WAIT_CYCLES),)
+$(error rtl/kt_ctrl.sv sets no WAIT_CYCLES)
+endif
+
 .PHONY: all cosim clean demo test unit sim flow
 
 all: cosim flow
 
-cosim: $(COSIM)/kt_ctrl.so
+cosim: $(COSIM)/kt_ctrl.so build/wait.spice
+
+build/wait.spice: rtl/kt_ctrl.sv
+	mkdir -p build
+	printf '* written by make from rtl/kt_ctrl.sv: the enable wait in cycles of 500 ns\n.param wait_cycles=%s\n' \
+		$(WAIT_CYCLES) > $@
 
 # vlnggen names its output after a .v source and finds none among .sv files, so it writes .so
 # $(call vlnggen,library,top module,sources)
@@ -215,3 +227,35 @@ model-ramps: layout
 	gnuplot -e "supply='$(RAMPS)/ramp_supply.txt'; temperature='$(RAMPS)/ramp_temperature.txt'; \
 		run='make model-ramps, commit $(shell git rev-parse --short HEAD), $(shell date -u +%Y-%m-%d)'" \
 		benches/model_ramps.gp
+
+# design review N1: the kept case at tt, in a copy of the project as it stood at commit 4635ff2 (its
+# controller, fixture and cells): tests/cases/subtract_4635ff2.sp as it stood (kept_old), and with
+# today's subtract deck's .options and .tran lines in place of its own (kept_new), both read by
+# today's check. The first must fail it (a latch flip at 1 ns), the second pass (doc/long-runs.md)
+KEPT := build/kept-case
+.PHONY: kept-case
+kept-case:
+	rm -rf $(KEPT) && mkdir -p $(KEPT)/tree
+	git archive 4635ff2 | tar -x -C $(KEPT)/tree
+	$(MAKE) -C $(KEPT)/tree all layout > $(KEPT)/build.log 2>&1 || (tail -20 $(KEPT)/build.log; exit 1)
+	cp tests/cases/subtract_4635ff2.sp $(KEPT)/tree/benches/subtract.sp
+	grep -E '^\.(options|tran) ' benches/subtract.sp > $(KEPT)/settings
+	sed -e '/^\.options /d' -e '/^\.tran /{r $(KEPT)/settings' -e 'd' -e '}' \
+		tests/cases/subtract_4635ff2.sp > $(KEPT)/tree/benches/subtract_new.sp
+	cp benches/kept_post.tcl benches/frames.tcl benches/measure.tcl $(KEPT)/tree/benches/
+	cp tests/cases/kept_case.toml $(KEPT)/tree/
+	cd $(KEPT)/tree && signoff sim kept_case.toml kept_old kept_new --corner tt -j $(JOBS) \
+		--out build/signoff/kept > ../run.log 2>&1; cat ../run.log
+	@grep -q 'latch changed state' $(KEPT)/tree/build/signoff/kept/spec/kept_old/tt/post.log \
+		|| (echo "kept case: as it stood, no late flop edge was found"; exit 1)
+	@grep -q '^flop_delay_worst_ns = ' $(KEPT)/tree/build/signoff/kept/spec/kept_new/tt/post.log \
+		|| (echo "kept case: with today's settings, the flop check fails"; exit 1)
+
+# design review N2: the bias start-up in 16 fixed-seed samples at its slowest crossing (sf, 1.62 V),
+# each held to the enable wait over 1.3 (benches/startup_samples.toml, doc/crossings.md)
+.PHONY: startup-samples
+startup-samples:
+	mkdir -p build
+	signoff sim benches/startup_samples.toml startup --corner sf_lv --samples 16 -j $(JOBS) \
+		--out build/signoff/startup-samples > build/startup-samples.log 2>&1; \
+		status=$$?; cat build/startup-samples.log; exit $$status

@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
 // self-checking bench of rtl/kt_ctrl.sv around a behavioural replica, masters and
-// glue (st = arm ck + read !tro, cko = read ckoe (troa xor trob), vgn held while hold)
+// glue (st = arm ck + read !tro, cko = read ckoe (troa xor trob), vgn held while hold);
+// WAIT_CYCLES comes from rtl/kt_ctrl.sv through benches/ctrl_bench_run.tcl, and 0 stops the bench
 module ctrl_bench #(
-    parameter int WAIT_CYCLES = 5
+    parameter int WAIT_CYCLES = 0
 );
 
   localparam real PERIOD_NS = 20.0;
@@ -622,6 +623,7 @@ module ctrl_bench #(
   int trim_before;
 
   initial begin
+    if (WAIT_CYCLES == 0) $fatal(1, "WAIT_CYCLES not set: benches/ctrl_bench_run.tcl passes rtl/kt_ctrl.sv's value");
     clear_script();
     clear_masters();
     rst_n = 1'b0;

@@ -33,17 +33,21 @@ foreach name {kt_params kt_bias_m kt_dac_m kt_mirror_m kt_reg_m kt_pd_m kt_macro
 lappend sources rtl/kt_ctrl.sv benches/ctrl_bench_model.sv
 set plusargs [list +kt_params=[file normalize $params]]
 
-# name, top, sources, plusargs, figures not judged
+if {[catch {ctrl_sim::wait_cycles} wait_cycles]} {
+    bench_error $wait_cycles
+}
+
+# name, top, sources, plusargs, parameters, figures not judged
 set benches [list \
-    model ctrl_bench_model $sources $plusargs \
+    model ctrl_bench_model $sources $plusargs {} \
         {model_worst_lock_cycles model_worst_trim_error_steps model_restarts_at_saturation} \
-    plant ctrl_bench {benches/ctrl_bench.sv rtl/kt_ctrl.sv} {} \
+    plant ctrl_bench {benches/ctrl_bench.sv rtl/kt_ctrl.sv} {} [list WAIT_CYCLES $wait_cycles] \
         {worst_lock_cycles worst_trim_error_steps latest_first_frame_cycle restarts_at_saturation
          frame_code_steps}]
 
 set failures 0
-foreach {plant top files args figures} $benches {
-    if {[catch {ctrl_sim::run $top $top $files $args} result]} {
+foreach {plant top files args parameters figures} $benches {
+    if {[catch {ctrl_sim::run $top $top $files $args $parameters} result]} {
         bench_error "$top: $result"
     }
     set log [dict get $result log]

@@ -28,11 +28,30 @@ proc ctrl_sim::count {log name} {
     return $value
 }
 
-proc ctrl_sim::run {name top sources {plusargs {}}} {
+# the enable wait in cycles, from rtl/kt_ctrl.sv, where alone it is set
+proc ctrl_sim::wait_cycles {{rtl rtl/kt_ctrl.sv}} {
+    if {![file readable $rtl]} {
+        error "no $rtl"
+    }
+    set channel [open $rtl r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\s*parameter int unsigned WAIT_CYCLES = ([0-9]+)$} $text -> cycles] || $cycles == 0} {
+        error "$rtl sets no WAIT_CYCLES"
+    }
+    return $cycles
+}
+
+# parameters: name value pairs for the top module (iverilog -P)
+proc ctrl_sim::run {name top sources {plusargs {}} {parameters {}}} {
     set dir [folder $name]
     set vvp [file join $dir $name.vvp]
     file delete -force $vvp
-    if {[catch {exec -ignorestderr iverilog -g2012 -s $top -o $vvp {*}$sources 2>@1} message]} {
+    set options {}
+    foreach {key value} $parameters {
+        lappend options -P$top.$key=$value
+    }
+    if {[catch {exec -ignorestderr iverilog -g2012 -s $top {*}$options -o $vvp {*}$sources 2>@1} message]} {
         error "iverilog: $message"
     }
     set status [catch {exec -ignorestderr vvp -n $vvp {*}$plusargs 2>@1} log]

@@ -4,9 +4,11 @@
 // then en high with rst_n low and x data through the enable wait, then
 // defined inputs and the release; from the first cks edge with en low on,
 // an x or z on any output, or a wrong reset value, is a failure
-module ctrl_reset;
+module ctrl_reset #(
+    parameter int WAIT_CYCLES = 0
+);
 
-  localparam int WAIT_EDGES = 2 + 25 * 5;
+  localparam int WAIT_EDGES = 2 + 25 * WAIT_CYCLES;
   localparam real T_FS_NS = 395.0;
   localparam real CLK_Q_NS = 0.35;
 
@@ -111,6 +113,8 @@ module ctrl_reset;
   always @(posedge arm) arms++;
 
   initial begin
+    if (WAIT_CYCLES != dut.WAIT_CYCLES)
+      $fatal(1, "WAIT_CYCLES %0d, the controller's %0d", WAIT_CYCLES, dut.WAIT_CYCLES);
     // en a defined 0 across two rising edges, every other input x
     @(posedge cks);
     #1;

@@ -3,7 +3,8 @@
 
 source [file join [file dirname [info script]] ctrl_bench_run.tcl]
 
-if {[catch {ctrl_sim::run ctrl_reset ctrl_reset {benches/ctrl_reset.sv rtl/kt_ctrl.sv}} result]} {
+if {[catch {ctrl_sim::run ctrl_reset ctrl_reset {benches/ctrl_reset.sv rtl/kt_ctrl.sv} {} \
+        [list WAIT_CYCLES [ctrl_sim::wait_cycles]]} result]} {
     puts stderr "ctrl_reset: $result"
     exit 1
 }

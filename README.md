@@ -53,14 +53,15 @@ translated), sections 1 and 2.
 | CODE[6:0] | out | the applied DAC code |
 | TRIM[5:0] | out | the applied offset trim of register B (32 is mid-scale) |
 
-After EN rises the controller waits 5 cycles of 500 ns (2.5 us, longer than the bias start-up of
-2.34 us at the worst crossing, sf_lv); the precharge and threshold sample phases run through the wait.
+After EN rises the controller waits 7 cycles of 500 ns (3.5 us, WAIT_CYCLES in rtl/kt_ctrl.sv), 1.44
+times the slowest bias start-up met, 2.44 us in 16 mismatch samples at the slowest crossing, sf_lv
+(2.34 us nominal; doc/crossings.md); the precharge and threshold sample phases run through the wait.
 RST_N is synchronised by two flip-flops, and period 0 of cycle 0 begins at the second CKS rising edge
 after its release, once the wait is over. A calibration cycle is 25 CKS periods. From the release
 the masters make one comparison a cycle with no input (READ from period 4 to 24) while the replica's
 code is searched; conversion frames of two cycles (1 us) begin at the first even cycle after both
 searches have ended and the trim has been still for a whole cycle. LOCK comes with the code search
-alone. Release RST_N no sooner than 2.5 us after VDD and EN are up.
+alone. Release RST_N no sooner than 3.5 us after VDD and EN are up.
 
 ## Results
 
@@ -71,7 +72,10 @@ startup) do not contain kt_core; the core bench does (extracted). The figures co
 run` as `.ci/run` calls it, on a clean clone of commit a125142 with ../shared beside it, on
 2026-12-23; the mismatch column is 16 fixed-seed samples at tt for subtract and 30 for dac. Hold
 error, trim code, settling and CKO at 0/0 ns are the benches' unjudged figures from the same run.
-The whole-macro benches step at most 1 ns (doc/failures.md).
+The table's figures predate the 7-cycle enable wait and the checked run settings below. The
+whole-macro benches now integrate with gear at a 1 ns step at most, and each fails
+when S390, S400 or ORD changes more than 3 ns after its clock's edge or a comparator output changes
+more than once between two edges of its reset (design review N1 and N4; doc/long-runs.md).
 
 | figure | tt | ss_cold | ff_hot | mismatch, tt | limit |
 |---|---|---|---|---|---|
@@ -79,13 +83,13 @@ The whole-macro benches step at most 1 ns (doc/failures.md).
 | CKO at 110/100 ns | 10.01 ns | 9.90 ns | 9.99 ns | 9.75 to 10.46 ns | 8 to 12 ns |
 | CKO at 300/0 ns | 300.25 ns | 300.77 ns | 300.00 ns | | 288 to 312 ns |
 | CKO at 0/0 ns | 0 ns | 0 ns | 0 ns | | not judged |
-| lock from reset release | 4.10 cycles | 2.10 cycles | 4.10 cycles | 3.10 to 6.10 cycles | 8 cycles (8.10 seen once at tt: signoff/pending, lock_search_worst) |
+| lock from reset release | 4.10 cycles | 2.10 cycles | 4.10 cycles | 3.10 to 6.10 cycles | 8 cycles (8.10 once at tt at 4635ff2: a latch flip, doc/failures.md) |
 | capacitor swing | | 0.886 V | | | 0.9 V at ss_cold |
 | CKO shift under ripple | 0.13 ns | 1.37 ns | 0.72 ns | | 2 ns |
 | transistor supply current | 125.7 uA | 110.2 uA | 151.2 uA | | 250 uA with the controller, whose share is not known yet |
 | DAC DNL | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB worst of 30 | 0.5 LSB |
 | bias loop phase margin (worst loop) | 81.9 deg | 80.7 deg | 83.3 deg | | 55 deg |
-| bias start-up | 1.80 us | 2.18 us | 1.67 us | | 20 us (and under the 2.5 us enable wait) |
+| bias start-up | 1.80 us | 2.18 us | 1.67 us | | 20 us (and 3.5 us / 1.3 at every crossing: doc/crossings.md) |
 | replica settling after a 64-LSB step | 52.6 ns | 46.7 ns | 56.3 ns | | 80 ns (design review R1) |
 | offset trim code after start-up | 32 | 32 | 32 | 24 to 42 | 0 to 63 |
 | hold error 2 ns before a sample's end | 0.035 mV | 0.052 mV | 0.217 mV | | 0.5 mV (design review L1) |
@@ -102,7 +106,8 @@ Long runs outside CI are recorded in doc/long-runs.md with their commits. On the
 with the benches' 1 ns step (commit 4635ff2, 2026-12-23): `make mismatch-corners` (16 samples at
 ss_cold and 16 at ff_hot, all within both mismatch rows: 189.52 to 190.52 ns and 9.36 to 10.61 ns),
 `make mismatch-64` (64 samples at tt, all within both rows: 189.73 to 190.42 ns and 9.73 to
-10.50 ns; its nominal run locked at 8.10 cycles, listed in signoff/pending as lock_search_worst),
+10.50 ns; its nominal run locked at 8.10 cycles through a kit latch's flip, which the benches'
+check now catches and gear reads right: `make kept-case`),
 `make enable` (lock 7.1 cycles after each enable at ss_cold against 13) and `make sweep` (CKO
 error within 0.25 ns from 0 to 300 ns at tt). The trim range is 5.5 sigma of the trim-code spread
 at tt over 64 samples, 5.0 at ss_cold over 16 (listed, trim_range; doc/attempts/trim_range.md). Earlier, on the schematic core at the former 2 ns
@@ -148,6 +153,14 @@ of the complete circuit with the extracted core and the controller in d_cosim:
 | kawtimecal: startup and ota_loop | 6 | 3.1 |
 | kt_core: core bench at three corners | 3 | 0.9 |
 | DRC, LVS, extraction, the two faults, the layout, the controller bench, the measurement tests, builds | | the rest, about 3 |
+
+Two changes since that run add time, measured on single runs but not yet in a CI run: gear at
+the 1 ns step takes 22 to 23% more wall time than the trapezoidal rule (the kept case at tt, four
+runs side by side: 395 against 323 s; subtract at ff_hot: 440 against 357 s; doc/long-runs.md), and
+the 7-cycle enable wait adds 1 us of simulated time to every whole-macro run, about 0.5
+core-minute each. On the a125142 run's 125 core-minutes of subtract and ripple runs that is about
+28 and 13 more, some 185 core-minutes for the whole CI before the model, flow and logic add their
+25 or so: over the 180 budget, with no remedy chosen yet.
 
 The 1 ns step takes more time points than the former 2 ns (8% more in one ff_hot run that was
 counted). A mismatch sample ends once it has its 240/50 and 110/100 frames, which
