@@ -32,7 +32,7 @@ module ctrl_twostate;
 
   initial begin
     #45 en = 1'b1;
-    repeat (140) @(posedge cks);
+    repeat (2 + 25 * dut.WAIT_CYCLES + 13) @(posedge cks);
     #1;
     expect_value(code, 64, "code in reset");
     expect_value(trim, 32, "trim in reset");
