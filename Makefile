@@ -86,12 +86,6 @@ ctrl_bench: layout
 ctrl_reset:
 	tclsh benches/ctrl_reset.tcl
 
-# the controller's bench inside the real-number model (model/), with the model's parameters at a
-# corner from its bench's block runs: make ctrl-bench-model MODEL_PARAMS=PATH
-.PHONY: ctrl-bench-model
-ctrl-bench-model:
-	tclsh benches/ctrl_bench_model.tcl $(MODEL_PARAMS)
-
 # whole macro at tt: lock cycles and CKO widths
 demo: cosim layout
 	signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 0
@@ -259,3 +253,17 @@ startup-samples:
 	signoff sim benches/startup_samples.toml startup --corner sf_lv --samples 16 -j $(JOBS) \
 		--out build/signoff/startup-samples > build/startup-samples.log 2>&1; \
 		status=$$?; cat build/startup-samples.log; exit $$status
+
+# the datasheet's curves from recorded runs (doc/datasheet.md): the sweep from make sweep, the
+# search and the mismatch samples from signoff run's subtract bench; each label names its run
+PLOT_SWEEP ?= build/signoff/sweep/spec/sweep/tt/sweep.dat
+PLOT_SUBTRACT ?= build/signoff/kawtimecal/spec/subtract/tt/subtract.dat
+PLOT_VALUES ?= build/signoff/kawtimecal/spec/values.csv
+PLOT_SWEEP_RUN ?= make sweep, tt
+PLOT_SIGNOFF_RUN ?= signoff run, tt
+.PHONY: plots
+plots:
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	tclsh benches/plots.tcl sweep $(PLOT_SWEEP) doc/plots/cko_error.png "$(PLOT_SWEEP_RUN)"
+	tclsh benches/plots.tcl search $(PLOT_SUBTRACT) doc/plots/search.png "$(PLOT_SIGNOFF_RUN)"
+	tclsh benches/plots.tcl mismatch $(PLOT_VALUES) doc/plots/mismatch.png "$(PLOT_SIGNOFF_RUN), 16 samples"

@@ -39,7 +39,7 @@ if {[catch {ctrl_sim::wait_cycles} wait_cycles]} {
 
 # name, top, sources, plusargs, parameters, figures not judged
 set benches [list \
-    model ctrl_bench_model $sources $plusargs {} \
+    model ctrl_bench_model $sources $plusargs [list WAIT_CYCLES $wait_cycles] \
         {model_worst_lock_cycles model_worst_trim_error_steps model_restarts_at_saturation} \
     plant ctrl_bench {benches/ctrl_bench.sv rtl/kt_ctrl.sv} {} [list WAIT_CYCLES $wait_cycles] \
         {worst_lock_cycles worst_trim_error_steps latest_first_frame_cycle restarts_at_saturation

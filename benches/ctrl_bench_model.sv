@@ -6,10 +6,13 @@
 // supply step, en and rst_n. the needed code is moved by scaling the
 // replica's capacitor, the a/b offset by scaling b's mirror gain; the
 // known answers come from the replica's trip time per code, probed first
-module ctrl_bench_model;
+// WAIT_CYCLES comes from rtl/kt_ctrl.sv through benches/ctrl_bench_run.tcl
+module ctrl_bench_model #(
+    parameter int WAIT_CYCLES = 0
+);
 
   localparam real CYCLE_NS = 500.0;
-  localparam int WAIT_EDGES = 2 + 25 * 5;
+  localparam int WAIT_EDGES = 2 + 25 * WAIT_CYCLES;
   // trip times this close to a flop's edge may read either way
   localparam real EDGE_NS = 0.2;
 
@@ -275,6 +278,9 @@ module ctrl_bench_model;
     c0 = dut.reg_r.c;
     delay_r = dut.reg_r.delay_ns;
     gain_b0 = dut.mirror.gain_b;
+
+    if (WAIT_CYCLES == 0 || WAIT_CYCLES != dut.ctrl.WAIT_CYCLES)
+      $fatal(1, "WAIT_CYCLES %0d, the controller's %0d", WAIT_CYCLES, dut.ctrl.WAIT_CYCLES);
 
     // en held low across the first edge, then the wait with rst_n low
     @(posedge cks);

@@ -10,6 +10,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_measure.tcl]
+source [file join $root benches ctrl_bench_run.tcl]
 
 namespace eval bench {
     variable root
@@ -184,7 +185,8 @@ proc bench::model {dir args} {
     lappend sources [file join $root rtl kt_ctrl.sv] [file join $root benches model_tb.sv]
     set vvp [file join $dir model_tb.vvp]
     if {![file exists $vvp]} {
-        exec iverilog -g2012 -o $vvp -s model_tb {*}$sources 2>@1
+        exec iverilog -g2012 -o $vvp -s model_tb -Pmodel_tb.WAIT_CYCLES=[ctrl_sim::wait_cycles [file join $root rtl kt_ctrl.sv]] \
+            {*}$sources 2>@1
     }
     set log [exec vvp -n $vvp +kt_params=[file join $dir model.params] {*}$args 2>@1]
     if {[string match *FATAL* $log] || [string match *ERROR* $log]} {
@@ -203,7 +205,9 @@ proc bench::step {dir} {
     puts [format "model relock after the step: %.2f cycles" [model::relock $lines 10000.0]]
     lassign [bench::simulate step benches/model_step.sp] step_dir -
     set model [model::cycles [wave::read [file join $dir model_step.dat]]]
-    set transistors [model::cycles [wave::read [file join $step_dir step.dat]]]
+    set step_data [wave::read [file join $step_dir step.dat]]
+    frames::check_logic $step_data [frames::half_vdd $step_data vdd_pin] [lindex [wave::column $step_data time] 0]
+    set transistors [model::cycles $step_data]
     set worst_trip 0.0
     set worst_code 0
     set fh [open [file join $dir step_cycles.txt] w]
@@ -314,7 +318,9 @@ proc bench::main {mode} {
 
     if {$corner eq "tt"} {
         lassign [bench::simulate macro benches/model_macro.sp] macro_dir -
-        set x [model::figures [wave::read [file join $macro_dir macro.dat]]]
+        set macro_data [wave::read [file join $macro_dir macro.dat]]
+        frames::check_logic $macro_data [frames::half_vdd $macro_data vdd_pin] [lindex [wave::column $macro_data time] 0]
+        set x [model::figures $macro_data]
         puts [format "transistors at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns, READ to TROA %.3f ns, lock %.2f cycles" \
             [dict get $x cko_ns] [dict get $x code] [dict get $x trim] [dict get $x replica_trip_ns] \
             [dict get $x read_troa_ns] [dict get $x lock_cycles]]

@@ -29,8 +29,11 @@ rsup vsup vdd 2
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc)
 + v(xdut.troa) v(xdut.trob) v(xdut.tror) v(xdut.g_read) v(xdut.g_cki)
-* the subtract deck's settings as they stand: klu, step at most 1 ns
++ v(xdut.s390) v(xdut.s400) v(xdut.ord) v(xdut.xpd.ckn) v(xdut.cksb) v(xdut.prem) v(xdut.prer)
+* the subtract deck's settings: klu, gear at a step of 1 ns at most, so that no kit latch
+* changes state away from its clock edge (frames::check_logic checks it)
 .options klu
+.options method=gear
 .tran 0.1n {tf0 + 16u} 0 1n
 
 .control
@@ -65,11 +68,18 @@ let trob = v(xdut.trob)
 let tror = v(xdut.tror)
 let read = v(xdut.g_read)
 let cki = v(xdut.g_cki)
+let s390 = v(xdut.s390)
+let s400 = v(xdut.s400)
+let ord = v(xdut.ord)
+let ckn = v(xdut.xpd.ckn)
+let cksb = v(xdut.cksb)
+let prem = v(xdut.prem)
+let prer = v(xdut.prer)
 set wr_singlescale
 set wr_vecnames
 wrdata macro.dat vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin
 + code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin
 + trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin trim5_pin vc_a vc_b vc_r
-+ troa trob tror read cki
++ troa trob tror read cki s390 s400 ord ckn cksb prem prer
 .endc
 .end

@@ -6,12 +6,17 @@
 // +scenario=ramp    VDD from +vdd_from to +vdd_to and temperature from +temp_from to +temp_to over
 //                   +ramp_us, 240/50 ns in every frame; cycle lines to +cycles=PATH
 `timescale 1ns / 1fs
-module model_tb;
+// WAIT_CYCLES: the controller's enable wait, from rtl/kt_ctrl.sv through benches/model.tcl
+module model_tb #(
+    parameter int WAIT_CYCLES = 0
+);
 
-  // the fixture's timing: cks rises at 10 ns + n 20 ns, reset release at trel, frames from tf0
+  // the fixture's timing: cks rises at 10 ns + n 20 ns, reset release at trel, ten periods after
+  // the enable wait as in benches/macro_fixture.spice, frames from tf0
+  localparam int NREL = 25 * WAIT_CYCLES + 10;
   localparam real TCK0 = 10.0;
-  localparam real TREL = TCK0 + 10.0 + 135 * 20.0;
-  localparam real TF0 = TCK0 + 137 * 20.0;
+  localparam real TREL = TCK0 + 10.0 + NREL * 20.0;
+  localparam real TF0 = TCK0 + (NREL + 2) * 20.0;
   localparam real TIN = 100.0;
 
   real vdd, temp_c;
@@ -36,6 +41,8 @@ module model_tb;
   endfunction
 
   initial begin
+    if (WAIT_CYCLES == 0 || WAIT_CYCLES != dut.ctrl.WAIT_CYCLES)
+      $fatal(1, "WAIT_CYCLES %0d, the controller's %0d", WAIT_CYCLES, dut.ctrl.WAIT_CYCLES);
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario");
     vdd_ref = kt_params_pkg::kt_param("vdd_ref_v");
     temp_c = kt_params_pkg::kt_param("temp_ref_c");

@@ -31,23 +31,23 @@ older ones, and those of block benches, are schematic.
      - any cycle: the falling-edge flop samples again at 510 ns
      - serious
      - s390 captured at the edge ending period 24, s400 at the edge ending period 0 of the next cycle
-     - benches/ctrl_tb.sv drives all four codes with the real flop timing; subtract bench locks (reads 10)
-     - covered
-     - make ctrl_tb; signoff sim subtract, tt, ss_cold, ff_hot, 2026-12-22
+     - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): the model's phase flops sample the replica at their own edges over needed codes -4 to 131, and the plant drives all four codes with the real flop timing; subtract bench locks (reads 10)
+     - covered: 0 failures (9119 checks in the model, 578855 in the plant); lock_cycles within 8 at every corner
+     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
    * - R3 LOCK rises in the middle of the search
      - tt, first trial already in the window
      - serious
      - a 10 ends the search; LOCK only from a 10
-     - ctrl_tb with the needed code at 64; subtract ``lock_cycles`` from the LOCK edge
-     - covered: lock_cycles is taken from the LOCK edge
-     - make ctrl_tb; signoff sim subtract, 2026-12-22
+     - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): once LOCK is high every decision is at a window code; subtract ``lock_cycles`` from the LOCK edge
+     - covered: 0 failures
+     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
    * - R4 lock in 8 cycles had no margin
      - seven trials, a check cycle and the synchroniser: 8.02 to 8.14 cycles
      - serious
      - the search stops at its first 10, which comes by the seventh result
-     - ctrl_tb sweeps the needed code over 0 to 127 in quarter-LSB steps and prints the worst lock time; subtract ``lock_cycles`` as a real number. The model's bench of the same sweep is open: the real-number model is not built yet
-     - covered: worst 7.11 cycles over the sweep; subtract 1.10 to 5.10 cycles at the three corners; the model's bench is open (the model is not built)
-     - make ctrl_tb; signoff sim subtract, 2026-12-22
+     - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): needed codes swept in quarter-LSB steps (0 to 127 in the plant, -4 to 131 in the model), lock within 8 cycles, worst printed; subtract ``lock_cycles`` as a real number
+     - covered: worst 7.110 cycles in both plants; subtract lock_cycles at the three corners in the run named
+     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
    * - R5 the swing had no room for the comparator
      - ss_cold, f = 4/9: 0.900 V before overshoot
      - serious
@@ -73,16 +73,16 @@ older ones, and those of block benches, are schematic.
      - EN and RST_N rising together
      - serious
      - EN low holds the controller in reset; W cycles of wait after EN
-     - ctrl_tb enable-wait checks; ``make enable`` at ss_cold (benches/enable.sp: 1 us VDD ramp, EN and RST_N together, EN toggled after lock)
-     - covered: lock 7.10 cycles after each EN rise against W + 8 = 13, no locked frame outside 182.4 to 197.6 ns (extracted core, doc/long-runs.md)
+     - ctrl_bench enable-wait checks; ``make enable`` at ss_cold (benches/enable.sp: 1 us VDD ramp, EN and RST_N together, EN toggled after lock); the wait itself is N2
+     - covered: lock 7.10 cycles after each EN rise against W + 8 = 13 with the 5-cycle wait (doc/long-runs.md); the 7-cycle wait's enable run is recorded in doc/long-runs.md
      - make enable, 4635ff2, 2026-12-23
    * - R9 the code could wrap
      - search result 127 plus one
      - serious
      - search stops at its first 10; CODE saturates
-     - ctrl_tb with the needed code below 0 and above 127; the model's bench of the same is open
-     - covered in ctrl_tb (needed code below 0 and above 127, saturation and restart); the model's bench is open
-     - make ctrl_tb, 2026-12-22
+     - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): needed codes below 0 and above 127; restart only from 0 or 127 to 64 with LOCK low
+     - covered: no wrap; 16 restarts at saturation in the model, 17 in the plant
+     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
    * - R10 mismatch at the 10 ns row had no margin
      - 16 samples at tt: about 30% pass
      - serious
@@ -94,9 +94,9 @@ older ones, and those of block benches, are schematic.
      - tt, locked and converting
      - serious
      - transistor parts capped at 180 uA; the controller's figure from the flow's power report
-     - subtract ``idd_ua`` at tt; each block's share and the flow's power figure are open: the flow is not built yet
-     - open: the flow's power report is not built, so no idd_ua is printed (signoff/pending); transistor part 105.3 uA at tt
-     - signoff sim subtract, tt, 2026-12-22
+     - the flow (make all: build/flow) reports the routed controller's tt power on its own activity; subtract ``idd_ua`` = transistor current + that figure, and fails without the report
+     - covered: see supply_current in the run named (README)
+     - CIRUN
    * - R12 DAC DNL over 30 samples had too little margin
      - 30 seeds at tt with 1.5% binary units
      - serious
@@ -115,9 +115,9 @@ older ones, and those of block benches, are schematic.
      - ff_hot: tracking walked 20 LSB one a cycle
      - serious
      - twelve same-side results or saturation restart the search
-     - benches/ctrl_tb.sv: first trial forced wrong, restart on the twelfth late result; out-of-range codes restart at saturation
-     - covered
-     - make ctrl_tb, 2026-12-22
+     - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): wrong first trial and the twelve same-side results in the plant, restarts at saturation in both
+     - covered: 0 failures
+     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
    * - L3 A/B mismatch ten times the budget; offset storage cannot work
      - 16 samples at tt: sigma 5.8 ns
      - serious
@@ -185,9 +185,9 @@ older ones, and those of block benches, are schematic.
      - four late results restarted the search
      - serious
      - re-search only after twelve same-side results; VGN held in ARM and READ
-     - ripple prints ``lock_falls`` (0 at every corner); ctrl_tb ripple of +-3 LSB for 200 cycles
-     - covered: lock_falls 0 at every corner of the ripple run
-     - signoff run in .ci/run, clean clone, a125142, 2026-12-23; make ctrl_tb
+     - ripple prints ``lock_falls`` at every corner; ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): 100 mV square ripple at 10 MHz in the model, +-3 LSB in the plant, and the 1.8 to 1.62 V step
+     - covered: lock_falls 0 at every corner; 0 failures in ctrl_bench
+     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
    * - M5 overshoot budget assumed a fast comparator
      - 40 ns delay, swing 0.906 V
      - serious
@@ -221,5 +221,68 @@ older ones, and those of block benches, are schematic.
      - serious
      - subtract prints only the transistor part (idd_transistor_ua) until the flow's power report exists
      - row supply_current
-     - open: the flow is not built (signoff/pending)
-     - none
+     - covered: idd_ua is the transistor current plus the controller's current from the flow's power report (R11)
+     - CIRUN
+   * - N1 a kit flop in the whole-macro run flips with its clock high
+     - the nominal tt subtract run at 4635ff2: S390 rose 7.4 ns after its clock's edge, the search read 72 as early and LOCK came at 8.10 cycles
+     - serious
+     - the whole-macro decks integrate with gear at a 1 ns step (chosen on the kept case and on subtract at ff_hot and the sweep, where 0.7 ns, 1 ns and the damped trapezoidal rule flipped a flop); every whole-macro post script fails when S390, S400 or ORD changes more than 3 ns after its clock's edge (frames::check_logic)
+     - ``make kept-case``: tests/cases/subtract_4635ff2.sp in a copy of the project at 4635ff2, as it stood and with today's settings; the check in subtract, ripple, enable, sweep and the model's transistor runs; tests/measure_test.tcl (a late edge, a good edge at 1.4 ns)
+     - covered: as it stood the check fails (S390 7.33 ns after its edge) and lock is 8.10 cycles; with gear it reads 72 in the window and locks at 4.10 cycles; every CI whole-macro run passes the check (doc/long-runs.md, doc/failures.md)
+     - make kept-case, 2026-12-23 (doc/long-runs.md); CIRUN
+   * - N2 the enable wait has 6% margin over the bias start-up
+     - sf_lv: start-up 2.34 us against a 2.5 us wait; 2.44 us in 16 samples there
+     - moderate
+     - a wait of 7 cycles (3.5 us, 1.44 times the slowest start-up seen), set once in rtl/kt_ctrl.sv, passed by make to the controller's benches and to the decks' reset release; a faster start-up was tried and does not reach 1.92 us within the bias loop's bandwidth (doc/attempts/bias_startup_fast.md)
+     - startup bench at the eight crossings; ``make startup-samples`` (16 samples at sf_lv, each held to the wait over 1.3)
+     - covered: slowest 2.34 us nominal at sf_lv and 2.44 us in the samples, against 3.5 us / 1.3 = 2.69 us (doc/crossings.md)
+     - make startup-samples and the crossings' startup bench, 2026-12-23 (doc/crossings.md)
+   * - N3 the hold node follows the comparator's common source before the trip
+     - tt frame at 6.751 us: VHA 30 mV below its sample when VCA crosses it; swing 0.886 V at ss_cold
+     - margin
+     - after the specification is built: a hold of at least three times the pair's gate capacitance, or a reference side that does not float on its own gate
+     - row swing at ss_cold; the mismatch-corners samples' swing
+     - open: not changed yet; the swing row is met (see the run named), with the margin the finding describes
+     - CIRUN
+   * - N4 run settings without a guard
+     - a comparator regeneration moved by a 2 ns step (ff_hot sample 4) and the N1 latch flip changed judged figures unnoticed
+     - moderate
+     - with N1's check, every whole-macro post script fails when TROA, TROB or TROR changes more than once between two edges of its reset
+     - frames::check_logic in subtract, ripple, enable, sweep and the model's transistor runs; tests/measure_test.tcl cases (a double trip, a late edge, a good edge at 1.4 ns, missing and garbled columns)
+     - covered
+     - make unit; CIRUN
+   * - P1 the model's agreement row could not catch a slip
+     - CKO at 240/50 ns agrees after the trim in both views, so twice the current or a slow unit in B still agrees within 0.3 ns; a CKS-clocked order flop reads B first in every comparison
+     - serious
+     - each register its own current in the model; the order flop clocked by TROA (kt_pd_m); the model bench also compares the locked code, the replica's trip time and READ-to-TROA; a project row model_cko_190 on the model's own CKO, printed by the model-only bench; the fault tests/faults/model_b_unit_short.patch (one of B's master units at L = 12 um in schematic and layout)
+     - row model_cko_190 (model_only bench at every corner) and its [[fault]]; model bench figures code_diff_lsb, replica_trip_diff_ns, read_troa_diff_ns
+     - covered: 190.00 to 190.01 ns clean; the faulted copy gives trim 0 and 155.84 to 156.45 ns at all three corners
+     - signoff sim model_only, 7cd6515; faulted copy at f6a25b6, 2026-12-23; CIRUN (faults)
+   * - P2 stage 3 and N1's repair overrun the 180 core-minutes
+     - 132 measured + 25 planned + N1's smaller step + the relock corners: about 179, with 10% spread
+     - serious
+     - N1's settings measured on the kept case before the model; the model's transistor run at tt only, ended after its first locked 240/50 frame; the model's fault on the model-only bench; the kept case outside CI; a budget still missed written down with its figure
+     - README, where the time goes: the CI run on a clean clone, timed
+     - see the README: the measured figure, and whether it is within 180
+     - CIRUN
+   * - P3 the reset test as written could not pass
+     - X on EN leaves period, odd and every phase output X for the whole test
+     - serious
+     - EN driven as a defined 0 across a CKS edge with X on every other input, then EN high with RST_N low and X data through the wait, then defined inputs and the release; the datasheet says EN low is the controller's full reset
+     - ctrl_reset (Icarus, four-state); tests/ctrl_twostate.sv (Verilator, two-state reset of the gated registers) in make unit
+     - covered: 0 failures
+     - signoff sim ctrl_reset, 6c1e9eb, 2026-12-23; CIRUN
+   * - P4 the supply-current figure raced another bench, and the controller's share is about twice the estimate
+     - subtract's post script would read a report written by another bench of the same run; the first routed controller drew 117.4 uA
+     - serious
+     - the flow is a step of make all into build/flow, read by subtract's post script (which fails without it) and by ctrl_flow; the registers that change only at decision edges and the period-24 captures on two kit clock gates, and a clkbuf_2/clkbuf_4 clock tree
+     - make flow; ctrl_flow (setup and hold slack at slow and fast with a 5% derate, routed violations); subtract ``idd_ua``
+     - covered: see supply_current, ctrl_setup_slack, ctrl_hold_slack and ctrl_route in the run named
+     - CIRUN
+   * - P5 the relock figure rests on a lag the model left out
+     - a static I1 = VDD / 2R follows the 0.18 V/us ramp at once, reading about 8 ns late through it
+     - moderate
+     - kt_bias_m carries the bias loop's lag, its time constant from a block ramp at the corner (312 ns at tt); one recorded comparison of the model against a transistor run of the same step
+     - model bench relock_cycles at every corner (stretch row); ``make model-step``
+     - covered with a listed gap: the transistors dip about twice as far as the model during the ramp (383.5 against 391.9 ns at its end) and step out of the window once, back within 6.5 cycles; the model stays in; the cause of the larger dip is not found (doc/long-runs.md)
+     - make model-step, 7c6e3b6, 2026-12-23; CIRUN

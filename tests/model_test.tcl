@@ -63,13 +63,20 @@ fails "relock still out at the end" {model::relock [lrange [lines model_relock_t
 
 # a synthetic whole-macro waveform: reset release at 100 ns, LOCK at 600 ns, one frame from 1 us
 # with 240/50 ns inputs; CKI at 1.1 us and TROR 396 ns later; READ at 1.42 us, TROA at 1.57 us,
-# TROB at 1.76 us, so CKO is 190 ns; code 72, trim 32
-proc macro_wave {path {drop {}} {swap 0}} {
+# TROB at 1.76 us, so CKO is 190 ns; code 72, trim 32. The flops change 0.3 ns after their clock
+# edges (S390 on ckn at 1.49 us, S400 on cksb at 1.5 us, ORD on TROA), each comparator once between
+# edges of its reset (PRER, PREM); late moves S390 7 ns after its edge
+proc macro_wave {path {drop {}} {swap 0} {late 0}} {
     set vdd 1.8
     set edges [dict create rst_n_pin {0.1e-6} lock_pin {0.6e-6} arm_pin {1.08e-6 1.42e-6} \
         cka_pin {1.1e-6 1.34e-6} ckb_pin {1.1e-6 1.15e-6} cko_pin {1.57e-6 1.76e-6} \
         cki {1.1e-6 1.5e-6} tror {1.496e-6 1.52e-6} read {1.42e-6 1.94e-6} \
-        troa {1.57e-6 1.99e-6} trob {1.76e-6 1.99e-6}]
+        troa {1.57e-6 1.99e-6} trob {1.76e-6 1.99e-6} \
+        ckn {1.49e-6 1.5e-6} cksb {1.5e-6 1.51e-6} s390 {1.4903e-6} s400 {1.5003e-6} \
+        ord {1.5703e-6} prer {1.51e-6 1.53e-6} prem {1.98e-6 2.0e-6}]
+    if {$late} {
+        dict set edges s390 {1.497e-6}
+    }
     if {$swap} {
         dict set edges tror {1.1e-6 1.52e-6}
         dict set edges cki {1.496e-6 1.5e-6}
@@ -77,7 +84,7 @@ proc macro_wave {path {drop {}} {swap 0}} {
     set names {time vdd_pin rst_n_pin lock_pin arm_pin cka_pin ckb_pin cko_pin}
     foreach k {0 1 2 3 4 5 6} {lappend names code${k}_pin}
     foreach k {0 1 2 3 4 5} {lappend names trim${k}_pin}
-    lappend names vc_a vc_b vc_r troa trob tror read cki
+    lappend names vc_a vc_b vc_r troa trob tror read cki s390 s400 ord ckn cksb prem prer
     set names [lmap n $names {expr {$n in $drop ? [continue] : $n}}]
     set times {0.0 2.05e-6}
     dict for {name list} $edges {
@@ -131,6 +138,12 @@ macro_wave $wave {} 1
 fails "figures with TROR before CKI" {model::figures [wave::read $wave]} "*tror does not rise after cki*"
 macro_wave $wave {troa}
 fails "figures without TROA" {model::figures [wave::read $wave]} "*no column troa*"
+macro_wave $wave {} 0 1
+fails "the transistor run's check with S390 7 ns after its clock edge" \
+    {set d [wave::read $wave]; frames::check_logic $d [frames::half_vdd $d vdd_pin] 0.0} "*latch changed state*"
+macro_wave $wave
+check "the transistor run's check passes the synthetic run" \
+    {set d [wave::read $wave]; expr {[frames::check_logic $d [frames::half_vdd $d vdd_pin] 0.0] * 1e9}} 0.3 1e-6
 
 macro_wave $wave
 set cycles [model::cycles [wave::read $wave]]

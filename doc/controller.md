@@ -42,7 +42,6 @@ the clock gates the controller drew 117.4 uA (doc/failures.md).
 | ctrl_flow | benches/ctrl_flow.tcl reads build/flow's timing, route and power reports | setup_slack_ns, hold_slack_ns, route_violations |
 | ctrl_reset | benches/ctrl_reset.sv in Icarus (four-state): EN low with X on every other input, EN high with RST_N low and X data through the wait, the release; X, Z or a wrong reset value on any output | failures |
 | ctrl_bench | two self-checking benches in Icarus around the same rtl/kt_ctrl.sv, failures summed (below) | failures |
-| make ctrl-bench-model | benches/ctrl_bench_model.sv alone, given a parameter file of the model at any corner | failures |
 
 ctrl_bench (benches/ctrl_bench.tcl) first makes the real-number model's parameters from its own
 block runs at tt (`tclsh benches/model.tcl ctrl`: benches/model_blocks.sp and benches/model_core.sp
