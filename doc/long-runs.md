@@ -63,6 +63,26 @@ smaller step only makes the jump less likely. The setting taken: gear at the 1 n
 `.options method=gear`, in the subtract, ripple, enable and sweep decks (commit 26ed12b), with every
 run's figures standing only when its post script's check passes.
 
+Gear at the 1 ns step with the 7-cycle wait (commit 26ed12b), every run read by the check, on
+2026-12-23 (wall times with three to six simulations on the machine at once):
+
+| bench, corner | command | figures | check, longest clock-to-Q | wall time |
+|---|---|---|---|---|
+| subtract, tt | `signoff sim signoff/kawtimecal.toml subtract --corner tt,ss_cold -j 2` | lock 4.10 cycles; CKO 189.97, 9.984, 300.30 ns; swing 0.994 V | passes, 0.29 ns | 513 s |
+| subtract, ss_cold | the same | lock 2.10 cycles; CKO 189.97, 9.875, 300.76 ns; swing 0.886 V | passes, 0.73 ns | 568 s |
+| subtract, ff_hot | the gear, 1 ns row above | lock 4.10 cycles; CKO 190.02, 10.000, 300.03 ns; swing 1.118 V | passes, 0.18 ns | 440 s |
+RIPPLE_ROWS
+| enable, ss_cold | `make enable` | below | passes, 0.74 ns | 1221 s |
+| sweep, tt | `make sweep` | below | passes, 0.30 ns | 941 s |
+SAMPLE_ROWS
+| kept case as it stood, tt | `make kept-case JOBS=1` (13:31 to 13:45 UTC) | lock 8.10 cycles (printed before the check); codes 64 96 80 72 68 70 71 71 | fails: S390 changes at 4747.526 ns, 7.33 ns after the rising edge of ckn | 343 s |
+| kept case with gear, tt | the same | lock 4.10 cycles; codes 64 96 80 72 72 | passes, 0.30 ns | 457 s |
+
+That `make kept-case` ran at commit 8de7db3, whose recipe read its log from the wrong folder and so
+stopped after both runs, before its two closing checks (mended in de75f17); those two greps were
+run by hand on the run's post logs and passed: kept_old names the late edge, kept_new prints its
+figures.
+
 ## make bridge-delay (design-review R7)
 
 subtract at ff_hot twice: the product's input bridges (0.05 ns) and a copy of the project with
@@ -118,6 +138,21 @@ core extracted (benches/long.toml now names the layout) and a 1 ns step.
 Met: 7.1 cycles against 13 after each enable, every locked frame within the row's limits. Code 96
 in both runs, trim 33 after the first EN rise and 32 after the second.
 
+Run again 2026-12-23 (`make enable`, 13:11 to 13:31 UTC, 1221 s on one core), commit 26ed12b: the
+7-cycle enable wait (3.5 us; the second run's frames keep their 1 us grid) and gear at the 1 ns
+step, read by the flop and comparator check, which passed (longest clock-to-Q 0.74 ns).
+
+| figure | value |
+|---|---|
+| lock_cycles_power_up (from the EN rise at 1 us) | 9.10 |
+| lock_cycles_enable (from the second EN rise) | 9.10 |
+| locked frames | 9 (4 after the first EN rise, 5 after the second) |
+| frames_outside_limits | 0 |
+| cko_farthest_ns | 190.91 (the first locked frame; then 190.22 to 189.87, and 190.05 to 189.96 after the second rise) |
+
+Met: 9.1 cycles against W + 8 = 15 after each enable, the two cycles more than before being the
+longer wait; every locked frame within the row's limits. Code 96, trim 33 and then 32.
+
 ## make sweep
 
 benches/sweep.sp at tt: thirteen cases after lock, tCKA = 150 + 12.5k ns and tCKB = 150 - 12.5k ns
@@ -166,6 +201,13 @@ step: cko_error_worst_ns = +0.250 (at 300 ns), gain = 1.0004, offset_ns = -0.082
 | 300.00 | 300.250 | +0.250 |
 
 Code pins switched four times inside the 25 ns case's frame (tracking steps), measured as it is.
+
+Run again 2026-12-23 (`make sweep`, 13:11 to 13:27 UTC, 941 s on one core), commit 26ed12b: the
+7-cycle wait and gear at the 1 ns step, the check passed (longest clock-to-Q 0.30 ns):
+cko_error_worst_ns = +0.277 (at 300 ns), gain = 1.0003, offset_ns = -0.049; errors at 0 to 275 ns
+of +0.000, +0.002, +0.017, -0.011, -0.073, -0.054, -0.031, -0.011, +0.003, -0.082, -0.056 and
++0.032 ns, all at code 72 with no code step. The same deck under the damped trapezoidal rule (xmu
+0.4, commit fb4c3e4) failed the check and gave no figure (above).
 
 ## make mismatch-64
 
