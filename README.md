@@ -109,7 +109,11 @@ ss_cold and 16 at ff_hot, all within both mismatch rows: 189.52 to 190.52 ns and
 10.50 ns; its nominal run locked at 8.10 cycles through a kit latch's flip, which the benches'
 check now catches and gear reads right: `make kept-case`),
 `make enable` (lock 7.1 cycles after each enable at ss_cold against 13) and `make sweep` (CKO
-error within 0.25 ns from 0 to 300 ns at tt). The trim range is 5.5 sigma of the trim-code spread
+error within 0.25 ns from 0 to 300 ns at tt). With gear and the 7-cycle wait (commit 26ed12b,
+2026-12-23), each read by the flop and comparator check: `make enable` locks 9.1 cycles after each
+enable against W + 8 = 15, `make sweep` keeps CKO within 0.28 ns of tCKA - tCKB, `make kept-case`
+fails the check as it stood and locks in 4.10 cycles with gear, and `make startup-samples` holds
+the start-up to 2.44 us against the 2.69 us that the wait allows. The trim range is 5.5 sigma of the trim-code spread
 at tt over 64 samples, 5.0 at ss_cold over 16 (listed, trim_range; doc/attempts/trim_range.md). Earlier, on the schematic core at the former 2 ns
 step: `make bridge-delay` (design review R7: the same search with 0.05 and 1 ns bridges). Each
 block's shortest bench at the crossings of the ranges is in doc/crossings.md (commit 4635ff2).
