@@ -260,13 +260,19 @@ namespace eval frames {
     variable flop_limit 3e-9
 }
 
-# every change of q at or after from, with the time since the last rising edge of clock before
-# it (Inf with no edge before it): a list of {change delay} pairs
+# every change of q at or after from and after the first rising edge of clock, with the time
+# since the last rising edge before it: a list of {change delay} pairs. Before its first edge a
+# kit flop (no reset) holds the operating point's guess, which it may drop at the first clock
+# activity; that is not a sampled value and is not judged
 proc frames::flop_delays {t q clock half from} {
     set edges [wave::crossings $t $clock $half rise]
+    if {[llength $edges] == 0} {
+        return {}
+    }
     set changes [lsort -real [concat [wave::crossings $t $q $half rise] [wave::crossings $t $q $half fall]]]
+    set start [expr {max($from, [lindex $edges 0])}]
     set found {}
-    foreach change [wave::between $changes $from Inf] {
+    foreach change [wave::between $changes $start Inf] {
         set delay Inf
         foreach edge $edges {
             if {$edge > $change} {
@@ -311,10 +317,6 @@ proc frames::check_logic {data half from} {
         foreach pair $delays {
             lassign $pair change delay
             if {$delay > $flop_limit} {
-                if {$delay == Inf} {
-                    error [format "%s changes at %.3f ns with no rising edge of %s before it" \
-                        [string toupper $q] [expr {$change * 1e9}] $clock]
-                }
                 error [format "%s changes at %.3f ns, %.2f ns after the rising edge of %s (3 ns at most): a latch changed state away from its clock edge" \
                     [string toupper $q] [expr {$change * 1e9}] [expr {$delay * 1e9}] $clock]
             }

@@ -580,7 +580,8 @@ check "logic, longest delay on the later flop" {logic_check s400_later} 1.8e-9 1
 check "logic, longest delay on the earlier flop" {logic_check s390_later} 1.8e-9 1e-12
 fails "logic, a late flop edge" {logic_check s390_late} "S390 changes at 17.400 ns, 7.40 ns after the rising edge of ckn*"
 fails "logic, a change after the falling edge is late for a rising-edge flop" {logic_check s390_after_falling_edge} "S390 changes at 21.400 ns, 11.40 ns after*"
-fails "logic, a change with no clock edge before it" {logic_check s390_before_any_edge} "S390 changes at 5.000 ns with no rising edge of ckn*"
+check "logic, a change before the clock's first rising edge is not judged" {logic_check s390_before_any_edge} 1.4e-9 1e-12
+fails "logic, a late change after the first edge fails when an earlier one is not judged" {logic_check s390_before_edge_then_late} "S390 changes at 17.000 ns, 7.00 ns after*"
 fails "logic, a late order flop" {logic_check ord_late} "ORD changes at 35.000 ns, 5.00 ns after the rising edge of troa*"
 fails "logic, a late fall counts as a change" {logic_check s400_late_falling} "S400 changes at 26.000 ns, 6.00 ns after*"
 fails "logic, a double trip" {logic_check trob_double} "TROB changes 3 times between 0.000 and 40.000 ns*"
