@@ -37,7 +37,7 @@ once, so times compare only roughly):
 
 | setting | wall time | CKO 240/50, 110/100, 300/0 | check |
 |---|---|---|---|
-| 1 ns, plain | 357 s | | fails: ORD changes at 4193.042 ns with no rising edge of TROA before it |
+| 1 ns, plain | 357 s | 190.02, 9.968, 300.03 ns | failed as first written: ORD changes at 4193.042 ns with no rising edge of TROA before it; passes the check as revised (below) |
 | 0.7 ns, plain | 321 s | | fails: ORD changes at 6716.862 ns, 495.71 ns after the rising edge of TROA |
 | 0.5 ns, plain | 394 s | 190.03, 9.984, 300.06 ns | passes |
 | gear, 1 ns | 440 s | 190.02, 10.000, 300.03 ns | passes |
@@ -45,12 +45,20 @@ once, so times compare only roughly):
 | reltol 1e-4, 0.7 ns | 627 s | 190.04, 10.001, 300.04 ns | passes |
 | xmu 0.4, 1 ns | 396 s | 190.02, 10.006, 300.03 ns | passes |
 
-In both failing ff_hot runs TROA and TROB rise together over about 7 ns (a comparison with the
-registers equal), and ORD fell from 1.98 V to 0.33 V in one step while TROA was at 0.30 V, then rang
-about zero (0.33, -0.07, 0.045, -0.016 V on successive points), and rose again 0.16 ns after TROA
-crossed half the supply; with a tighter tolerance, gear or a 0.5 ns step ORD holds. With the 5-cycle
-wait, the same deck at 0.7 ns had passed the check at tt, ss_cold and ff_hot (lock 4.10, 2.10 and
-4.10 cycles), so that the 0.7 ns step, cheapest on the kept case, was dropped only on this run.
+In the 0.7 ns run at ff_hot, at its sixth comparison, TROA and TROB rise together over about 7 ns
+(the registers equal), and ORD fell from 1.98 V to 0.33 V in one step while TROA was at 0.30 V,
+then rang about zero (0.33, -0.07, 0.045, -0.016 V on successive points), and rose again 0.16 ns
+after TROA crossed half the supply; with a tighter tolerance, gear or a 0.5 ns step ORD holds. The
+1 ns run did the same at the first comparison. With the 5-cycle wait, the same deck at 0.7 ns had
+passed the check at tt, ss_cold and ff_hot (lock 4.10, 2.10 and 4.10 cycles), so the 0.7 ns step,
+cheapest on the kept case, was dropped on this run alone.
+
+The check was revised once, after the 16 samples below: tt sample 6 failed it with "S390 changes
+at 10.065 ns with no rising edge of ckn before it", the flop dropping the operating point's guess
+(Q high, D low) as its clock first fell. A kit flop has no reset, so until its first rising clock
+edge it holds no sampled value; changes before that edge are no longer judged (commit c9920f7, with
+tests). Read again with it, the plain 1 ns run at ff_hot passes, since its ORD change came during
+TROA's first rise; the other verdicts here stand.
 
 The damped trapezoidal rule (xmu 0.4 at 1 ns, commit fb4c3e4) was taken first, as the cheapest
 that read both cases right, and failed on the next deck: `make sweep` at tt (2026-12-23, 901 s)
