@@ -37,7 +37,7 @@ once, so times compare only roughly):
 
 | setting | wall time | CKO 240/50, 110/100, 300/0 | check |
 |---|---|---|---|
-| 1 ns, plain | 357 s | | fails: ORD changes at 4193.042 ns with no rising edge of TROA before it |
+| 1 ns, plain | 357 s | 190.02, 9.968, 300.03 ns | failed as first written: ORD changes at 4193.042 ns with no rising edge of TROA before it; passes the check as revised (below) |
 | 0.7 ns, plain | 321 s | | fails: ORD changes at 6716.862 ns, 495.71 ns after the rising edge of TROA |
 | 0.5 ns, plain | 394 s | 190.03, 9.984, 300.06 ns | passes |
 | gear, 1 ns | 440 s | 190.02, 10.000, 300.03 ns | passes |
@@ -45,12 +45,20 @@ once, so times compare only roughly):
 | reltol 1e-4, 0.7 ns | 627 s | 190.04, 10.001, 300.04 ns | passes |
 | xmu 0.4, 1 ns | 396 s | 190.02, 10.006, 300.03 ns | passes |
 
-In both failing ff_hot runs TROA and TROB rise together over about 7 ns (a comparison with the
-registers equal), and ORD fell from 1.98 V to 0.33 V in one step while TROA was at 0.30 V, then rang
-about zero (0.33, -0.07, 0.045, -0.016 V on successive points), and rose again 0.16 ns after TROA
-crossed half the supply; with a tighter tolerance, gear or a 0.5 ns step ORD holds. With the 5-cycle
-wait, the same deck at 0.7 ns had passed the check at tt, ss_cold and ff_hot (lock 4.10, 2.10 and
-4.10 cycles), so that the 0.7 ns step, cheapest on the kept case, was dropped only on this run.
+In the 0.7 ns run at ff_hot, at its sixth comparison, TROA and TROB rise together over about 7 ns
+(the registers equal), and ORD fell from 1.98 V to 0.33 V in one step while TROA was at 0.30 V,
+then rang about zero (0.33, -0.07, 0.045, -0.016 V on successive points), and rose again 0.16 ns
+after TROA crossed half the supply; with a tighter tolerance, gear or a 0.5 ns step ORD holds. The
+1 ns run did the same at the first comparison. With the 5-cycle wait, the same deck at 0.7 ns had
+passed the check at tt, ss_cold and ff_hot (lock 4.10, 2.10 and 4.10 cycles), so the 0.7 ns step,
+cheapest on the kept case, was dropped on this run alone.
+
+The check was revised once, after the 16 samples below: tt sample 6 failed it with "S390 changes
+at 10.065 ns with no rising edge of ckn before it", the flop dropping the operating point's guess
+(Q high, D low) as its clock first fell. A kit flop has no reset, so until its first rising clock
+edge it holds no sampled value; changes before that edge are no longer judged (commit c9920f7, with
+tests). Read again with it, the plain 1 ns run at ff_hot passes, since its ORD change came during
+TROA's first rise; the other verdicts here stand.
 
 The damped trapezoidal rule (xmu 0.4 at 1 ns, commit fb4c3e4) was taken first, as the cheapest
 that read both cases right, and failed on the next deck: `make sweep` at tt (2026-12-23, 901 s)
@@ -62,6 +70,26 @@ leaves the latches' stiff internal nodes undamped from step to step, and gear da
 smaller step only makes the jump less likely. The setting taken: gear at the 1 ns step,
 `.options method=gear`, in the subtract, ripple, enable and sweep decks (commit 26ed12b), with every
 run's figures standing only when its post script's check passes.
+
+Gear at the 1 ns step with the 7-cycle wait (commit 26ed12b), every run read by the check, on
+2026-12-23 (wall times with three to six simulations on the machine at once):
+
+| bench, corner | command | figures | check, longest clock-to-Q | wall time |
+|---|---|---|---|---|
+| subtract, tt | `signoff sim signoff/kawtimecal.toml subtract --corner tt,ss_cold -j 2` | lock 4.10 cycles; CKO 189.97, 9.984, 300.30 ns; swing 0.994 V | passes, 0.29 ns | 513 s |
+| subtract, ss_cold | the same | lock 2.10 cycles; CKO 189.97, 9.875, 300.76 ns; swing 0.886 V | passes, 0.73 ns | 568 s |
+| subtract, ff_hot | the gear, 1 ns row above | lock 4.10 cycles; CKO 190.02, 10.000, 300.03 ns; swing 1.118 V | passes, 0.18 ns | 440 s |
+RIPPLE_ROWS
+| enable, ss_cold | `make enable` | below | passes, 0.74 ns | 1221 s |
+| sweep, tt | `make sweep` | below | passes, 0.30 ns | 941 s |
+SAMPLE_ROWS
+| kept case as it stood, tt | `make kept-case JOBS=1` (13:31 to 13:45 UTC) | lock 8.10 cycles (printed before the check); codes 64 96 80 72 68 70 71 71 | fails: S390 changes at 4747.526 ns, 7.33 ns after the rising edge of ckn | 343 s |
+| kept case with gear, tt | the same | lock 4.10 cycles; codes 64 96 80 72 72 | passes, 0.30 ns | 457 s |
+
+That `make kept-case` ran at commit 8de7db3, whose recipe read its log from the wrong folder and so
+stopped after both runs, before its two closing checks (mended in de75f17); those two greps were
+run by hand on the run's post logs and passed: kept_old names the late edge, kept_new prints its
+figures.
 
 ## make bridge-delay (design-review R7)
 
@@ -118,6 +146,21 @@ core extracted (benches/long.toml now names the layout) and a 1 ns step.
 Met: 7.1 cycles against 13 after each enable, every locked frame within the row's limits. Code 96
 in both runs, trim 33 after the first EN rise and 32 after the second.
 
+Run again 2026-12-23 (`make enable`, 13:11 to 13:31 UTC, 1221 s on one core), commit 26ed12b: the
+7-cycle enable wait (3.5 us; the second run's frames keep their 1 us grid) and gear at the 1 ns
+step, read by the flop and comparator check, which passed (longest clock-to-Q 0.74 ns).
+
+| figure | value |
+|---|---|
+| lock_cycles_power_up (from the EN rise at 1 us) | 9.10 |
+| lock_cycles_enable (from the second EN rise) | 9.10 |
+| locked frames | 9 (4 after the first EN rise, 5 after the second) |
+| frames_outside_limits | 0 |
+| cko_farthest_ns | 190.91 (the first locked frame; then 190.22 to 189.87, and 190.05 to 189.96 after the second rise) |
+
+Met: 9.1 cycles against W + 8 = 15 after each enable, the two cycles more than before being the
+longer wait; every locked frame within the row's limits. Code 96, trim 33 and then 32.
+
 ## make sweep
 
 benches/sweep.sp at tt: thirteen cases after lock, tCKA = 150 + 12.5k ns and tCKB = 150 - 12.5k ns
@@ -166,6 +209,13 @@ step: cko_error_worst_ns = +0.250 (at 300 ns), gain = 1.0004, offset_ns = -0.082
 | 300.00 | 300.250 | +0.250 |
 
 Code pins switched four times inside the 25 ns case's frame (tracking steps), measured as it is.
+
+Run again 2026-12-23 (`make sweep`, 13:11 to 13:27 UTC, 941 s on one core), commit 26ed12b: the
+7-cycle wait and gear at the 1 ns step, the check passed (longest clock-to-Q 0.30 ns):
+cko_error_worst_ns = +0.277 (at 300 ns), gain = 1.0003, offset_ns = -0.049; errors at 0 to 275 ns
+of +0.000, +0.002, +0.017, -0.011, -0.073, -0.054, -0.031, -0.011, +0.003, -0.082, -0.056 and
++0.032 ns, all at code 72 with no code step. The same deck under the damped trapezoidal rule (xmu
+0.4, commit fb4c3e4) failed the check and gave no figure (above).
 
 ## make mismatch-64
 
