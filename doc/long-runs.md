@@ -79,7 +79,9 @@ Gear at the 1 ns step with the 7-cycle wait (commit 26ed12b), every run read by 
 | subtract, tt | `signoff sim signoff/kawtimecal.toml subtract --corner tt,ss_cold -j 2` | lock 4.10 cycles; CKO 189.97, 9.984, 300.30 ns; swing 0.994 V | passes, 0.29 ns | 513 s |
 | subtract, ss_cold | the same | lock 2.10 cycles; CKO 189.97, 9.875, 300.76 ns; swing 0.886 V | passes, 0.73 ns | 568 s |
 | subtract, ff_hot | the gear, 1 ns row above | lock 4.10 cycles; CKO 190.02, 10.000, 300.03 ns; swing 1.118 V | passes, 0.18 ns | 440 s |
-RIPPLE_ROWS
+| ripple, tt | `signoff sim signoff/kawtimecal.toml ripple --corner tt,ss_cold,ff_hot -j 1` | CKO shift 0.130 ns, clean 189.97 ns, no LOCK fall | passes, 0.30 ns | 483 s |
+| ripple, ss_cold | the same | CKO shift 1.351 ns, clean 190.05 ns, no LOCK fall | passes, 0.74 ns | 571 s |
+| ripple, ff_hot | the same | CKO shift 0.740 ns, clean 190.02 ns, no LOCK fall | passes, 0.18 ns | 540 s |
 | enable, ss_cold | `make enable` | below | passes, 0.74 ns | 1221 s |
 | sweep, tt | `make sweep` | below | passes, 0.30 ns | 941 s |
 SAMPLE_ROWS
