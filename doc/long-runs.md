@@ -84,7 +84,7 @@ Gear at the 1 ns step with the 7-cycle wait (commit 26ed12b), every run read by 
 | ripple, ff_hot | the same | CKO shift 0.740 ns, clean 190.02 ns, no LOCK fall | passes, 0.18 ns | 540 s |
 | enable, ss_cold | `make enable` | below | passes, 0.74 ns | 1221 s |
 | sweep, tt | `make sweep` | below | passes, 0.30 ns | 941 s |
-| subtract, tt, 16 samples | `signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 16 -j 2` (13:20 UTC on) | 15 samples read when this was written, sample 16 still running: lock 3.10 to 5.10 cycles; CKO 189.72 to 190.39 ns and 9.71 to 10.45 ns; trim 24 to 42 | passes in all 15 (read with the revised check), 0.24 to 0.34 ns | about 8 minutes each, two at once |
+| subtract, tt, 16 samples | `signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 16 -j 2` (13:20 UTC on) | all 16 samples: lock 3.10 to 5.10 cycles; CKO 189.72 to 190.39 ns and 9.71 to 10.45 ns; trim 24 to 42 | passes in all 16 (read again with the revised check), 0.24 to 0.34 ns | 3662 s for 17 runs two at once (6928 s of CPU) |
 | kept case as it stood, tt | `make kept-case JOBS=1` (13:31 to 13:45 UTC) | lock 8.10 cycles (printed before the check); codes 64 96 80 72 68 70 71 71 | fails: S390 changes at 4747.526 ns, 7.33 ns after the rising edge of ckn | 343 s |
 | kept case with gear, tt | the same | lock 4.10 cycles; codes 64 96 80 72 72 | passes, 0.30 ns | 457 s |
 
