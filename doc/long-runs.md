@@ -79,10 +79,12 @@ Gear at the 1 ns step with the 7-cycle wait (commit 26ed12b), every run read by 
 | subtract, tt | `signoff sim signoff/kawtimecal.toml subtract --corner tt,ss_cold -j 2` | lock 4.10 cycles; CKO 189.97, 9.984, 300.30 ns; swing 0.994 V | passes, 0.29 ns | 513 s |
 | subtract, ss_cold | the same | lock 2.10 cycles; CKO 189.97, 9.875, 300.76 ns; swing 0.886 V | passes, 0.73 ns | 568 s |
 | subtract, ff_hot | the gear, 1 ns row above | lock 4.10 cycles; CKO 190.02, 10.000, 300.03 ns; swing 1.118 V | passes, 0.18 ns | 440 s |
-RIPPLE_ROWS
+| ripple, tt | `signoff sim signoff/kawtimecal.toml ripple --corner tt,ss_cold,ff_hot -j 1` | CKO shift 0.130 ns, clean 189.97 ns, no LOCK fall | passes, 0.30 ns | 483 s |
+| ripple, ss_cold | the same | CKO shift 1.351 ns, clean 190.05 ns, no LOCK fall | passes, 0.74 ns | 571 s |
+| ripple, ff_hot | the same | CKO shift 0.740 ns, clean 190.02 ns, no LOCK fall | passes, 0.18 ns | 540 s |
 | enable, ss_cold | `make enable` | below | passes, 0.74 ns | 1221 s |
 | sweep, tt | `make sweep` | below | passes, 0.30 ns | 941 s |
-SAMPLE_ROWS
+| subtract, tt, 16 samples | `signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 16 -j 2` (13:20 UTC on) | all 16 samples: lock 3.10 to 5.10 cycles; CKO 189.72 to 190.39 ns and 9.71 to 10.45 ns; trim 24 to 42 | passes in all 16 (read again with the revised check), 0.24 to 0.34 ns | 3662 s for 17 runs two at once (6928 s of CPU) |
 | kept case as it stood, tt | `make kept-case JOBS=1` (13:31 to 13:45 UTC) | lock 8.10 cycles (printed before the check); codes 64 96 80 72 68 70 71 71 | fails: S390 changes at 4747.526 ns, 7.33 ns after the rising edge of ckn | 343 s |
 | kept case with gear, tt | the same | lock 4.10 cycles; codes 64 96 80 72 72 | passes, 0.30 ns | 457 s |
 
