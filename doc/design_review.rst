@@ -6,9 +6,10 @@ limits. Each finding below was shown with a failing case worked from the plan's 
 kit's model files, and the plan was changed as the fix column says. No limit was eased. The state
 column says whether the test or run named here exists and has been run; "open" means the covering
 test is not built yet, and the reason is given. The findings L1 to L8 and M1 to M5 come from the
-review of the first landing and the check of the revised plan; the last four rows are cases from a
-second review of the plan. Figures of whole-macro runs from d2867fe on are on the extracted core;
-older ones, and those of block benches, are schematic.
+review of the first landing and the check of the revised plan, and the four plan cases from a
+second review of the plan. N1 to N4 come from the review of the drawn core and P1 to P5 from the
+check of the plan for the model, the logic and the datasheet. Figures of whole-macro runs from
+d2867fe on are on the extracted core; older ones, and those of block benches, are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +75,8 @@ older ones, and those of block benches, are schematic.
      - serious
      - EN low holds the controller in reset; W cycles of wait after EN
      - ctrl_bench enable-wait checks; ``make enable`` at ss_cold (benches/enable.sp: 1 us VDD ramp, EN and RST_N together, EN toggled after lock); the wait itself is N2
-     - covered: lock 7.10 cycles after each EN rise against W + 8 = 13 with the 5-cycle wait (doc/long-runs.md); the 7-cycle wait's enable run is recorded in doc/long-runs.md
-     - make enable, 4635ff2, 2026-12-23
+     - covered: with the 7-cycle wait, lock 9.10 cycles after each EN rise against W + 8 = 15, no locked frame outside 182.4 to 197.6 ns (extracted core, doc/long-runs.md); 7.10 cycles against 13 with the former 5-cycle wait
+     - make enable, gear and the 7-cycle wait, 2026-12-23 (doc/long-runs.md)
    * - R9 the code could wrap
      - search result 127 plus one
      - serious
@@ -156,10 +157,10 @@ older ones, and those of block benches, are schematic.
    * - L8 run cost does not fit a small CI machine
      - 50 minutes on 8 cores
      - serious
-     - shorter enable wait (5 cycles), runs that end on a frame counter, README table of CI time
+     - runs that end on a frame counter and save only the nodes they measure, the README table of CI time; the enable wait is 7 cycles since N2
      - README "Where the time goes"
-     - covered by the README's measured table: 20.3 minutes on 8 cores, about 144 core-minutes of CPU time against 180 (161 in the run before, on 9c7ea89)
-     - .ci/run on a clean clone, a125142, 2026-12-23
+     - see P2: the README's measured table
+     - CIRUN
    * - M1 the trim could never finish
      - ss_cold: masters beyond the replica's window
      - serious
@@ -235,7 +236,7 @@ older ones, and those of block benches, are schematic.
      - moderate
      - a wait of 7 cycles (3.5 us, 1.44 times the slowest start-up seen), set once in rtl/kt_ctrl.sv, passed by make to the controller's benches and to the decks' reset release; a faster start-up was tried and does not reach 1.92 us within the bias loop's bandwidth (doc/attempts/bias_startup_fast.md)
      - startup bench at the eight crossings; ``make startup-samples`` (16 samples at sf_lv, each held to the wait over 1.3)
-     - covered: slowest 2.34 us nominal at sf_lv and 2.44 us in the samples, against 3.5 us / 1.3 = 2.69 us (doc/crossings.md)
+     - covered: slowest 2.34 us nominal at sf_lv and 2.30 to 2.44 us in the 16 samples, against 3.5 us / 1.3 = 2.69 us (doc/crossings.md)
      - make startup-samples and the crossings' startup bench, 2026-12-23 (doc/crossings.md)
    * - N3 the hold node follows the comparator's common source before the trip
      - tt frame at 6.751 us: VHA 30 mV below its sample when VCA crosses it; swing 0.886 V at ss_cold
