@@ -127,10 +127,11 @@ set key top right
 set title 'CKO error of the mismatch samples'
 set xlabel 'CKO - nominal (ns), 0.1 ns bins'
 set ylabel 'samples'
-set style fill solid 0.5
+set style fill solid 0.6
+set boxwidth 0.04
 bin(x) = 0.1 * floor(x / 0.1) + 0.05
-plot '$dat' using (\$1 == 1 ? bin(\$2) : 1/0):(1) smooth frequency with boxes title '240/50 ns', \
-     '' using (\$1 == 0 ? bin(\$2) : 1/0):(1) smooth frequency with boxes title '110/100 ns'"
+plot '$dat' using (\$1 == 1 ? bin(\$2) - 0.021 : 1/0):(1) smooth frequency with boxes title '240/50 ns', \
+     '' using (\$1 == 0 ? bin(\$2) + 0.021 : 1/0):(1) smooth frequency with boxes title '110/100 ns'"
         }
         default {
             error "unknown plot $kind"

@@ -34,21 +34,21 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - s390 captured at the edge ending period 24, s400 at the edge ending period 0 of the next cycle
      - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): the model's phase flops sample the replica at their own edges over needed codes -4 to 131, and the plant drives all four codes with the real flop timing; subtract bench locks (reads 10)
      - covered: 0 failures (9119 checks in the model, 578855 in the plant); lock_cycles within 8 at every corner
-     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
    * - R3 LOCK rises in the middle of the search
      - tt, first trial already in the window
      - serious
      - a 10 ends the search; LOCK only from a 10
      - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): once LOCK is high every decision is at a window code; subtract ``lock_cycles`` from the LOCK edge
      - covered: 0 failures
-     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
    * - R4 lock in 8 cycles had no margin
      - seven trials, a check cycle and the synchroniser: 8.02 to 8.14 cycles
      - serious
      - the search stops at its first 10, which comes by the seventh result
      - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): needed codes swept in quarter-LSB steps (0 to 127 in the plant, -4 to 131 in the model), lock within 8 cycles, worst printed; subtract ``lock_cycles`` as a real number
      - covered: worst 7.110 cycles in both plants; subtract lock_cycles at the three corners in the run named
-     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
    * - R5 the swing had no room for the comparator
      - ss_cold, f = 4/9: 0.900 V before overshoot
      - serious
@@ -83,7 +83,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - search stops at its first 10; CODE saturates
      - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): needed codes below 0 and above 127; restart only from 0 or 127 to 64 with LOCK low
      - covered: no wrap; 16 restarts at saturation in the model, 17 in the plant
-     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
    * - R10 mismatch at the 10 ns row had no margin
      - 16 samples at tt: about 30% pass
      - serious
@@ -96,8 +96,8 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - transistor parts capped at 180 uA; the controller's figure from the flow's power report
      - the flow (make all: build/flow) reports the routed controller's tt power on its own activity; subtract ``idd_ua`` = transistor current + that figure, and fails without the report
-     - covered: see supply_current in the run named (README)
-     - CIRUN
+     - covered: idd_ua 189.35 uA at tt, 125.69 uA of transistors and 63.66 uA of controller
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
    * - R12 DAC DNL over 30 samples had too little margin
      - 30 seeds at tt with 1.5% binary units
      - serious
@@ -118,7 +118,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - twelve same-side results or saturation restart the search
      - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): wrong first trial and the twelve same-side results in the plant, restarts at saturation in both
      - covered: 0 failures
-     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
    * - L3 A/B mismatch ten times the budget; offset storage cannot work
      - 16 samples at tt: sigma 5.8 ns
      - serious
@@ -159,15 +159,15 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - runs that end on a frame counter and save only the nodes they measure, the README table of CI time; the enable wait is 7 cycles since N2
      - README "Where the time goes"
-     - see P2: the README's measured table
-     - CIRUN
+     - open, measured: 307 core-minutes against 180 (P2, ci_budget in signoff/pending)
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
    * - M1 the trim could never finish
      - ss_cold: masters beyond the replica's window
      - serious
      - masters' window holds T_FS to 420 ns; LOCK on the code search; frames once the trim has ended and been still for a cycle
-     - subtract at ss_cold: trim ends and frames begin; ctrl_tb trim cases with silent masters
+     - subtract at ss_cold: trim ends and frames begin; ctrl_bench (the plant of benches/ctrl_bench.sv, formerly ctrl_tb) trim cases with silent masters
      - covered
-     - signoff sim subtract, ss_cold, 2026-12-22; make ctrl_tb
+     - signoff sim subtract, ss_cold, 2026-12-22; signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23 (ctrl_bench)
    * - M2 the threshold driver was sized for one hold node
      - three hold nodes sampling together
      - serious
@@ -180,15 +180,15 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - moderate
      - time a run with the final sizes
      - README "Where the time goes": the whole CI on the extracted core, and one run timed against the schematic
-     - covered: 20.3 minutes on 8 cores, about 144 core-minutes (1 ns step, mismatch samples ending after their two judged frames); a whole-macro run on the extracted core costs 1.26 times the schematic one
-     - .ci/run, clean clone, a125142, 2026-12-23
+     - covered: the whole CI timed on a clean clone with the final sizes, the extracted core, gear and the 7-cycle wait: 49.8 minutes on 8 cores, 307 core-minutes (over budget: P2)
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
    * - M4 ripple would have dropped LOCK
      - four late results restarted the search
      - serious
      - re-search only after twelve same-side results; VGN held in ARM and READ
      - ripple prints ``lock_falls`` at every corner; ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): 100 mV square ripple at 10 MHz in the model, +-3 LSB in the plant, and the 1.8 to 1.62 V step
      - covered: lock_falls 0 at every corner; 0 failures in ctrl_bench
-     - CIRUN; make ctrl_bench, 58ba902, 2026-12-23
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
    * - M5 overshoot budget assumed a fast comparator
      - 40 ns delay, swing 0.906 V
      - serious
@@ -222,15 +222,15 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - subtract prints only the transistor part (idd_transistor_ua) until the flow's power report exists
      - row supply_current
-     - covered: idd_ua is the transistor current plus the controller's current from the flow's power report (R11)
-     - CIRUN
+     - covered: idd_ua 189.35 uA at tt, the transistor current plus the controller's from the flow's power report (R11)
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
    * - N1 a kit flop in the whole-macro run flips with its clock high
      - the nominal tt subtract run at 4635ff2: S390 rose 7.4 ns after its clock's edge, the search read 72 as early and LOCK came at 8.10 cycles
      - serious
      - the whole-macro decks integrate with gear at a 1 ns step (chosen on the kept case and on subtract at ff_hot and the sweep, where 0.7 ns, 1 ns and the damped trapezoidal rule flipped a flop); every whole-macro post script fails when S390, S400 or ORD changes more than 3 ns after its clock's edge (frames::check_logic)
      - ``make kept-case``: tests/cases/subtract_4635ff2.sp in a copy of the project at 4635ff2, as it stood and with today's settings; the check in subtract, ripple, enable, sweep and the model's transistor runs; tests/measure_test.tcl (a late edge, a good edge at 1.4 ns)
-     - covered: as it stood the check fails (S390 7.33 ns after its edge) and lock is 8.10 cycles; with gear it reads 72 in the window and locks at 4.10 cycles; every CI whole-macro run passes the check (doc/long-runs.md, doc/failures.md)
-     - make kept-case, 2026-12-23 (doc/long-runs.md); CIRUN
+     - covered: as it stood the check fails (S390 7.33 ns after its edge) and lock is 8.10 cycles; with gear it reads 72 in the window and locks at 4.10 cycles; every whole-macro run of CI passes the check (longest clock-to-Q 0.73 ns, ss_cold)
+     - make kept-case, 2026-12-23 (doc/long-runs.md); signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
    * - N2 the enable wait has 6% margin over the bias start-up
      - sf_lv: start-up 2.34 us against a 2.5 us wait; 2.44 us in 16 samples there
      - moderate
@@ -243,47 +243,47 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - margin
      - after the specification is built: a hold of at least three times the pair's gate capacitance, or a reference side that does not float on its own gate
      - row swing at ss_cold; the mismatch-corners samples' swing
-     - open: not changed yet; the swing row is met (see the run named), with the margin the finding describes
-     - CIRUN
+     - open: not changed yet; swing 0.886 V at ss_cold against 0.9 V, with the margin the finding describes
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
    * - N4 run settings without a guard
      - a comparator regeneration moved by a 2 ns step (ff_hot sample 4) and the N1 latch flip changed judged figures unnoticed
      - moderate
      - with N1's check, every whole-macro post script fails when TROA, TROB or TROR changes more than once between two edges of its reset
      - frames::check_logic in subtract, ripple, enable, sweep and the model's transistor runs; tests/measure_test.tcl cases (a double trip, a late edge, a good edge at 1.4 ns, missing and garbled columns)
      - covered
-     - make unit; CIRUN
+     - make unit; signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
    * - P1 the model's agreement row could not catch a slip
      - CKO at 240/50 ns agrees after the trim in both views, so twice the current or a slow unit in B still agrees within 0.3 ns; a CKS-clocked order flop reads B first in every comparison
      - serious
      - each register its own current in the model; the order flop clocked by TROA (kt_pd_m); the model bench also compares the locked code, the replica's trip time and READ-to-TROA; a project row model_cko_190 on the model's own CKO, printed by the model-only bench; the fault tests/faults/model_b_unit_short.patch (one of B's master units at L = 12 um in schematic and layout)
      - row model_cko_190 (model_only bench at every corner) and its [[fault]]; model bench figures code_diff_lsb, replica_trip_diff_ns, read_troa_diff_ns
-     - covered: 190.00 to 190.01 ns clean; the faulted copy gives trim 0 and 155.84 to 156.45 ns at all three corners
-     - signoff sim model_only, 7cd6515; faulted copy at f6a25b6, 2026-12-23; CIRUN (faults)
+     - covered: model_cko_190 190.01, 190.00 and 190.00 ns at tt, ss_cold, ff_hot clean; the fault's faulted copy is caught (faults check: 3 of 3 caught); the faulted copy by hand gave trim 0 and 155.84 to 156.45 ns
+     - signoff sim model_only, 7cd6515; faulted copy at f6a25b6, 2026-12-23; signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23 (faults)
    * - P2 stage 3 and N1's repair overrun the 180 core-minutes
      - 132 measured + 25 planned + N1's smaller step + the relock corners: about 179, with 10% spread
      - serious
      - N1's settings measured on the kept case before the model; the model's transistor run at tt only, ended after its first locked 240/50 frame; the model's fault on the model-only bench; the kept case outside CI; a budget still missed written down with its figure
      - README, where the time goes: the CI run on a clean clone, timed
-     - see the README: the measured figure, and whether it is within 180
-     - CIRUN
+     - open, measured: .ci/run took 49.8 minutes on 8 cores and 307 core-minutes of CPU time (eight runs at once), over the 180 budget; listed as ci_budget in signoff/pending with its reason (README, where the time goes)
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
    * - P3 the reset test as written could not pass
      - X on EN leaves period, odd and every phase output X for the whole test
      - serious
      - EN driven as a defined 0 across a CKS edge with X on every other input, then EN high with RST_N low and X data through the wait, then defined inputs and the release; the datasheet says EN low is the controller's full reset
      - ctrl_reset (Icarus, four-state); tests/ctrl_twostate.sv (Verilator, two-state reset of the gated registers) in make unit
      - covered: 0 failures
-     - signoff sim ctrl_reset, 6c1e9eb, 2026-12-23; CIRUN
+     - signoff sim ctrl_reset, 6c1e9eb, 2026-12-23; signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
    * - P4 the supply-current figure raced another bench, and the controller's share is about twice the estimate
      - subtract's post script would read a report written by another bench of the same run; the first routed controller drew 117.4 uA
      - serious
      - the flow is a step of make all into build/flow, read by subtract's post script (which fails without it) and by ctrl_flow; the registers that change only at decision edges and the period-24 captures on two kit clock gates, and a clkbuf_2/clkbuf_4 clock tree
      - make flow; ctrl_flow (setup and hold slack at slow and fast with a 5% derate, routed violations); subtract ``idd_ua``
-     - covered: see supply_current, ctrl_setup_slack, ctrl_hold_slack and ctrl_route in the run named
-     - CIRUN
+     - covered: controller 63.66 uA at tt, idd_ua 189.35 uA; setup slack 0.90 ns, hold slack 0.083 ns, 0 routed violations
+     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
    * - P5 the relock figure rests on a lag the model left out
      - a static I1 = VDD / 2R follows the 0.18 V/us ramp at once, reading about 8 ns late through it
      - moderate
      - kt_bias_m carries the bias loop's lag, its time constant from a block ramp at the corner (312 ns at tt); one recorded comparison of the model against a transistor run of the same step
      - model bench relock_cycles at every corner (stretch row); ``make model-step``
      - covered with a listed gap: the transistors dip about twice as far as the model during the ramp (383.5 against 391.9 ns at its end) and step out of the window once, back within 6.5 cycles; the model stays in; the cause of the larger dip is not found (doc/long-runs.md)
-     - make model-step, 7c6e3b6, 2026-12-23; CIRUN
+     - make model-step, 7c6e3b6, 2026-12-23; signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23

@@ -81,7 +81,27 @@ FIGURES
 
 ## Noise
 
-NOISE
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise
+of a conversion is an estimate from `.noise`, and only an estimate. The noise bench
+(benches/noise.sp, `make noise`) freezes register A at its trip: the capacitor and hold nodes at
+VTS, the discharge current steered to the capacitor, VGN held as it is during a conversion. One
+`.noise` run gives the discharge current's noise density, which benches/noise_post.tcl integrates
+through the 400 ns window of a full-scale discharge; a second gives the comparator preamp's output
+noise, referred to its input by its low-frequency gain and turned into time by the 2.25 mV/ns
+slope of the capacitor at tt. Both are integrated from 1 kHz to 10 GHz. A and B are independent, so
+CKO carries the square root of twice one register's variance. The sampled (kT/C) noise of the
+threshold on the 1.15 pF hold node and of the precharge on 4 pF adds about 0.03 ns a register and
+is not in the figures below.
+
+| figure (one register unless named) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| discharge current | 9.69 uA | 9.68 uA | 9.62 uA |
+| timing noise from the discharge current, rms | 0.072 ns | 0.068 ns | 0.079 ns |
+| comparator input noise, rms | 0.28 mV | 0.23 mV | 0.36 mV |
+| timing noise from the comparator, rms | 0.126 ns | 0.111 ns | 0.146 ns |
+| CKO, rms (A and B) | 0.205 ns | 0.185 ns | 0.235 ns |
+
+Source: `make noise` (schematic kt_core and kt_cmp, three corners), commit 07d47c6, 2026-12-23.
 
 ## Area
 
