@@ -77,7 +77,51 @@ cut there.
 
 ## Performance
 
-FIGURES
+Conditions: VDD 1.62 to 1.98 V, -40 to 125 C. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Every figure
+below comes from signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23, unless its source says otherwise. "Extracted" means the whole macro with
+kt_core simulated from its drawn layout as Magic extracts it (capacitance only) and the other
+blocks from their schematics; "schematic" a block bench without kt_core; "model" the real-number
+model with parameters from block runs at the corner. The margin is the distance from the worst
+figure to the limit.
+
+| row | limit | tt | ss_cold | ff_hot | mismatch | margin | source |
+|---|---|---|---|---|---|---|---|
+| CKO at tCKA 240 ns, tCKB 50 ns | 182.4 to 197.6 ns | 189.97 ns | 189.97 ns | 190.02 ns | 189.72 to 190.39 ns | 7.2 ns | subtract, three corners and 16 samples at tt, extracted |
+| CKO at tCKA 110 ns, tCKB 100 ns | 8 to 12 ns | 9.98 ns | 9.87 ns | 10.00 ns | 9.71 to 10.46 ns | 1.54 ns | subtract, three corners and 16 samples at tt, extracted |
+| CKO at tCKA 300 ns, tCKB 0 ns | 288 to 312 ns | 300.30 ns | 300.76 ns | 300.03 ns | | 11.2 ns | subtract, three corners, extracted |
+| lock from the reset release | 8 cycles | 4.10 | 2.10 | 4.10 | | 3.9 cycles | subtract, three corners, extracted |
+| capacitor swing | 0.9 V at ss_cold | | 0.886 V | | | 14 mV | subtract at ss_cold, extracted |
+| CKO shift at 190 ns under 100 mV, 10 MHz supply ripple | 2 ns | 0.13 ns | 1.35 ns | 0.74 ns | | 0.65 ns | ripple, three corners, extracted |
+| DAC DNL, monotonic | 0.5 LSB | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB (30 samples) | 0.19 LSB | dac, three corners and 30 samples at tt, schematic |
+| supply current, locked and converting | 250 uA at tt | 189.35 uA | | | | 60.6 uA | subtract at tt (extracted) plus the controller's power from the flow |
+| bias loop phase margin | 55 deg | 81.9 deg | 80.7 deg | 83.3 deg | | 25.7 deg | ota_loop, worst of the loops, three corners, schematic |
+| bias start-up | 20 us | 1.80 us | 2.18 us | 1.67 us | | 17.8 us | startup, 1 us and 100 us ramps and EN, three corners, schematic |
+| model against transistors, CKO at 240/50 ns | 1 ns at tt | 0.043 ns | | | | 0.96 ns | model bench at tt: model against one extracted run |
+| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 0 | 0 | 5.54 | | 18.5 cycles | model bench, model |
+| controller bench | 0 failures | 0 | | | | | ctrl_bench: the controller in the model (tt block runs) and in a behavioural plant, Icarus |
+| controller reset test | 0 failures | 0 | | | | | ctrl_reset, Icarus, four-state |
+| controller setup slack | 0 ns | 0.90 ns | | | | 0.90 ns | ctrl_flow: routed controller, slow and fast Liberty corners, 5% derate |
+| controller hold slack | 0 ns | 0.083 ns | | | | 0.083 ns | ctrl_flow, as above |
+| controller routed violations | 0 | 0 | | | | | ctrl_flow |
+| model's own CKO at 240/50 ns (project row) | 182.4 to 197.6 ns | 190.01 ns | 190.00 ns | 190.00 ns | | 7.6 ns | model-only bench, model |
+| A/B skew of the drawn core (kt_core) | 0.25 ns | | 0.006 ns (worst) | | | 0.244 ns | core bench of signoff/kt_core.toml, extracted |
+
+Figures that no row judges, from the same run:
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| CKO at 0/0 ns | 0 ns | 0 ns | 0 ns | subtract, extracted |
+| offset trim code after start-up | 32 | 32 | 32 (24 to 42 over the 16 samples) | subtract, extracted |
+| replica settling to 0.25 LSB after a 64-LSB step | 52.6 ns | 46.7 ns | 56.3 ns | dac, schematic |
+| DAC INL | 0.085 LSB | 0.73 LSB | 0.060 LSB | dac, schematic |
+| hold error 2 ns before a sample's end | 0.035 mV | 0.052 mV | 0.217 mV | subtract, extracted |
+| longest clock-to-Q of the phase and order flops | 0.29 ns | 0.73 ns | 0.18 ns | subtract's check, extracted |
+
+CKO stays within 0.28 ns of tCKA - tCKB from 0 to 300 ns at tt, with a gain of 1.0003 (`make
+sweep`, extracted, commit 26ed12b, 2026-12-23). After EN rises the bias starts within 2.34 us at the
+slowest crossing (sf, 1.62 V) and within 2.44 us in 16 fixed-seed samples there, against the 3.5 us
+wait (`make startup-samples` and the startup bench at the crossings, 2026-12-23, doc/crossings.md).
 
 ## Noise
 
@@ -105,12 +149,41 @@ Source: `make noise` (schematic kt_core and kt_cmp, three corners), commit 07d47
 
 ## Area
 
-AREA
+The drawn core (both master registers with their mirrors, trim ladders and comparator input
+pairs) is 16,250 um2 (kt_core.area_um2 in the run named above). The routed controller is 425 cells
+and 4,249 um2 of cell area (`make flow`, 2026-12-23, doc/controller.md). The bias, DAC, mirror,
+replica, comparators and glue are not drawn yet, so the macro's area is not known.
 
 ## Supply current
 
-CURRENT
+| part | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| transistors (every analog block and the kit gates) | 125.69 uA | 110.21 uA | 150.83 uA | subtract, mean VDD current over a locked 240/50 ns frame, extracted |
+| controller | 63.66 uA | | | the routed controller's power at tt from the flow (kit tt Liberty, activity of the routed netlist locked and converting 240/50 ns frames), over 1.8 V |
+| total | 189.35 uA | | | the supply_current row |
+
+The controller's current is known at tt only, since the flow's power report uses the kit's tt
+Liberty.
 
 ## Plots
 
-PLOTS
+![CKO error](plots/cko_error.png)
+
+CKO error against tCKA - tCKB at tt, thirteen locked frames from 0 to 300 ns (`make sweep`,
+extracted, commit 26ed12b, 2026-12-23).
+
+![search](plots/search.png)
+
+The code and trim searches from the reset release at tt: the code search tries 64, 96 and 80 and
+ends at 72, its fourth trial, where LOCK rises; the trim search makes its sixth step two cycles
+later (subtract at tt in the run named above).
+
+![mismatch](plots/mismatch.png)
+
+CKO of the 16 fixed-seed mismatch samples at tt, less 190 and 10 ns (the same run).
+
+![layout](plots/kt_core_layout.png)
+
+The drawn core (`make layout-png`). The model's supply and temperature ramps are in
+plots/model_ramp_supply.png and plots/model_ramp_temperature.png (doc/model.md). `make plots`
+redraws the first three from the runs named, given their folders.
