@@ -35,6 +35,11 @@ With the transistors' 125.71 uA, the subtract bench at tt prints idd_ua = 195.51
 (`signoff sim signoff/kawtimecal.toml subtract --corner tt`, the gated controller in d_cosim). Before
 the clock gates the controller drew 117.4 uA (doc/failures.md).
 
+The 7-cycle enable wait (design review N2) widened the wait counter. The flow that `make all` ran in
+the clean-clone CI run of af5e0e2 (2026-12-23) gave 0.90 ns of setup slack (slow), 0.083 ns of
+hold slack (fast), no routed violation and 114.6 uW at tt: 63.66 uA, so idd_ua = 125.69 + 63.66 =
+189.35 uA in that run's subtract bench. The cell count and area above were not read again.
+
 ## Benches
 
 | bench | what it runs | figure |

@@ -151,7 +151,7 @@ Source: `make noise` (schematic kt_core and kt_cmp, three corners), commit 07d47
 
 The drawn core (both master registers with their mirrors, trim ladders and comparator input
 pairs) is 16,250 um2 (kt_core.area_um2 in the run named above). The routed controller is 425 cells
-and 4,249 um2 of cell area (`make flow`, 2026-12-23, doc/controller.md). The bias, DAC, mirror,
+and 4,249 um2 of cell area (`make flow`, commit 4d8075f, 2026-12-23, doc/controller.md). The bias, DAC, mirror,
 replica, comparators and glue are not drawn yet, so the macro's area is not known.
 
 ## Supply current
