@@ -5,36 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches ctrl_bench_run.tcl]
 set cases [file join $here cases]
 
-set passed 0
-set failed 0
-
-proc check {name script expected} {
-    global passed failed
-    if {[catch {uplevel 1 $script} got]} {
-        puts "FAIL $name: error $got"
-        incr failed
-    } elseif {$got ne $expected} {
-        puts "FAIL $name: got $got, expected $expected"
-        incr failed
-    } else {
-        incr passed
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-        } else {
-            puts "FAIL $name: wrong error '$message'"
-            incr failed
-        }
-    } else {
-        puts "FAIL $name: no error"
-        incr failed
-    }
-}
+source [file join $here harness.tcl]
 
 proc log {name} {
     global cases
