@@ -85,7 +85,8 @@ The hold nodes in the core deck start at half the supply (`.ic`); see doc/failur
 | model_ramps in benches/long.toml (`make model-ramps`) | tt, outside CI | supply and temperature ramps over 2 ms, plots in doc/plots |
 
 The transistor run of the model bench is the subtract fixture (benches/model_macro.sp: the same
-pins, pulse trains and settings as benches/subtract.sp, maximum step 1 ns and KLU), ended 30 ns
+pins, pulse trains and settings as benches/subtract.sp: KLU, gear at a step of 1 ns at most, and the
+flop and comparator check of frames::check_logic), ended 30 ns
 after its first locked 240/50 frame. The model runs the same fixture (benches/model_tb.sv) and
 both waveforms go through the same frame measurement (benches/frames.tcl, benches/model_measure.tcl):
 CKO of the first locked 240/50 frame, its code and trim, the replica's discharge time (TROR after
@@ -122,6 +123,12 @@ locked from an eighth trial at 71 (8.10 cycles), where the model, with no latch 
 in the window and locks in 4.11 cycles, as the N1 review's corrected run did (4.10). One LSB at
 this code is about 2.2 ns of discharge, which accounts for most of the replica's and READ to
 TROA's 3 ns.
+
+The same bench under gear, with the flop and comparator check and the 7-cycle enable wait (`signoff
+sim signoff/kawtimecal.toml model --corner tt`, commit af5e0e2, 2026-12-23): cko_diff_ns 0.043,
+the same locked code (72) and trim (32) in both views, the replica's discharge 0.93 ns shorter and
+READ to TROA 0.72 ns shorter in the model than in the transistors. The clean-clone CI run of
+af5e0e2 gave the same cko_diff_ns.
 
 | corner | model CKO at 240/50 (model_cko_190) | model code, trim | relock_cycles |
 |---|---|---|---|
