@@ -613,18 +613,19 @@ proc late_flop {data} {
     dict set data s390 [lmap x $t {expr {$x >= $q ? 1.8 : 0.0}}]
     return $data
 }
-foreach {name post data} [list \
-    subtract $subtract_post [subtract_run $four 0] \
-    ripple $ripple_post [ripple_frames {190e-9 190.5e-9 189e-9 191e-9 192e-9}] \
-    sweep $sweep_post [sweep_run 1.0] \
-    enable $enable_post [enable_run {190e-9 190e-9 190e-9 190e-9 190e-9 190e-9}]] {
+# extra: the arguments after the waveform (the subtract bench's power report)
+foreach {name post extra data} [list \
+    subtract $subtract_post [list $power] [subtract_run $four 0] \
+    ripple $ripple_post {} [ripple_frames {190e-9 190.5e-9 189e-9 191e-9 192e-9}] \
+    sweep $sweep_post {} [sweep_run 1.0] \
+    enable $enable_post {} [enable_run {190e-9 190e-9 190e-9 190e-9 190e-9 190e-9}]] {
     set path [file join $scratch $name.dat]
     write_dat $path $data
-    check "$name post script passes with the flops still" {catch {exec tclsh $post $path}} 0
+    check "$name post script passes with the flops still" {catch {exec tclsh $post $path {*}$extra}} 0
     write_dat $path [late_flop $data]
-    check "$name post script fails on a late flop edge" {catch {exec tclsh $post $path} out} 1
+    check "$name post script fails on a late flop edge" {catch {exec tclsh $post $path {*}$extra} out} 1
     check "$name post script names the late edge and prints no figure" {
-        catch {exec tclsh $post $path} out
+        catch {exec tclsh $post $path {*}$extra} out
         expr {[string match "*S390 changes at*" $out] && ![regexp { = } $out]}
     } 1
 }
