@@ -109,7 +109,7 @@ L = 12 um by the model's own CKO, a trim search that keeps the wrong half by ctr
 signoff/kt_core.toml: zero DRC errors (KLayout deck and Magic), an LVS match, core_skew at every
 corner, and the layout fault (a master unit of B left open) caught by LVS. The drawn core is
 16,250 um2 (doc/plots/kt_core_layout.png, made by `make layout-png`). `signoff run --release` on
-kt_core.toml, in the same clone, also ends SIGNOFF PASS.
+both configurations, in the same clone afterwards (2026-12-23), also ends SIGNOFF PASS.
 
 Long runs outside CI are recorded in doc/long-runs.md with their commits, failures too. With gear
 and the 7-cycle wait (2026-12-23): `make enable` locks 9.1 cycles after each enable at ss_cold
