@@ -558,6 +558,8 @@ module ctrl_bench #(
     ripple_lsb = 0.0;
   endtask
 
+  `include "benches/ctrl_frame_inputs.svh"
+
   // one frame's inputs, times from its arm's rise; a second pulse on b at
   // extra_at for extra_ns; cko must be expected_ns within 1 ns
   task automatic frame_case(input real at_a, input real width_a, input real at_b, input real width_b,
@@ -566,21 +568,7 @@ module ctrl_bench #(
     realtime next_arm;
     @(posedge arm);
     next_arm = $realtime + CYCLE_NS * 2.0;
-    fork
-      if (width_a > 0.0) begin
-        #(next_arm + at_a - $realtime) cka = 1'b1;
-        #(width_a) cka = 1'b0;
-      end
-      if (width_b > 0.0) begin
-        #(next_arm + at_b - $realtime) ckb = 1'b1;
-        #(width_b) ckb = 1'b0;
-        if (extra_ns > 0.0) begin
-          #(next_arm + extra_at - $realtime) ckb = 1'b1;
-          #(extra_ns) ckb = 1'b0;
-        end
-      end
-    join
-    if ($realtime < next_arm) #(next_arm - $realtime);
+    frame_inputs(next_arm, at_a, width_a, at_b, width_b, extra_at, extra_ns);
     @(negedge ckoe);
     #1;
     check($realtime > next_arm && $realtime < next_arm + CYCLE_NS * 2.0,

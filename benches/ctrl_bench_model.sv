@@ -220,27 +220,15 @@ module ctrl_bench_model #(
     frame_gn = -1.0;
   end
 
+  `include "benches/ctrl_frame_inputs.svh"
+
   task automatic frame_case(input real at_a, input real width_a, input real at_b, input real width_b,
                             input real extra_at, input real extra_ns, input real expected_ns,
                             input string name);
     realtime next_arm;
     @(posedge arm);
     next_arm = $realtime + 2.0 * CYCLE_NS;
-    fork
-      if (width_a > 0.0) begin
-        #(next_arm + at_a - $realtime) cka = 1'b1;
-        #(width_a) cka = 1'b0;
-      end
-      if (width_b > 0.0) begin
-        #(next_arm + at_b - $realtime) ckb = 1'b1;
-        #(width_b) ckb = 1'b0;
-        if (extra_ns > 0.0) begin
-          #(next_arm + extra_at - $realtime) ckb = 1'b1;
-          #(extra_ns) ckb = 1'b0;
-        end
-      end
-    join
-    if ($realtime < next_arm) #(next_arm - $realtime);
+    frame_inputs(next_arm, at_a, width_a, at_b, width_b, extra_at, extra_ns);
     @(negedge dut.ckoe);
     #1;
     check(last_cko_ns >= expected_ns - 2.0 && last_cko_ns <= expected_ns + 2.0,
