@@ -11,27 +11,41 @@ endif
 
 .PHONY: all cosim clean demo test unit sim flow
 
+# the short wait of the controller in build/cosim/kt_ctrl_short.so, for whole-macro decks that
+# start from the operating point, where the bias has settled before the first time step. Two
+# cycles leave three threshold sample phases before the first trial, the last two 500 ns apart,
+# so that the holds start that trial at the tap (design review S1)
+WAIT_SHORT := 2
+
 all: cosim flow
 
-cosim: $(COSIM)/kt_ctrl.so build/wait.spice
+cosim: $(COSIM)/kt_ctrl.so $(COSIM)/kt_ctrl_short.so build/wait.spice build/wait_short.spice
 
 build/wait.spice: rtl/kt_ctrl.sv
 	mkdir -p build
 	printf '* written by make from rtl/kt_ctrl.sv: the enable wait in cycles of 500 ns\n.param wait_cycles=%s\n' \
 		$(WAIT_CYCLES) > $@
 
+build/wait_short.spice: Makefile
+	mkdir -p build
+	printf '* written by make: the wait of build/cosim/kt_ctrl_short.so in cycles of 500 ns\n.param wait_cycles=%s\n' \
+		$(WAIT_SHORT) > $@
+
 # vlnggen names its output after a .v source and finds none among .sv files, so it writes .so
-# $(call vlnggen,library,top module,sources)
+# $(call vlnggen,library,top module,sources,verilator options)
 define vlnggen
 	rm -rf $(COSIM)/$(1)
 	mkdir -p $(COSIM)/$(1)
-	cd $(COSIM)/$(1) && ngspice -b $(VLNGGEN) -- --top-module $(2) -Wno-fatal \
+	cd $(COSIM)/$(1) && ngspice -b $(VLNGGEN) -- --top-module $(2) -Wno-fatal $(4) \
 		$(abspath $(3)) > vlnggen.log 2>&1 && test -f .so
 	mv $(COSIM)/$(1)/.so $(COSIM)/$(1).so
 endef
 
 $(COSIM)/kt_ctrl.so: $(RTL)
-	$(call vlnggen,kt_ctrl,kt_ctrl_cosim,$(RTL))
+	$(call vlnggen,kt_ctrl,kt_ctrl_cosim,$(RTL),-GWAIT_CYCLES=$(WAIT_CYCLES))
+
+$(COSIM)/kt_ctrl_short.so: $(RTL) Makefile
+	$(call vlnggen,kt_ctrl_short,kt_ctrl_cosim,$(RTL),-GWAIT_CYCLES=$(WAIT_SHORT))
 
 clean:
 	rm -rf $(COSIM) $(FLOW)
@@ -86,9 +100,18 @@ ctrl_bench: layout
 ctrl_reset:
 	tclsh benches/ctrl_reset.tcl
 
-# whole macro at tt: lock cycles and CKO widths
+# the whole macro at tt, ss_cold and ff_hot: lock cycles and CKO widths, each row judged at its own
+# corners (with no --corner signoff sim takes each row's), so the exit status is the macro's
 demo: cosim layout
-	signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 0
+	signoff sim signoff/kawtimecal.toml subtract --samples 0 -j $(JOBS) --out build/signoff/demo
+
+# recorded: the whole macro with CKS at 40% and 60% duty, each row at its own corners
+# (doc/long-runs.md)
+.PHONY: duty
+duty: cosim layout
+	mkdir -p build
+	signoff sim signoff/kawtimecal.toml subtract --samples 0 --at cks_duty=0.4,0.6 -j $(JOBS) \
+		--out build/signoff/duty > build/duty.log 2>&1; status=$$?; cat build/duty.log; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=dac CORNER=ss_cold
 BENCH ?= subtract

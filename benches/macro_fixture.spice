@@ -4,7 +4,8 @@
 
 * timing
 * cks rises at tck0 + n 20 ns; the controller's enable wait (wait_cycles of 25 periods, from
-* rtl/kt_ctrl.sv through make) ends before the reset release, ten periods after it as at five cycles;
+* rtl/kt_ctrl.sv through make, or build/wait_short.spice where a deck includes it after this file
+* with the short-wait controller) ends before the reset release, ten periods after it as at five cycles;
 * period 0 of cycle 0 starts at the second cks rising edge after rst_n rises, so frames start at tf0 + n us
 .include build/wait.spice
 .param tck0=10n
@@ -17,7 +18,9 @@ ven ens 0 {vdd}
 ren ens en 1k
 vrst rsts 0 pwl(0 0 {trel - 0.5n} 0 {trel + 0.5n} {vdd})
 rrst rsts rst_n 1k
-vcks ckss 0 pulse(0 {vdd} {tck0 - 0.5n} 1n 1n 9n 20n)
+* cks_duty: high time over the period at half the supply (make duty sets 0.4 and 0.6)
+.param cks_duty=0.5
+vcks ckss 0 pulse(0 {vdd} {tck0 - 0.5n} 1n 1n {cks_duty*20n - 1n} 20n)
 rcks ckss cks 1k
 rcka ckas cka 1k
 rckb ckbs ckb 1k

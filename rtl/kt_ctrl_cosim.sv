@@ -1,8 +1,12 @@
 // vlnggen orders the bits of a vector from its msb: the d_cosim input list
 // is cks rst_n en s390 s400 ord troa trob (inputs[7] down to inputs[0]), the
 // output list code0..code6 trim0..trim5 pre arm read ckr cki hold ckoe lock
-// (outputs[20] down to outputs[0]).
-module kt_ctrl_cosim (
+// (outputs[20] down to outputs[0]). WAIT_CYCLES has no default: make passes
+// rtl/kt_ctrl.sv's own for the product's library and the short wait for the
+// decks that start from the operating point.
+module kt_ctrl_cosim #(
+    parameter int unsigned WAIT_CYCLES
+) (
     input  logic [7:0]  inputs,
     output logic [20:0] outputs
 );
@@ -11,7 +15,9 @@ module kt_ctrl_cosim (
   logic [5:0] trim;
   logic pre, arm, read, ckr, cki, hold, ckoe, lock;
 
-  kt_ctrl ctrl (
+  kt_ctrl #(
+      .WAIT_CYCLES(WAIT_CYCLES)
+  ) ctrl (
       .cks   (inputs[7]),
       .rst_n (inputs[6]),
       .en    (inputs[5]),
