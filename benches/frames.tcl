@@ -198,6 +198,23 @@ proc frames::hold_error {data sample holds reference vdd from {before 0.0}} {
     return [wave::largest $errors]
 }
 
+# hold - reference, signed, at the first falling edge of sample after from: a dict from each
+# hold's column name to its distance
+proc frames::hold_first {data sample holds reference vdd from} {
+    set t [wave::column $data time]
+    set half [frames::half_vdd $data $vdd]
+    set edge [lindex [wave::between [wave::crossings $t [wave::column $data $sample] $half fall] $from [lindex $t end]] 0]
+    if {$edge eq ""} {
+        error "no sample phase of $sample ends after $from"
+    }
+    set v_ref [wave::at $t [wave::column $data $reference] $edge]
+    set found [dict create]
+    foreach name $holds {
+        dict set found $name [expr {[wave::at $t [wave::column $data $name] $edge] - $v_ref}]
+    }
+    return $found
+}
+
 # the code and trim words in the middle of every pulse of phase that starts at or after from:
 # a list of {code trim} pairs, one a cycle
 proc frames::trace {data phase codes trims vdd from} {

@@ -34,14 +34,15 @@ if {[catch {
     }
     set lock [frames::lock_cycles $data rst_n_pin lock_pin vdd_pin]
     # a mismatch sample (sample_run 1) may end after the two frames its rows judge; a nominal
-    # run needs all four
+    # run needs the 300/0 frame too. A 0/0 frame, which today's deck no longer drives, is
+    # reported where a waveform has one
     set sample [expr {[lindex [wave::column $data sample_run] end] > 0.5}]
     set f190 [frames::pick $found 240e-9 50e-9]
     set f10 [frames::pick $found 110e-9 100e-9]
     set measured [list $f190 $f10]
-    foreach {name wa wb} {f300 300e-9 0.0 f0 0.0 0.0} {
+    foreach {name wa wb required} [list f300 300e-9 0.0 [expr {!$sample}] f0 0.0 0.0 0] {
         if {[catch {frames::pick $found $wa $wb} frame]} {
-            if {!$sample} {
+            if {$required} {
                 error $frame
             }
             set $name {}
@@ -75,6 +76,10 @@ if {[catch {
     set settle [wave::largest [list \
         [frames::hold_error $data prem {vh_a vh_b} vts vdd_pin $release 2e-9] \
         [frames::hold_error $data prer {vh_r} vts vdd_pin $release 2e-9]]]
+    # each hold against the tap at the end of the first trial's sample, the first after the
+    # release: what a short enable wait leaves (design review S1)
+    set first [dict merge [frames::hold_first $data prem {vh_a vh_b} vts vdd_pin $release] \
+        [frames::hold_first $data prer {vh_r} vts vdd_pin $release]]
 } message]} {
     puts stderr "subtract: $message"
     exit 1
@@ -101,3 +106,6 @@ puts [format "flop_delay_worst_ns = %.4f" [expr {$flop_delay * 1e9}]]
 puts [format "code_steps = %d" $steps]
 puts [format "hold_error_mv = %.4f" [expr {$hold * 1e3}]]
 puts [format "hold_settle_mv = %.4f" [expr {$settle * 1e3}]]
+foreach {name column} {a vh_a b vh_b r vh_r} {
+    puts [format "hold_first_%s_mv = %.4f" $name [expr {[dict get $first $column] * 1e3}]]
+}

@@ -203,6 +203,12 @@ set stepped_off [turn_off_case {1e-3 -3e-3 2e-3}]
 check "hold error at the edge, half the turn-off step" {frames::hold_error $stepped_off sample {ha} ref vdd 0.0} 3e-3 1e-9
 check "hold error 2 ns before the edge, settled" {frames::hold_error $stepped_off sample {ha} ref vdd 0.0 2e-9} 0.0 1e-9
 check "hold error 2 ns after the edge, the whole step" {frames::hold_error $stepped_off sample {ha} ref vdd 0.0 -2e-9} 6e-3 1e-9
+check "first sample's hold, a" {dict get [frames::hold_first $held sample {ha hb} ref vdd 0.0] ha} 1e-3 1e-9
+check "first sample's hold, b" {dict get [frames::hold_first $held sample {ha hb} ref vdd 0.0] hb} 3e-3 1e-9
+check "first sample's hold after a time, signed" {dict get [frames::hold_first $held sample {ha hb} ref vdd 1.5e-6] hb} -5e-3 1e-9
+check "first sample's hold after a time, a" {dict get [frames::hold_first $held sample {hb ha} ref vdd 1.5e-6] ha} 4e-3 1e-9
+fails "first sample's hold, none after the time" {frames::hold_first $held sample {ha} ref vdd 3.5e-6} "no sample phase*"
+fails "first sample's hold, missing column" {frames::hold_first $held sample {hc} ref vdd 0.0} "*no column hc"
 fails "hold error, no sample phase after the time" {frames::hold_error $held sample {ha} ref vdd 3.5e-6} "no sample phase*"
 fails "hold error, missing hold column" {frames::hold_error $held sample {hc} ref vdd 0.0} "*no column hc"
 check "lock cycles" {frames::lock_cycles [two_frames 0.85 0.87] rst lock vdd} 1.6 1e-9
@@ -472,8 +478,9 @@ check "sweep fails when a case has no locked frame" {catch {exec tclsh $sweep_po
 check "sweep fails on a missing waveform" {catch {exec tclsh $sweep_post [file join $scratch_s none.dat]}} 1
 file delete -force $scratch_s
 
-# the subtract figures: a nominal run needs all four frames; a mismatch sample (sample_run 1) may
-# end after its 240/50 and 110/100 frames and then prints no cko_300_ns or cko_zero_ns
+# the subtract figures: a nominal run needs the 240/50, 110/100 and 300/0 frames, and reports a
+# 0/0 frame where there is one; a mismatch sample (sample_run 1) may end after its 240/50 and
+# 110/100 frames and then prints no cko_300_ns
 proc subtract_run {frames flag} {
     set arm {0.0 0.0}
     set cka {0.0 0.0}
@@ -519,6 +526,15 @@ check "subtract, idd_ua: 100 uA of transistors and the controller's 69.175" \
     {regexp {idd_ua = ([0-9.]+)} $out -> v; set v} 169.175 0.001
 check "subtract fails without the controller's power report" \
     {catch {exec tclsh $subtract_post [file join $scratch subtract.dat] [file join $cases none.rpt]}} 1
+set three {{240e-9 50e-9 191e-9} {110e-9 100e-9 9e-9} {300e-9 0.0 299e-9}}
+write_dat [file join $scratch subtract.dat] [subtract_run $three 0]
+set out [exec tclsh $subtract_post [file join $scratch subtract.dat] $power]
+check "subtract, a nominal run of three frames: CKO at 300/0" {regexp {cko_300_ns = ([0-9.]+)} $out -> v; set v} 299.0 0.01
+check "subtract, a nominal run of three frames: no CKO at 0/0" {regexp {cko_zero_ns} $out} 0
+write_dat [file join $scratch subtract.dat] [subtract_run {{110e-9 100e-9 9e-9} {300e-9 0.0 299e-9} {240e-9 50e-9 191e-9}} 0]
+set out [exec tclsh $subtract_post [file join $scratch subtract.dat] $power]
+check "subtract, frames in another order: CKO at 240/50" {regexp {cko_190_ns = ([0-9.]+)} $out -> v; set v} 191.0 0.01
+check "subtract, frames in another order: CKO at 110/100" {regexp {cko_10_ns = ([0-9.]+)} $out -> v; set v} 9.0 0.01
 write_dat [file join $scratch subtract.dat] [subtract_run $two 1]
 set out [exec tclsh $subtract_post [file join $scratch subtract.dat] $power]
 check "subtract, a sample's two frames: CKO at 240/50" {regexp {cko_190_ns = ([0-9.]+)} $out -> v; set v} 191.0 0.01
