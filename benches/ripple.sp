@@ -1,6 +1,9 @@
 kawtimecal ripple: CKO at 240/50 ns, clean and under 100 mV square ripple on VDD through 2 ohm
 
 .include cells/kawtimecal.spice
+
+* the product's controller with its full enable wait, through which the holds take their first
+* charge as on the chip; the subtract deck runs the short wait
 .model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=300p)
 
 .include benches/macro_fixture.spice
@@ -35,14 +38,18 @@ rsup vrip vdd 2
 + v(xdut.s390) v(xdut.s400) v(xdut.ord) v(xdut.xpd.ckn) v(xdut.cksb) v(xdut.troa) v(xdut.trob) v(xdut.tror) v(xdut.prem) v(xdut.prer)
 * klu: 12% faster here, CKO within 0.04 ns of the default solver
 .options klu
-* step at most 1 ns, gear against latch flips: as in the subtract deck
+* step at most 1 ns, gear against latch flips and the charge floor of the truncation test: as in
+* the subtract deck
 .options method=gear
+.options chgtol=2e-14
 .tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1
 stop when v(count) > 5.1
 run
+* the run's cost in ngspice's own counts: time points, rejected points, iterations
+rusage all
 let vdd_pin = v(vdd)
 let rst_n_pin = v(rst_n)
 let lock_pin = v(lock)

@@ -1,44 +1,56 @@
-kawtimecal subtract: lock from reset release, then frames at 240/50, 110/100, 300/0 and 0/0 ns
+kawtimecal subtract: lock from reset release, then frames at 240/50, 110/100 and 300/0 ns
 
 .include cells/kawtimecal.spice
-.model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=300p)
 
+* the controller with the short enable wait (WAIT_SHORT in the Makefile): the run starts from the
+* operating point with the bias settled, and two cycles give the holds three sample phases before
+* the first trial; the post script prints each hold against the tap at that trial's sample end.
+* The ripple deck keeps the product's wait
+.model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl_short.so" delay=300p)
 .include benches/macro_fixture.spice
+.include build/wait_short.spice
 .param tin=100n
 
-* the run ends during the fifth frame that LOCK sees, after four whole locked frames; a mismatch
-* sample, judged on the 240/50 and 110/100 frames alone (cko_190_mismatch, cko_10_mismatch), ends
-* during its third when its first locked frame is a 240/50 frame, the usual start; tstop only
-* bounds a run that never locks
+* tstop only bounds a run that never locks; the run ends at the frame counter below
 .param tstop={tf0 + 16u}
 
-* inputs 100 ns into every frame, in turn 0/0, 240/50, 110/100, 300/0 ns, so that any four
-* frames in a row hold every case whenever the trim search lets the frames begin; each pin is
-* the sum of its cases' pulse trains
-vcka1 ckas cka2 pulse(0 {vdd} {tf0 + 4u + tin - 0.5n} 1n 1n 239n 4u)
-vcka2 cka2 cka3 pulse(0 {vdd} {tf0 + 5u + tin - 0.5n} 1n 1n 109n 4u)
-vcka3 cka3 0 pulse(0 {vdd} {tf0 + 6u + tin - 0.5n} 1n 1n 299n 4u)
-vckb1 ckbs ckb2 pulse(0 {vdd} {tf0 + 4u + tin - 0.5n} 1n 1n 49n 4u)
-vckb2 ckb2 0 pulse(0 {vdd} {tf0 + 5u + tin - 0.5n} 1n 1n 99n 4u)
+* inputs 100 ns into every frame, in turn 240/50, 110/100, 300/0 ns, so that any three frames in
+* a row hold every case whenever the trim search lets the frames begin; each pin is the sum of its
+* cases' pulse trains
+vcka1 ckas cka2 pulse(0 {vdd} {tf0 + 4u + tin - 0.5n} 1n 1n 239n 3u)
+vcka2 cka2 cka3 pulse(0 {vdd} {tf0 + 5u + tin - 0.5n} 1n 1n 109n 3u)
+vcka3 cka3 0 pulse(0 {vdd} {tf0 + 6u + tin - 0.5n} 1n 1n 299n 3u)
+vckb1 ckbs ckb2 pulse(0 {vdd} {tf0 + 4u + tin - 0.5n} 1n 1n 49n 3u)
+vckb2 ckb2 0 pulse(0 {vdd} {tf0 + 5u + tin - 0.5n} 1n 1n 99n 3u)
 
-* the end of the run: the frame counter, scaled so that 4.1 is reached at 2.5 frames in a sample
-* whose first locked frame is a 240/50 one. case: the frame in progress, 0 for 240/50, 1 110/100,
-* 2 300/0, 3 0/0, 4 before the inputs start; first: the case held once the first locked frame's
-* ARM has added 0.3 to the counter. MC_MM_SWITCH is 1 in the kit's mismatch samples
+* the end of the run: just after the frame that completes the cases its rows judge, all three in
+* a nominal run and 240/50 and 110/100 in a mismatch sample (cko_190_mismatch, cko_10_mismatch;
+* MC_MM_SWITCH is 1 in the kit's samples). case: the frame in progress, 0 for 240/50, 1 110/100,
+* 2 300/0, 3 before the inputs start. seen0 to seen2 add one volt a case for each ARM pulse that
+* LOCK sees high (as count does); once every case needed has a whole one, elapsed rises at
+* 1 V/us, and the run stops 620 ns later, 40 ns into the next frame, when the last frame's READ
+* has ended
 vsample sample 0 {MC_MM_SWITCH}
-bcase case 0 v = time < tf0 + 4u ? 4 : floor((time - tf0 - 4u) / 1u) - 4 * floor((time - tf0 - 4u) / 4u)
-bgate gate 0 v = v(count) < 0.3 ? 1 : 0
-sfirst case first gate 0 kt_hold
-.model kt_hold sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
-cfirst first 0 10p
-bdone done 0 v = (v(sample) > 0.5 && v(first) < 0.5) ? v(count) * 4.1 / 2.5 : v(count)
+bcase case 0 v = time < tf0 + 4u ? 3 : floor((time - tf0 - 4u) / 1u) - 3 * floor((time - tf0 - 4u) / 3u)
+bseen0 0 seen0 i = (v(case) < 0.5 ? 1u : 0) * v(arm) * v(lock) / ({vdd} * {vdd})
+bseen1 0 seen1 i = (v(case) > 0.5 && v(case) < 1.5 ? 1u : 0) * v(arm) * v(lock) / ({vdd} * {vdd})
+bseen2 0 seen2 i = (v(case) > 1.5 && v(case) < 2.5 ? 1u : 0) * v(arm) * v(lock) / ({vdd} * {vdd})
+cseen0 seen0 0 340f
+cseen1 seen1 0 340f
+cseen2 seen2 0 340f
+rseen0 seen0 0 1t
+rseen1 seen1 0 1t
+rseen2 seen2 0 1t
+belapsed 0 elapsed i = (v(seen0) > 0.99 && v(seen1) > 0.99 && (v(sample) > 0.5 || v(seen2) > 0.99)) ? 1u : 0
+celapsed elapsed 0 1p
+relapsed elapsed 0 1t
 
 * supply through 2 ohm
 vsup vsup 0 {vdd}
 rsup vsup vdd 2
 
 * last line: the flops with their clocks and the comparators with their resets (frames::check_logic)
-.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(count) v(done) v(sample)
+.save v(vdd) v(rst_n) v(lock) v(arm) v(cka) v(ckb) v(cko) v(count) v(elapsed) v(sample)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.xcore.vca) v(xdut.xcore.vcb) v(xdut.xrep.vc) i(vsup)
@@ -55,12 +67,19 @@ rsup vsup vdd 2
 * latch nodes, for about 22% more time than the plain rule (doc/long-runs.md); the post script
 * checks every flop and comparator edge
 .options method=gear
+* chgtol 2e-14, twice the default charge floor of the truncation test, which sets the steps on the
+* kit cells' small nodes: 10% fewer iterations, CKO within 0.04 ns and the flops clean at every
+* corner, ff_hot sample 4 and the kept case; at 3e-14 CKO at 110/100 ns moved 0.05 ns, and at 1e-13
+* a kit latch flipped at tt (doc/long-runs.md)
+.options chgtol=2e-14
 .tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1
-stop when v(done) > 4.1
+stop when v(elapsed) > 0.62
 run
+* the run's cost in ngspice's own counts: time points, rejected points, iterations
+rusage all
 let vdd_pin = v(vdd)
 let rst_n_pin = v(rst_n)
 let lock_pin = v(lock)
