@@ -138,14 +138,14 @@ limit not yet met and every part not yet built; rows there whose keys have no co
 project's own (trim_range, ci_budget) and are not checks of signoff.
 
     make all      # the d_cosim library and the controller's flow (build/flow, its power report)
-    make demo     # the whole macro at tt: lock cycles and CKO widths (about 8 minutes)
+    make demo     # the whole macro at tt, ss_cold and ff_hot, each row at its own corners (about 8 minutes on 3 cores)
     make test     # measurement tests, then signoff run on every configuration
 
 `make sim BENCH=dac CORNER=ss_cold` runs one bench at one corner, `make model` the model bench at
 tt, `make ctrl_bench` the controller's bench, `make crossings` each block's shortest bench at the
 crossings, `make layout` draws the core, `make plots` redraws the datasheet's curves from recorded
 runs (it installs Debian's gnuplot-nox if it is missing), and `make mismatch-64`,
-`mismatch-corners`, `enable`, `sweep`, `kept-case`, `startup-samples`, `model-step`, `model-ramps`,
+`mismatch-corners`, `enable`, `sweep`, `duty`, `kept-case`, `startup-samples`, `model-step`, `model-ramps`,
 `noise` and `bridge-delay` are the recorded long runs. CI (`.ci/run`) installs the Debian packages
 it uses, checks for the tools of the machine image, builds the d_cosim library and the controller's
 flow from source and runs `make test`.
@@ -154,10 +154,7 @@ flow from source and runs `make test`.
 
 `.ci/run` on a clean clone of af5e0e2 took 49.8 minutes on 8 cores (2026-12-23); `time` around it
 gave 306.0 minutes of user and 1.6 of system CPU time, about 307 core-minutes against the 180
-budget. That run had eight simulations at once on the 8 cores; the same decks run two to four at
-once take about a fifth less each (subtract 440 to 570 s against 640 s on average here), so a
-2-core machine should need about 240 core-minutes, about 120 minutes of wall time: at its limit. The budget is missed and
-listed (ci_budget in signoff/pending). Summing each simulation's wall time in the run's folders
+budget, with eight simulations at once. Summing each simulation's wall time in the run's folders
 (one thread a run):
 
 | configuration and part | runs | core-minutes (sum of run wall times) |
@@ -171,15 +168,28 @@ listed (ci_budget in signoff/pending). Summing each simulation's wall time in th
 | kawtimecal: ctrl_bench (its own tt block runs and two Icarus benches), ctrl_reset, ctrl_flow | 3 | 2.5 |
 | the three faults of kawtimecal, kt_core with its fault, the controller's flow, the layout, the measurement tests | | the rest, about 5 |
 
-Nearly all of it is the whole-macro transient runs, each 11 to 14 us of the complete circuit with
-the extracted core and the controller in d_cosim. Two repairs of this round made them dearer: gear
-at the 1 ns step, which no kit latch flips under, takes 22 to 23% more time than the trapezoidal
-rule (doc/long-runs.md), and the 7-cycle enable wait (design review N2; a faster start-up was tried
-and does not reach it, doc/attempts/bias_startup_fast.md) adds 1 us of simulated time to every
-run. A mismatch sample ends once it has its 240/50 and 110/100 frames, which its rows judge; each
-run ends on a frame counter, runs with `.options klu`, and saves only the nodes it measures. The
-model bench's transistor run ends after its first locked 240/50 frame. The whole-macro decks are
-the only d_cosim users: ngspice 45 crashes with two d_cosim instances in one run.
+Nearly all of it is the whole-macro transient runs of the complete circuit with the extracted core
+and the controller in d_cosim. Their cost follows their simulated time: every microsecond holds
+about 4,500 accepted time points, 78% of them within 1.5 ns of a CKS edge, where the step falls to
+10 to 30 ps while the kit cells on CKS switch (doc/long-runs.md, "Run cost"). Each run prints
+ngspice's counts (`rusage all`) in its log. Three changes cut them, each held to the same lock
+cycles and CKO within 0.05 ns of the figures before it, with the flops clean at the three corners,
+ff_hot sample 4 and the kept case:
+
+| change | nominal tt subtract run, iterations |
+|---|---|
+| none (c46aefa) | 288,554 (72,699 time points) |
+| the subtract deck's controller waits two cycles from the operating point (design review S1) | 231,975 |
+| and chgtol 2e-14, the charge floor of the truncation test, also in the ripple deck | 209,437 |
+| and the frames in turn 240/50, 110/100, 300/0 ns, the run ended after the last judged one | 185,698 (42,410 time points) |
+
+A mismatch sample now simulates 7.3 us against about 10 us. Scaled by iterations from the runs of
+doc/long-runs.md, the subtract runs project to about 138 core-minutes and the ripple runs, which
+keep the full wait, to about 49, so `.ci/run` to about 236 core-minutes with eight runs at once and,
+at a fifth less a run, about 190 on a 2-core machine (95 minutes). The budget stays missed and
+listed (ci_budget in signoff/pending, doc/attempts/ci_budget.md). The model bench's transistor run
+ends after its first locked 240/50 frame. The whole-macro decks are the only d_cosim users:
+ngspice 45 crashes with two d_cosim instances in one run.
 
 ## Documents
 

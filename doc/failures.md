@@ -309,6 +309,19 @@ showed them.
   Fix: a wait of 7 cycles (3.5 us), set once in rtl/kt_ctrl.sv; the controller bench and the decks
   take it from there through make, and the fixture's reset release follows it.
 
+## Run cost
+- **A kit latch flipped at a charge floor of 1e-13 C** (subtract at tt with the two-cycle wait,
+  `.options chgtol=1e-13`, 2026-12-23): S390 changed 7.85 ns after the rising edge of ckn, and the
+  post script's check gave no figure. chgtol sets the steps on the kit cells' nodes of a few
+  femtocoulombs, and ten times the default let a latch jump in one step as under the trapezoidal
+  rule. At 3e-14 the flops held but CKO at 110/100 ns moved 0.05 ns. Fix: chgtol 2e-14, clean at
+  the three corners, ff_hot sample 4 and the kept case, with CKO within 0.04 ns (doc/long-runs.md).
+- **CKO 0.07 ns off with no enable wait** (subtract with WAIT_CYCLES 0 and the holds started at
+  VDD/2 by .ic, tt and ff_hot, 2026-12-23): CKO at 240/50 ns 190.04 and 190.08 ns against 189.97
+  and 190.02, though the holds met the first trial within 0.6 mV of the tap. Something other than
+  the holds settles in the first microsecond from the operating point; it was not traced. Fix: the
+  decks that start from the operating point wait two cycles (within 0.04 ns of the full wait).
+
 ## Real-number model
 - **Threshold 0.3 V low in the model's core deck at ff_hot.** From the operating point the hold
   nodes sat at 0 V behind their open switches; the first sample phase shared the three holds with

@@ -93,6 +93,96 @@ stopped after both runs, before its two closing checks (mended in de75f17); thos
 run by hand on the run's post logs and passed: kept_old names the late edge, kept_new prints its
 figures.
 
+## Run cost: the short wait, the charge floor and the frame order (design review Q7, S1, S3)
+
+Each lever was measured by ngspice's own counts (`rusage all` after `run`, now in the subtract
+and ripple decks, so every run's log carries them) against the CI figures at c46aefa: the same lock
+cycles and CKO within 0.05 ns. Wall times on this machine, shared with other work, are not
+compared. All runs 2026-12-23, extracted core, gear at the 1 ns step.
+
+Where the time points go, read from the time column of the nominal tt run of c46aefa's deck
+(`signoff sim signoff/kawtimecal.toml subtract --corner tt --samples 0`, 72,699 points, 17,590 of
+them rejected, 288,554 iterations, 4,208 equations): 4,400 to 4,800 accepted points in every
+microsecond, the enable wait as dense as the frames, and 78% of the accepted points within 1.5 ns
+of a CKS edge. A quiet CKS period takes about 70: some 20 steps of 10 to 30 ps an
+edge while the clkinv_1 and clkinv_2 input buffer and the three flops' clock inverters switch,
+about 8 more an edge to grow the step back to 1 ns after the cut at the pulse source's corner, and
+14 steps at the 1 ns limit. The cost of a run is therefore nearly proportional to its simulated
+time, and the step control on the kit cells' small charges sets the rest.
+
+Screening, 2 us of the same run from the operating point (its run.sp run by hand with signoff's
+start-up file, one lever at a time):
+
+| setting | points (rejected) | iterations | against the deck |
+|---|---|---|---|
+| as the deck | 11,631 (2,776) | 45,163 | |
+| CKS edges as raised-cosine 1 ns ramps from a B source, with no source break points | 11,165 (3,050) | 49,102 | +8.7% iterations |
+| itl4 = 20 | 11,631 (2,776) | 45,163 | the same: no point is rejected for Newton's sake |
+| trtol = 10 | 11,631 (2,776) | 45,163 | the same |
+| maxord = 3 | 11,580 (2,735) | 45,770 | +1.3% |
+| vntol = 1e-5 | 11,468 (2,719) | 44,293 | -1.9% |
+| abstol = 1e-11 | 11,581 (2,721) | 44,387 | -1.7% |
+| chgtol = 2e-14 | 9,440 (1,856) | 40,184 | -11.0% |
+| chgtol = 3e-14 | 8,361 (1,563) | 35,760 | -20.8% |
+| chgtol = 1e-13 | 6,544 (1,282) | 33,292 | -26.3% |
+
+chgtol is the floor of the charge against which the truncation test weighs a device's error
+(default 1e-14 C); the kit cells' nodes hold a few femtocoulombs, so it sets their steps. The
+levers below the 2% level were not taken.
+
+Whole runs, each `signoff sim` of the subtract bench at one corner with the named change:
+
+| change | corner | points (rejected) | iterations | lock cycles | CKO 240/50, 110/100, 300/0 ns | check, longest clock-to-Q |
+|---|---|---|---|---|---|---|
+| none (c46aefa) | tt | 72,699 (17,590) | 288,554 | 4.10 | 189.97, 9.984, 300.30 | passes, 0.29 ns |
+| wait 2 cycles | tt | 58,209 (14,163) | 231,975 | 4.10 | 189.98, 9.987, 300.26 | passes, 0.29 ns |
+| wait 2 cycles | ss_cold | 65,517 (16,480) | 264,888 | 2.10 | 189.97, 9.882, 300.75 | passes, 0.74 ns |
+| wait 2 cycles | ff_hot | 59,467 (14,575) | 237,408 | 4.10 | 190.04, 10.006, 300.05 | passes, 0.18 ns |
+| wait 0, holds at VDD/2 by .ic | tt | 52,562 (12,828) | 210,120 | 4.10 | 190.04, 9.987, 300.28 | passes; CKO 240/50 0.07 ns off |
+| wait 0, holds at VDD/2 by .ic | ff_hot | 53,490 (13,103) | 213,451 | 4.10 | 190.08, 9.997, 300.04 | passes; CKO 240/50 0.06 ns off |
+| wait 2, chgtol 1e-13 | tt | 32,010 (6,448) | 171,003 | | none | fails: S390 changes 7.85 ns after the rising edge of ckn |
+| wait 2, chgtol 3e-14 | tt | 42,365 (8,377) | 189,920 | 4.10 | 189.99, 10.034, 300.29 | passes; CKO 110/100 0.050 ns off |
+| wait 2, chgtol 2e-14 | tt | 48,051 (10,077) | 209,437 | 4.10 | 189.97, 9.976, 300.30 | passes, 0.29 ns |
+| the deck as taken | tt | 42,410 (8,835) | 185,698 | 4.10 | 189.96, 9.976, 300.29 | passes, 0.29 ns |
+| the deck as taken | ss_cold | 48,567 (11,052) | 214,827 | 2.10 | 190.01, 9.857, 300.76 | passes, 0.71 ns |
+| the deck as taken | ff_hot | 43,467 (9,940) | 194,061 | 4.10 | 190.04, 10.005, 300.03 | passes, 0.18 ns |
+| the deck as taken | ff_hot sample 4 | 37,946 (8,099) | 166,514 | 5.10 | 190.46, 10.35 (trim 30) | passes, 0.20 ns |
+
+The deck as taken: the short-wait controller (two cycles, build/cosim/kt_ctrl_short.so), chgtol
+2e-14, and inputs in turn 240/50, 110/100 and 300/0 ns with the run ended 40 ns into the frame
+after the last case its rows judge. ff_hot sample 4 is the kit's sample 4 (seed 4) of signoff's
+ff_hot run.sp, run by hand with ngspice and signoff's start-up file and read by
+benches/subtract_post.tcl; it ended after its two judged frames at 7.29 us.
+
+Against the nominal tt run of c46aefa, the short wait takes 20% of the points and iterations, the
+charge floor 10% of the iterations of what is left, and the frame order one frame of the three
+nominal runs and about 0.2 us of a sample. The wait of 0 cycles with the holds started at the tap
+by .ic saved another 9% of the iterations but moved CKO at 240/50 ns by 0.06 to 0.07 ns, past the
+0.05 ns allowed, although the holds met the first trial as close to the tap as with the two-cycle
+wait; the two-cycle wait moved no figure by more than 0.04 ns. Each hold against the tap at the end of the first
+trial's sample (hold_first_*_mv) with the short wait, against the worst of every sample end of the
+same run (hold_error_mv):
+
+| corner | A | B | replica | hold_error_mv of the run |
+|---|---|---|---|---|
+| tt | -0.34 mV | -0.34 mV | -0.58 mV | 0.62 mV |
+| ss_cold | -0.63 mV | -0.63 mV | -0.84 mV | 0.90 mV |
+| ff_hot | +0.21 mV | +0.21 mV | -0.02 mV | 0.24 mV |
+
+The first trial's threshold is as settled as any later one at every corner, ff_hot included (design
+review S1). The ripple deck keeps the product's controller and its 3.5 us wait at every corner,
+and takes chgtol 2e-14 (`signoff sim signoff/kawtimecal.toml ripple --corner C`, one run a corner):
+
+| corner | points (rejected) | iterations | CKO shift, CI figure before | clean CKO | check |
+|---|---|---|---|---|---|
+| tt | 65,449 (13,548) | 283,972 | 0.141 ns, 0.130 | 189.95 ns | passes, 0.29 ns, no LOCK fall |
+| ss_cold | 72,468 (16,519) | 316,555 | 1.346 ns, 1.351 | 190.06 ns | passes, 0.73 ns, no LOCK fall |
+| ff_hot | 66,797 (15,060) | 292,262 | 0.705 ns, 0.740 | 190.01 ns | passes, 0.18 ns, no LOCK fall |
+
+The kept case with the deck's settings (`make kept-case JOBS=2`, which copies the subtract deck's
+.options and .tran lines, chgtol included): as it stood it fails the check (S390 7.33 ns after the
+rising edge of ckn); with today's settings it locks in 4.10 cycles, longest clock-to-Q 0.29 ns.
+
 ## make bridge-delay (design-review R7)
 
 subtract at ff_hot twice: the product's input bridges (0.05 ns) and a copy of the project with

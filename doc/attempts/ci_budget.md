@@ -1,0 +1,42 @@
+# CI run cost
+
+`.ci/run` on a clean clone must finish within 180 core-minutes and 30 minutes on 8 cores, so that
+a 2-core CI machine stays inside its 120 minutes, with every row, corner, sample and fault kept and
+every whole-macro run checking its flops and comparators. ci_budget in signoff/pending holds it.
+
+## Where it stands
+
+| run | figure |
+|---|---|
+| `.ci/run`, clean clone of af5e0e2, 2026-12-23 | 49.8 minutes on 8 cores, 307 core-minutes; whole-macro runs 258 of them |
+| the same at c46aefa (design review Q7) | 48.9 minutes, 322.6 core-minutes |
+| projection for the decks of the three attempts below, from their runs' iteration counts (README, where the time goes) | about 240 core-minutes with eight runs at once |
+
+## Why it is hard to reach
+
+A whole-macro run's cost is nearly proportional to its simulated time: every microsecond holds
+4,400 to 4,800 accepted time points, 78% of them within 1.5 ns of a CKS edge, where the step falls
+to 10 to 30 ps while the CKS input buffer and the flops' clock inverters switch (doc/long-runs.md).
+The 1 kohm source, the 1 ns edges and the kit cells stay, so the levers are the simulated time and
+the step control. After the attempts a mismatch sample simulates 7.3 us: 1.25 us to the reset
+release, 4 us of code and trim search up to the first frame the controller allows (cycle 8), and
+its two judged frames. The 16 samples are about 60% of the whole-macro cost.
+
+## Attempts
+
+1. The enable wait in the decks that start from the operating point (design review S1). A
+   controller built with WAIT_CYCLES = 2 (build/cosim/kt_ctrl_short.so) in the subtract deck: 20%
+   fewer points and iterations at tt, CKO within 0.04 ns and the same lock cycles at the three
+   corners, each hold within 0.84 mV of the tap at the first trial's sample end, no further than
+   the run's worst sample end. WAIT_CYCLES = 0 with the holds started at VDD/2 by .ic saved 9% more
+   and moved CKO at 240/50 ns by 0.06 to 0.07 ns; not taken. The ripple deck keeps the full wait.
+2. The truncation test's charge floor. chgtol 2e-14 takes 10% of the iterations left (17% of the
+   points); 3e-14 moved CKO at 110/100 ns by 0.050 ns, and 1e-13 let a kit latch flip. Source
+   corners, Newton's iteration limit, trtol, gear's order, vntol and abstol were screened on 2 us
+   of the run and moved the iterations by 2% at most (doc/long-runs.md).
+3. The frame order: inputs in turn 240/50, 110/100 and 300/0 ns, and the run ended 40 ns into the
+   frame after the last case its rows judge. The nominal runs lose their 0/0 frame (its CKO was not
+   judged), a sample ends 0.2 us earlier, and a sample that meets 110/100 first no longer runs four
+   frames.
+
+Each attempt's runs are in doc/long-runs.md ("Run cost"), all of 2026-12-23.
