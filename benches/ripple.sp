@@ -38,10 +38,8 @@ rsup vrip vdd 2
 + v(xdut.s390) v(xdut.s400) v(xdut.ord) v(xdut.xpd.ckn) v(xdut.cksb) v(xdut.troa) v(xdut.trob) v(xdut.tror) v(xdut.prem) v(xdut.prer)
 * klu: 12% faster here, CKO within 0.04 ns of the default solver
 .options klu
-* step at most 1 ns, gear against latch flips and the charge floor of the truncation test: as in
-* the subtract deck
+* step at most 1 ns, gear against latch flips: as in the subtract deck
 .options method=gear
-.options chgtol=2e-14
 .tran 0.1n {tstop} 0 1n
 
 .control

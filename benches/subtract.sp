@@ -67,11 +67,8 @@ rsup vsup vdd 2
 * latch nodes, for about 22% more time than the plain rule (doc/long-runs.md); the post script
 * checks every flop and comparator edge
 .options method=gear
-* chgtol 2e-14, twice the default charge floor of the truncation test, which sets the steps on the
-* kit cells' small nodes: 10% fewer iterations, CKO within 0.04 ns and the flops clean at every
-* corner, ff_hot sample 4 and the kept case; at 3e-14 CKO at 110/100 ns moved 0.05 ns, and at 1e-13
-* a kit latch flipped at tt (doc/long-runs.md)
-.options chgtol=2e-14
+* chgtol stays at its default: at 2e-14, which took 10% of the iterations, the order flop flipped
+* at ff_hot with CKS at 60% duty, where the default holds (doc/long-runs.md)
 .tran 0.1n {tstop} 0 1n
 
 .control
