@@ -172,21 +172,21 @@ Nearly all of it is the whole-macro transient runs of the complete circuit with 
 and the controller in d_cosim. Their cost follows their simulated time: every microsecond holds
 about 4,500 accepted time points, 78% of them within 1.5 ns of a CKS edge, where the step falls to
 10 to 30 ps while the kit cells on CKS switch (doc/long-runs.md, "Run cost"). Each run prints
-ngspice's counts (`rusage all`) in its log. Three changes cut them, each held to the same lock
-cycles and CKO within 0.05 ns of the figures before it, with the flops clean at the three corners,
-ff_hot sample 4 and the kept case:
+ngspice's counts (`rusage all`) in its log. Two changes cut them, each held to the same lock
+cycles and CKO within 0.05 ns of the figures before it, with the flops clean at the three corners:
 
 | change | nominal tt subtract run, iterations |
 |---|---|
 | none (c46aefa) | 288,554 (72,699 time points) |
-| the subtract deck's controller waits two cycles from the operating point (design review S1) | 231,975 |
-| and chgtol 2e-14, the charge floor of the truncation test, also in the ripple deck | 209,437 |
-| and the frames in turn 240/50, 110/100, 300/0 ns, the run ended after the last judged one | 185,698 (42,410 time points) |
+| the subtract deck's controller waits two cycles from the operating point (design review S1) | 231,975 (58,209) |
+| and the frames in turn 240/50, 110/100, 300/0 ns, the run ended after the last judged one | 205,071 (51,518) |
 
-A mismatch sample now simulates 7.3 us against about 10 us. Scaled by iterations from the runs of
-doc/long-runs.md, the subtract runs project to about 138 core-minutes and the ripple runs, which
-keep the full wait, to about 49, so `.ci/run` to about 236 core-minutes with eight runs at once and,
-at a fifth less a run, about 190 on a 2-core machine (95 minutes). The budget stays missed and
+A mismatch sample now simulates 7.3 us against about 10 us. A raised charge floor in the
+truncation test (chgtol 2e-14) took another 10% and was dropped after a kit flop flipped under it
+at ff_hot with CKS at 60% duty. Scaled by iterations from the runs of doc/long-runs.md, the
+subtract runs project to about 150 core-minutes and the ripple runs, which keep the full wait and
+are unchanged, to their 55, so `.ci/run` to about 255 core-minutes with eight runs at once and, at
+a fifth less a run, about 205 on a 2-core machine (about 100 minutes). The budget stays missed and
 listed (ci_budget in signoff/pending, doc/attempts/ci_budget.md). The model bench's transistor run
 ends after its first locked 240/50 frame. The whole-macro decks are the only d_cosim users:
 ngspice 45 crashes with two d_cosim instances in one run.

@@ -310,12 +310,12 @@ showed them.
   take it from there through make, and the fixture's reset release follows it.
 
 ## Run cost
-- **A kit latch flipped at a charge floor of 1e-13 C** (subtract at tt with the two-cycle wait,
-  `.options chgtol=1e-13`, 2026-12-23): S390 changed 7.85 ns after the rising edge of ckn, and the
-  post script's check gave no figure. chgtol sets the steps on the kit cells' nodes of a few
-  femtocoulombs, and ten times the default let a latch jump in one step as under the trapezoidal
-  rule. At 3e-14 the flops held but CKO at 110/100 ns moved 0.05 ns. Fix: chgtol 2e-14, clean at
-  the three corners, ff_hot sample 4 and the kept case, with CKO within 0.04 ns (doc/long-runs.md).
+- **Kit latches flipped with a raised charge floor** (subtract with the two-cycle wait, 2026-12-23).
+  chgtol sets the steps on the kit cells' nodes of a few femtocoulombs. At 1e-13 C, ten times the
+  default, S390 changed 7.85 ns after the rising edge of ckn at tt. At 2e-14 every corner, ff_hot
+  sample 4 and the kept case were clean, but at ff_hot with CKS at 60% duty ORD fell in one step
+  while TROA rose slowly through 0.27 V, 1.6 us after TROA's last edge; the default holds there.
+  The check gave no figure in either failing run. Fix: the default chgtol (doc/long-runs.md).
 - **CKO 0.07 ns off with no enable wait** (subtract with WAIT_CYCLES 0 and the holds started at
   VDD/2 by .ic, tt and ff_hot, 2026-12-23): CKO at 240/50 ns 190.04 and 190.08 ns against 189.97
   and 190.02, though the holds met the first trial within 0.6 mV of the tap. Something other than

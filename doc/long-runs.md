@@ -93,7 +93,7 @@ stopped after both runs, before its two closing checks (mended in de75f17); thos
 run by hand on the run's post logs and passed: kept_old names the late edge, kept_new prints its
 figures.
 
-## Run cost: the short wait, the charge floor and the frame order (design review Q7, S1, S3)
+## Run cost: the short wait and the frame order (design review Q7, S1, S3)
 
 Each lever was measured by ngspice's own counts (`rusage all` after `run`, now in the subtract
 and ripple decks, so every run's log carries them) against the CI figures at c46aefa: the same lock
@@ -143,23 +143,32 @@ Whole runs, each `signoff sim` of the subtract bench at one corner with the name
 | wait 2, chgtol 1e-13 | tt | 32,010 (6,448) | 171,003 | | none | fails: S390 changes 7.85 ns after the rising edge of ckn |
 | wait 2, chgtol 3e-14 | tt | 42,365 (8,377) | 189,920 | 4.10 | 189.99, 10.034, 300.29 | passes; CKO 110/100 0.050 ns off |
 | wait 2, chgtol 2e-14 | tt | 48,051 (10,077) | 209,437 | 4.10 | 189.97, 9.976, 300.30 | passes, 0.29 ns |
-| the deck as taken | tt | 42,410 (8,835) | 185,698 | 4.10 | 189.96, 9.976, 300.29 | passes, 0.29 ns |
-| the deck as taken | ss_cold | 48,567 (11,052) | 214,827 | 2.10 | 190.01, 9.857, 300.76 | passes, 0.71 ns |
-| the deck as taken | ff_hot | 43,467 (9,940) | 194,061 | 4.10 | 190.04, 10.005, 300.03 | passes, 0.18 ns |
-| the deck as taken | ff_hot sample 4 | 37,946 (8,099) | 166,514 | 5.10 | 190.46, 10.35 (trim 30) | passes, 0.20 ns |
+| wait 2, chgtol 2e-14, frame order | tt | 42,410 (8,835) | 185,698 | 4.10 | 189.96, 9.976, 300.29 | passes, 0.29 ns |
+| wait 2, chgtol 2e-14, frame order | ss_cold | 48,567 (11,052) | 214,827 | 2.10 | 190.01, 9.857, 300.76 | passes, 0.71 ns |
+| wait 2, chgtol 2e-14, frame order | ff_hot | 43,467 (9,940) | 194,061 | 4.10 | 190.04, 10.005, 300.03 | passes, 0.18 ns |
+| wait 2, chgtol 2e-14, frame order | ff_hot sample 4 | 37,946 (8,099) | 166,514 | 5.10 | 190.46, 10.35 (trim 30) | passes, 0.20 ns |
+| wait 2, frame order (the decks as they stand, `make demo JOBS=3`) | tt | 51,518 (12,514) | 205,071 | 4.10 | 189.98, 9.981, 300.26 | passes, 0.29 ns |
+| the same | ss_cold | 58,609 (14,735) | 237,460 | 2.10 | 189.98, 9.886, 300.75 | passes, 0.74 ns |
+| the same | ff_hot | 52,609 (12,929) | 208,821 | 4.10 | 190.03, 9.985, 300.03 | passes, 0.18 ns |
 
-The deck as taken: the short-wait controller (two cycles, build/cosim/kt_ctrl_short.so), chgtol
-2e-14, and inputs in turn 240/50, 110/100 and 300/0 ns with the run ended 40 ns into the frame
-after the last case its rows judge. ff_hot sample 4 is the kit's sample 4 (seed 4) of signoff's
-ff_hot run.sp, run by hand with ngspice and signoff's start-up file and read by
+The frame order: inputs in turn 240/50, 110/100 and 300/0 ns with the run ended 40 ns into the
+frame after the last case its rows judge. ff_hot sample 4 is the kit's sample 4 (seed 4) of
+signoff's ff_hot run.sp, run by hand with ngspice and signoff's start-up file and read by
 benches/subtract_post.tcl; it ended after its two judged frames at 7.29 us.
 
-Against the nominal tt run of c46aefa, the short wait takes 20% of the points and iterations, the
-charge floor 10% of the iterations of what is left, and the frame order one frame of the three
-nominal runs and about 0.2 us of a sample. The wait of 0 cycles with the holds started at the tap
-by .ic saved another 9% of the iterations but moved CKO at 240/50 ns by 0.06 to 0.07 ns, past the
-0.05 ns allowed, although the holds met the first trial as close to the tap as with the two-cycle
-wait; the two-cycle wait moved no figure by more than 0.04 ns. Each hold against the tap at the end of the first
+The charge floor of 2e-14 passed every case above and the kept case (below), and was then dropped:
+in `make duty` (below) the subtract run at ff_hot with CKS at 60% duty failed the check, "ORD
+changes at 5815.719 ns, 1592.91 ns after the rising edge of troa". ORD fell from 1.98 to 0.17 V in
+one 0.15 ns step while TROA, its clock, rose slowly through 0.27 V, the pattern of design review
+N1. The same run.sp with the default chgtol, run by hand, holds (lock 6.10 cycles, CKO 190.07,
+10.00 and 300.06 ns, longest clock-to-Q 0.18 ns). The decks keep ngspice's default.
+
+Against the nominal tt run of c46aefa, the short wait takes 20% of the points and iterations and
+the frame order one frame of the three nominal runs and about 0.2 us of a sample. The wait of 0
+cycles with the holds started at the tap by .ic saved another 9% of the iterations but moved CKO
+at 240/50 ns by 0.06 to 0.07 ns, past the 0.05 ns allowed, although the holds met the first trial
+as close to the tap as with the two-cycle wait; the two-cycle wait moved no figure by more than
+0.04 ns. Each hold against the tap at the end of the first
 trial's sample (hold_first_*_mv) with the short wait, against the worst of every sample end of the
 same run (hold_error_mv):
 
@@ -170,18 +179,44 @@ same run (hold_error_mv):
 | ff_hot | +0.21 mV | +0.21 mV | -0.02 mV | 0.24 mV |
 
 The first trial's threshold is as settled as any later one at every corner, ff_hot included (design
-review S1). The ripple deck keeps the product's controller and its 3.5 us wait at every corner,
-and takes chgtol 2e-14 (`signoff sim signoff/kawtimecal.toml ripple --corner C`, one run a corner):
+review S1). The ripple deck keeps the product's controller and its 3.5 us wait at every corner.
+With chgtol 2e-14, before it was dropped (`signoff sim signoff/kawtimecal.toml ripple --corner C`,
+one run a corner), and with the short wait in a copy of the deck at tt:
 
 | corner | points (rejected) | iterations | CKO shift, CI figure before | clean CKO | check |
 |---|---|---|---|---|---|
 | tt | 65,449 (13,548) | 283,972 | 0.141 ns, 0.130 | 189.95 ns | passes, 0.29 ns, no LOCK fall |
 | ss_cold | 72,468 (16,519) | 316,555 | 1.346 ns, 1.351 | 190.06 ns | passes, 0.73 ns, no LOCK fall |
 | ff_hot | 66,797 (15,060) | 292,262 | 0.705 ns, 0.740 | 190.01 ns | passes, 0.18 ns, no LOCK fall |
+| tt, short wait, default chgtol | 53,722 (11,305) | 233,873 | 0.168 ns, 0.130 | 189.98 ns | passes, 0.29 ns, no LOCK fall |
 
-The kept case with the deck's settings (`make kept-case JOBS=2`, which copies the subtract deck's
-.options and .tran lines, chgtol included): as it stood it fails the check (S390 7.33 ns after the
-rising edge of ckn); with today's settings it locks in 4.10 cycles, longest clock-to-Q 0.29 ns.
+The short wait would take about 18% of a ripple run; it is not taken, since the ripple runs are the
+CI runs that keep the full wait. The kept case with chgtol 2e-14 (`make kept-case JOBS=2`, which
+copies the subtract deck's .options and .tran lines): as it stood it fails the check (S390 7.33 ns
+after the rising edge of ckn); with those settings it locks in 4.10 cycles, longest clock-to-Q
+0.29 ns.
+
+## make duty (design review Q6)
+
+The subtract bench at every row's corners with CKS at 40% and at 60% duty (cks_duty in
+benches/macro_fixture.spice, the high time at half the supply over the 20 ns period), which moves
+the falling edge that closes the 390 ns window by 2 ns either way. `make duty JOBS=2`, 2026-12-23,
+the decks of the short wait and the frame order with chgtol 2e-14; the ff_hot run at 60% was run
+again by hand from its run.sp with the default chgtol, as the decks now stand.
+
+| corner | duty | lock cycles | CKO 240/50, 110/100, 300/0 ns | swing | check, longest clock-to-Q |
+|---|---|---|---|---|---|
+| tt | 40% | 4.10 | 190.01, 9.969, 300.29 | 0.994 V | passes, 0.30 ns |
+| tt | 60% | 4.10 | 190.01, 9.936, 300.30 | 0.994 V | passes, 0.29 ns |
+| ss_cold | 40% | 2.10 | 190.02, 9.875, 300.76 | 0.886 V | passes, 0.71 ns |
+| ss_cold | 60% | 5.10 | 190.12, 9.836, 300.69 | 0.885 V | passes, 0.73 ns |
+| ff_hot | 40% | 4.10 | 190.08, 10.004, 300.10 | 1.118 V | passes, 0.18 ns |
+| ff_hot | 60% | | none | | fails: ORD changes 1592.91 ns after the rising edge of troa (chgtol 2e-14) |
+| ff_hot | 60%, default chgtol | 6.10 | 190.07, 10.000, 300.06 | 1.117 V | passes, 0.18 ns |
+
+Every figure meets its row at 40% and 60%. The narrower window at 60% (392 to 400 ns) takes more
+trials: lock in 5.10 cycles at ss_cold and 6.10 at ff_hot against 2.10 and 4.10 at 50%, inside the
+lock row's 8. `make duty` as it stands (default chgtol) has not been run whole.
 
 ## make bridge-delay (design-review R7)
 

@@ -10,7 +10,7 @@ every whole-macro run checking its flops and comparators. ci_budget in signoff/p
 |---|---|
 | `.ci/run`, clean clone of af5e0e2, 2026-12-23 | 49.8 minutes on 8 cores, 307 core-minutes; whole-macro runs 258 of them |
 | the same at c46aefa (design review Q7) | 48.9 minutes, 322.6 core-minutes |
-| projection for the decks of the three attempts below, from their runs' iteration counts (README, where the time goes) | about 240 core-minutes with eight runs at once |
+| projection for the decks as they stand after the attempts below, from their runs' iteration counts (README, where the time goes) | about 255 core-minutes with eight runs at once |
 
 ## Why it is hard to reach
 
@@ -30,10 +30,12 @@ its two judged frames. The 16 samples are about 60% of the whole-macro cost.
    corners, each hold within 0.84 mV of the tap at the first trial's sample end, no further than
    the run's worst sample end. WAIT_CYCLES = 0 with the holds started at VDD/2 by .ic saved 9% more
    and moved CKO at 240/50 ns by 0.06 to 0.07 ns; not taken. The ripple deck keeps the full wait.
-2. The truncation test's charge floor. chgtol 2e-14 takes 10% of the iterations left (17% of the
-   points); 3e-14 moved CKO at 110/100 ns by 0.050 ns, and 1e-13 let a kit latch flip. Source
-   corners, Newton's iteration limit, trtol, gear's order, vntol and abstol were screened on 2 us
-   of the run and moved the iterations by 2% at most (doc/long-runs.md).
+2. The truncation test's charge floor. chgtol 2e-14 took 10% of the iterations left (17% of the
+   points) and was clean at the three corners, ff_hot sample 4 and the kept case, but a kit flop
+   flipped at ff_hot with CKS at 60% duty, where the default holds; dropped. 3e-14 moved CKO at
+   110/100 ns by 0.050 ns, and 1e-13 let a kit latch flip at tt. Source corners, Newton's
+   iteration limit, trtol, gear's order, vntol and abstol were screened on 2 us of the run and
+   moved the iterations by 2% at most (doc/long-runs.md).
 3. The frame order: inputs in turn 240/50, 110/100 and 300/0 ns, and the run ended 40 ns into the
    frame after the last case its rows judge. The nominal runs lose their 0/0 frame (its CKO was not
    judged), a sample ends 0.2 us earlier, and a sample that meets 110/100 first no longer runs four
