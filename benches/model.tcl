@@ -10,11 +10,11 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_measure.tcl]
-source [file join $root benches ctrl_bench_run.tcl]
 
 namespace eval bench {
     variable root
     variable env_dir
+    variable wait_file
 }
 set bench::root $root
 
@@ -129,30 +129,40 @@ proc bench::parameters {blocks core} {
     dict set p tau_gn_ns [expr {($gn - 200.1e-9) * 1e9}]
     dict set p tau_bias_ns [expr {[model::lag_from_half 1e-6 [expr {$half - 1e-6}]] * 1e9}]
 
-    # registers: swing to the crossing as the model sees it, delay after it; C from register A
+    # registers: the threshold as the hold's level against VTS's operating point, which is the
+    # model's VTS, so that the reservoir's droop in the macro's phases stays in it; swing to the
+    # crossing, delay after it; C from register A
     set probes [model::one $core "probes:"]
+    set frame [model::one $core "frame:"]
     set trims [model::pairs $core "trims:"]
-    if {[llength $trims] != 3} {
-        error "the core run gave [llength $trims] trim runs, not three"
+    if {[llength $trims] != 2} {
+        error "the core run gave [llength $trims] trim runs, not two"
     }
-    set read [dict get [lindex $trims 0] read]
+    set vts [dict get $corner vts_v]
     foreach name {a b r} {
         set reg [model::one $core "register $name:"]
-        set pedestal [expr {[dict get $reg hold_v] - [dict get $reg vts_v]}]
-        set fall [expr {[dict get $reg hold_v] - [dict get $reg hold_cross_v]}]
+        set start [dict get $frame [expr {$name eq "r" ? "cki" : "read"}]]
         set cross [dict get $reg cross]
-        set tro [dict get [lindex $trims 0] tro_$name]
-        dict set p pedestal_${name}_v $pedestal
-        dict set p fall_${name}_v $fall
-        dict set p delay_${name}_ns [expr {($tro - $cross) * 1e9}]
-        set swing($name) [expr {$vref - ([dict get $reg vts_v] + $pedestal - $fall)}]
-        set fall_time($name) [expr {$cross - $read}]
+        dict set p pedestal_${name}_v [expr {[dict get $reg hold_v] - $vts}]
+        dict set p fall_${name}_v [expr {[dict get $reg hold_v] - [dict get $reg hold_cross_v]}]
+        dict set p delay_${name}_ns [expr {([dict get $frame tro_$name] - $cross) * 1e9}]
+        set swing($name) [expr {$vref - [dict get $reg hold_cross_v]}]
+        set fall_time($name) [expr {$cross - $start}]
     }
     set c [expr {[dict get $probes i_master_a] * $fall_time(a) / $swing(a)}]
     dict set p c_f $c
     dict set p gain_a 1.0
     dict set p gain_b [expr {$c * $swing(b) / ([dict get $probes i_master_a] * $fall_time(b))}]
     dict set p gain_r [expr {$c * $swing(r) / ([dict get $probes i_replica_a] * $fall_time(r))}]
+
+    # VTS's lag: the replica's threshold in the core run while the supply falls by 10% in 1 us,
+    # against the one before the ramp, as a fraction of the static VTS's fall; the lagged ramp of
+    # kt_bias_m gives that fraction at the sample's end
+    set ramp [model::one $core "ramp:"]
+    set vts_fall [expr {-0.1 * $vref * (0.5 + [dict get $p vts_supply_per_v])}]
+    set reached [expr {([dict get $ramp hold_v] - [dict get [model::one $core "register r:"] hold_v]) / $vts_fall}]
+    dict set p tau_vts_ns [expr {[model::lag_from_fraction [dict get $ramp span] \
+        [expr {[dict get $ramp cki] - [dict get $ramp start]}] $reached] * 1e9}]
 
     # trim step from B at trims 0 and 63, less its delay
     set delay_b [expr {[dict get $p delay_b_ns] * 1e-9}]
@@ -175,6 +185,24 @@ proc bench::write_parameters {p path} {
     close $fh
 }
 
+# the enable wait of the model's runs: the one that the transistor run's fixture reads
+# (benches/macro_fixture.spice), so that both views release the reset and start their frames alike
+set bench::wait_file [file join $root build wait.spice]
+
+proc bench::wait_cycles {} {
+    variable wait_file
+    if {![file readable $wait_file]} {
+        error "no $wait_file (make cosim)"
+    }
+    set fh [open $wait_file r]
+    set text [read $fh]
+    close $fh
+    if {![regexp -line {^\.param wait_cycles=([0-9]+)$} $text -> cycles] || $cycles == 0} {
+        error "$wait_file sets no wait_cycles"
+    }
+    return $cycles
+}
+
 # the model, compiled once a run with Icarus Verilog
 proc bench::model {dir args} {
     variable root
@@ -185,7 +213,7 @@ proc bench::model {dir args} {
     lappend sources [file join $root rtl kt_ctrl.sv] [file join $root benches model_tb.sv]
     set vvp [file join $dir model_tb.vvp]
     if {![file exists $vvp]} {
-        exec iverilog -g2012 -o $vvp -s model_tb -Pmodel_tb.WAIT_CYCLES=[ctrl_sim::wait_cycles [file join $root rtl kt_ctrl.sv]] \
+        exec iverilog -g2012 -o $vvp -s model_tb -Pmodel_tb.WAIT_CYCLES=[bench::wait_cycles] \
             {*}$sources 2>@1
     }
     set log [exec vvp -n $vvp +kt_params=[file join $dir model.params] {*}$args 2>@1]
@@ -202,11 +230,14 @@ proc bench::step {dir} {
     set fh [open [file join $dir step.txt] r]
     set lines [split [read $fh] "\n"]
     close $fh
-    puts [format "model relock after the step: %.2f cycles" [model::relock $lines 10000.0]]
+    set relock_model [model::relock $lines 10000.0]
+    puts [format "model relock after the step: %.2f cycles" $relock_model]
     lassign [bench::simulate step benches/model_step.sp] step_dir -
     set model [model::cycles [wave::read [file join $dir model_step.dat]]]
     set step_data [wave::read [file join $step_dir step.dat]]
     frames::check_logic $step_data [frames::half_vdd $step_data vdd_pin] [lindex [wave::column $step_data time] 0]
+    puts [format "step_relock_model_cycles = %.2f" $relock_model]
+    puts [format "step_relock_transistors_cycles = %.2f" [model::back [model::decisions $step_data] 10000.0]]
     set transistors [model::cycles $step_data]
     set worst_trip 0.0
     set worst_code 0
@@ -324,11 +355,15 @@ proc bench::main {mode} {
         puts [format "transistors at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns, READ to TROA %.3f ns, lock %.2f cycles" \
             [dict get $x cko_ns] [dict get $x code] [dict get $x trim] [dict get $x replica_trip_ns] \
             [dict get $x read_troa_ns] [dict get $x lock_cycles]]
-        puts [format "cko_diff_ns = %.4f" [expr {abs([dict get $m cko_ns] - [dict get $x cko_ns])}]]
-        puts [format "code_diff_lsb = %d" [expr {[dict get $m code] - [dict get $x code]}]]
-        puts [format "trim_diff_lsb = %d" [expr {[dict get $m trim] - [dict get $x trim]}]]
-        puts [format "replica_trip_diff_ns = %.4f" [expr {[dict get $m replica_trip_ns] - [dict get $x replica_trip_ns]}]]
-        puts [format "read_troa_diff_ns = %.4f" [expr {[dict get $m read_troa_ns] - [dict get $x read_troa_ns]}]]
+
+        # open loop: the model held at the transistors' code from its lock
+        bench::model $dir +scenario=frames +wave=[file join $dir model_open.dat] +force_code=[dict get $x code]
+        set f [model::figures [wave::read [file join $dir model_open.dat]]]
+        puts [format "model at code %d: replica %.3f ns, READ to TROA %.3f ns" \
+            [dict get $f code] [dict get $f replica_trip_ns] [dict get $f read_troa_ns]]
+        dict for {name value} [model::compare $m $f $x] {
+            puts [format "%s = %s" $name [expr {[string match *_lsb $name] ? $value : [format %.4f $value]}]]
+        }
     }
     puts [format "relock_cycles = %.2f" $relock]
 }

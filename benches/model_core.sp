@@ -1,12 +1,20 @@
-kawtimecal model bench: registers A, B and the replica from VDD with no input, at code 64 and trims 32, 0, 63
+kawtimecal model bench: registers A, B and the replica in the macro's phases with no input, at code 64 and trims 32, 0, 63
 
 * the bias, dac, mirror and registers of the macro with their comparators; the mirror's hold switch
 * stays closed. Probes as in the blocks deck: four master units on VGN and four replica units on VG0
 * under their cascodes, drains at 0.9 V.
+* the phases are the macro's, in cycles of 30 periods so that every discharge ends inside its phase
+* at code 64 at every corner: cycle 0 a search cycle, cycles 1 and 2 a conversion frame with no
+* input, then the next frame's cycle 3 and the replica's sample of cycle 4 while the supply falls.
+* Every sample after the first starts from a hold that fell during its discharge and takes charge
+* from the threshold's reservoir, as in the macro, so the thresholds are read there: the replica's
+* in cycle 1 and the masters' in the frame; the replica's hold at the start of cycle 4's discharge
+* gives VTS's lag behind the supply. Trims 0 and 63 end after cycle 0.
 * not covered: the hold switch's step, the trim ladder's settling, supply ripple
 
-vdd vdd 0 {vdd}
-ven ens 0 {vdd}
+* the supply falls by 10% in 1 us from 1.82 us, after the frame, for the threshold's lag
+vdd vdd 0 pwl(0 {vdd} 1.82u {vdd} 2.82u {0.9 * vdd})
+ven ens 0 pwl(0 {vdd} 1.82u {vdd} 2.82u {0.9 * vdd})
 ren ens en 1k
 
 xbias vdd 0 en vts vbc vbp iref kt_bias
@@ -35,22 +43,30 @@ xa_c3 ad vcn ax 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xa_c4 ad vcn ax 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vad ad 0 0.9
 
-* precharge and sample 20 to 100 ns, discharge from 120 ns
-vpre PRES 0 pwl(0 0 20n 0 21n {vdd} 100n {vdd} 101n 0)
-vread READS 0 pwl(0 0 120n 0 121n {vdd})
+* cycles of 600 ns from 20 ns: PRE periods 0 to 3 (cycles 0, 1 and 3), CKR periods 1 to 4 and CKI
+* from period 5 in every cycle, READ from period 4 in cycle 0 and from period 21 of cycles 1 and 3
+vpre PRES 0 pwl(0 0 19.5n 0 20.5n {vdd} 99.5n {vdd} 100.5n 0 619.5n 0 620.5n {vdd} 699.5n {vdd} 700.5n 0
++ 1819.5n 0 1820.5n {vdd} 1899.5n {vdd} 1900.5n 0)
+vprr PRRS 0 pulse(0 {vdd} 39.5n 1n 1n 79n 600n)
+vread READS 0 pwl(0 0 99.5n 0 100.5n {vdd} 619.5n {vdd} 620.5n 0 1039.5n 0 1040.5n {vdd} 1639.5n {vdd} 1640.5n 0
++ 2239.5n 0 2240.5n {vdd})
+vcki CKIS 0 pulse(0 {vdd} 119.5n 1n 1n 499n 600n)
 rpre PRES PREB 1k
+rprr PRRS PRRB 1k
 rread READS READB 1k
+rcki CKIS CKIB 1k
 xbp PREB 0 0 vdd vdd PREM sky130_fd_sc_hd__buf_4
 xip PREB 0 0 vdd vdd PREMN sky130_fd_sc_hd__inv_4
-xbq PREB 0 0 vdd vdd PRER sky130_fd_sc_hd__buf_2
-xiq PREB 0 0 vdd vdd PRERN sky130_fd_sc_hd__inv_2
+xbq PRRB 0 0 vdd vdd PRER sky130_fd_sc_hd__buf_2
+xiq PRRB 0 0 vdd vdd PRERN sky130_fd_sc_hd__inv_2
 xbr READB 0 0 vdd vdd READ sky130_fd_sc_hd__buf_2
+xbc CKIB 0 0 vdd vdd CKI sky130_fd_sc_hd__buf_2
 * steering as kt_gate's replica cells, which the macro's netlist carries
 xna TROA READ 0 0 vdd vdd STA sky130_fd_sc_hd__and2b_2
 xia STA 0 0 vdd vdd STAN sky130_fd_sc_hd__inv_2
 xnb TROB READ 0 0 vdd vdd STB sky130_fd_sc_hd__and2b_2
 xib STB 0 0 vdd vdd STBN sky130_fd_sc_hd__inv_2
-xnr TROR READ 0 0 vdd vdd STR sky130_fd_sc_hd__and2b_2
+xnr TROR CKI 0 0 vdd vdd STR sky130_fd_sc_hd__and2b_2
 xirr STR 0 0 vdd vdd STRN sky130_fd_sc_hd__inv_2
 
 * trim of register B, one level a bit; set by the control section
@@ -96,7 +112,7 @@ xlr TROR 0 0 vdd vdd TRORL sky130_fd_sc_hd__inv_1
 * there, while from the operating point alone the first sample pulled VTS 0.3 V down at ff_hot
 .ic v(xcore.vha)={vdd/2} v(xcore.vhb)={vdd/2} v(xrep.vh)={vdd/2}
 
-.save v(READ) v(TROA) v(TROB) v(TROR) v(vts) i(vad) i(vrd)
+.save v(vdd) v(READ) v(CKI) v(TROA) v(TROB) v(TROR) v(vts) i(vad) i(vrd)
 + v(xcore.vca) v(xcore.vha) v(xcore.vcb) v(xcore.vhb) v(xrep.vc) v(xrep.vh)
 
 .csparam half={vdd/2}
@@ -135,22 +151,38 @@ while j < 3
     end
     let k = k + 1
   end
-  tran 0.1n 760n 0 0.25n
-  let t0 = -1
-  let ta = -1
-  let tb = -1
-  let tr = -1
-  meas tran t0 when v(READ)=$&half rise=1 from=110n to=140n
-  meas tran ta when v(TROA)=$&half rise=1 from=140n to=760n
-  meas tran tb when v(TROB)=$&half rise=1 from=140n to=760n
-  meas tran tr when v(TROR)=$&half rise=1 from=140n to=760n
   let tcode = code[j]
-  if t0 > 0 and ta > t0 and tb > t0 and tr > t0
-    echo "trims: trim = $&tcode read = $&t0 tro_a = $&ta tro_b = $&tb tro_r = $&tr"
+
+  * trims 0 and 63: B in cycle 0
+  if j > 0
+    tran 0.1n 615n 0 0.25n
+    let t0 = -1
+    let tb = -1
+    meas tran t0 when v(READ)=$&half rise=1 from=90n to=120n
+    meas tran tb when v(TROB)=$&half rise=1 from=120n to=615n
+    if t0 > 0 and tb > t0
+      echo "trims: trim = $&tcode read = $&t0 tro_b = $&tb"
+    end
   end
+
+  * trim 32: the replica in cycle 1, the masters in the frame
   if j = 0
-    meas tran im avg i(vad) from=120n to=700n
-    meas tran ir avg i(vrd) from=120n to=700n
+    tran 0.1n 2530n 0 0.25n
+    let t0 = -1
+    let tc = -1
+    let ta = -1
+    let tb = -1
+    let tr = -1
+    meas tran t0 when v(READ)=$&half rise=1 from=1030n to=1060n
+    meas tran tc when v(CKI)=$&half rise=1 from=710n to=740n
+    meas tran ta when v(TROA)=$&half rise=1 from=1060n to=1650n
+    meas tran tb when v(TROB)=$&half rise=1 from=1060n to=1650n
+    meas tran tr when v(TROR)=$&half rise=1 from=740n to=1220n
+    if t0 > 0 and tc > 0 and ta > t0 and tb > t0 and tr > tc
+      echo "frame: trim = $&tcode read = $&t0 cki = $&tc tro_a = $&ta tro_b = $&tb tro_r = $&tr"
+    end
+    meas tran im avg i(vad) from=1040n to=1640n
+    meas tran ir avg i(vrd) from=720n to=1220n
     let im = -im
     let ir = -ir
     echo "probes: i_master_a = $&im i_replica_a = $&ir"
@@ -160,27 +192,33 @@ while j < 3
     let xa = -1
     let xb = -1
     let xr = -1
-    meas tran xa when da=0 fall=1 from=140n to=760n
-    meas tran xb when db=0 fall=1 from=140n to=760n
-    meas tran xr when dr=0 fall=1 from=140n to=760n
-    if t0 > 0 and xa > t0 and xb > t0 and xr > t0
-      meas tran vts0 find v(vts) at=$&t0
+    meas tran xa when da=0 fall=1 from=1060n to=1650n
+    meas tran xb when db=0 fall=1 from=1060n to=1650n
+    meas tran xr when dr=0 fall=1 from=740n to=1220n
+    if t0 > 0 and tc > 0 and xa > t0 and xb > t0 and xr > tc
       meas tran pa find v(xcore.vca) at=$&t0
       meas tran pb find v(xcore.vcb) at=$&t0
-      meas tran pr find v(xrep.vc) at=$&t0
+      meas tran pr find v(xrep.vc) at=$&tc
       meas tran ha find v(xcore.vha) at=$&t0
       meas tran hb find v(xcore.vhb) at=$&t0
-      meas tran hr find v(xrep.vh) at=$&t0
+      meas tran hr find v(xrep.vh) at=$&tc
       meas tran ya find v(xcore.vha) at=$&xa
       meas tran yb find v(xcore.vhb) at=$&xb
       meas tran yr find v(xrep.vh) at=$&xr
-      echo "register a: precharge_v = $&pa hold_v = $&ha vts_v = $&vts0 cross = $&xa hold_cross_v = $&ya"
-      echo "register b: precharge_v = $&pb hold_v = $&hb vts_v = $&vts0 cross = $&xb hold_cross_v = $&yb"
-      echo "register r: precharge_v = $&pr hold_v = $&hr vts_v = $&vts0 cross = $&xr hold_cross_v = $&yr"
+      echo "register a: precharge_v = $&pa hold_v = $&ha cross = $&xa hold_cross_v = $&ya"
+      echo "register b: precharge_v = $&pb hold_v = $&hb cross = $&xb hold_cross_v = $&yb"
+      echo "register r: precharge_v = $&pr hold_v = $&hr cross = $&xr hold_cross_v = $&yr"
+    end
+    let tl = -1
+    meas tran tl when v(CKI)=$&half rise=1 from=2500n to=2530n
+    if tl > 0
+      meas tran hl find v(xrep.vh) at=$&tl
+      echo "ramp: start = 1.82e-06 span = 1e-06 cki = $&tl hold_v = $&hl"
     end
   end
   destroy all
   let j = j + 1
 end
+rusage all
 .endc
 .end

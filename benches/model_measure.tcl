@@ -65,23 +65,27 @@ proc model::relock {lines step_ns {min_after 10}} {
         }
         lappend decisions [list $time [expr {$phase eq "10" && $lock == 1}]]
     }
+    return [model::back $decisions $step_ns $min_after]
+}
+
+# the same from a list of decisions {time_ns in_window}
+proc model::back {decisions step_ns {min_after 10}} {
     set after [lmap d $decisions {expr {[lindex $d 0] > $step_ns ? $d : [continue]}}]
     if {[llength $after] < $min_after} {
         error "only [llength $after] decisions after the step at $step_ns ns"
     }
     set back ""
-    set left 0
+    set index 0
     foreach d $after {
         if {[lindex $d 1]} {
             if {$back eq ""} {
                 set back [lindex $d 0]
-                set first $left
+                set first $index
             }
         } else {
             set back ""
-            set left 0
         }
-        incr left
+        incr index
     }
     if {$back eq ""} {
         error "the loop is out of its window at the last decision"
@@ -93,6 +97,33 @@ proc model::relock {lines step_ns {min_after 10}} {
         return 0.0
     }
     return [expr {($back - $step_ns) / 500.0}]
+}
+
+# the decisions of a whole-macro waveform, {time_ns in_window} each: a cycle's phase is read 405 ns
+# after its CKI rise, where S400 holds its sample of TROR from 400 ns and S390 its sample from
+# 390 ns; the decision edge is 420 ns after CKI, and LOCK is read before it, as the model's lines
+# give it. In the window: S400 high, S390 low and LOCK high
+proc model::decisions {data} {
+    set t [wave::column $data time]
+    set half [frames::half_vdd $data vdd_pin]
+    set s390 [wave::column $data s390]
+    set s400 [wave::column $data s400]
+    set lock [wave::column $data lock_pin]
+    set found {}
+    foreach start [wave::crossings $t [wave::column $data cki] $half rise] {
+        set read [expr {$start + 405e-9}]
+        if {$read > [lindex $t end]} {
+            break
+        }
+        set level [wave::at $t $half $read]
+        set in [expr {[wave::at $t $s400 $read] > $level && [wave::at $t $s390 $read] < $level
+                      && [wave::at $t $lock $read] > $level}]
+        lappend found [list [expr {($start + 420e-9) * 1e9}] $in]
+    }
+    if {[llength $found] == 0} {
+        error "no calibration cycle in the waveform"
+    }
+    return $found
 }
 
 # every calibration cycle from CKI's rises: {start code trip}, trip the replica's discharge time
@@ -184,15 +215,56 @@ proc model::lag_from_half {ramp s} {
     if {$s <= 0.5 * $ramp} {
         error "the response's half point leads the ramp's"
     }
+    return [model::lag_from_fraction $ramp $s 0.5]
+}
+
+# the time constant whose lagged ramp has reached the fraction at s, by bisection
+proc model::lag_from_fraction {ramp s fraction} {
+    foreach value [list $ramp $s $fraction] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$fraction >= [model::lagged_ramp 1e-15 $ramp $s]} {
+        error "the response at $s leads the ramp (fraction $fraction)"
+    }
+    if {$fraction <= [model::lagged_ramp [expr {20.0 * $ramp}] $ramp $s]} {
+        error "the response at $s has hardly moved (fraction $fraction)"
+    }
     set low 1e-12
     set high [expr {20.0 * $ramp}]
     for {set k 0} {$k < 100} {incr k} {
         set tau [expr {sqrt($low * $high)}]
-        if {[model::lagged_ramp $tau $ramp $s] > 0.5} {
+        if {[model::lagged_ramp $tau $ramp $s] > $fraction} {
             set low $tau
         } else {
             set high $tau
         }
     }
     return $tau
+}
+
+# the model against the transistors, model less transistors: the locked codes of the closed-loop
+# runs, and the replica's and master A's discharge times of a model run held at the transistors'
+# code (open); each argument a dict of model::figures. An open run at another code is an error
+proc model::compare {closed open transistors} {
+    foreach {what figures} [list model $closed "open-loop model" $open transistors $transistors] {
+        foreach key {cko_ns code trim replica_trip_ns read_troa_ns} {
+            if {![dict exists $figures $key]} {
+                error "no $key in the $what figures"
+            }
+            if {![string is double -strict [dict get $figures $key]]} {
+                error "the $what figures' $key is not a number: [dict get $figures $key]"
+            }
+        }
+    }
+    if {[dict get $open code] != [dict get $transistors code]} {
+        error "the open-loop model ran at code [dict get $open code], the transistors at [dict get $transistors code]"
+    }
+    return [dict create \
+        cko_diff_ns [expr {abs([dict get $closed cko_ns] - [dict get $transistors cko_ns])}] \
+        code_diff_lsb [expr {[dict get $closed code] - [dict get $transistors code]}] \
+        trim_diff_lsb [expr {[dict get $closed trim] - [dict get $transistors trim]}] \
+        replica_discharge_diff_ns [expr {[dict get $open replica_trip_ns] - [dict get $transistors replica_trip_ns]}] \
+        master_discharge_diff_ns [expr {[dict get $open read_troa_ns] - [dict get $transistors read_troa_ns]}]]
 }

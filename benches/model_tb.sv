@@ -1,12 +1,13 @@
 // the model's bench: the whole-macro fixture's pins and timing around kt_macro_m
 // +scenario=frames  reset release, then 240/50, 110/100 and 300/0 ns frames; waveform to +wave=PATH,
-//                   ended 30 ns after the first locked 240/50 frame, as the transistor deck
+//                   ended 30 ns after the first locked 240/50 frame, as the transistor deck;
+//                   +force_code=N holds the code at N from the first lock on, open loop
 // +scenario=step    as frames, with VDD from +vdd_from to +vdd_to in 1 us at +step_us; a line a
 //                   calibration cycle to +cycles=PATH, until +stop_us; +wave=PATH optional
 // +scenario=ramp    VDD from +vdd_from to +vdd_to and temperature from +temp_from to +temp_to over
 //                   +ramp_us, 240/50 ns in every frame; cycle lines to +cycles=PATH
 `timescale 1ns / 1fs
-// WAIT_CYCLES: the controller's enable wait, from rtl/kt_ctrl.sv through benches/model.tcl
+// WAIT_CYCLES: the enable wait of the fixture and of the model's controller, from benches/model.tcl
 module model_tb #(
     parameter int WAIT_CYCLES = 0
 );
@@ -24,6 +25,8 @@ module model_tb #(
   logic cko, arm, lock;
   logic [6:0] code;
   logic [5:0] trim;
+
+  defparam dut.ctrl.WAIT_CYCLES = WAIT_CYCLES;
 
   kt_macro_m dut (
       .vdd(vdd), .temp_c(temp_c), .en(en), .rst_n(rst_n), .cks(cks), .cka(cka), .ckb(ckb),
@@ -202,6 +205,16 @@ module model_tb #(
       end
     end
   end
+
+  // open loop: from the first lock the dac, the masters' gate and the code pins take the forced
+  // code, while the controller goes on with its own
+  int forced_code;
+  initial
+    if ($value$plusargs("force_code=%d", forced_code)) begin
+      if (forced_code < 0 || forced_code > 127) $fatal(1, "forced code %0d", forced_code);
+      @(posedge lock);
+      force dut.code = forced_code[6:0];
+    end
 
   // the run ends 30 ns after the first locked 240/50 frame, as the transistor deck's
   logic seen;

@@ -25,6 +25,81 @@ fails "relock with too few decisions after the step" {model::relock [lines model
 fails "relock with a short line" {model::relock [list "10270.000 1.8 27 10 72 32 1"] 10000.0} "*not 9*"
 fails "relock still out at the end" {model::relock [lrange [lines model_relock_two_out.txt] 0 3] 9000.0 2} "*out of its window at the last decision*"
 
+check "back in the window with ten decisions left" {model::back [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {list [expr {10020.0 + 500.0 * $k}] [expr {$k >= 2}]}] 10000.0} 2.04 1e-9
+fails "back in the window only four decisions before the end" \
+    {model::back [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {list [expr {10020.0 + 500.0 * $k}] [expr {$k >= 8}]}] 10000.0} \
+    "*back only 4 decisions before the end*"
+
+# decisions of a whole-macro waveform: CKI at 0.1, 0.6 and 1.1 us; read 405 ns after each. Cycle 1
+# in the window (S400 high, S390 low, LOCK high), cycle 2 early (S390 high too), cycle 3 with LOCK low
+proc decision_wave {path {drop {}}} {
+    set edges [dict create cki {0.1e-6 0.5e-6 0.6e-6 1.0e-6 1.1e-6 1.5e-6} \
+        s400 {0.5003e-6 0.52e-6 1.0003e-6 1.02e-6 1.5003e-6 1.52e-6} s390 {0.9903e-6 1.0103e-6} \
+        lock_pin {0.05e-6 1.05e-6}]
+    set names [lmap n {time vdd_pin cki s390 s400 lock_pin} {expr {$n in $drop ? [continue] : $n}}]
+    set times {0.0 1.6e-6}
+    dict for {name list} $edges {
+        lappend times {*}$list
+    }
+    set fh [open $path w]
+    puts $fh [join $names " "]
+    foreach t [lsort -real -unique $times] {
+        foreach side {before after} {
+            set row {}
+            foreach name $names {
+                if {$name eq "time"} {
+                    lappend row $t
+                } elseif {$name eq "vdd_pin"} {
+                    lappend row 1.8
+                } else {
+                    set level 0
+                    foreach e [dict get $edges $name] {
+                        if {$e < $t || ($e == $t && $side eq "after")} {
+                            set level [expr {1 - $level}]
+                        }
+                    }
+                    lappend row [expr {$level * 1.8}]
+                }
+            }
+            puts $fh [join $row " "]
+        }
+    }
+    close $fh
+}
+set scratch [file join [pwd] build tests model]
+file mkdir $scratch
+set wave [file join $scratch decisions.dat]
+decision_wave $wave
+set found [model::decisions [wave::read $wave]]
+check "decisions: three cycles" {llength $found} 3
+check "decisions: the first in the window, 420 ns after CKI" {lindex $found 0} {520.0 1}
+check "decisions: early is out" {lindex $found 1 1} 0
+check "decisions: LOCK low is out" {lindex $found 2 1} 0
+decision_wave $wave {s390}
+fails "decisions without S390" {model::decisions [wave::read $wave]} "*no column s390*"
+
+# the model against the transistors: closed loop for CKO and the code, open loop for the discharges
+set closed {cko_ns 190.01 code 73 trim 32 replica_trip_ns 394.8 read_troa_ns 148.3}
+set open {cko_ns 190.02 code 72 trim 32 replica_trip_ns 396.92 read_troa_ns 150.40}
+set transistors {cko_ns 189.96 code 72 trim 31 replica_trip_ns 396.99 read_troa_ns 150.28}
+set compared [model::compare $closed $open $transistors]
+check "compare: CKO" {dict get $compared cko_diff_ns} 0.05 1e-9
+check "compare: code, model less transistors" {dict get $compared code_diff_lsb} 1
+check "compare: trim" {dict get $compared trim_diff_lsb} 1
+check "compare: replica open loop" {dict get $compared replica_discharge_diff_ns} -0.07 1e-9
+check "compare: master A open loop" {dict get $compared master_discharge_diff_ns} 0.12 1e-9
+set swapped [model::compare [dict replace $transistors code 73] [dict replace $transistors code 72] \
+    [dict replace $open trim 32 cko_ns 190.01]]
+check "compare in the other order: code" {dict get $swapped code_diff_lsb} 1
+check "compare in the other order: replica" {dict get $swapped replica_discharge_diff_ns} 0.07 1e-9
+check "compare in the other order: master A" {dict get $swapped master_discharge_diff_ns} -0.12 1e-9
+fails "compare with the open loop at another code" {model::compare $closed $closed $transistors} \
+    "*open-loop model ran at code 73, the transistors at 72*"
+fails "compare without the transistors' replica" {model::compare $closed $open [dict remove $transistors replica_trip_ns]} \
+    "no replica_trip_ns in the transistors figures"
+fails "compare with a garbled figure" {model::compare $closed [dict replace $open read_troa_ns 150.4x] $transistors} \
+    "*read_troa_ns is not a number*"
+
 # a synthetic whole-macro waveform: reset release at 100 ns, LOCK at 600 ns, one frame from 1 us
 # with 240/50 ns inputs; CKI at 1.1 us and TROR 396 ns later; READ at 1.42 us, TROA at 1.57 us,
 # TROB at 1.76 us, so CKO is 190 ns; code 72, trim 32. The flops change 0.3 ns after their clock
@@ -87,8 +162,6 @@ proc macro_wave {path {drop {}} {swap 0} {late 0}} {
     close $fh
 }
 
-set scratch [file join [pwd] build tests model]
-file mkdir $scratch
 set wave [file join $scratch macro.dat]
 macro_wave $wave
 set figures [model::figures [wave::read $wave]]
@@ -130,6 +203,14 @@ foreach tau {100e-9 300e-9} {
     check "lag from the half point, tau $tau" {model::lag_from_half 1e-6 $s} $tau [expr {$tau * 1e-3}]
 }
 fails "lag ahead of the ramp" {model::lag_from_half 1e-6 0.4e-6} "*leads*"
+foreach tau {50e-9 150e-9 400e-9} {
+    set reached [model::lagged_ramp $tau 1e-6 0.7e-6]
+    check "lag from the fraction reached at 0.7 us, tau $tau" {model::lag_from_fraction 1e-6 0.7e-6 $reached} $tau [expr {$tau * 1e-6}]
+}
+check "a lag of 150 ns reaches 0.551 of a 1 us ramp at 0.7 us" {model::lagged_ramp 150e-9 1e-6 0.7e-6} 0.5514 1e-4
+fails "lag with a fraction ahead of the ramp" {model::lag_from_fraction 1e-6 0.7e-6 0.71} "*leads the ramp*"
+fails "lag with a response that never moved" {model::lag_from_fraction 1e-6 0.7e-6 -0.01} "*hardly moved*"
+fails "lag with a garbled fraction" {model::lag_from_fraction 1e-6 0.7e-6 0.5x} "*not a number*"
 
 puts "model: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
