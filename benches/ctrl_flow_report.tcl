@@ -36,7 +36,8 @@ proc flow_report::require {found name path} {
     return [dict get $found $name]
 }
 
-# worst setup and hold slack over the slow and fast corners, in ns
+# worst setup and hold slack over the slow and fast corners, in ns; an endpoint with no
+# constraint fails, since no slack covers it
 proc flow_report::slack {path} {
     set found [figures $path]
     set result [dict create]
@@ -49,6 +50,13 @@ proc flow_report::slack {path} {
             }
         }
         dict set result $kind $worst
+    }
+    set unconstrained [require $found unconstrained_endpoints $path]
+    if {![string is integer -strict $unconstrained] || $unconstrained < 0} {
+        error "unparsed unconstrained_endpoints in $path: $unconstrained"
+    }
+    if {$unconstrained > 0} {
+        error "$unconstrained unconstrained endpoints in $path: the slack leaves them out"
     }
     return $result
 }

@@ -30,9 +30,32 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {troa trob r
 set_input_delay -clock cks -max 0.38 [get_ports {troa trob rst_n en}]
 set_input_delay -clock cks -min 0.10 [get_ports {troa trob rst_n en}]
 
-# outputs drive two or three kit gate inputs in kt_gate, kt_dac and the pin
-# buffers, and up to 150 um of wire
-set_load 0.02 [all_outputs]
+# each output's load: the kit gate inputs it drives in kt_dac and kt_gate,
+# pin capacitance from the three liberty corners (max the largest, min the
+# smallest), plus 150 um of wire at 0.1 ff/um
+# code[3:0]: inv_1, buf_1. code[4]: or3 a, a21o a2, o21a a2, and3 c, buf_1.
+# code[5]: or3 b, or2 a, a21o a1, o21a a1, and2 b, and3 b, buf_1.
+# code[6]: or3 c, or2 b, a21o b1, o21a b1, and2 a, and3 a, buf_1 twice.
+# trim: buf_1 twice, inv_1. pre: buf_4, inv_4. arm: a22o_2 a1 twice, buf_2.
+# read: a22o_2 b1 twice, and3_2 a. ckr, hold: buf_2, inv_2. cki: and2b_2 b.
+# ckoe: and3_2 b. lock: buf_2
+foreach {ports max min} {
+  {code[0] code[1] code[2] code[3]} 0.0195 0.0190
+  {code[4]} 0.0253 0.0241
+  {code[5]} 0.0284 0.0269
+  {code[6]} 0.0304 0.0285
+  {trim[*]} 0.0217 0.0209
+  {pre} 0.0265 0.0255
+  {arm} 0.0215 0.0209
+  {read} 0.0214 0.0208
+  {ckr hold} 0.0213 0.0207
+  {cki} 0.0167 0.0165
+  {ckoe} 0.0166 0.0164
+  {lock} 0.0168 0.0166
+} {
+  set_load -max $max [get_ports $ports]
+  set_load -min $min [get_ports $ports]
+}
 # an output may lag its edge by 5 ns: phases last whole periods, a and b
 # read one read net, and the dac settles for 80 ns after a code step.
 # hazard: cki's lag behind its edge shortens the locked full scale by as

@@ -24,6 +24,19 @@ foreach corner {slow fast} {
     puts $timing [format "%s %s_slack_ns = %.4f" $corner $name [expr {$value * 1e9}]]
   }
 }
+# an endpoint with no constraint has no slack to report: counted, and listed in
+# kt_ctrl_unconstrained.rpt
+check_setup -verbose -unconstrained_endpoints > $out/kt_ctrl_unconstrained.rpt
+set channel [open $out/kt_ctrl_unconstrained.rpt r]
+set text [read $channel]
+close $channel
+if {[regexp {There are (\d+) unconstrained endpoints} $text -> unconstrained]} {
+} elseif {[string trim $text] eq ""} {
+  set unconstrained 0
+} else {
+  error "unread check_setup report: $text"
+}
+puts $timing [format "unconstrained_endpoints = %d" $unconstrained]
 close $timing
 foreach corner {slow fast} {
   report_checks -corner $corner -path_delay max -group_path_count 3 >> $out/kt_ctrl_paths.rpt

@@ -18,6 +18,10 @@ fails "slack without the fast hold line" {flow_report::slack [file join $cases f
     "no fast hold_slack_ns in *"
 fails "slack with a garbled number" {flow_report::slack [file join $cases flow_timing_garbled.rpt]} \
     "unparsed line in *"
+fails "slack with 21 unconstrained endpoints" {flow_report::slack [file join $cases flow_timing_unconstrained.rpt]} \
+    "21 unconstrained endpoints in *"
+fails "slack without the unconstrained count" {flow_report::slack [file join $cases flow_timing_no_count.rpt]} \
+    "no unconstrained_endpoints in *"
 fails "slack without a report" {flow_report::slack [file join $cases none.rpt]} "no report *"
 
 # power: current at 1.8 V, matching the total
