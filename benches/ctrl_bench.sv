@@ -18,6 +18,7 @@ module ctrl_bench #(
   localparam real WINDOW_CENTRE_NS = 394.5;
   localparam real TRIM_STEP = 0.000625;
   localparam int SCRIPT_CYCLES = 1024;
+  localparam int TIME_LIMIT_MS = 8;
 
   logic cks = 1'b0;
   logic rst_n = 1'b0;
@@ -582,7 +583,7 @@ module ctrl_bench #(
 
   task automatic step_run();
     realtime t_release;
-    real shift[0:11] = '{1.0, 2.0, 3.0, 4.0, 4.0, 3.5, 3.0, 2.0, 1.0, 0.5, 0.0, 0.0};
+    real shift[0:11] = '{-3.5, -7.0, -7.5, -5.0, -3.0, -2.0, -1.0, -0.5, 0.0, 0.0, 0.0, 0.0};
     int previous_code;
     needed = 70.3;
     offset_ab = 0.003;
@@ -820,8 +821,8 @@ module ctrl_bench #(
     frame_case(20.0, 110.0, 20.0, 100.0, 380.0, 60.0, 10.0, "a second b pulse in read");
     frame_case(20.0, 0.0, 20.0, 0.0, 0.0, 0.0, 0.0, "no input");
 
-    // the 1.8 to 1.62 V step: the replica reads up to 4 lsb late for a few
-    // cycles while the bias follows, then vdd cancels; tracking follows it
+    // the 1.8 to 1.62 V step: the replica reads up to 7.5 lsb early through
+    // the ramp while the bias lags it, then vdd cancels; tracking follows it
     // and the search does not restart
     step_run();
 
@@ -843,6 +844,10 @@ module ctrl_bench #(
     check(lock && first_arm_cycle >= 0, $sformatf("lock %b, first frame %0d after a mid-frame release",
                                                   lock, first_arm_cycle));
 
+    report();
+  end
+
+  task automatic report();
     $display("worst_lock_cycles = %0.3f", worst_lock_cycles);
     $display("worst_trim_error_steps = %0d", worst_trim_error);
     $display("latest_first_frame_cycle = %0d", latest_frame_cycle);
@@ -851,6 +856,13 @@ module ctrl_bench #(
     $display("checks = %0d", passed + failed);
     $display("failures = %0d", failed);
     $finish;
+  endtask
+
+  // the whole bench takes 5.2 ms: a wait that never ends fails here, with the figures so far
+  initial begin
+    #(TIME_LIMIT_MS * 1ms);
+    check(1'b0, $sformatf("the bench did not finish in %0d ms", TIME_LIMIT_MS));
+    report();
   end
 
 endmodule

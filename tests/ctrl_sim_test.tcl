@@ -25,6 +25,17 @@ set env(SIGNOFF_DIR) [file join [pwd] build ctrl_sim_test]
 fails "a bench that does not compile" {ctrl_sim::run broken broken [list [file join $cases ctrl_broken.sv]]} "iverilog: *"
 fails "a bench that ran no check" {ctrl_sim::run silent silent [list [file join $cases ctrl_silent.sv]]} "no check ran"
 fails "a missing source" {ctrl_sim::run none none [list [file join $cases none.sv]]} "iverilog: *"
+
+# the plant bench with masters that never trip: it must end on its time limit with a failure
+set copy [file join $env(SIGNOFF_DIR) hang]
+file delete -force $copy
+file mkdir [file join $copy benches]
+file copy benches/ctrl_bench.sv [file join $copy benches ctrl_bench.sv]
+exec patch -s -d $copy -p1 < [file join $cases ctrl_bench_hang.patch]
+set hang [ctrl_sim::run hang ctrl_bench [list [file join $copy benches ctrl_bench.sv] rtl/kt_ctrl.sv] {} \
+    [list WAIT_CYCLES [ctrl_sim::wait_cycles]]]
+check "a plant bench that hangs counts a failure" {expr {[dict get $hang failures] >= 1}} 1
+check "a plant bench that hangs says so" {string match "*did not finish in 8 ms*" [dict get $hang log]} 1
 unset env(SIGNOFF_DIR)
 file delete -force [file join [pwd] build ctrl_sim_test]
 
