@@ -303,6 +303,12 @@ proc bench::ramps {dir temp} {
     }
 }
 
+proc bench::show {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %s" $name [expr {[string match *_lsb $name] ? $value : [format %.4f $value]}]]
+    }
+}
+
 proc bench::main {mode} {
     if {$mode ni {full only ctrl step ramps}} {
         error "mode is full, only, ctrl, step or ramps, not $mode"
@@ -356,14 +362,14 @@ proc bench::main {mode} {
             [dict get $x cko_ns] [dict get $x code] [dict get $x trim] [dict get $x replica_trip_ns] \
             [dict get $x read_troa_ns] [dict get $x lock_cycles]]
 
+        bench::show [model::closed_diff $m $x]
+
         # open loop: the model held at the transistors' code from its lock
         bench::model $dir +scenario=frames +wave=[file join $dir model_open.dat] +force_code=[dict get $x code]
         set f [model::figures [wave::read [file join $dir model_open.dat]]]
         puts [format "model at code %d: replica %.3f ns, READ to TROA %.3f ns" \
             [dict get $f code] [dict get $f replica_trip_ns] [dict get $f read_troa_ns]]
-        dict for {name value} [model::compare $m $f $x] {
-            puts [format "%s = %s" $name [expr {[string match *_lsb $name] ? $value : [format %.4f $value]}]]
-        }
+        bench::show [model::open_diff $f $x]
     }
     puts [format "relock_cycles = %.2f" $relock]
 }

@@ -244,27 +244,37 @@ proc model::lag_from_fraction {ramp s fraction} {
     return $tau
 }
 
-# the model against the transistors, model less transistors: the locked codes of the closed-loop
-# runs, and the replica's and master A's discharge times of a model run held at the transistors'
-# code (open); each argument a dict of model::figures. An open run at another code is an error
-proc model::compare {closed open transistors} {
-    foreach {what figures} [list model $closed "open-loop model" $open transistors $transistors] {
-        foreach key {cko_ns code trim replica_trip_ns read_troa_ns} {
-            if {![dict exists $figures $key]} {
-                error "no $key in the $what figures"
-            }
-            if {![string is double -strict [dict get $figures $key]]} {
-                error "the $what figures' $key is not a number: [dict get $figures $key]"
-            }
-        }
-    }
-    if {[dict get $open code] != [dict get $transistors code]} {
-        error "the open-loop model ran at code [dict get $open code], the transistors at [dict get $transistors code]"
+# the model against the transistors, model less transistors, each argument a dict of
+# model::figures: closed, the locked codes and CKO of the closed-loop runs; open, the replica's and
+# master A's discharge times of a model run held at the transistors' code. An open run at another
+# code is an error
+proc model::closed_diff {model transistors} {
+    model::need $model model
+    model::need $transistors transistors
+    return [dict create \
+        cko_diff_ns [expr {abs([dict get $model cko_ns] - [dict get $transistors cko_ns])}] \
+        code_diff_lsb [expr {[dict get $model code] - [dict get $transistors code]}] \
+        trim_diff_lsb [expr {[dict get $model trim] - [dict get $transistors trim]}]]
+}
+
+proc model::open_diff {model transistors} {
+    model::need $model "open-loop model"
+    model::need $transistors transistors
+    if {[dict get $model code] != [dict get $transistors code]} {
+        error "the open-loop model ran at code [dict get $model code], the transistors at [dict get $transistors code]"
     }
     return [dict create \
-        cko_diff_ns [expr {abs([dict get $closed cko_ns] - [dict get $transistors cko_ns])}] \
-        code_diff_lsb [expr {[dict get $closed code] - [dict get $transistors code]}] \
-        trim_diff_lsb [expr {[dict get $closed trim] - [dict get $transistors trim]}] \
-        replica_discharge_diff_ns [expr {[dict get $open replica_trip_ns] - [dict get $transistors replica_trip_ns]}] \
-        master_discharge_diff_ns [expr {[dict get $open read_troa_ns] - [dict get $transistors read_troa_ns]}]]
+        replica_discharge_diff_ns [expr {[dict get $model replica_trip_ns] - [dict get $transistors replica_trip_ns]}] \
+        master_discharge_diff_ns [expr {[dict get $model read_troa_ns] - [dict get $transistors read_troa_ns]}]]
+}
+
+proc model::need {figures what} {
+    foreach key {cko_ns code trim replica_trip_ns read_troa_ns} {
+        if {![dict exists $figures $key]} {
+            error "no $key in the $what figures"
+        }
+        if {![string is double -strict [dict get $figures $key]]} {
+            error "the $what figures' $key is not a number: [dict get $figures $key]"
+        }
+    }
 }

@@ -82,23 +82,25 @@ fails "decisions without S390" {model::decisions [wave::read $wave]} "*no column
 set closed {cko_ns 190.01 code 73 trim 32 replica_trip_ns 394.8 read_troa_ns 148.3}
 set open {cko_ns 190.02 code 72 trim 32 replica_trip_ns 396.92 read_troa_ns 150.40}
 set transistors {cko_ns 189.96 code 72 trim 31 replica_trip_ns 396.99 read_troa_ns 150.28}
-set compared [model::compare $closed $open $transistors]
+set compared [dict merge [model::closed_diff $closed $transistors] [model::open_diff $open $transistors]]
 check "compare: CKO" {dict get $compared cko_diff_ns} 0.05 1e-9
 check "compare: code, model less transistors" {dict get $compared code_diff_lsb} 1
 check "compare: trim" {dict get $compared trim_diff_lsb} 1
 check "compare: replica open loop" {dict get $compared replica_discharge_diff_ns} -0.07 1e-9
 check "compare: master A open loop" {dict get $compared master_discharge_diff_ns} 0.12 1e-9
-set swapped [model::compare [dict replace $transistors code 73] [dict replace $transistors code 72] \
-    [dict replace $open trim 32 cko_ns 190.01]]
-check "compare in the other order: code" {dict get $swapped code_diff_lsb} 1
+check "compare in the other order: code" {dict get [model::closed_diff $transistors $closed] code_diff_lsb} -1
+check "compare in the other order: CKO" {dict get [model::closed_diff $transistors $closed] cko_diff_ns} 0.05 1e-9
+set swapped [model::open_diff $transistors $open]
 check "compare in the other order: replica" {dict get $swapped replica_discharge_diff_ns} 0.07 1e-9
 check "compare in the other order: master A" {dict get $swapped master_discharge_diff_ns} -0.12 1e-9
-fails "compare with the open loop at another code" {model::compare $closed $closed $transistors} \
+fails "compare with the open loop at another code" {model::open_diff $closed $transistors} \
     "*open-loop model ran at code 73, the transistors at 72*"
-fails "compare without the transistors' replica" {model::compare $closed $open [dict remove $transistors replica_trip_ns]} \
+fails "compare without the transistors' replica" {model::open_diff $open [dict remove $transistors replica_trip_ns]} \
     "no replica_trip_ns in the transistors figures"
-fails "compare with a garbled figure" {model::compare $closed [dict replace $open read_troa_ns 150.4x] $transistors} \
+fails "compare with a garbled figure" {model::open_diff [dict replace $open read_troa_ns 150.4x] $transistors} \
     "*read_troa_ns is not a number*"
+fails "compare without the model's code" {model::closed_diff [dict remove $closed code] $transistors} \
+    "no code in the model figures"
 
 # a synthetic whole-macro waveform: reset release at 100 ns, LOCK at 600 ns, one frame from 1 us
 # with 240/50 ns inputs; CKI at 1.1 us and TROR 396 ns later; READ at 1.42 us, TROA at 1.57 us,

@@ -5,8 +5,14 @@ step of `make all`, into build/flow/). flow/config.mk sets the slow (ss_n40C_1v6
 (ff_n40C_1v95) Liberty corners, a hold margin of 0.1 ns, OR_SEED 1 and a clock tree of clkbuf_2
 and clkbuf_4 cells. flow/kt_ctrl.sdc holds CKS at 50 MHz, a 5% derate, the inputs as the kit
 flip-flops and buffers of kt_pd drive them, and a 5 ns output budget into the kit gates of kt_gate.
-flow/report.tcl then reads the routed design with its extracted parasitics and writes the slack at
-both corners and the power at tt. The power uses the activity of the routed netlist itself,
+Each output carries its own load: the input pins of the kit cells that it drives in kt_dac and
+kt_gate (the largest of the three Liberty corners for late paths, the smallest for early paths) and
+15 fF for 150 um of wire. CODE[6] is the heaviest at 30.4 fF (seven decoder inputs and two buffers).
+The fast Liberty corner is ff_n40C_1v95, the kit's highest supply: 1.95 V against the macro's 1.98 V
+corner, so the fast corner's hold slack is taken 30 mV below the supply range's top. flow/report.tcl
+then reads the routed design with its extracted parasitics and writes the slack at both corners, the
+count of unconstrained endpoints and the power at tt. An endpoint with no constraint has no slack,
+so the ctrl_flow bench fails when that count is not zero. The power uses the activity of the routed netlist itself,
 simulated in Icarus with the kit's functional cell models (flow/activity_tb.sv: locked, 20 frames
 of 240/50 ns, no code step; zero delay, so glitches are not counted).
 
@@ -40,11 +46,16 @@ the clean-clone CI run of af5e0e2 (2026-12-23) gave 0.90 ns of setup slack (slow
 hold slack (fast), no routed violation and 114.6 uW at tt: 63.66 uA, so idd_ua = 125.69 + 63.66 =
 189.35 uA in that run's subtract bench. The cell count and area above were not read again.
 
+With the per-port loads (`make flow FLOW_CORES=1`, 2026-12-23, on the model branch after c46aefa):
+0.74 ns of setup slack at the slow corner (CODE[6]), 0.101 ns of hold slack at the fast corner, no
+routed violation, no unconstrained endpoint and 118.5 uW at tt, 65.83 uA (`tclsh
+benches/ctrl_flow.tcl`). The flow took 222 s of one core.
+
 ## Benches
 
 | bench | what it runs | figure |
 |---|---|---|
-| ctrl_flow | benches/ctrl_flow.tcl reads build/flow's timing, route and power reports | setup_slack_ns, hold_slack_ns, route_violations |
+| ctrl_flow | benches/ctrl_flow.tcl reads build/flow's timing, route and power reports; it fails on an unconstrained endpoint | setup_slack_ns, hold_slack_ns, route_violations |
 | ctrl_reset | benches/ctrl_reset.sv in Icarus (four-state): EN low with X on every other input, EN high with RST_N low and X data through the wait, the release; X, Z or a wrong reset value on any output | failures |
 | ctrl_bench | two self-checking benches in Icarus around the same rtl/kt_ctrl.sv, failures summed (below) | failures |
 
@@ -59,7 +70,12 @@ folder, then runs two benches:
 | behavioural replica, masters and glue | benches/ctrl_bench.sv | the same kinds of check with trip times set exactly, plus scripted phase codes (a given search path, the lock rules, twelve same-side results, a wrong first trial), an edge-by-edge reference of the sequencer, the enable wait with RST_N released inside and after it, masters silent in the window, and comparator edges in the window's last 0.35 ns |
 
 It prints each bench's worst lock, worst trim error and restarts, model_checks, model_failures,
-plant_checks, plant_failures, and failures, their sum. A block run that fails, a compile or
+plant_checks, plant_failures, and failures, their sum. Each bench has a limit on its simulated time
+(20 ms in the model, 8 ms in the plant, which ends at 5.2 ms): a wait that never ends counts one
+failure and prints the figures reached so far (tests/cases/ctrl_bench_hang.patch, run by
+tests/ctrl_sim_test.tcl, stops the plant's masters and checks it). The plant's supply step reads the
+replica up to 7.5 LSB early through the ramp and back within eight cycles, as the transistors do
+(doc/long-runs.md, make model-step: 14 ns early at the ramp's end, about 6.5 LSB at code 72). A block run that fails, a compile or
 simulation that fails, or a missing count ends it with no failures line. signoff gives a command
 bench with no corners the typical corner's header, so the model's parameters are those of tt; the
 model bench runs the controller inside the model at all three corners.

@@ -98,7 +98,7 @@ figure to the limit.
 | bias loop phase margin | 55 deg | 81.9 deg | 80.7 deg | 83.3 deg | | 25.7 deg | ota_loop, worst of the loops, three corners, schematic |
 | bias start-up | 20 us | 1.80 us | 2.18 us | 1.67 us | | 17.8 us | startup, 1 us and 100 us ramps and EN, three corners, schematic |
 | model against transistors, CKO at 240/50 ns | 1 ns at tt | 0.043 ns | | | | 0.96 ns | model bench at tt: model against one extracted run |
-| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 0 | 0 | 5.54 | | 18.5 cycles | model bench, model |
+| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 5.54 | 6.54 | 8.54 | | 15.5 cycles | model bench, model (model branch after c46aefa, 2026-12-23); transistors at tt: 6.54 cycles, pins on the stepped supply (make model-step, extracted, commit 11ef405) |
 | controller bench | 0 failures | 0 | | | | | ctrl_bench: the controller in the model (tt block runs) and in a behavioural plant, Icarus |
 | controller reset test | 0 failures | 0 | | | | | ctrl_reset, Icarus, four-state |
 | controller setup slack | 0 ns | 0.90 ns | | | | 0.90 ns | ctrl_flow: routed controller, slow and fast Liberty corners, 5% derate |
@@ -117,6 +117,10 @@ Figures that no row judges, from the same run:
 | DAC INL | 0.085 LSB | 0.73 LSB | 0.060 LSB | dac, schematic |
 | hold error 2 ns before a sample's end | 0.035 mV | 0.052 mV | 0.217 mV | subtract, extracted |
 | longest clock-to-Q of the phase and order flops | 0.29 ns | 0.73 ns | 0.18 ns | subtract's check, extracted |
+
+After the supply step the model and the transistors both leave the window once early at the ramp's
+end and once late on the way back, and are locked in the window again 5.54 and 6.54 cycles after
+the step's start at tt (doc/long-runs.md, make model-step).
 
 CKO stays within 0.28 ns of tCKA - tCKB from 0 to 300 ns at tt, with a gain of 1.0003 (`make
 sweep`, extracted, commit 26ed12b, 2026-12-23). After EN rises the bias starts within 2.34 us at the

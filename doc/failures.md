@@ -326,6 +326,24 @@ showed them.
 - **No locked 240/50 frame at ss_cold.** The first cut of the model's fixture ended at tf0 + 9 us,
   before the first 240/50 frame after the trim search, which ends later at ss_cold. Fix: the
   model's fixture and its transistor deck end by tf0 + 16 us at the latest, as subtract does.
+- **Replica 0.93 ns fast in the model, open loop.** At the same code (72, tt) the model's replica
+  discharged in 396.06 ns against the transistors' 396.99 ns, and master A's READ to TROA was
+  0.72 ns short (model bench at af5e0e2). The core deck took each threshold from the first sample
+  after `.ic`, with the holds at VTS and VTS at its operating point. In the macro every sample
+  starts from a hold that fell about 47 mV during its discharge, the three holds take charge from
+  the reservoir, and VTS is still about 1.5 mV low at the sample's end, so the held threshold was
+  1.9 mV lower than the model's and the discharge 0.9 ns longer. The same core deck run for three
+  cycles of the macro's phases read 396.05, 396.78 and 396.90 ns. Fix: the core deck runs the
+  macro's phases (a search cycle, then a frame) and the pedestal is the hold's level there against
+  VTS's operating point; the model's replica now reads 396.92 ns against 396.99 ns.
+- **The model read the supply step half as early as the transistors.** Through VDD from 1.8 to
+  1.62 V in 1 us the transistors' replica read 14 ns early at the ramp's end and the model's 6 ns
+  (make model-step, 7c6e3b6). Driving every pin from the stepped supply changed the transistors'
+  figures by less than 0.1 ns; the saved threshold showed the cause. VTS lags VDD/2 by 13 mV at the
+  ramp's end behind the threshold driver and its 10 pF reservoir, and the model's VTS followed VDD at
+  once, so its swing was 14 mV too large. Fix: VTS behind a first-order lag in kt_bias_m, tau_VTS
+  fitted on the replica's held threshold in the core deck while VDD falls (129 ns at tt); the blocks
+  deck's VTS, loaded by three MIM capacitors in place of the holds, gave 114 ns.
 - **Icarus forks.** In Icarus Verilog 13 a `fork ... join_none` inside an automatic task whose
   body used the task's own arguments never drove its pins, and an automatic variable declared in a
   fork read its value from a later call. Fix: forks only call a task with its arguments

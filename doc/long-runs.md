@@ -446,32 +446,45 @@ some ff_hot samples (sample 10: 192.34 ns at 240/50) and disturbed the trim sear
 
 ## make model-step (design-review P5)
 
-The model and the whole macro on transistors (extracted core, the subtract deck's settings: maximum
-step 1 ns, KLU) through VDD from 1.8 to 1.62 V in 1 us from 10 us, after lock, at tt; the model's
-parameters come from the model bench's block runs in the same command. Each calibration cycle's
-code and replica discharge time (TROR after CKI) are compared, matched by the cycle's start.
-Run 2026-12-23, commit 7c6e3b6 (benches/model.tcl step through benches/long.toml), 16.7 minutes of
-one core, nearly all of it the 25 us transistor run.
+The model and the whole macro on transistors (extracted core, the subtract deck's settings: KLU,
+gear at a step of 1 ns at most, the flop and comparator check) through VDD from 1.8 to 1.62 V in
+1 us from 10 us, after lock, at tt. Every pin (EN, RST_N, CKS, CKA, CKB) is driven from the stepped
+supply through its 1 kohm. The model's parameters come from the model bench's block runs in the
+same command. Each calibration cycle's code and replica discharge time (TROR after CKI) are
+compared, matched by the cycle's start, and the relock figure is taken in both views: the model's
+from its decision lines, the transistors' from S400, S390 and LOCK 405 ns after each CKI rise
+(model::decisions).
+
+Run 2026-12-23, commit 11ef405 (`make model-step`), 22.7 minutes of ngspice for the 25 us
+transistor run with another simulation beside it: 156,037 time points (39,041 rejected), 627,420
+iterations.
 
 | cycle from | model code | transistor code | model discharge | transistor discharge |
 |---|---|---|---|---|
-| 9.85 us | 72 | 72 | 396.51 ns | 398.43 ns |
-| 10.35 us (ramp) | 72 | 72 | 393.66 ns | 390.11 ns |
-| 10.85 us (ramp ends at 11 us) | 72 | 72 | 391.93 ns | 383.54 ns |
-| 11.35 us | 72 | 71 | 395.41 ns | 395.65 ns |
-| 11.85 us | 72 | 71 | 397.37 ns | 398.53 ns |
-| 12.35 us | 72 | 71 | 397.77 ns | 399.81 ns |
-| 12.85 us | 72 | 72 | 397.85 ns | 398.16 ns |
-| 13.35 us on | 72 | 72 | 397.86 ns | 397.86 to 398.38 ns |
+| 9.35 us | 72 | 72 | 396.92 ns | 396.99 ns |
+| 9.85 us (ramp from 10 us) | 72 | 72 | 397.38 ns | 398.41 ns |
+| 10.35 us | 72 | 72 | 390.02 ns | 390.09 ns |
+| 10.85 us (ramp ends at 11 us) | 72 | 72 | 387.81 ns | 383.58 ns |
+| 11.35 us | 71 | 71 | 398.23 ns | 395.74 ns |
+| 11.85 us | 71 | 71 | 400.54 ns | 398.53 ns |
+| 12.35 us | 72 | 71 | 398.75 ns | 399.81 ns |
+| 12.85 us | 72 | 72 | 398.83 ns | 398.26 ns |
+| 13.35 us on | 72 | 72 | 398.84 to 398.85 ns | 397.86 to 398.42 ns |
 
-Both read the ramp early, as the bias loop's lag predicts (I1 stays above VDD / 2R while VDD falls),
-and settle to the same discharge time within 0.5 ns. The transistors read it about twice as early
-(8.4 ns more at the ramp's end, step_trip_diff_max_ns = 8.38): their loop leaves the window once,
-steps to 71 for three cycles and comes back, about 6.5 cycles after the step's start, where the
-model never leaves the window (relock_cycles = 0 at tt). The model's lag is fitted to I1 alone
-(tau_bias 312 ns, which the replica probe's current follows in the same run); what else speeds the
-replica through the ramp, perhaps the comparator's supply or the hold node's coupling during the
-discharge, is not found yet. Both stay far inside the relock row's 24 cycles.
+| figure | model | transistors |
+|---|---|---|
+| relock after the step's start | 5.54 cycles | 6.54 cycles |
+| largest discharge difference in a cycle | 4.24 ns (step_trip_diff_max_ns) | |
+| largest code difference | 1 LSB | |
+
+Both loops leave the window once early at the ramp's end, step to 71 and leave it once late on the
+way back, and both are back within 7 cycles, far inside the relock row's 24. The first run of this
+target (commit 7c6e3b6) read 8.4 ns of difference at the ramp's end and no relock in the model.
+Driving the pins from the stepped supply moved the transistors by under 0.1 ns; the cause was
+VTS's lag behind VDD/2 (13 mV at the ramp's end), which the model now carries (tau_VTS, doc/model.md,
+doc/failures.md). The 4.2 ns left at the ramp's end and the model's 0.5 to 1 ns longer discharge
+at 1.62 V after the step are not explained yet: the model takes the holds' droop and the fall
+before the trip at the corner's supply only.
 
 ## make model-ramps
 
