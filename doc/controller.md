@@ -46,7 +46,7 @@ the clean-clone CI run of af5e0e2 (2026-12-23) gave 0.90 ns of setup slack (slow
 hold slack (fast), no routed violation and 114.6 uW at tt: 63.66 uA, so idd_ua = 125.69 + 63.66 =
 189.35 uA in that run's subtract bench. The cell count and area above were not read again.
 
-With the per-port loads (`make flow FLOW_CORES=1`, 2026-12-23, on the model branch after c46aefa):
+With the per-port loads (`make flow FLOW_CORES=1`, commit c9502dc, 2026-12-23):
 0.74 ns of setup slack at the slow corner (CODE[6]), 0.101 ns of hold slack at the fast corner, no
 routed violation, no unconstrained endpoint and 118.5 uW at tt, 65.83 uA (`tclsh
 benches/ctrl_flow.tcl`). The flow took 222 s of one core.

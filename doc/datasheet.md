@@ -98,7 +98,7 @@ figure to the limit.
 | bias loop phase margin | 55 deg | 81.9 deg | 80.7 deg | 83.3 deg | | 25.7 deg | ota_loop, worst of the loops, three corners, schematic |
 | bias start-up | 20 us | 1.80 us | 2.18 us | 1.67 us | | 17.8 us | startup, 1 us and 100 us ramps and EN, three corners, schematic |
 | model against transistors, CKO at 240/50 ns | 1 ns at tt | 0.043 ns | | | | 0.96 ns | model bench at tt: model against one extracted run |
-| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 5.54 | 6.54 | 8.54 | | 15.5 cycles | model bench, model (model branch after c46aefa, 2026-12-23); transistors at tt: 6.54 cycles, pins on the stepped supply (make model-step, extracted, commit 11ef405) |
+| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 5.54 | 6.54 | 8.54 | | 15.5 cycles | model bench, model (commit 4df4732, 2026-12-23); transistors at tt: 6.54 cycles, pins on the stepped supply (make model-step, extracted, commit 11ef405) |
 | controller bench | 0 failures | 0 | | | | | ctrl_bench: the controller in the model (tt block runs) and in a behavioural plant, Icarus |
 | controller reset test | 0 failures | 0 | | | | | ctrl_reset, Icarus, four-state |
 | controller setup slack | 0 ns | 0.90 ns | | | | 0.90 ns | ctrl_flow: routed controller, slow and fast Liberty corners, 5% derate |

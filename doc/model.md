@@ -130,7 +130,7 @@ model itself: a wrong equation, a missing dependence or a parameter taken from t
 
 ## Results
 
-Model bench at tt (`make model`, commit COMMIT, 2026-12-23): the transistors' first locked 240/50
+Model bench at tt (`make model`, commit 4df4732, 2026-12-23): the transistors' first locked 240/50
 frame against the model's, the discharge times open loop with the model held at the transistors'
 code.
 
@@ -161,9 +161,9 @@ subtract run locks in 2.10 (CI at af5e0e2); with thresholds from the first sampl
 The relock figures rose from 0, 0 and 5.54 cycles because VTS now lags the supply as the
 transistors' does; at tt the transistors relock in 6.54 cycles (doc/long-runs.md, make model-step).
 
-With tests/faults/model_b_unit_short.patch applied, model_cko_190 read 155.84 to 156.45 ns at the
-three corners with the trim at 0 (commit f6a25b6, before the core deck's phases); that fault was
-not run again here.
+With tests/faults/model_b_unit_short.patch applied to a copy of commit 4df4732 (`make layout`, then
+`signoff sim signoff/kawtimecal.toml model_only --corner tt`), model_cko_190 reads 155.99 ns with
+the trim at 0; at commit f6a25b6 it read 155.84 to 156.45 ns at the three corners.
 
 A shared error that the loop cancels is held by model_code and the open-loop rows: with c_f scaled
 by 1.2 in model.params the model locks at code 108 against the transistors' 72 (model_code reads
