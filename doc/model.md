@@ -152,12 +152,13 @@ replica 0.93 ns and READ to TROA 0.72 ns short of the transistors (doc/failures.
 | ss_cold | 190.010 ns | 96, 32 | 2.11 cycles | 6.54 |
 | ff_hot | 190.012 ns | 52, 32 | 5.11 cycles | 8.54 |
 
-From `signoff sim signoff/kawtimecal.toml model model_only --corner tt,ss_cold,ff_hot` (commit
-COMMIT). The core deck takes 15,308 time points (26 rejected) and 39,350 iterations at tt, 69 s of
+From the model and model_only benches at each corner (`signoff sim signoff/kawtimecal.toml model
+model_only --corner ...`, commit 4df4732, 2026-12-23). The core deck takes 15,308 time points (26 rejected) and 39,350 iterations at tt, 69 s of
 ngspice, against 9,230 points and 23,886 iterations (55 s) for the single discharge it replaces;
 the seven core runs of a CI run (model and model_only at three corners, ctrl_bench) cost about 2
-core-minutes more. At ss_cold the model now locks at code 96 in 2.11 cycles, as the transistors'
-subtract run locks in 2.10 (CI at af5e0e2); with thresholds from the first sample it locked at 92.
+core-minutes more. At ss_cold the model now locks at code 96 in 2.11 cycles; the transistors'
+subtract run locks in 2.10 cycles (CI at af5e0e2), which needs its second trial, code 96, in the
+window. With thresholds from the first sample the model locked at 92.
 The relock figures rose from 0, 0 and 5.54 cycles because VTS now lags the supply as the
 transistors' does; at tt the transistors relock in 6.54 cycles (doc/long-runs.md, make model-step).
 
