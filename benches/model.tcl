@@ -185,9 +185,10 @@ proc bench::write_parameters {p path} {
     close $fh
 }
 
-# the enable wait of the model's runs: the one that the transistor run's fixture reads
-# (benches/macro_fixture.spice), so that both views release the reset and start their frames alike
-set bench::wait_file [file join $root build wait.spice]
+# the enable wait of the model's runs: the one that the transistor run reads, so that both views
+# release the reset and start their frames alike. benches/model_macro.sp starts from the operating
+# point with the subtract deck's short wait; the step run keeps the product's
+set bench::wait_file [file join $root build wait_short.spice]
 
 proc bench::wait_cycles {} {
     variable wait_file
@@ -325,6 +326,7 @@ proc bench::main {mode} {
     }
 
     if {$mode eq "step"} {
+        set bench::wait_file [file join $bench::root build wait.spice]
         bench::step $dir
         return
     }

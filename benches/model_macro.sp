@@ -1,9 +1,12 @@
 kawtimecal model bench: the whole macro from reset release to the end of its first locked 240/50 frame
 
 .include cells/kawtimecal.spice
-.model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl.so" delay=300p)
 
+* the subtract deck's controller with the short enable wait, from the operating point with the bias
+* settled (design review S1); benches/model.tcl gives the model the same wait
+.model kt_ctrl_cosim d_cosim(simulation="$ROOT/build/cosim/kt_ctrl_short.so" delay=300p)
 .include benches/macro_fixture.spice
+.include build/wait_short.spice
 
 * the subtract deck's pulse trains: 240/50 ns from tf0 + 4 us every 4 us, 100 ns into the frame
 .param tin=100n

@@ -196,6 +196,23 @@ copies the subtract deck's .options and .tran lines): as it stood it fails the c
 after the rising edge of ckn); with those settings it locks in 4.10 cycles, longest clock-to-Q
 0.29 ns.
 
+Three more levers, 2026-12-23:
+
+- The model bench's transistor run (benches/model_macro.sp) takes the subtract deck's short wait,
+  and benches/model.tcl gives the model the same wait (its step run keeps the product's). `signoff
+  sim signoff/kawtimecal.toml model --corner tt`: the reset released at 1.22 us against 3.72 us,
+  cko_diff_ns 0.023, code_diff_lsb 0, replica_discharge_diff_ns -0.062, master_discharge_diff_ns
+  0.084, relock_cycles 5.54, the flop check clean. Taken.
+- The pin buffers of kt_gate (ARM, LOCK, CODE and TRIM, 15 kit cells) moved into the controller's
+  own port buffers, so that the output bridges drive the pins. Two copies of the nominal tt
+  subtract run.sp, 2 us each, run side by side by hand: 46,393 against 46,224 iterations, 4,207
+  against 3,857 equations, and 81.06 against 81.12 s of matrix load. Quiet cells cost almost
+  nothing here; not taken.
+- The short wait in the ripple deck at tt and ss_cold, with the product's wait kept at ff_hot, by
+  an `.if (vdd > 1.9)` around the d_cosim model line. With the kit's model files in the run,
+  ngspice then stops on undefined parameters of the kit (rrdl, crdlm2 and more) at both corners;
+  .param lines are not taken inside .if either. Not taken.
+
 ## make duty (design review Q6)
 
 The subtract bench at every row's corners with CKS at 40% and at 60% duty (cks_duty in

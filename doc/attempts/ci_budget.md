@@ -41,4 +41,9 @@ its two judged frames. The 16 samples are about 60% of the whole-macro cost.
    judged), a sample ends 0.2 us earlier, and a sample that meets 110/100 first no longer runs four
    frames.
 
+4. The model bench's transistor run with the short wait (taken, 2.5 us of simulated time less);
+   the pin buffers of kt_gate moved into the controller's port buffers (the same iterations and
+   matrix load time on 2 us side by side, not taken); the short wait in the ripple deck away from
+   ff_hot by an `.if` on the supply, which ngspice refuses with the kit's model files (not taken).
+
 Each attempt's runs are in doc/long-runs.md ("Run cost"), all of 2026-12-23.
