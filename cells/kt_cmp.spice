@@ -6,21 +6,22 @@
 * input pair terminals: D1 D2 (drains) S (common source)
 * control: RST (high holds TRO low)
 * out: TRO (high once the capacitor side falls below the hold side)
-* current at tt: 16 uA
+* current at tt: 18 uA
 
-* tail, 12 uA: the capacitor's overshoot past the trip against the comparator's supply ripple;
-* on the extracted core (second drawing) swing 0.886 V at ss_cold and ripple shift 1.90 ns at
-* ff_hot, where 8 uA gave 0.902 and 0.99 and 16 uA 0.871 and 2.25 (subtract and ripple, 2026-12-23)
+* tail, 14 uA: the capacitor's overshoot past the trip against the comparator's supply ripple;
+* with the 3.2 pf holds, swing at ss_cold 0.876 (estimated from the core bench), 0.868 and 0.861 V and
+* ripple shift at ss_cold 1.14, 1.01 and 1.81 ns for 12, 14 and 16 ua (subtract and ripple, 2026-12-23)
 xt1 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xt2 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt3 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt4 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt5 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt6 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt7 S VBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamp loads, low gain, no cross-coupling
 * a load's threshold error reaches the input as a mirror error over the pair's gm/I (about 22);
-* w/l 0.5 keeps the loads' gm/I well under the pair's, now at 6 ua a side
+* w/l 0.5 keeps the loads' gm/I well under the pair's, now at 7 ua a side
 xl1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2
 xl2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xl1
 

@@ -15,9 +15,9 @@ xcr VC VSS sky130_fd_pr__cap_mim_m3_1 w=39.8 l=39.8 $ 3.2 pf: with the pair 4.0 
 xpre VC PRERN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tau under 5 ns against 4 pf
 
 * threshold sample and hold
-xsn VTS PRER VH VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt: a regular switch barely conducts at 0.81 V, ss_cold
-xsp VTS PRERN VH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels the nfet's injection
-xch VH VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pf hold
+xsn VTS PRER VH VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ as the masters' sample switches
+xsp VTS PRERN VH VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cancels the nfet's injection
+xch VH VSS sky130_fd_pr__cap_mim_m3_1 w=39.8 l=39.8 $ 3.2 pf hold, as the masters'
 
 * mirror bottom, small units on VG0
 xb1 NB VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w/l and current of a master unit, 1/20 of its area
@@ -41,19 +41,19 @@ xp2 DR2 VH SR SR sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=24 ad=17.4 as=18.85 pd
 
 * wiring and wells: register A of the drawn kt_core as Magic extracts it (signoff extract
 * signoff/kt_core.toml kt_core, couplings over 1 fF), since this register would be drawn the same way
-cwc VC VSS 204f $ mim plate term, straps and shields
-cwh VH VSS 108f $ hold mim plate term, straps and shields
-cws SR VSS 140f $ pair wells to substrate
+cwc VC VSS 218f $ mim plate term, straps and shields
+cwh VH VSS 214f $ hold mim plate term, straps and shields
+cws SR VSS 149f $ pair wells to substrate
 cvc VC VDD 1.4f $ precharge and sample pfets' drains
-cch VC VH 1.3f
+cch VC VH 3.2f
 ccs VC SR 25f
 chs VH SR 24f
 cc1 VC DR1 11f
-ch2 VH DR2 9.4f
-ch1 VH DR1 1.2f
-c12 DR1 DR2 12f
+ch2 VH DR2 9.5f
+ch1 VH DR1 1.3f
+c12 DR1 DR2 15f
 c1s DR1 SR 10f
-c2s DR2 SR 21f
-cw1 DR1 VSS 14.5f
-cw2 DR2 VSS 10.5f
+c2s DR2 SR 24f
+cw1 DR1 VSS 21f
+cw2 DR2 VSS 15f
 .ends kt_replica

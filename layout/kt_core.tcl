@@ -251,12 +251,12 @@ device nm sky130_fd_pr__nfet_01v8 {w 4.5 l 18 nf 1 guard 0 topc 0 botc 1}
 device nc sky130_fd_pr__nfet_01v8 {w 1 l 1 nf 1 guard 0 topc 0 botc 1}
 device nw sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}
 device ns sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 0 botc 1}
-device nv sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.35 nf 1 guard 0 topc 0 botc 1}
-device pv sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 1 guard 0 topc 0 botc 1}
+device nv sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.35 nf 2 guard 0 topc 0 botc 1}
+device pv sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 2 guard 0 topc 0 botc 1}
 device pp sky130_fd_pr__pfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 0 botc 1}
 device pq sky130_fd_pr__pfet_01v8_lvt {w 5 l 2 nf 6 guard 0 topc 0 botc 1}
 device cm sky130_fd_pr__cap_mim_m3_1 {w 39.8 l 39.8}
-device ch sky130_fd_pr__cap_mim_m3_1 {w 22.3 l 22.3}
+device ch sky130_fd_pr__cap_mim_m3_1 {w 39.8 l 39.8}
 
 # row 1: trim ladder and master units on VGN, all L = 18 um, turned upright
 set ladder {
@@ -460,11 +460,18 @@ foreach key [array names seen] {
 }
 foreach net {VSS VCA VCB VHA VHB} {if {$net ni $global} {lappend global $net}}
 
-# spines: left for A and shared nets, mirrored on the right
+# capacitors over the upper rows: the register's beside the axis, the hold outside it
+lassign $bbox(cm) mx1 my1 mx2 my2
+lassign $bbox(ch) hx1 hy1 hx2 hy2
+set mcx [expr {-1.0 - $mx2}]
+set hcx [expr {$mcx + $mx1 - 2.0 - $hx2}]
+
+# spines: left for A and shared nets, mirrored on the right, outside the rows and the hold's
+# plate (a mim keeps 1.34 um from other met3)
 # VSS between SA and VHA and on both sides of VCA, VCA outside VHA (so that only row 3's VCA
 # rail crosses VHA's spine, against three VHA rails across VCA's); VTS beyond the ladder lines.
 # VSS/k is a shield spine of VSS: no VDD beside a comparator input (supply ripple)
-set x [expr {$xmin - 1.2}]
+set x [expr {min($xmin - 1.2, $hcx + $hx1 - 1.8)}]
 set spineorder {}
 foreach net {DA1 DA2 NBA SA VSS VHA VSS/1 VCA VSS/2} {
     if {[realnet $net] in $global} {lappend spineorder $net}
@@ -583,10 +590,6 @@ foreach s $stubs {
 
 # capacitors over the upper rows, 1.34 um clear of the last met3 rail below
 set ycap [expr {[dict get $ybase r3] + 1.0}]
-lassign $bbox(cm) mx1 my1 mx2 my2
-lassign $bbox(ch) hx1 hy1 hx2 hy2
-set mcx [expr {-1.0 - $mx2}]
-set hcx [expr {$mcx + $mx1 - 2.0 - $hx2}]
 set mcy [expr {$ycap - $my1}]
 set hcy [expr {$ycap - $hy1}]
 getcell cm child 0 0 parent [um $mcx] [um $mcy]
