@@ -15,7 +15,7 @@ xca VCA VSS sky130_fd_pr__cap_mim_m3_1 w=39.8 l=39.8 $ 3.2 pf: with the pair 4.0
 xprea VCA PREMN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tau under 5 ns against 4 pf
 xsna VTS PREM VHA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ low vt: a regular switch barely conducts at 0.81 V, ss_cold; w = 8 for tau under 15 ns on the hold
 xspa VTS PREMN VHA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cancels the nfet's injection
-xha VHA VSS sky130_fd_pr__cap_mim_m3_1 w=39.8 l=39.8 $ 3.2 pf hold, about five times the pair's gate: the hold falls 5 mv, not 16, as the pair's source follows VCA
+xha VHA VSS sky130_fd_pr__cap_mim_m3_1 w=39.8 l=39.8 $ 3.2 pf hold, about five times the pair's gate: 6.5 mv of fall as the pair's source follows VCA, 16 with 1 pf
 xba1 NBA VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=18 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ master unit, 2.375 ua: l = 18 um and bottom vds 0.35 v or more for 0.15% a register
 xba2 NBA VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=18 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ same geometry as the master diode in kt_mirror
 xba3 NBA VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=18 ad=1.305 as=1.305 pd=9.58 ps=9.58

@@ -308,6 +308,27 @@ showed them.
   purpose (Start-up of 2.5 us, above), and none reached the 1.92 us that 2.5 us over 1.3 allows.
   Fix: a wait of 7 cycles (3.5 us), set once in rtl/kt_ctrl.sv; the controller bench and the decks
   take it from there through make, and the fixture's reset release follows it.
+- **Swing of 0.886 V at ss_cold, 14 mV under its limit** (design review N3 and S2; subtract at
+  ss_cold on the second drawing, 2026-12-23). Read on that run's waveform, every register's hold
+  fell 16 mV from its sampled value to the instant its capacitor crossed it (1.7 to 4.3 mV of it
+  the sample switches' turn-off), and the comparator tripped 22 to 23 ns after the crossing, so
+  each capacitor ended 72 to 74 mV below its sampled threshold (A 0.8853, B 0.8854, replica
+  0.8857 V of swing). The 1 pF hold floats on the input pair's gate, and the gate's charge to the
+  pair's source (about 0.6 pF: in a core-bench sweep of the hold the fall times the hold stayed
+  at 16 fC) follows the source down as the current moves to the capacitor side. In the core bench
+  at ss_cold a larger hold took the fall from 16.2 to 5.7 mV at 3.2 pF and the swing from 0.872 to
+  0.862 V, and the comparator's delay after the crossing stayed at 18.6 to 18.9 ns, so the hold
+  alone would leave the macro near 0.876 V (an estimate, not run). Fix, in all three registers: a 3.2 pF hold (the register
+  capacitor's size), sample switches of W = 8 in two fingers so the hold still settles within its
+  phase, and the comparator's tail at 14 uA. The drawing keeps the hold outside the register
+  capacitor and moves the spines out past it: 199.0 by 96.8 um (19,292 um2 against 16,250). The
+  hold now falls 6.5 mV before the crossing and the comparator trips 20 to 21 ns after it; swing
+  0.8684 V (A 0.8668, B 0.8665, replica 0.8678 V), hold_settle_mv 0.027, CKO 189.99 and 9.87 ns
+  (`signoff sim signoff/kawtimecal.toml subtract --corner ss_cold --samples 0`, commit 1d4bd07's
+  design, 2026-12-23). A 16 uA tail gave 0.861 V but a ripple shift of 1.81 ns at ss_cold (1.01 ns
+  at 14 uA, 1.14 ns at 12 uA, 1.35 ns in CI at af5e0e2). At -40 C and 1.62 V the tail has about
+  0.12 V across it (core bench: the pair's source at 1.50 V) and works in triode, which is the
+  likely reason that the faster comparator follows the supply more; no run isolated it.
 
 ## Real-number model
 - **Threshold 0.3 V low in the model's core deck at ff_hot.** From the operating point the hold

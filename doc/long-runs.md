@@ -349,6 +349,39 @@ Every run meets the CKO rows. Three of the eight ss_cold samples swing past 0.9 
 and 0.9056 V): the swing row holds the nominal ss_cold run only, but the margin it leaves under
 mismatch was thin on that design; the comparators' tail has since gone from 8 to 12 uA for it.
 
+### The ss_cold half on the 3.2 pF holds
+
+`signoff sim signoff/kawtimecal.toml subtract --corner ss_cold --samples 16 -j 3 --out
+build/signoff/mismatch-ss_cold` (the ss_cold half of `make mismatch-corners`), 2026-12-23 from
+21:31 to 22:58 UTC, commit 1d4bd07 (3.2 pF holds and W = 8 sample switches in all three
+registers, comparator tail at 14 uA, the redrawn core extracted). Every run passed the benches'
+flop and comparator check. From each run's post.log:
+
+| run | lock_cycles | cko_190_ns | cko_10_ns | cko_300_ns | swing_v | trim_code | hold_settle_mv |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 5.1021 | 189.9868 | 9.8704 | 300.6731 | 0.8684 | 32 | 0.0274 |
+| ss_cold_sample_1 | 4.1021 | 189.8350 | 9.7275 | 300.3042 | 0.8721 | 21 | 0.0284 |
+| ss_cold_sample_2 | 4.1020 | 189.9143 | 9.8343 | 300.5194 | 0.8679 | 40 | 0.0273 |
+| ss_cold_sample_3 | 4.1022 | 190.1388 | 10.0482 | 300.8642 | 0.8661 | 42 | 0.0305 |
+| ss_cold_sample_4 | 5.1021 | 189.8297 | 9.7699 | 300.4794 | 0.8598 | 38 | 0.0277 |
+| ss_cold_sample_5 | 5.1020 | 190.0522 | 9.9739 | 300.6740 | 0.8687 | 37 | 0.0301 |
+| ss_cold_sample_6 | 5.1021 | 189.7409 | 9.6493 | 300.4091 | 0.8671 | 28 | 0.0319 |
+| ss_cold_sample_7 | 5.1021 | 189.7916 | 9.7000 | 300.4399 | 0.8710 | 36 | 0.0311 |
+| ss_cold_sample_8 | 2.1022 | 189.9792 | 9.9162 | 300.6666 | 0.8732 | 37 | 0.0264 |
+| ss_cold_sample_9 | 5.1022 | 190.0810 | 9.9829 | 300.7310 | 0.8660 | 36 | 0.0245 |
+| ss_cold_sample_10 | 4.1022 | 189.7862 | 9.6577 | 300.3693 | 0.8667 | 34 | 0.0288 |
+| ss_cold_sample_11 | 5.1022 | 189.3905 | 9.3766 | 300.1637 | 0.8684 | 37 | 0.0247 |
+| ss_cold_sample_12 | 5.1021 | 189.8868 | 9.8320 | 300.4876 | 0.8693 | 32 | 0.0250 |
+| ss_cold_sample_13 | 5.1022 | 190.0101 | 9.9737 | 300.8902 | 0.8702 | 28 | 0.0289 |
+| ss_cold_sample_14 | 4.1021 | 189.8036 | 9.7278 | 300.3826 | 0.8668 | 40 | 0.0254 |
+| ss_cold_sample_15 | 2.1022 | 189.8892 | 9.7986 | 300.6127 | 0.8710 | 33 | 0.0257 |
+| ss_cold_sample_16 | 5.1022 | 189.7812 | 9.7529 | 300.5665 | 0.8679 | 23 | 0.0288 |
+
+All 16 samples meet both mismatch rows: CKO at 240/50 ns 189.39 to 190.14 ns and at 110/100 ns
+9.38 to 10.05 ns. The swing is 0.860 to 0.873 V in the samples and 0.868 V nominal, against
+0.878 to 0.894 V and 0.886 V on the 1 pF holds (the run at 4635ff2 below). The trim codes spread
+from 21 to 42 with a sigma of 6.1 steps (6.2 before). The ff_hot half was not run on this design.
+
 ### make mismatch-corners on the drawn core, 1 ns step
 
 `make mismatch-corners JOBS=7`, 2026-12-23 from 05:27 to 06:13 UTC, commit 4635ff2 (the design of

@@ -104,3 +104,12 @@ on them): hold_settle_mv 0.040, 0.076 and 0.109 mV at tt, ss_cold and ff_hot (me
 switch change of attempt 3 is not taken: the pedestal is common to A and B within 0.03 mV, so it
 cancels in CKO to that level, and the replica's own pedestal lies inside the loop that sets T_FS.
 That is reasoning from the waveforms; no run isolated the pedestal's effect on a row.
+
+## With the 3.2 pF holds
+
+The swing change (doc/failures.md, swing of 0.886 V) put 3.2 pF holds behind W = 8 sample
+switches in all three registers: twice the switch width on three times the hold. hold_error_mv
+became 0.514 mV at ss_cold and 0.496 to 0.520 mV in its 16 samples (`signoff sim
+signoff/kawtimecal.toml subtract --corner ss_cold`, nominal and `--samples 16`, commit 1d4bd07,
+2026-12-23), against 0.91 mV before; hold_settle_mv 0.027 mV and 0.025 to 0.032 mV. The figure at
+the edge stays just over 0.5 mV at ss_cold.
