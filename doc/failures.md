@@ -329,6 +329,20 @@ showed them.
   at 14 uA, 1.14 ns at 12 uA, 1.35 ns in CI at af5e0e2). At -40 C and 1.62 V the tail has about
   0.12 V across it (core bench: the pair's source at 1.50 V) and works in triode, which is the
   likely reason that the faster comparator follows the supply more; no run isolated it.
+  With the output buffer of the next entry (edca974): swing 0.8668 V at ss_cold, ripple shift
+  0.91 and 0.89 ns at ss_cold and ff_hot, comparator delay 19.4, 16.3 and 21.9 ns at tt, ss_cold
+  and ff_hot in the core bench, core_skew at most 0.0061 ns (`signoff run signoff/kt_core.toml`).
+- **The order flop changed state with its clock low at ff_hot** (subtract at ff_hot on the 3.2 pF
+  holds with the comparators' tail at 14 uA, commit 1d4bd07, 2026-12-23: the post script stopped
+  with ORD changing 522.8 ns after TROA's rising edge). At 5216.5 ns ORD fell from 1.98 to 0.03 V
+  while TROA was at 0.07 V and TROB, its input, crept from 0.07 to 0.41 V over 0.7 ns before its
+  comparator's output gate switched; the same run with the tail at 16 uA had passed the check.
+  The comparator's NOR drove the flop and the steering gates directly, and its slow start left
+  the flop's input near 0.2 V for about a nanosecond. Fix: an inverter pair behind the NOR in
+  kt_cmp. The same run then passes the check (worst flop delay 0.17 ns; CKO 189.97 and 10.00 ns),
+  and at ss_cold the worst flop delay falls from 0.73 to 0.42 ns with the swing at 0.8668 V
+  (`signoff sim signoff/kawtimecal.toml subtract --corner ff_hot` and `--corner ss_cold`,
+  2026-12-23, the buffer applied to commit 1d4bd07 as in edca974).
 
 ## Real-number model
 - **Threshold 0.3 V low in the model's core deck at ff_hot.** From the operating point the hold

@@ -355,7 +355,9 @@ mismatch was thin on that design; the comparators' tail has since gone from 8 to
 build/signoff/mismatch-ss_cold` (the ss_cold half of `make mismatch-corners`), 2026-12-23 from
 21:31 to 22:58 UTC, commit 1d4bd07 (3.2 pF holds and W = 8 sample switches in all three
 registers, comparator tail at 14 uA, the redrawn core extracted). Every run passed the benches'
-flop and comparator check. From each run's post.log:
+flop and comparator check. The comparators had no output buffer yet (edca974 adds one, two
+inverter delays on every trip, in both registers alike); the samples were not run
+again with it. From each run's post.log:
 
 | run | lock_cycles | cko_190_ns | cko_10_ns | cko_300_ns | swing_v | trim_code | hold_settle_mv |
 |---|---|---|---|---|---|---|---|
