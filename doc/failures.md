@@ -330,7 +330,7 @@ showed them.
   0.12 V across it (core bench: the pair's source at 1.50 V) and works in triode, which is the
   likely reason that the faster comparator follows the supply more; no run isolated it.
   With the output buffer of the next entry (edca974): swing 0.8668 V at ss_cold, ripple shift
-  0.91 and 0.89 ns at ss_cold and ff_hot, comparator delay 19.4, 16.3 and 21.9 ns at tt, ss_cold
+  0.32, 0.91 and 0.89 ns at tt, ss_cold and ff_hot, comparator delay 19.4, 16.3 and 21.9 ns at tt, ss_cold
   and ff_hot in the core bench, core_skew at most 0.0061 ns (`signoff run signoff/kt_core.toml`).
 - **The order flop changed state with its clock low at ff_hot** (subtract at ff_hot on the 3.2 pF
   holds with the comparators' tail at 14 uA, commit 1d4bd07, 2026-12-23: the post script stopped
