@@ -37,6 +37,8 @@ rsup vsup vdd 2
 * changes state away from its clock edge (frames::check_logic checks it)
 .options klu
 .options method=gear
+* charge floor a third of the default, as in the subtract deck
+.options chgtol=3e-15
 .tran 0.1n {tf0 + 16u} 0 1n
 
 .control

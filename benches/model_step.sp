@@ -49,6 +49,8 @@ rckb ckbs ckb 1k
 * changes state away from its clock edge (frames::check_logic checks it)
 .options klu
 .options method=gear
+* charge floor a third of the default, as in the subtract deck
+.options chgtol=3e-15
 .tran 0.1n 25u 0 1n
 
 .control

@@ -52,6 +52,8 @@ rsup vsup vdd 2
 .options klu
 * step at most 1 ns, gear against latch flips: as in the subtract deck
 .options method=gear
+* charge floor a third of the default, as in the subtract deck
+.options chgtol=3e-15
 .tran 0.1n {tstop} 0 1n
 
 .control
