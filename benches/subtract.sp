@@ -70,7 +70,7 @@ rsup vsup vdd 2
 * chgtol at 3e-15, a third of the default: the charge floor of the truncation test sits above the
 * kit cells' node charges (a few fC), so a step could take a comparator's trip whole and a flop's
 * slave land in its other state (ORD in ripple at ff_hot, S390 at tt sample 16, at the default;
-* at 2e-14 the order flop at 60% duty). 16% more iterations, both runs clean (doc/long-runs.md)
+* at 2e-14 the order flop at 60% duty). 16 to 20% more iterations, both clean (doc/long-runs.md)
 .options chgtol=3e-15
 .tran 0.1n {tstop} 0 1n
 

@@ -7,8 +7,9 @@ kit's model files, and the plan was changed as the fix column says. No limit was
 column says whether the test or run named here exists and has been run; "open" means the covering
 test is not built yet, and the reason is given. The findings L1 to L8 and M1 to M5 come from the
 review of the first landing and the check of the revised plan, and the four plan cases from a
-second review of the plan. N1 to N4 come from the review of the drawn core and P1 to P5 from the
-check of the plan for the model, the logic and the datasheet. Figures of whole-macro runs from
+second review of the plan. N1 to N4 come from the review of the drawn core, P1 to P5 from the
+check of the plan for the model, the logic and the datasheet, Q1 to Q8 from the review of the
+completed specification and S1 to S5 from the check of the plan for margins and run cost. Figures of whole-macro runs from
 d2867fe on are on the extracted core; older ones, and those of block benches, are schematic.
 
 .. list-table::
@@ -123,7 +124,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - 16 samples at tt: sigma 5.8 ns
      - serious
      - 6-bit offset trim of register B's current (R-2R ladder on VGN), larger mirrors and comparator loads
-     - rows cko_10_mismatch and cko_190_mismatch (16 samples); ``make mismatch-core`` prints the untrimmed sigma; subtract prints trim_code and cko_zero_ns; make mismatch-64 and mismatch-corners give the trim codes' spread
+     - rows cko_10_mismatch and cko_190_mismatch (16 samples); ``make mismatch-core`` prints the untrimmed sigma; subtract prints trim_code (CKO with no input is the sweep's 0 ns case since the 0/0 frame left the subtract deck); make mismatch-64 and mismatch-corners give the trim codes' spread
      - covered for the rows (every sample of CI's 16 and of the 96 long-run samples within both mismatch rows, extracted core); trim range 5.5 sigma at tt (64 samples) and 7.9 at ff_hot but 5.0 at ss_cold (16 samples, 4.6 from their mean) against the 5 sigma asked: listed (trim_range, doc/attempts/trim_range.md)
      - make mismatch-64 and make mismatch-corners, 4635ff2, 2026-12-23; signoff run in .ci/run
    * - L4 swing misses at ss_cold; 19-diode tap undefined
@@ -242,9 +243,9 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - tt frame at 6.751 us: VHA 30 mV below its sample when VCA crosses it; swing 0.886 V at ss_cold
      - margin
      - after the specification is built: a hold of at least three times the pair's gate capacitance, or a reference side that does not float on its own gate
-     - row swing at ss_cold; the mismatch-corners samples' swing
-     - open: not changed yet; swing 0.886 V at ss_cold against 0.9 V, with the margin the finding describes
-     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
+     - row swing at ss_cold; the ss_cold samples' swing (the ss_cold half of make mismatch-corners)
+     - covered by S2's change: 3.2 pF holds in all three registers, the hold's fall before the trip 6.5 mV against 16 mV; swing @SWING@ V at ss_cold, 0.860 to 0.873 V over 16 ss_cold samples (1d4bd07, before the comparator's output buffer)
+     - @CI@; signoff sim subtract --corner ss_cold --samples 16, 1d4bd07, 2026-12-23 (doc/long-runs.md)
    * - N4 run settings without a guard
      - a comparator regeneration moved by a 2 ns step (ff_hot sample 4) and the N1 latch flip changed judged figures unnoticed
      - moderate
@@ -256,7 +257,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - CKO at 240/50 ns agrees after the trim in both views, so twice the current or a slow unit in B still agrees within 0.3 ns; a CKS-clocked order flop reads B first in every comparison
      - serious
      - each register its own current in the model; the order flop clocked by TROA (kt_pd_m); the model bench also compares the locked code, the replica's trip time and READ-to-TROA; a project row model_cko_190 on the model's own CKO, printed by the model-only bench; the fault tests/faults/model_b_unit_short.patch (one of B's master units at L = 12 um in schematic and layout)
-     - row model_cko_190 (model_only bench at every corner) and its [[fault]]; model bench figures code_diff_lsb, replica_trip_diff_ns, read_troa_diff_ns
+     - row model_cko_190 (model_only bench at every corner) and its [[fault]]; model bench rows model_code, model_replica_discharge and model_master_discharge (Q1, S4)
      - covered: model_cko_190 190.01, 190.00 and 190.00 ns at tt, ss_cold, ff_hot clean; the fault's faulted copy is caught (faults check: 3 of 3 caught); the faulted copy by hand gave trim 0 and 155.84 to 156.45 ns
      - signoff sim model_only, 7cd6515; faulted copy at f6a25b6, 2026-12-23; signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23 (faults)
    * - P2 stage 3 and N1's repair overrun the 180 core-minutes
@@ -287,3 +288,94 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - model bench relock_cycles at every corner (stretch row); ``make model-step``
      - covered with a listed gap: the transistors dip about twice as far as the model during the ramp (383.5 against 391.9 ns at its end) and step out of the window once, back within 6.5 cycles; the model stays in; the cause of the larger dip is not found (doc/long-runs.md)
      - make model-step, 7c6e3b6, 2026-12-23; signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
+   * - Q1 the model's agreement row cannot catch an error that both registers share
+     - c_f, i1_dac_a or the DAC table scaled by 1.2: the model locks near code 106 instead of 72, CKO stays 190.00 ns and cko_diff_ns about 0.04 ns
+     - serious
+     - project rows on the model bench at tt: model_code (the model's locked code within 2 LSB of the transistors'), model_replica_discharge and model_master_discharge (the model held at the transistors' code against the whole-macro run, on which no parameter is fitted, within 0.25 ns)
+     - model bench ``code_diff_lsb``, ``replica_discharge_diff_ns``, ``master_discharge_diff_ns``; c_f scaled by 1.2 by hand
+     - @Q1@
+     - @CI@; c_f by 1.2, model bench by hand at 4df4732, 2026-12-23
+   * - Q2 the model's circuit fault is gross and needed a purpose-built layout
+     - B's unit at L = 12 um fails the transistor row cko_190 too, so the model adds no cover
+     - moderate
+     - kept, since it moves the model's own CKO out of the specification's 4%; no new model fault, since the model follows a faulted block by construction (doc/model.md)
+     - [[fault]] tests/faults/model_b_unit_short.patch on row model_cko_190
+     - covered: caught (@FAULTS@); the faulted copy by hand gave model_cko_190 155.99 ns
+     - @CI@; faulted copy of 4df4732 by hand, 2026-12-23
+   * - Q3 the relock comparison is not at the stated condition
+     - benches/model_step.sp stepped the supply alone, the pins stayed at 1.8 V; the transistors left the window for 6.5 cycles, the model never did
+     - moderate
+     - every pin of the step deck from the stepped supply; the model's VTS follows VDD/2 behind a lag fitted on the replica's held threshold in the core deck (tau_vts); the plant bench steps early by 7.5 LSB; the datasheet gives the transistors' relock beside the model's
+     - ``make model-step``; ctrl_bench
+     - covered with a listed gap: relock 5.54 cycles in the model and 6.54 in the transistors at tt; the pins moved the transistors by less than 0.1 ns, so they were not P5's cause; at the ramp's end the model is still 4.2 ns later than the transistors, cause not found; the d_cosim output bridges keep the deck's fixed 1.8 V high level through the step (doc/long-runs.md)
+     - make model-step, 11ef405, 2026-12-23
+   * - Q4 the plant bench can hang instead of failing
+     - a slip that stops the frames blocks until signoff's time-out with no failure count
+     - minor
+     - a limit of 8 ms of simulated time in benches/ctrl_bench.sv that counts a failure
+     - ctrl_bench; tests/ctrl_sim_test.tcl applies tests/cases/ctrl_bench_hang.patch (a deliberate test bug) to a copy
+     - covered: the hang case fails with the time-out counted; 0 failures on the product
+     - make unit; @CI@ (ctrl_bench)
+   * - Q5 the controller's output load is light for its worst path
+     - CODE[6] drives seven decoder inputs and a pin buffer, about 28 fF with its wire, against 20 fF in the SDC
+     - minor
+     - per-port loads in flow/kt_ctrl.sdc from the cells that each output drives and 150 um of wire; the timing report fails on unconstrained endpoints; doc/controller.md states that the fast Liberty is 1.95 V against the 1.98 V corner
+     - ctrl_flow; tests/flow_report_test.tcl (unconstrained endpoints, a missing count)
+     - covered: @SLACK@, 0 unconstrained endpoints, 0 routed violations
+     - @CI@
+   * - Q6 the CKS duty range is claimed without a run; make demo ends with an error
+     - every deck ran 50% duty; signoff sim at tt judged the swing row, which the lock holds to ss_cold
+     - minor
+     - ``make duty``: subtract at the three corners with CKS at 40% and 60% duty (deck parameter cks_duty); ``make demo`` runs subtract at the three corners with each row judged at its own corners, so its exit status is the macro's (signoff sim documents that --corner replaces each row's corners: not the tool's error)
+     - make duty; make demo
+     - covered on the 1 pF registers: every row met at 40% and 60% at every corner (tt lock 4.10, ss_cold 2.10 and 5.10, ff_hot 4.10 and 6.10 cycles); not rerun on the 3.2 pF registers; make demo exit 0
+     - make duty, 07a42c1 (ff_hot at 60% by hand with the default chgtol), 2026-12-23; make demo, 07a42c1
+   * - Q7 the run cost misses its budget by a factor of two
+     - 322.6 core-minutes against 180 at c46aefa
+     - serious
+     - stage 4's levers, chosen by ngspice's counts: the subtract deck and the model bench's transistor run with a controller of two cycles' wait from the operating point (S1), the frames in turn 240/50, 110/100 and 300/0 ns with the run ended after the last judged one, the counts in every log; measured and not taken: chgtol 2e-14 (a kit flop flipped at ff_hot with 60% duty), a wait of 0 with the holds set by .ic (CKO moved 0.07 ns), the pin buffers into the controller (no saving), a per-corner ripple wait (ngspice refuses .if with the kit's files)
+     - README, where the time goes; doc/long-runs.md, Run cost; doc/attempts/ci_budget.md
+     - open, measured: @COST@; listed as ci_budget
+     - @CI@; @CI2@
+   * - Q8 the swing's margin and the trim's range stay thin
+     - 14 mV of swing at ss_cold; 5.0 sigma of the trim-code spread at ss_cold
+     - margin
+     - the swing by S2's change; the trim range stays listed (S5)
+     - row swing at ss_cold and the ss_cold samples; trim_range in signoff/pending
+     - covered for the swing (@SWING@ V at ss_cold, 33 mV under the limit); the trim range listed
+     - @CI@
+   * - S1 a shorter enable wait from the operating point brings back L1 at ff_hot
+     - from .op the holds sit at 0 V; with no wait the replica's threshold ends about 0.25 V low and trial 64 reads in the window 12 LSB off at ff_hot
+     - serious
+     - WAIT_CYCLES keeps 7 in rtl/kt_ctrl.sv; the subtract deck and the model bench's transistor run use build/cosim/kt_ctrl_short.so, the same controller built with a wait of 2 cycles (three sample phases before the first trial); subtract prints each hold's distance from the tap at the end of the first trial's sample (hold_first_*_mv); the ripple deck keeps the product's controller and wait at every corner, ff_hot included
+     - subtract ``hold_first_a_mv``, ``hold_first_b_mv``, ``hold_first_r_mv`` at the three corners; ripple at ff_hot
+     - covered: @HOLDFIRST@, each within the same run's worst sample end (hold_error_mv); ripple met at ff_hot with the full wait
+     - @CI@
+   * - S2 a swing of 0.86 V cannot be had from the core alone
+     - the replica keeps its own 1 pF hold and 28 mV fall; the comparator's 18.6 ns delay and the hysteresis remain
+     - serious
+     - the same change in all three registers: 3.2 pF holds (about five times the pair's gate), low-Vt sample switches of W = 8 um in two fingers, the comparator's tail at 14 uA and an inverter pair behind its output gate (an ORD change with the clock low at ff_hot without it, doc/failures.md); the core redrawn, 19,292 um2
+     - row swing at ss_cold; 16 ss_cold samples; hold_settle_mv at every corner; core bench cmp_delay_ns; ripple; signoff/kt_core.toml
+     - covered: swing @SWING@ V nominal, 0.860 to 0.873 V over the 16 samples (before the output buffer); hold_settle_mv @SETTLE@; comparator delay 19.4 ns at ss_cold; ripple @RIPPLE@; kt_core SIGNOFF PASS
+     - @CI@; signoff sim subtract --corner ss_cold --samples 16, 1d4bd07, 2026-12-23
+   * - S3 150 core-minutes is out of reach with the listed levers
+     - at their ceilings the levers leave 174 to 190 core-minutes
+     - serious
+     - the target is the standing 180 core-minutes and 30 minutes on 8 cores, and a recorded run restricted to two cores within 100 minutes, on measured lever figures
+     - doc/long-runs.md, Run cost; the clean-clone CI run on 8 cores and on two
+     - open, measured: @COST@ (Q7)
+     - @CI@; @CI2@
+   * - S4 a replica fault is invisible to every model figure
+     - the model's parameters come from the same cells, so a replica 10% off moves both views; the replica's open-loop trip differed by 0.93 ns
+     - serious
+     - no new model fault (doc/model.md); the 0.93 ns explained (the core deck read the threshold from the first sample after .ic, while in the macro each hold returns about 47 mV low from its discharge and draws on the reservoir) and removed by running the core deck in the macro's phases; the open-loop rows of Q1
+     - model bench ``replica_discharge_diff_ns``, ``master_discharge_diff_ns``
+     - @S4@
+     - @CI@
+   * - S5 the trim range at 6 sigma has no clean route
+     - 6.18 steps of sigma over 16 ss_cold samples need 37 steps above mid-scale against 31
+     - moderate
+     - the trim range stays listed until a 64-sample ss_cold run chooses the step
+     - trim_range in signoff/pending; doc/attempts/trim_range.md
+     - listed: 6.08 steps of sigma over the 16 ss_cold samples on the 3.2 pF registers (1d4bd07), 5.1 sigma; the 64-sample ss_cold run is not made
+     - signoff sim subtract --corner ss_cold --samples 16, 1d4bd07, 2026-12-23

@@ -138,18 +138,18 @@ through the 400 ns window of a full-scale discharge; a second gives the comparat
 noise, referred to its input by its low-frequency gain and turned into time by the 2.25 mV/ns
 slope of the capacitor at tt. Both are integrated from 1 kHz to 10 GHz. A and B are independent, so
 CKO carries the square root of twice one register's variance. The sampled (kT/C) noise of the
-threshold on the 1.15 pF hold node and of the precharge on 4 pF adds about 0.03 ns a register and
-is not in the figures below.
+threshold on the 3.2 pF hold node (36 uV rms at 300 K) and of the precharge on 4 pF (32 uV) adds
+about 0.02 ns a register and is not in the figures below.
 
 | figure (one register unless named) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | discharge current | 9.69 uA | 9.68 uA | 9.62 uA |
 | timing noise from the discharge current, rms | 0.072 ns | 0.068 ns | 0.079 ns |
-| comparator input noise, rms | 0.28 mV | 0.23 mV | 0.36 mV |
-| timing noise from the comparator, rms | 0.126 ns | 0.111 ns | 0.146 ns |
-| CKO, rms (A and B) | 0.205 ns | 0.185 ns | 0.235 ns |
+| comparator input noise, rms | 0.22 mV | 0.19 mV | 0.34 mV |
+| timing noise from the comparator, rms | 0.100 ns | 0.095 ns | 0.137 ns |
+| CKO, rms (A and B) | 0.174 ns | 0.165 ns | 0.224 ns |
 
-Source: `make noise` (schematic kt_core and kt_cmp, three corners), commit 07d47c6, 2026-12-23.
+Source: `make noise` (schematic kt_core and kt_cmp, three corners), commit c5a97a5, 2026-12-24.
 
 ## Area
 

@@ -351,6 +351,20 @@ showed them.
   sample 4 and the kept case were clean, but at ff_hot with CKS at 60% duty ORD fell in one step
   while TROA rose slowly through 0.27 V, 1.6 us after TROA's last edge; the default holds there.
   The check gave no figure in either failing run. Fix: the default chgtol (doc/long-runs.md).
+- **Kit latches flipped at the default charge floor** (CI at 29cb6ea, 2026-12-24: ripple at ff_hot
+  and subtract at tt sample 16 gave no figure; both runs repeated here with the same result). In
+  the ripple run TROB rose from 0 to 1.25 V in one 0.118 ns step, an eighth of the 1 ns step
+  before it, and in the same step ORD fell from 1.98 to 0.22 V with TROA, its clock, low: the
+  flop's slave landed in its other state, opposite to its input, and the next TROA edge set it
+  back. In the sample S390 rose 7.98 ns after its clock's edge, 0.8 ns before TROR moved, again
+  in the step of an eighth after a 1 ns step. The truncation test weighs each device's charge
+  error against the larger of its charge and chgtol (1e-14 C), and the kit cells' nodes hold a
+  few femtocoulombs, so their steps follow the floor. Fix: chgtol at 3e-15 in the whole-macro
+  decks. Both runs are then clean (ripple shift 0.63 ns at ff_hot; sample 16 lock 4.10 cycles,
+  CKO 189.99 and 9.96 ns) for 16 to 17% more iterations. Tried on the same two runs: chgtol at
+  1e-15, clean at 39 to 42% more; Newton's limit itl4 at 100, sample 16 clean at 5% fewer
+  iterations but the ripple run failed the check elsewhere, with ORD and TROA switching in one
+  0.118 ns step (doc/long-runs.md).
 - **CKO 0.07 ns off with no enable wait** (subtract with WAIT_CYCLES 0 and the holds started at
   VDD/2 by .ic, tt and ff_hot, 2026-12-23): CKO at 240/50 ns 190.04 and 190.08 ns against 189.97
   and 190.02, though the holds met the first trial within 0.6 mV of the tap. Something other than

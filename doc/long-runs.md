@@ -213,6 +213,43 @@ Three more levers, 2026-12-23:
   ngspice then stops on undefined parameters of the kit (rrdl, crdlm2 and more) at both corners;
   .param lines are not taken inside .if either. Not taken.
 
+### The charge floor lowered against latch flips (2026-12-24)
+
+The project's CI on 29cb6ea gave no figure for two runs, each stopped by the flop check: ripple at
+ff_hot ("ORD changes at 6218.512 ns, 499.17 ns after the rising edge of troa") and subtract at tt
+sample 16 ("S390 changes at 4248.192 ns, 7.98 ns after the rising edge of ckn"). Both repeat here
+(`signoff sim signoff/kawtimecal.toml ripple --corner ff_hot`, `subtract --corner tt --samples
+16`). In each, the flop's slave changed state in the step of an eighth taken after a 1 ns step,
+as a comparator's output began to move (doc/failures.md). Each failing run.sp was run by hand with
+one setting added, and read by its post script:
+
+| setting | run | points accepted (rejected) | iterations | check and figures |
+|---|---|---|---|---|
+| as in CI | ripple ff_hot | 60,878 (19,248) | 314,810 | fails: ORD 499.17 ns after TROA's edge |
+| chgtol 1e-15 | ripple ff_hot | 96,801 (37,875) | 448,507 | passes, 0.18 ns; shift 0.619 ns |
+| chgtol 3e-15 | ripple ff_hot | 76,830 (29,224) | 369,320 | passes, 0.18 ns; shift 0.630 ns |
+| itl4 100 | ripple ff_hot | 60,957 (19,369) | 316,813 | fails: ORD and TROA switch in one 0.118 ns step |
+| as in CI | subtract tt sample 16 | 35,309 (10,978) | 185,684 | fails: S390 7.98 ns after ckn's edge |
+| chgtol 1e-15 | subtract tt sample 16 | 56,067 | 258,337 | passes; lock 4.10, CKO 189.99, 9.966 ns |
+| chgtol 3e-15 | subtract tt sample 16 | 44,511 | 215,438 | passes; lock 4.10, CKO 189.99, 9.964 ns |
+| itl4 100 | subtract tt sample 16 | 34,305 | 177,243 | passes; lock 4.10, CKO 189.98, 9.964 ns |
+
+Taken: chgtol 3e-15 in every whole-macro deck (subtract, ripple, sweep, enable, the model's
+transistor and step decks), 16 to 17% more iterations a run. With it, against the figures before:
+
+| run | points accepted (rejected) | iterations, before | lock cycles | CKO 240/50, 110/100, 300/0 ns, before | check, longest clock-to-Q |
+|---|---|---|---|---|---|
+| subtract tt | 50,908 (17,912) | 246,458, 209,516 | 4.10, as before | 189.99, 9.994, 300.25; 189.99, 9.989, 300.24 | passes, 0.24 ns |
+| subtract ss_cold | 64,290 (23,746) | 315,638, 262,812 | 5.10, as before | 190.00, 9.898, 300.69; 189.99, 9.896, 300.68 | passes, 0.42 ns |
+| subtract ff_hot | 49,551 (18,377) | 238,808, 206,422 | 3.10, as before | 190.00, 10.004, 300.00; 190.00, 10.003, 300.00 | passes, 0.17 ns |
+| subtract ff_hot sample 4 | 43,914 (15,833) | 210,308 | 3.10 | 190.09, 10.037 (trim 30) | passes, 0.17 ns |
+| kept case, `make kept-case JOBS=2` (kept_new) | | | 4.10 | | passes, 0.30 ns; kept_old still fails (S390 7.33 ns after ckn's edge) |
+
+Runs: `signoff sim signoff/kawtimecal.toml subtract --corner tt,ss_cold --samples 0` and `--corner
+ff_hot --samples 4` on c5a97a5, 2026-12-24; the figures before are the same benches on 29cb6ea
+(2026-12-24). The swing at ss_cold stays 0.8668 V. The nominal runs take 16 to 20% more
+iterations, so the run cost rises by about a fifth (README, where the time goes).
+
 ## make duty (design review Q6)
 
 The subtract bench at every row's corners with CKS at 40% and at 60% duty (cks_duty in

@@ -46,4 +46,10 @@ its two judged frames. The 16 samples are about 60% of the whole-macro cost.
    matrix load time on 2 us side by side, not taken); the short wait in the ripple deck away from
    ff_hot by an `.if` on the supply, which ngspice refuses with the kit's model files (not taken).
 
+A cost that went the other way (2026-12-24): the project's CI on 29cb6ea lost two figures to kit
+latch flips at the default charge floor (ripple at ff_hot, subtract at tt sample 16), and the
+whole-macro decks now run with chgtol at 3e-15, 16 to 20% more iterations a run (doc/failures.md,
+doc/long-runs.md). Newton's limit itl4 at 100 cost nothing but did not stop the flip in the ripple
+run, and 1e-15 cost 39 to 42%.
+
 Each attempt's runs are in doc/long-runs.md ("Run cost"), all of 2026-12-23.
