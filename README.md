@@ -30,9 +30,9 @@ translated), sections 1 and 2.
 | kt_bias | cells/kt_bias.spice | two equal low-Vt PMOS diodes at VDD/2, 5T OTA loop forcing VDD/2 across a res_high_po, threshold driver with a 10 pF reservoir, start-up, EN power-down |
 | kt_dac | cells/kt_dac.spice | 7-bit current steering from VBP: three thermometer MSBs of 16 units, four binary bits |
 | kt_mirror | cells/kt_mirror.spice | cascoded reference diode on VG0, VCN bias, the masters' own diode fed by a copy of the reference current, hold switch and Rf-Cf to VGN |
-| kt_core | cells/kt_core.spice | registers A and B: MIM, precharge and sample switches, hold MIM, cascode mirror, steering pair, R-2R trim ladder (B's switched by TRIM, A's at mid-scale), comparator input pairs |
-| kt_replica | cells/kt_replica.spice | the replica register on VG0 |
-| kt_cmp | cells/kt_cmp.spice | hysteretic comparator behind a register's input pair, with reset |
+| kt_core | cells/kt_core.spice | registers A and B: 4 pF MIM, precharge and sample switches, 3.2 pF hold MIM, cascode mirror, steering pair, R-2R trim ladder (B's switched by TRIM, A's at mid-scale), comparator input pairs |
+| kt_replica | cells/kt_replica.spice | the replica register on VG0, with the masters' capacitor, hold and switches |
+| kt_cmp | cells/kt_cmp.spice | hysteretic comparator behind a register's input pair (14 uA tail), with reset and an inverter pair driving its trip line |
 | kt_pd | cells/kt_pd.spice | CKS buffer, rising- and falling-edge kit flip-flops sampling the replica, the order flop (TROA clocks, TROB data) |
 | kt_gate | cells/kt_gate.spice | kit gates for steering, CKO, the hold and trim drivers, pin buffers |
 | kt_ctrl | rtl/kt_ctrl.sv | cycle and frame counters, code search, tracking and re-search, offset trim search, LOCK, enable wait, clock gates on the registers that change only at decisions |
