@@ -319,7 +319,12 @@ proc bench::main {mode} {
     set temp [bench::need SIGNOFF_TEMP]
     lassign [bench::simulate blocks benches/model_blocks.sp [list ".csparam tcorner=$temp"]] - blocks
     lassign [bench::simulate core benches/model_core.sp] - core
+    lassign [bench::simulate logic benches/model_logic.sp] logic_dir -
     set p [bench::parameters $blocks $core]
+    set timing [model::logic_timing [wave::read [file join $logic_dir logic.dat]]]
+    puts [format "logic: the controller's outputs %.3f ns after CKS, S400 reads TROR %.3f ns after its rise, S390 %.3f ns after its fall" \
+        [dict get $timing phase_delay_ns] [dict get $timing sample_rise_ns] [dict get $timing sample_fall_ns]]
+    set p [dict merge $p $timing]
     bench::write_parameters $p [file join $dir model.params]
     if {$mode eq "ctrl"} {
         return
@@ -338,9 +343,9 @@ proc bench::main {mode} {
     # the model on the fixture
     bench::model $dir +scenario=frames +wave=[file join $dir model.dat]
     set m [model::figures [wave::read [file join $dir model.dat]]]
-    puts [format "model at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns, READ to TROA %.3f ns, lock %.2f cycles" \
+    puts [format "model at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns at code %d, READ to TROA %.3f ns at code %d, lock %.2f cycles" \
         [dict get $m cko_ns] [dict get $m code] [dict get $m trim] [dict get $m replica_trip_ns] \
-        [dict get $m read_troa_ns] [dict get $m lock_cycles]]
+        [dict get $m replica_code] [dict get $m read_troa_ns] [dict get $m master_code] [dict get $m lock_cycles]]
     if {$mode eq "only"} {
         puts [format "cko_190_ns = %.4f" [dict get $m cko_ns]]
         return
@@ -355,25 +360,42 @@ proc bench::main {mode} {
     close $fh
     set relock [model::relock $lines [expr {$step_us * 1000.0}]]
 
+    puts [format "relock_cycles = %.2f" $relock]
+
     if {$corner eq "tt"} {
         lassign [bench::simulate macro benches/model_macro.sp] macro_dir -
         set macro_data [wave::read [file join $macro_dir macro.dat]]
         frames::check_logic $macro_data [frames::half_vdd $macro_data vdd_pin] [lindex [wave::column $macro_data time] 0]
         set x [model::figures $macro_data]
-        puts [format "transistors at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns, READ to TROA %.3f ns, lock %.2f cycles" \
+        puts [format "transistors at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns at code %d, READ to TROA %.3f ns at code %d, lock %.2f cycles" \
             [dict get $x cko_ns] [dict get $x code] [dict get $x trim] [dict get $x replica_trip_ns] \
-            [dict get $x read_troa_ns] [dict get $x lock_cycles]]
-
+            [dict get $x replica_code] [dict get $x read_troa_ns] [dict get $x master_code] [dict get $x lock_cycles]]
         bench::show [model::closed_diff $m $x]
 
-        # open loop: the model held at the transistors' code from its lock
-        bench::model $dir +scenario=frames +wave=[file join $dir model_open.dat] +force_code=[dict get $x code]
-        set f [model::figures [wave::read [file join $dir model_open.dat]]]
-        puts [format "model at code %d: replica %.3f ns, READ to TROA %.3f ns" \
-            [dict get $f code] [dict get $f replica_trip_ns] [dict get $f read_troa_ns]]
-        bench::show [model::open_diff $f $x]
+        # open loop: the model driven by the transistors' code from the start
+        set trace [file join $dir code_trace.txt]
+        set fh [open $trace w]
+        foreach change [model::code_trace $macro_data] {
+            puts $fh [format "%.3f %d" {*}$change]
+        }
+        close $fh
+        bench::model $dir +scenario=frames +wave=[file join $dir model_open.dat] +force_trace=$trace
+        set open_data [wave::read [file join $dir model_open.dat]]
+        set r [model::replica_at $open_data [dict get $x cki]]
+        puts [format "model on the transistors' code: replica %.3f ns at code %d" \
+            [dict get $r replica_trip_ns] [dict get $r replica_code]]
+        bench::show [model::replica_diff $r $x]
+        # the masters need the transistors' frame: without it the figure is left out, and signoff
+        # fails its row as not measured while the other rows are judged
+        if {[catch {
+            set f [model::figures $open_data]
+            puts [format "model on the transistors' code: first locked 240/50 frame at %.3f us, READ to TROA %.3f ns at code %d" \
+                [expr {[dict get $f start] * 1e6}] [dict get $f read_troa_ns] [dict get $f master_code]]
+            bench::show [model::master_diff $f $x]
+        } message]} {
+            puts "master_discharge_diff_ns not measured: $message"
+        }
     }
-    puts [format "relock_cycles = %.2f" $relock]
 }
 
 if {[catch {bench::main [expr {[llength $argv] > 0 ? [lindex $argv 0] : "full"}]} message]} {

@@ -5,8 +5,10 @@ source [file join [file dirname [info script]] frames.tcl]
 
 namespace eval model {}
 
-# the first locked 240/50 frame: CKO, its code and trim, the replica's discharge time (TROR
-# rise less CKI rise, in the frame's first cycle), READ to TROA, and the lock time
+# the first locked 240/50 frame: its start, CKO, its code and trim at the start, the replica's
+# discharge time (TROR rise less CKI rise, in the frame's first cycle) with the code at that CKI,
+# READ to TROA with the code at ARM's rise (where the masters' gate is held), and the lock time.
+# A tracking step may come between the frame's start and its first CKI
 proc model::figures {data} {
     set found [frames::analyse $data [frames::pin_roles 1]]
     set frame [frames::pick $found 240e-9 50e-9]
@@ -14,15 +16,27 @@ proc model::figures {data} {
     set half [frames::half_vdd $data vdd_pin]
     set start [dict get $frame start]
     set end [dict get $frame end]
-    set trip [model::after $t $data $half cki tror $start $end]
-    set troa [model::after $t $data $half read troa $start $end]
-    return [dict create cko_ns [expr {[dict get $frame cko] * 1e9}] code [dict get $frame code] \
-        trim [dict get $frame trim] replica_trip_ns [expr {$trip * 1e9}] \
-        read_troa_ns [expr {$troa * 1e9}] \
+    lassign [model::after $t $data $half cki tror $start $end] cki trip
+    lassign [model::after $t $data $half read troa $start $end] - troa
+    set codes [model::code_columns $data]
+    set hold [expr {$start + $frames::arm_delay}]
+    return [dict create start $start cko_ns [expr {[dict get $frame cko] * 1e9}] \
+        code [dict get $frame code] trim [dict get $frame trim] cki $cki \
+        replica_trip_ns [expr {$trip * 1e9}] replica_code [frames::word $t $codes $half $cki] \
+        read_troa_ns [expr {$troa * 1e9}] master_code [frames::word $t $codes $half $hold] \
         lock_cycles [frames::lock_cycles $data rst_n_pin lock_pin vdd_pin]]
 }
 
-# from the first rise of column from inside [start, end] to the first rise of column to after it
+proc model::code_columns {data} {
+    set codes {}
+    foreach name {code0_pin code1_pin code2_pin code3_pin code4_pin code5_pin code6_pin} {
+        lappend codes [wave::column $data $name]
+    }
+    return $codes
+}
+
+# from the first rise of column from inside [start, end] to the first rise of column to after it:
+# {time of that first rise, delay}
 proc model::after {t data half from to start end} {
     set first [lindex [wave::between [wave::crossings $t [wave::column $data $from] $half rise] $start $end] 0]
     if {$first eq ""} {
@@ -32,7 +46,51 @@ proc model::after {t data half from to start end} {
     if {$next eq ""} {
         error "$to does not rise after $from at [model::us $first] us inside its frame"
     }
-    return [expr {$next - $first}]
+    return [list $first [expr {$next - $first}]]
+}
+
+# the replica's discharge of the cycle whose CKI rises within 5 ns of cki: {replica_trip_ns
+# replica_code cki}, for a run driven by another run's code and paired with it by time
+proc model::replica_at {data cki} {
+    set t [wave::column $data time]
+    set half [frames::half_vdd $data vdd_pin]
+    lassign [model::after $t $data $half cki tror [expr {$cki - 5e-9}] [expr {$cki + 500e-9}]] first trip
+    if {$first > $cki + 5e-9} {
+        error "no CKI rise within 5 ns of [model::us $cki] us"
+    }
+    return [dict create replica_trip_ns [expr {$trip * 1e9}] \
+        replica_code [frames::word $t [model::code_columns $data] $half $first] cki $first]
+}
+
+# the code word of a run as "time_ns code" lines, the first at the waveform's start and one at each
+# change: bits that move within 2 ns of each other are one change, dated by its first bit and read
+# 1 ns after its last
+proc model::code_trace {data} {
+    set t [wave::column $data time]
+    set half [frames::half_vdd $data vdd_pin]
+    set codes [model::code_columns $data]
+    set moves {}
+    foreach pin $codes {
+        lappend moves {*}[wave::crossings $t $pin $half rise] {*}[wave::crossings $t $pin $half fall]
+    }
+    set groups {}
+    foreach x [lsort -real $moves] {
+        if {[llength $groups] > 0 && $x - [lindex $groups end 1] < 2e-9} {
+            lset groups end 1 $x
+        } else {
+            lappend groups [list $x $x]
+        }
+    }
+    set trace [list [list 0.0 [frames::word $t $codes $half [lindex $t 0]]]]
+    foreach group $groups {
+        lassign $group first last
+        set read [expr {min($last + 1e-9, [lindex $t end])}]
+        set code [frames::word $t $codes $half $read]
+        if {$code != [lindex $trace end 1]} {
+            lappend trace [list [expr {$first * 1e9}] $code]
+        }
+    }
+    return $trace
 }
 
 proc model::us {x} {
@@ -244,10 +302,11 @@ proc model::lag_from_fraction {ramp s fraction} {
     return $tau
 }
 
-# the model against the transistors, model less transistors, each argument a dict of
-# model::figures: closed, the locked codes and CKO of the closed-loop runs; open, the replica's and
-# master A's discharge times of a model run held at the transistors' code. An open run at another
-# code is an error
+# the model against the transistors, model less transistors. closed: the locked codes and CKO
+# of the closed-loop runs, each a dict of model::figures. Open loop, from a model run driven by
+# the transistors' code: the replica's discharge of the same cycle (model::replica_at) and master
+# A's in the same frame (model::figures), since the masters' gate follows the code's history. A
+# discharge at another code, or a frame that starts elsewhere, is an error
 proc model::closed_diff {model transistors} {
     model::need $model model
     model::need $transistors transistors
@@ -257,19 +316,38 @@ proc model::closed_diff {model transistors} {
         trim_diff_lsb [expr {[dict get $model trim] - [dict get $transistors trim]}]]
 }
 
-proc model::open_diff {model transistors} {
-    model::need $model "open-loop model"
+proc model::replica_diff {model transistors} {
+    model::need $model "open-loop model" {cki replica_trip_ns replica_code}
     model::need $transistors transistors
-    if {[dict get $model code] != [dict get $transistors code]} {
-        error "the open-loop model ran at code [dict get $model code], the transistors at [dict get $transistors code]"
+    if {abs([dict get $model cki] - [dict get $transistors cki]) > 5e-9} {
+        error "the open-loop model's replica discharge starts at [model::us [dict get $model cki]] us,\
+            the transistors' at [model::us [dict get $transistors cki]] us"
     }
-    return [dict create \
-        replica_discharge_diff_ns [expr {[dict get $model replica_trip_ns] - [dict get $transistors replica_trip_ns]}] \
-        master_discharge_diff_ns [expr {[dict get $model read_troa_ns] - [dict get $transistors read_troa_ns]}]]
+    if {[dict get $model replica_code] != [dict get $transistors replica_code]} {
+        error "the open-loop model's replica discharge ran at code [dict get $model replica_code],\
+            the transistors' at [dict get $transistors replica_code]"
+    }
+    return [dict create replica_discharge_diff_ns \
+        [expr {[dict get $model replica_trip_ns] - [dict get $transistors replica_trip_ns]}]]
 }
 
-proc model::need {figures what} {
-    foreach key {cko_ns code trim replica_trip_ns read_troa_ns} {
+proc model::master_diff {model transistors} {
+    model::need $model "open-loop model"
+    model::need $transistors transistors
+    if {abs([dict get $model start] - [dict get $transistors start]) > 5e-9} {
+        error "the open-loop model's first locked 240/50 frame starts at [model::us [dict get $model start]] us,\
+            the transistors' at [model::us [dict get $transistors start]] us"
+    }
+    if {[dict get $model master_code] != [dict get $transistors master_code]} {
+        error "the open-loop model's masters were held at code [dict get $model master_code],\
+            the transistors' at [dict get $transistors master_code]"
+    }
+    return [dict create master_discharge_diff_ns \
+        [expr {[dict get $model read_troa_ns] - [dict get $transistors read_troa_ns]}]]
+}
+
+proc model::need {figures what {keys {start cki cko_ns code trim replica_trip_ns replica_code read_troa_ns master_code}}} {
+    foreach key $keys {
         if {![dict exists $figures $key]} {
             error "no $key in the $what figures"
         }
@@ -277,4 +355,60 @@ proc model::need {figures what} {
             error "the $what figures' $key is not a number: [dict get $figures $key]"
         }
     }
+}
+
+# the logic deck's waveform (benches/model_logic.sp): the delay from a rise of the CKS source to the
+# controller's CKI rise behind the bridges, and each phase flop's sampling instant after its CKS
+# edge (a TROR rise before it is read, one after it is not), all in ns
+proc model::logic_timing {data} {
+    set t [wave::column $data time]
+    set half [frames::half_vdd $data vdd_pin]
+    set source [wave::column $data cks_source]
+    set rises [wave::crossings $t $source $half rise]
+    set falls [wave::crossings $t $source $half fall]
+    set delays {}
+    foreach cki [wave::crossings $t [wave::column $data cki] $half rise] {
+        set edge [lindex [wave::between $rises [expr {$cki - 10e-9}] $cki] end]
+        if {$edge ne ""} {
+            lappend delays [expr {($cki - $edge) * 1e9}]
+        }
+    }
+    if {[llength $delays] == 0} {
+        error "CKI never rises after an edge of CKS"
+    }
+    set reads [dict create s400 {} s390 {}]
+    set edges [lsort -real [concat $rises $falls]]
+    foreach trip [wave::crossings $t [wave::column $data tror] $half rise] {
+        set edge ""
+        foreach x $edges {
+            if {abs($x - $trip) < 5e-9} {
+                set edge $x
+                break
+            }
+        }
+        if {$edge eq "" || $edge + 5e-9 > [lindex $t end]} {
+            continue
+        }
+        set flop [expr {$edge in $rises ? "s400" : "s390"}]
+        set q [wave::at $t [wave::column $data $flop] [expr {$edge + 5e-9}]]
+        dict lappend reads $flop [list [expr {($trip - $edge) * 1e9}] [expr {$q > [wave::at $t $half $edge]}]]
+    }
+    return [dict create phase_delay_ns [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}] \
+        sample_rise_ns [model::sampling_instant [dict get $reads s400]] \
+        sample_fall_ns [model::sampling_instant [dict get $reads s390]]]
+}
+
+# the instant between the latest arrival still read and the earliest one missed, from {offset read}
+# pairs in any order; every earlier arrival must be read and every later one missed
+proc model::sampling_instant {reads} {
+    set sorted [lsort -real -index 0 $reads]
+    set caught [lmap r $sorted {expr {[lindex $r 1] ? [lindex $r 0] : [continue]}}]
+    set missed [lmap r $sorted {expr {[lindex $r 1] ? [continue] : [lindex $r 0]}}]
+    if {[llength $caught] < 2 || [llength $missed] < 2} {
+        error "the sweep of [llength $reads] arrivals does not straddle the sampling instant"
+    }
+    if {[lindex $caught end] > [lindex $missed 0]} {
+        error "an arrival at [lindex $missed 0] ns is missed before one at [lindex $caught end] ns is read"
+    }
+    return [expr {0.5 * ([lindex $caught end] + [lindex $missed 0])}]
 }

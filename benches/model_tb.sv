@@ -1,7 +1,7 @@
 // the model's bench: the whole-macro fixture's pins and timing around kt_macro_m
 // +scenario=frames  reset release, then 240/50, 110/100 and 300/0 ns frames; waveform to +wave=PATH,
 //                   ended 30 ns after the first locked 240/50 frame, as the transistor deck;
-//                   +force_code=N holds the code at N from the first lock on, open loop
+//                   +force_trace=PATH drives the code from another run's trace, open loop
 // +scenario=step    as frames, with VDD from +vdd_from to +vdd_to in 1 us at +step_us; a line a
 //                   calibration cycle to +cycles=PATH, until +stop_us; +wave=PATH optional
 // +scenario=ramp    VDD from +vdd_from to +vdd_to and temperature from +temp_from to +temp_to over
@@ -206,14 +206,25 @@ module model_tb #(
     end
   end
 
-  // open loop: from the first lock the dac, the masters' gate and the code pins take the forced
-  // code, while the controller goes on with its own
-  int forced_code;
+  // open loop: the dac, the masters' gate and the code pins take the code of another run, a
+  // "time_ns code" line at each change, while the controller goes on with its own
+  string trace_path;
+  int trace_fd, traced_code, trace_lines;
+  real trace_ns;
   initial
-    if ($value$plusargs("force_code=%d", forced_code)) begin
-      if (forced_code < 0 || forced_code > 127) $fatal(1, "forced code %0d", forced_code);
-      @(posedge lock);
-      force dut.code = forced_code[6:0];
+    if ($value$plusargs("force_trace=%s", trace_path)) begin
+      trace_fd = $fopen(trace_path, "r");
+      if (trace_fd == 0) $fatal(1, "cannot read %s", trace_path);
+      trace_lines = 0;
+      while ($fscanf(trace_fd, "%f %d\n", trace_ns, traced_code) == 2) begin
+        if (trace_ns < $realtime || traced_code < 0 || traced_code > 127)
+          $fatal(1, "code trace line %f %0d out of order or range", trace_ns, traced_code);
+        #(trace_ns - $realtime);
+        force dut.code = traced_code[6:0];
+        trace_lines++;
+      end
+      if (!$feof(trace_fd) || trace_lines == 0) $fatal(1, "unreadable line in %s", trace_path);
+      $fclose(trace_fd);
     end
 
   // the run ends 30 ns after the first locked 240/50 frame, as the transistor deck's

@@ -15,7 +15,12 @@ module kt_macro_m (
     output logic [5:0] trim
 );
 
+  import kt_params_pkg::*;
+
   logic pre, read, ckr, cki, hold, ckoe;
+  logic pre_c, read_c, ckr_c, cki_c, hold_c, ckoe_c, arm_c, lock_c;
+  logic [6:0] code_c;
+  logic [5:0] trim_c;
   logic tror, troa, trob, s390, s400, ord;
   logic sta, stb, str;
   real i1, vts, i_master, i_replica, i_a, i_b, i_r;
@@ -51,9 +56,27 @@ module kt_macro_m (
 
   kt_ctrl ctrl (
       .cks(cks), .rst_n(rst_n), .en(en), .s390(s390), .s400(s400), .ord(ord),
-      .troa(troa), .trob(trob), .code(code), .trim(trim), .pre(pre), .arm(arm),
-      .read(read), .ckr(ckr), .cki(cki), .hold(hold), .ckoe(ckoe), .lock(lock)
+      .troa(troa), .trob(trob), .code(code_c), .trim(trim_c), .pre(pre_c), .arm(arm_c),
+      .read(read_c), .ckr(ckr_c), .cki(cki_c), .hold(hold_c), .ckoe(ckoe_c), .lock(lock_c)
   );
+
+  // the controller's outputs reach the blocks and pins through the d_cosim bridges, a delay after
+  // the CKS edge
+  real phase_delay_ns;
+  initial begin
+    phase_delay_ns = kt_param("phase_delay_ns");
+    {pre, read, ckr, cki, hold, ckoe, arm, lock} = '0;
+  end
+  always @(code_c) code <= #(phase_delay_ns) code_c;
+  always @(trim_c) trim <= #(phase_delay_ns) trim_c;
+  always @(pre_c) pre <= #(phase_delay_ns) pre_c;
+  always @(read_c) read <= #(phase_delay_ns) read_c;
+  always @(ckr_c) ckr <= #(phase_delay_ns) ckr_c;
+  always @(cki_c) cki <= #(phase_delay_ns) cki_c;
+  always @(hold_c) hold <= #(phase_delay_ns) hold_c;
+  always @(ckoe_c) ckoe <= #(phase_delay_ns) ckoe_c;
+  always @(arm_c) arm <= #(phase_delay_ns) arm_c;
+  always @(lock_c) lock <= #(phase_delay_ns) lock_c;
 
   // glue, as kt_gate
   assign sta = arm & cka | read & ~troa;

@@ -79,10 +79,11 @@ decision_wave $wave {s390}
 fails "decisions without S390" {model::decisions [wave::read $wave]} "*no column s390*"
 
 # the model against the transistors: closed loop for CKO and the code, open loop for the discharges
-set closed {cko_ns 190.01 code 73 trim 32 replica_trip_ns 394.8 read_troa_ns 148.3}
-set open {cko_ns 190.02 code 72 trim 32 replica_trip_ns 396.92 read_troa_ns 150.40}
-set transistors {cko_ns 189.96 code 72 trim 31 replica_trip_ns 396.99 read_troa_ns 150.28}
-set compared [dict merge [model::closed_diff $closed $transistors] [model::open_diff $open $transistors]]
+set closed {start 1.0e-6 cki 1.1e-6 cko_ns 190.01 code 73 trim 32 replica_trip_ns 394.8 replica_code 73 read_troa_ns 148.3 master_code 73}
+set open {start 1.002e-6 cki 1.101e-6 cko_ns 190.02 code 72 trim 32 replica_trip_ns 396.92 replica_code 71 read_troa_ns 150.40 master_code 71}
+set transistors {start 1.0e-6 cki 1.1e-6 cko_ns 189.96 code 72 trim 31 replica_trip_ns 396.99 replica_code 71 read_troa_ns 150.28 master_code 71}
+set compared [dict merge [model::closed_diff $closed $transistors] [model::replica_diff $open $transistors] \
+    [model::master_diff $open $transistors]]
 check "compare: CKO" {dict get $compared cko_diff_ns} 0.05 1e-9
 check "compare: code, model less transistors" {dict get $compared code_diff_lsb} 1
 check "compare: trim" {dict get $compared trim_diff_lsb} 1
@@ -90,14 +91,19 @@ check "compare: replica open loop" {dict get $compared replica_discharge_diff_ns
 check "compare: master A open loop" {dict get $compared master_discharge_diff_ns} 0.12 1e-9
 check "compare in the other order: code" {dict get [model::closed_diff $transistors $closed] code_diff_lsb} -1
 check "compare in the other order: CKO" {dict get [model::closed_diff $transistors $closed] cko_diff_ns} 0.05 1e-9
-set swapped [model::open_diff $transistors $open]
-check "compare in the other order: replica" {dict get $swapped replica_discharge_diff_ns} 0.07 1e-9
-check "compare in the other order: master A" {dict get $swapped master_discharge_diff_ns} -0.12 1e-9
-fails "compare with the open loop at another code" {model::open_diff $closed $transistors} \
-    "*open-loop model ran at code 73, the transistors at 72*"
-fails "compare without the transistors' replica" {model::open_diff $open [dict remove $transistors replica_trip_ns]} \
+check "compare in the other order: replica" {dict get [model::replica_diff $transistors $open] replica_discharge_diff_ns} 0.07 1e-9
+check "compare in the other order: master A" {dict get [model::master_diff $transistors $open] master_discharge_diff_ns} -0.12 1e-9
+fails "compare with the replica at another code" {model::replica_diff $closed $transistors} \
+    "*replica discharge ran at code 73, the transistors' at 71*"
+fails "compare with the masters held at another code" {model::master_diff $closed $transistors} \
+    "*masters were held at code 73, the transistors' at 71*"
+fails "compare the replica in another cycle" {model::replica_diff [dict replace $open cki 1.6e-6] $transistors} \
+    "*replica discharge starts at 1.600 us, the transistors' at 1.100 us*"
+fails "compare master A in another frame" {model::master_diff [dict replace $open start 3.0e-6] $transistors} \
+    "*frame starts at 3.000 us, the transistors' at 1.000 us*"
+fails "compare without the transistors' replica" {model::replica_diff $open [dict remove $transistors replica_trip_ns]} \
     "no replica_trip_ns in the transistors figures"
-fails "compare with a garbled figure" {model::open_diff [dict replace $open read_troa_ns 150.4x] $transistors} \
+fails "compare with a garbled figure" {model::master_diff [dict replace $open read_troa_ns 150.4x] $transistors} \
     "*read_troa_ns is not a number*"
 fails "compare without the model's code" {model::closed_diff [dict remove $closed code] $transistors} \
     "no code in the model figures"
@@ -106,8 +112,9 @@ fails "compare without the model's code" {model::closed_diff [dict remove $close
 # with 240/50 ns inputs; CKI at 1.1 us and TROR 396 ns later; READ at 1.42 us, TROA at 1.57 us,
 # TROB at 1.76 us, so CKO is 190 ns; code 72, trim 32. The flops change 0.3 ns after their clock
 # edges (S390 on ckn at 1.49 us, S400 on cksb at 1.5 us, ORD on TROA), each comparator once between
-# edges of its reset (PRER, PREM); late moves S390 7 ns after its edge
-proc macro_wave {path {drop {}} {swap 0} {late 0}} {
+# edges of its reset (PRER, PREM); late moves S390 7 ns after its edge; step moves the code from 72
+# to 71 at 1.02 us, after the frame's start and before its first CKI and ARM
+proc macro_wave {path {drop {}} {swap 0} {late 0} {step 0}} {
     set vdd 1.8
     set edges [dict create rst_n_pin {0.1e-6} lock_pin {0.6e-6} arm_pin {1.08e-6 1.42e-6} \
         cka_pin {1.1e-6 1.34e-6} ckb_pin {1.1e-6 1.15e-6} cko_pin {1.57e-6 1.76e-6} \
@@ -117,6 +124,13 @@ proc macro_wave {path {drop {}} {swap 0} {late 0}} {
         ord {1.5703e-6} prer {1.51e-6 1.53e-6} prem {1.98e-6 2.0e-6}]
     if {$late} {
         dict set edges s390 {1.497e-6}
+    }
+    set high {code3_pin code6_pin trim5_pin}
+    if {$step} {
+        dict set edges code3_pin {1.02e-6}
+        dict set edges code0_pin {1.02e-6}
+        dict set edges code1_pin {1.0203e-6}
+        dict set edges code2_pin {1.0206e-6}
     }
     if {$swap} {
         dict set edges tror {1.1e-6 1.52e-6}
@@ -143,14 +157,14 @@ proc macro_wave {path {drop {}} {swap 0} {late 0}} {
                 } elseif {$name eq "vdd_pin"} {
                     lappend row $vdd
                 } elseif {[dict exists $edges $name]} {
-                    set level 0
+                    set level [expr {$name in $high}]
                     foreach e [dict get $edges $name] {
                         if {$e < $t || ($e == $t && $side eq "after")} {
                             set level [expr {1 - $level}]
                         }
                     }
                     lappend row [expr {$level * $vdd}]
-                } elseif {$name in {code3_pin code6_pin trim5_pin}} {
+                } elseif {$name in $high} {
                     lappend row $vdd
                 } elseif {[string match vc_* $name]} {
                     lappend row 1.0
@@ -173,6 +187,27 @@ check "figures: READ to TROA" {dict get $figures read_troa_ns} 150.0 1e-6
 check "figures: lock" {dict get $figures lock_cycles} 1.0 1e-9
 check "figures: code" {dict get $figures code} 72
 check "figures: trim" {dict get $figures trim} 32
+check "figures: the replica's code" {dict get $figures replica_code} 72
+check "figures: the masters' code" {dict get $figures master_code} 72
+check "figures: the frame's start" {expr {[dict get $figures start] * 1e6}} 1.0 1e-9
+check "figures: the replica's CKI" {expr {[dict get $figures cki] * 1e6}} 1.1 1e-9
+macro_wave $wave {} 0 0 1
+set figures [model::figures [wave::read $wave]]
+check "figures with a code step before the first CKI: the frame's code" {dict get $figures code} 72
+check "figures with a code step before the first CKI: the replica's code" {dict get $figures replica_code} 71
+check "figures with a code step before the first CKI: the masters' code" {dict get $figures master_code} 71
+fails "compare a replica read at the frame's code with one read at its own" \
+    {model::replica_diff [dict replace $figures replica_code 72] $figures} "*ran at code 72, the transistors' at 71*"
+set trace [model::code_trace [wave::read $wave]]
+check "code trace: the start and one change" {llength $trace} 2
+check "code trace: the start" {lindex $trace 0} {0.0 72}
+check "code trace: the step, dated by its first bit" {lindex $trace 1 1} 71
+check "code trace: its time" {lindex $trace 1 0} 1020.0 1e-6
+set r [model::replica_at [wave::read $wave] 1.102e-6]
+check "replica of the cycle at 1.1 us" {dict get $r replica_trip_ns} 396.0 1e-6
+check "replica's code of that cycle" {dict get $r replica_code} 71
+fails "replica of a cycle that is not there" {model::replica_at [wave::read $wave] 1.2e-6} "*cki does not rise*"
+macro_wave $wave
 macro_wave $wave {} 1
 fails "figures with TROR before CKI" {model::figures [wave::read $wave]} "*tror does not rise after cki*"
 macro_wave $wave {troa}
@@ -191,6 +226,66 @@ check "cycles: trip" {expr {[lindex $cycles 0 2] * 1e9}} 396.0 1e-6
 check "cycles: code" {lindex $cycles 0 1} 72
 check "pair: matched within 5 ns" {llength [model::pair {{1.0e-6 72 396e-9}} {{1.003e-6 71 399e-9}} 0.0]} 1
 fails "pair: no partner" {model::pair {{1.0e-6 72 396e-9}} {{1.01e-6 71 399e-9}} 0.0} "*no cycle of the other run*"
+
+# the logic deck: CKS edges every 10 ns from 10 ns (rises at 10, 30 ns ...), CKI 0.66 ns after the
+# rise at 30 ns; TROR rises 0.05, 0.10 ... 0.50 ns after the edges from 10 ns on and falls 8 ns
+# later; S400 reads those before 0.2 ns after a rise, S390 those before 0.35 ns after a fall. swap
+# has S390 read the latest arrival and miss the earliest
+proc logic_wave {path {drop {}} {swap 0}} {
+    set tror {}
+    foreach k {0 1 2 3 4 5 6 7 8 9} {
+        set rise [expr {10e-9 * ($k + 1) + 0.05e-9 + 0.05e-9 * $k}]
+        lappend tror $rise [expr {$rise + 8e-9}]
+    }
+    set edges [dict create cks_source [lmap k {1 2 3 4 5 6 7 8 9 10 11} {expr {10e-9 * $k}}] \
+        cki {30.66e-9} tror $tror s400 {10.3e-9 50.3e-9} s390 {20.3e-9 80.3e-9}]
+    if {$swap} {
+        dict set edges s390 {40.3e-9 80.3e-9 100.3e-9}
+    }
+    set names [lmap n {time vdd_pin cks_source tror s390 s400 cki} {expr {$n in $drop ? [continue] : $n}}]
+    set times {0.0 116e-9}
+    dict for {name list} $edges {
+        lappend times {*}$list
+    }
+    set fh [open $path w]
+    puts $fh [join $names " "]
+    foreach t [lsort -real -unique $times] {
+        foreach side {before after} {
+            set row {}
+            foreach name $names {
+                if {$name eq "time"} {
+                    lappend row $t
+                } elseif {$name eq "vdd_pin"} {
+                    lappend row 1.8
+                } else {
+                    set level 0
+                    foreach e [dict get $edges $name] {
+                        if {$e < $t || ($e == $t && $side eq "after")} {
+                            set level [expr {1 - $level}]
+                        }
+                    }
+                    lappend row [expr {$level * 1.8}]
+                }
+            }
+            puts $fh [join $row " "]
+        }
+    }
+    close $fh
+}
+set wave [file join $scratch logic.dat]
+logic_wave $wave
+set timing [model::logic_timing [wave::read $wave]]
+check "logic: the controller's delay" {dict get $timing phase_delay_ns} 0.66 1e-6
+check "logic: S400's instant" {dict get $timing sample_rise_ns} 0.2 1e-6
+check "logic: S390's instant" {dict get $timing sample_fall_ns} 0.35 1e-6
+logic_wave $wave {} 1
+fails "logic: a later arrival read after an earlier one missed" {model::logic_timing [wave::read $wave]} "*is missed before one*"
+logic_wave $wave {cki}
+fails "logic: no CKI" {model::logic_timing [wave::read $wave]} "*no column cki*"
+check "sampling instant from reads in any order" {model::sampling_instant {{0.3 0} {0.1 1} {0.4 0} {0.0 1} {0.2 1}}} 0.25 1e-9
+check "sampling instant, one step later" {model::sampling_instant {{0.3 1} {0.1 1} {0.4 0} {0.0 1} {0.5 0}}} 0.35 1e-9
+fails "sampling instant with every arrival read" {model::sampling_instant {{0.1 1} {0.2 1} {0.3 1}}} "*does not straddle*"
+fails "sampling instant with a lone miss" {model::sampling_instant {{0.1 1} {0.2 1} {0.3 0}}} "*does not straddle*"
 
 # block logs and lags
 check "pairs: two keys" {dict get [model::one "bias corner: vdd = 1.8 i1_a = 2.86E-06 vts_v = 0.9" "bias corner:"] i1_a} 2.86e-6 1e-12
