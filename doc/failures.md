@@ -396,3 +396,17 @@ showed them.
   body used the task's own arguments never drove its pins, and an automatic variable declared in a
   fork read its value from a later call. Fix: forks only call a task with its arguments
   (kt_reg_m), and the bench's input pulses are plain timed loops.
+- **The model's locked code 4 LSB under the transistors' on the redrawn registers.** With the 3.2 pF
+  holds (commit 29cb6ea, model bench at tt) the transistors locked at code 72 and the model at 68,
+  and the replica's open-loop discharge read 2.10 ns short. Two causes. The bench read the frame's
+  code at its start, but a tracking step at period 1 had moved the code to 71 before the frame's
+  first CKI, so the transistors' replica at code 71 (391.37 ns) was compared with the model held at
+  72 (389.27 ns); a single forced code also could not give the masters' gate the mixture of 72 and
+  71 that it held. Fix: every discharge is read at the code it ran at, and the open-loop model
+  follows the transistors' code word from the start (replica 0.05 ns apart at code 71). The search
+  then differs at code 72, where the transistors' replica trips 389.55 ns after CKI, 40 ps after
+  S390's sampling instant (389.51 ns, the CKS fall plus 0.17 ns less CKI's 0.66 ns behind the CKS
+  rise), and the model's trips 389.27 ns after CKI against an ideal 390 ns. The model lacked the
+  logic path's offsets, now taken from benches/model_logic.sp, and lacks the replica threshold's
+  0.6 mV drop in search cycles, which with the offsets alone leaves code 72 early by 0.24 ns; the
+  two omissions had cancelled on the earlier registers. Open: doc/attempts/model_code.md.

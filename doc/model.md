@@ -15,9 +15,9 @@ times faster than the whole-macro transient.
 | kt_dac_m | kt_dac | I_master(code) and I_replica(code) from a table of 128 entries per gate line, scaled by I1 / I1_ref |
 | kt_mirror_m | kt_mirror, B's trim | replica gate VG0: first-order lag tau_G0; master gate VGN: first-order lag tau_GN, held while HOLD is high (ARM and READ); I_A = g_A I_GN, I_B = g_B I_GN (1 + s (TRIM - 32)), I_R = g_R I_G0 |
 | kt_reg_m | one register (A, B or R) | at the end of PRE (CKR for R): V = V_P = VDD, V_T = VTS + pedestal; dV/dt = -I/C while steered; the comparator decides when V falls below V_T - V_os, TRO rises t_d later, and PRE (CKR) resets it |
-| kt_pd_m | kt_pd | S400 samples TROR on CKS rising, S390 on CKS falling; ORD samples TROB on TROA rising |
+| kt_pd_m | kt_pd | S400 takes TROR at its sampling instant after CKS rising, S390 at its instant after CKS falling (the clock buffers' delay less the flop's setup); ORD samples TROB on TROA rising |
 | kt_ctrl | kt_ctrl | rtl/kt_ctrl.sv, instance `ctrl` |
-| kt_macro_m | kawtimecal | the blocks above and kt_gate's logic: STA = ARM CKA + READ !TROA (B alike), STR = CKI !TROR, CKO = READ CKOE (TROA xor TROB) |
+| kt_macro_m | kawtimecal | the blocks above and kt_gate's logic: STA = ARM CKA + READ !TROA (B alike), STR = CKI !TROR, CKO = READ CKOE (TROA xor TROB); the controller's outputs reach the blocks and pins t_phase after the CKS edge, as through kt_pd's clock buffers and the d_cosim bridges |
 
 The pedestal is the held threshold less VTS's operating point, taken in the macro's phases: each
 sample after the first starts from a hold that fell about 47 mV during its discharge, the three
@@ -61,6 +61,8 @@ for example `#1 dut.mirror.gain_b = 1.125;`.
 | kt_dac_m (dac) | master[128], replica[128], i1_ref | i_master_K_a, i_replica_K_a (K = 0 to 127), i1_dac_a |
 | kt_mirror_m (mirror) | tau_g0_ns, tau_gn_ns, gain_a, gain_b, gain_r, trim_step | tau_g0_ns, tau_gn_ns, gain_a, gain_b, gain_r, trim_step |
 | kt_reg_m (reg_a, reg_b, reg_r) | c, pedestal, fall, delay_ns | c_f, pedestal_X_v, fall_X_v, delay_X_ns (X = a, b, r) |
+| kt_pd_m (pd) | rise_ns, fall_ns | sample_rise_ns, sample_fall_ns |
+| kt_macro_m | phase_delay_ns | phase_delay_ns |
 
 Internal nets a bench may probe: tror, troa, trob, s390, s400, ord, pre, read, ckr, cki, hold,
 ckoe, sta, stb, str (logic); i1, vts, i_master, i_replica, i_a, i_b, i_r (real); and the
@@ -75,6 +77,8 @@ the extracted layout, the other blocks their schematics), then fits the paramete
 |---|---|---|
 | benches/model_blocks.sp: bias, dac, mirror, a probe of four master units on VGN and four replica units on VG0 (drains at 0.9 V), I1 through a 0 V source | .op at each of the 128 codes; .op at code 64 at the corner, at 1.62 and 1.98 V, at -40 and 125 C; a transient with a code step 64 to 72 and VDD from 1.8 to 1.62 V in 1 us | the tables, R, the supply and temperature slopes of I1 and VTS, tau_G0 and tau_GN (63% of the step), tau_bias (the first-order lag whose response to the same ramp crosses its half-way point when I1 does) |
 | benches/model_core.sp: the same blocks with kt_core, the replica and the three comparators, code 64, hold switch closed | at trim 32, 2.53 us in the macro's phases with cycles of 30 periods (so that every discharge at code 64 ends inside its phase at every corner): a search cycle, a conversion frame with no input, then the next frame while VDD falls by 10% in 1 us; at trims 0 and 63, the search cycle alone | per register: pedestal, fall before the trip and t_d, the replica's in the frame's first cycle and the masters' in the frame; C from A and the master probe's current; g_B and g_R; tau_VTS from the replica's held threshold 0.7 us into the supply's fall, as the lagged ramp that reaches the same fraction of VTS's static fall; the trim step s from B's discharge times at trims 0 and 63 |
+
+| benches/model_logic.sp: kt_pd and kt_gate with the controller's d_cosim library behind the macro's bridges, pins through 1 kohm with 1 ns edges, the supply through 2 ohms; TROR from a kit buffer, its rise 10 ps later each period against the CKS edge it meets | 1.5 us of the short enable wait and the reset release | t_phase, CKS's rise to CKI's rise (the controller's outputs at kt_gate); each phase flop's sampling instant, between the latest TROR arrival it reads and the earliest it misses |
 
 The hold nodes in the core deck start at half the supply (`.ic`); see doc/failures.md. tau_VTS is
 taken from the replica's threshold in the core deck and not from VTS in the blocks deck, whose three
@@ -98,13 +102,20 @@ both waveforms go through the same frame measurement (benches/frames.tcl, benche
 CKO of the first locked 240/50 frame, its code and trim, the replica's discharge time (TROR after
 CKI) in the frame's first cycle, and READ to TROA.
 
-The discharge rows are open loop. The model runs the fixture a second time with the code held at the
-transistors' locked code from its own lock on (`+force_code=N` in benches/model_tb.sv: the dac, the
-masters' gate and the code pins take N while the controller goes on with its own), and its replica
-discharge and READ to TROA in the first locked 240/50 frame are compared with the transistors' at
-that code. A shared error that the loop would cancel, C or the dac table 20% off for example, moves
-the locked code (model_code) and both discharge times at a fixed code. The transistor run is the
-whole macro, which no parameter is fitted on.
+The discharge rows are open loop. The model runs the fixture a second time with its code driven
+by the transistors' (`+force_trace=PATH` in benches/model_tb.sv: the dac, the masters' gate and the
+code pins follow the code word read from the transistor run at each change, from the start, while
+the controller goes on with its own). Each discharge is read at the code it ran at: the replica's
+in the cycle whose CKI rises with the transistors' measured one (the frame's first cycle), at the
+code of that CKI, and master A's READ to TROA in the first locked 240/50 frame, at the code at
+ARM's rise, where the masters' gate is held. A tracking step can fall between a frame's start and
+its first CKI (period 1 against period 5), and the masters' gate, with its 150 ns lag, then holds a
+mixture of both codes, which a single forced code would not reproduce: one LSB is about 2 ns of
+READ to TROA at tt. A discharge at another code is an error; a model frame that does not start with
+the transistors' leaves master_discharge_diff_ns out, and its row fails as not measured. A shared
+error that the loop would cancel, C or the dac table 20% off for example, moves the locked code
+(model_code) and both discharge times at a fixed code. The transistor run is the whole macro, which
+no parameter is fitted on.
 
 The enable wait of the model's runs is read from build/wait.spice, the file that the transistor
 run's fixture reads (bench::wait_file in benches/model.tcl), and passed to the model's controller
@@ -183,10 +194,15 @@ doc/long-runs.md.
 - Temperature and supply dependence of the dac's ratios, of C, V_os, the pedestal and t_d: they are
   taken at the corner; only I1 and VTS carry slopes. After the supply step the model's discharge is
   0.5 to 1 ns longer than the transistors' at 1.62 V.
-- The pedestal's dependence on which holds sample in a cycle: it is taken in a conversion frame. In
-  search cycles, where all three holds sample every cycle and B's trim trials switch, the
-  transistors' replica at tt reads 397.54 ns against 396.99 ns in frames; the model reads 396.92 ns
-  in both.
-- Gate and bridge delays, clock-to-output times and setup times: the glue is ideal logic.
+- The threshold's dependence on the masters' discharge in the cycle before. In a cycle of the trim
+  search the masters' holds have fallen about 19 mV in their discharge and take charge from VTS in
+  the sample phase, and over consecutive such cycles the threshold driver does not restore VTS by
+  the samples' end: the replica's held threshold sits 0.6 mV lower than in the first frame, which
+  follows a cycle without a master discharge. At tt and code 72 the transistors' replica reads
+  389.55 ns in the search and 389.29 ns in that frame; the model takes one pedestal, from the core
+  deck's frame, and reads 389.27 ns in both. The core deck's single pulled cycle gives 0.2 mV of the
+  0.6 mV. This decides the code search (see Results).
+- Gate delays of the glue, the order flop's setup and clock-to-output times: STA, STB, STR and CKO
+  are ideal logic on the delayed phases, and ORD samples TROB at TROA's rise.
 - Supply ripple inside a discharge: V_P and V_T are held from the end of the sample phase, and the
   current follows I1 through the lags only.
