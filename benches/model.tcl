@@ -129,23 +129,19 @@ proc bench::parameters {blocks core} {
     dict set p tau_gn_ns [expr {($gn - 200.1e-9) * 1e9}]
     dict set p tau_bias_ns [expr {[model::lag_from_half 1e-6 [expr {$half - 1e-6}]] * 1e9}]
 
-    # registers: the threshold as the hold's level against VTS's operating point, which is the
-    # model's VTS, so that the reservoir's droop in the macro's phases stays in it; swing to the
-    # crossing, delay after it; C from register A
+    # registers: swing to the crossing and the time to it give C from register A, g_B and g_R; the
+    # thresholds and delays come from the cycles deck (bench::thresholds)
     set probes [model::one $core "probes:"]
     set frame [model::one $core "frame:"]
     set trims [model::pairs $core "trims:"]
     if {[llength $trims] != 2} {
         error "the core run gave [llength $trims] trim runs, not two"
     }
-    set vts [dict get $corner vts_v]
     foreach name {a b r} {
         set reg [model::one $core "register $name:"]
         set start [dict get $frame [expr {$name eq "r" ? "cki" : "read"}]]
         set cross [dict get $reg cross]
-        dict set p pedestal_${name}_v [expr {[dict get $reg hold_v] - $vts}]
-        dict set p fall_${name}_v [expr {[dict get $reg hold_v] - [dict get $reg hold_cross_v]}]
-        dict set p delay_${name}_ns [expr {([dict get $frame tro_$name] - $cross) * 1e9}]
+        set delay($name) [expr {[dict get $frame tro_$name] - $cross}]
         set swing($name) [expr {$vref - [dict get $reg hold_cross_v]}]
         set fall_time($name) [expr {$cross - $start}]
     }
@@ -165,7 +161,7 @@ proc bench::parameters {blocks core} {
         [expr {[dict get $ramp cki] - [dict get $ramp start]}] $reached] * 1e9}]
 
     # trim step from B at trims 0 and 63, less its delay
-    set delay_b [expr {[dict get $p delay_b_ns] * 1e-9}]
+    set delay_b $delay(b)
     foreach row $trims {
         set t([expr {int([dict get $row trim])}]) [expr {[dict get $row tro_b] - [dict get $row read] - $delay_b}]
     }
@@ -174,7 +170,23 @@ proc bench::parameters {blocks core} {
     }
     set ratio [expr {$t(0) / $t(63)}]
     dict set p trim_step [expr {($ratio - 1.0) / (31.0 + 32.0 * $ratio)}]
+    dict set p swing_r_v $swing(r)
     return $p
+}
+
+# the thresholds in the macro's 25-period cycles: benches/model_cycles.sp at the code whose replica
+# trips near 390 ns, after the core deck has given C
+proc bench::thresholds {p vts} {
+    set code [model::cycle_code $p [dict get $p swing_r_v]]
+    set bits {}
+    for {set k 0} {$k < 7} {incr k} {
+        lappend bits "bit$k=[expr {($code >> $k) & 1}]"
+    }
+    lassign [bench::simulate cycles benches/model_cycles.sp [list ".param [join $bits]"]] - log
+    set t [model::thresholds $log $vts]
+    puts [format "cycles at code %d: the threshold %.3f mV lower at the masters' sample end and %.3f mV at the replica's after both masters tripped" \
+        $code [expr {[dict get $t droop_master_v] * 1e3}] [expr {[dict get $t droop_replica_v] * 1e3}]]
+    return [dict merge $p $t [dict create cycles_code $code]]
 }
 
 proc bench::write_parameters {p path} {
@@ -321,6 +333,7 @@ proc bench::main {mode} {
     lassign [bench::simulate core benches/model_core.sp] - core
     lassign [bench::simulate logic benches/model_logic.sp] logic_dir -
     set p [bench::parameters $blocks $core]
+    set p [bench::thresholds $p [dict get [model::one $blocks "bias corner:"] vts_v]]
     set timing [model::logic_timing [wave::read [file join $logic_dir logic.dat]]]
     puts [format "logic: the controller's outputs %.3f ns after CKS, S400 reads TROR %.3f ns after its rise, S390 %.3f ns after its fall" \
         [dict get $timing phase_delay_ns] [dict get $timing sample_rise_ns] [dict get $timing sample_fall_ns]]

@@ -412,3 +412,79 @@ proc model::sampling_instant {reads} {
     }
     return [expr {0.5 * ([lindex $caught end] + [lindex $missed 0])}]
 }
+
+# the code of the cycles deck (benches/model_cycles.sp): the lowest whose replica, with the core
+# deck's C, g_R and swing, crosses its threshold within target seconds of CKI, so that it trips near
+# the lock's 390 ns and inside CKI at the corner. p holds c_f, gain_r and i_replica_K_a
+proc model::cycle_code {p swing {target 365e-9}} {
+    foreach key {c_f gain_r} {
+        if {![dict exists $p $key] || ![string is double -strict [dict get $p $key]]} {
+            error "no number $key for the cycles deck's code"
+        }
+    }
+    for {set k 0} {$k < 128} {incr k} {
+        set key i_replica_${k}_a
+        if {![dict exists $p $key] || ![string is double -strict [dict get $p $key]] || [dict get $p $key] <= 0.0} {
+            error "no positive $key for the cycles deck's code"
+        }
+        set t [expr {[dict get $p c_f] * $swing / ([dict get $p gain_r] * [dict get $p $key])}]
+        if {$t <= $target} {
+            return $k
+        }
+    }
+    error "no code discharges the replica within [expr {$target * 1e9}] ns"
+}
+
+# the registers' thresholds from the cycles deck's log, against VTS's operating point vts: each
+# register's pedestal, fall before the trip and delay where no master discharge precedes its sample
+# (the replica in cycle 5, the masters in the frame of cycle 5), and how far the threshold at the
+# crossing sits lower after both masters tripped in the cycle before (the replica in cycle 3, the
+# fourth search cycle; the masters in the frame of cycle 7, after the first frame's trips)
+proc model::thresholds {log vts} {
+    set replica [dict create]
+    foreach row [model::pairs $log "replica:"] {
+        dict set replica [expr {int([dict get $row cycle])}] $row
+    }
+    set masters [dict create]
+    foreach row [model::pairs $log "masters before:"] {
+        dict set masters [expr {int([dict get $row cycle])}] $row
+    }
+    set frames [model::pairs $log "frame:"]
+    foreach k {3 5} {
+        if {![dict exists $replica $k]} {
+            error "the cycles run gave no replica trip in cycle $k"
+        }
+    }
+    foreach k {4 5} {
+        if {![dict exists $masters $k]} {
+            error "the cycles run gave no master holds before cycle $k"
+        }
+    }
+    if {[llength $frames] != 2} {
+        error "the cycles run gave [llength $frames] frames with both masters' trips, not two"
+    }
+    # the search's trips pull the masters' holds down: without them there is no droop to take
+    foreach name {a b} {
+        set pull [expr {[dict get $masters 5 hold_${name}_v] - [dict get $masters 4 hold_${name}_v]}]
+        if {$pull < 5e-3} {
+            error "master $name's hold before cycle 4 is only [format %.2f [expr {$pull * 1e3}]] mV under its\
+                level before cycle 5: the masters did not trip in the search cycles"
+        }
+    }
+    set p [dict create]
+    set r [dict get $replica 5]
+    dict set p pedestal_r_v [expr {[dict get $r hold_v] - $vts}]
+    dict set p fall_r_v [expr {[dict get $r hold_v] - [dict get $r hold_cross_v]}]
+    dict set p delay_r_ns [expr {([dict get $r tro] - [dict get $r cross]) * 1e9}]
+    lassign $frames first next
+    set droop 0.0
+    foreach name {a b} {
+        dict set p pedestal_${name}_v [expr {[dict get $first hold_${name}_v] - $vts}]
+        dict set p fall_${name}_v [expr {[dict get $first hold_${name}_v] - [dict get $first hold_cross_${name}_v]}]
+        dict set p delay_${name}_ns [expr {([dict get $first tro_$name] - [dict get $first cross_$name]) * 1e9}]
+        set droop [expr {$droop + 0.5 * ([dict get $first hold_cross_${name}_v] - [dict get $next hold_cross_${name}_v])}]
+    }
+    dict set p droop_master_v $droop
+    dict set p droop_replica_v [expr {[dict get $r hold_cross_v] - [dict get $replica 3 hold_cross_v]}]
+    return $p
+}

@@ -1,12 +1,20 @@
 // bias loop: I1 = VDD / 2R(T) behind the loop's lag, VTS = VDD/2 + offset behind the threshold
-// driver's lag
+// driver's lag. The masters' holds, pulled down in a trip, take their charge back from VTS's
+// reservoir when they connect at PRE's rise, and the driver has not restored it by the samples'
+// ends: VTS then sits droop_master lower as the masters' sample ends (vts_m) and droop_replica
+// lower as the replica's ends 20 ns later (vts_r), half of each per pulled master
 `timescale 1ns / 1fs
 module kt_bias_m (
     input  real  vdd,
     input  real  temp_c,
     input  logic en,
+    input  logic pre,
+    input  logic ckr,
+    input  logic pulled_a,
+    input  logic pulled_b,
     output real  i1,
-    output real  vts
+    output real  vts_m,
+    output real  vts_r
 );
   import kt_params_pkg::*;
 
@@ -17,8 +25,10 @@ module kt_bias_m (
   real vts_offset_v, vts_supply_per_v, vts_temp_per_k;
   real tau_ns, tau_vts_ns;
   real tick_ns;
+  real droop_master_v, droop_replica_v;
 
-  real i1_static, vts_static;
+  real i1_static, vts_static, vts;
+  real droop_m, droop_r;
 
   initial begin
     vdd_ref = kt_param("vdd_ref_v");
@@ -32,9 +42,34 @@ module kt_bias_m (
     tau_ns = kt_param("tau_bias_ns");
     tau_vts_ns = kt_param("tau_vts_ns");
     tick_ns = kt_param("tick_ns");
+    droop_master_v = kt_param("droop_master_v");
+    droop_replica_v = kt_param("droop_replica_v");
     i1 = 0.0;
     vts = 0.0;
+    droop_m = 0.0;
+    droop_r = 0.0;
+    refresh();
   end
+
+  task automatic refresh();
+    vts_m = en ? vts - droop_m : 0.0;
+    vts_r = en ? vts - droop_r : 0.0;
+  endtask
+
+  // set as the masters connect, read at the samples' ends, cleared at CKR's rise in a cycle
+  // without a master sample
+  always @(posedge pre) begin
+    droop_m = droop_master_v * (0.5 * pulled_a + 0.5 * pulled_b);
+    droop_r = droop_replica_v * (0.5 * pulled_a + 0.5 * pulled_b);
+    refresh();
+  end
+
+  always @(posedge ckr)
+    if (pre !== 1'b1) begin
+      droop_m = 0.0;
+      droop_r = 0.0;
+      refresh();
+    end
 
   function automatic real static_i1();
     return vdd / (2.0 * r_ref) * (1.0 + i1_supply_per_v * (vdd - vdd_ref))
@@ -50,6 +85,7 @@ module kt_bias_m (
     #0;
     i1 = en ? static_i1() : 0.0;
     vts = en ? static_vts() : 0.0;
+    refresh();
     forever begin
       #(tick_ns);
       i1_static = en ? static_i1() : 0.0;
@@ -57,6 +93,7 @@ module kt_bias_m (
       // en low pulls VTS down through a switch
       vts_static = static_vts();
       vts = !en ? 0.0 : vts + (vts_static - vts) * (1.0 - $exp(-tick_ns / tau_vts_ns));
+      refresh();
     end
   end
 

@@ -23,10 +23,12 @@ module kt_macro_m (
   logic [5:0] trim_c;
   logic tror, troa, trob, s390, s400, ord;
   logic sta, stb, str;
-  real i1, vts, i_master, i_replica, i_a, i_b, i_r;
+  real i1, vts, vts_r, i_master, i_replica, i_a, i_b, i_r;
+  logic pulled_a, pulled_b, pulled_r;
 
   kt_bias_m bias (
-      .vdd(vdd), .temp_c(temp_c), .en(en), .i1(i1), .vts(vts)
+      .vdd(vdd), .temp_c(temp_c), .en(en), .pre(pre), .ckr(ckr), .pulled_a(pulled_a),
+      .pulled_b(pulled_b), .i1(i1), .vts_m(vts), .vts_r(vts_r)
   );
 
   kt_dac_m dac (
@@ -39,15 +41,15 @@ module kt_macro_m (
   );
 
   kt_reg_m #(.NAME("a")) reg_a (
-      .vdd(vdd), .vts(vts), .i(i_a), .pre(pre), .st(sta), .tro(troa)
+      .vdd(vdd), .vts(vts), .i(i_a), .pre(pre), .st(sta), .tro(troa), .pulled(pulled_a)
   );
 
   kt_reg_m #(.NAME("b")) reg_b (
-      .vdd(vdd), .vts(vts), .i(i_b), .pre(pre), .st(stb), .tro(trob)
+      .vdd(vdd), .vts(vts), .i(i_b), .pre(pre), .st(stb), .tro(trob), .pulled(pulled_b)
   );
 
   kt_reg_m #(.NAME("r")) reg_r (
-      .vdd(vdd), .vts(vts), .i(i_r), .pre(ckr), .st(str), .tro(tror)
+      .vdd(vdd), .vts(vts_r), .i(i_r), .pre(ckr), .st(str), .tro(tror), .pulled(pulled_r)
   );
 
   kt_pd_m pd (

@@ -1,5 +1,6 @@
 // time register: C precharged to VDD and discharged by I while steered; the comparator trips
-// when V falls below the held threshold, and its output follows after the delay t_d
+// when V falls below the held threshold, and its output follows after the delay t_d. pulled: the
+// pair has pulled the hold down in a trip since the hold's last sample (kt_bias_m)
 `timescale 1ns / 1fs
 module kt_reg_m #(
     parameter string NAME = "a"
@@ -9,7 +10,8 @@ module kt_reg_m #(
     input  real  i,
     input  logic pre,
     input  logic st,
-    output logic tro
+    output logic tro,
+    output logic pulled
 );
   import kt_params_pkg::*;
 
@@ -36,6 +38,7 @@ module kt_reg_m #(
     plan = 0;
     epoch = 0;
     tro = 1'b0;
+    pulled = 1'b0;
   end
 
   // dV/dt = -I/C while steered
@@ -54,6 +57,7 @@ module kt_reg_m #(
       v = voltage();
       t_last = $realtime;
       crossed = 1'b1;
+      pulled = 1'b1;
       fork
         comparator(epoch);
       join_none
@@ -80,6 +84,8 @@ module kt_reg_m #(
       epoch++;
       tro = 1'b0;
       crossed = 1'b0;
+    end else begin
+      pulled = 1'b0;
     end
     v = vdd;
     v_low = vdd;

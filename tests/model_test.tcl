@@ -287,6 +287,39 @@ check "sampling instant, one step later" {model::sampling_instant {{0.3 1} {0.1 
 fails "sampling instant with every arrival read" {model::sampling_instant {{0.1 1} {0.2 1} {0.3 1}}} "*does not straddle*"
 fails "sampling instant with a lone miss" {model::sampling_instant {{0.1 1} {0.2 1} {0.3 0}}} "*does not straddle*"
 
+# the cycles deck: the replica's threshold at the crossing 0.6 mV lower in cycle 3 than in cycle 5,
+# the masters' 0.4 mV (A) and 1.0 mV (B) lower in the second frame, so droop_master is their mean
+set log [join [lines model_cycles_log.txt] "\n"]
+set t [model::thresholds $log 0.9005]
+check "thresholds: the replica's pedestal" {dict get $t pedestal_r_v} -0.0005 1e-9
+check "thresholds: the replica's fall" {dict get $t fall_r_v} 0.0128 1e-9
+check "thresholds: the replica's delay" {dict get $t delay_r_ns} 19.2 1e-6
+check "thresholds: A's pedestal from the first frame" {dict get $t pedestal_a_v} -0.0015 1e-9
+check "thresholds: B's fall from the first frame" {dict get $t fall_b_v} 0.0112 1e-9
+check "thresholds: B's delay" {dict get $t delay_b_ns} 19.3 1e-6
+check "thresholds: the replica's droop, cycle 5 less cycle 3" {dict get $t droop_replica_v} 0.0006 1e-9
+check "thresholds: the masters' droop, the mean of A and B" {dict get $t droop_master_v} 0.0007 1e-9
+fails "thresholds without cycle 3" {model::thresholds [join [lsearch -all -inline -not [split $log "\n"] "replica: cycle = 3 *"] "\n"] 0.9005} \
+    "*no replica trip in cycle 3*"
+fails "thresholds with one frame" {model::thresholds [join [lsearch -all -inline -not [split $log "\n"] "frame: number = 1 *"] "\n"] 0.9005} \
+    "*1 frames*"
+fails "thresholds with masters that did not trip" \
+    {model::thresholds [string map {"hold_a_v = 0.8815" "hold_a_v = 0.8955"} $log] 0.9005} "*master a's hold*did not trip*"
+fails "thresholds with a garbled number" {model::thresholds [string map {"tro = 2.0093E-06" "tro = 2.0093Q-06"} $log] 0.9005} \
+    "*tro is not a number*"
+
+# the cycles deck's code: replica current 5 uA + 0.1 uA a code, C 4 pF, g_R 1, swing 0.9 V, so
+# 3.6 pC / I <= 365 ns at I >= 9.863 uA, code 49; g_R 0.5 halves the current, code 148 is beyond
+set p [dict create c_f 4e-12 gain_r 1.0]
+for {set k 0} {$k < 128} {incr k} {
+    dict set p i_replica_${k}_a [expr {5e-6 + 0.1e-6 * $k}]
+}
+check "cycle code: the lowest within 365 ns" {model::cycle_code $p 0.9} 49
+check "cycle code: a longer target, a lower code" {model::cycle_code $p 0.9 401e-9} 40
+fails "cycle code: no code fast enough" {model::cycle_code [dict replace $p gain_r 0.5] 0.9} "*no code discharges*"
+fails "cycle code: a missing table entry" {model::cycle_code [dict remove $p i_replica_20_a] 0.9} "*no positive i_replica_20_a*"
+fails "cycle code: a garbled C" {model::cycle_code [dict replace $p c_f 4e-12x] 0.9} "*no number c_f*"
+
 # block logs and lags
 check "pairs: two keys" {dict get [model::one "bias corner: vdd = 1.8 i1_a = 2.86E-06 vts_v = 0.9" "bias corner:"] i1_a} 2.86e-6 1e-12
 fails "pairs: garbled value" {model::one "bias corner: vdd = 1.8 i1_a = 2.86Q-06" "bias corner:"} "*is not a number*"
