@@ -174,16 +174,16 @@ proc bench::parameters {blocks core} {
     return $p
 }
 
-# the thresholds in the macro's 25-period cycles: benches/model_cycles.sp at the code whose replica
-# trips near 390 ns, after the core deck has given C
+# the thresholds and delays in the macro's 25-period cycles: benches/model_cycles.sp at the code
+# whose replica crosses its threshold within 370 ns, after the core deck has given C
 proc bench::thresholds {p vts} {
-    set code [model::cycle_code $p [dict get $p swing_r_v]]
+    set code [model::cycle_code $p [dict get $p swing_r_v] 370e-9]
     set bits {}
     for {set k 0} {$k < 7} {incr k} {
         lappend bits "bit$k=[expr {($code >> $k) & 1}]"
     }
     lassign [bench::simulate cycles benches/model_cycles.sp [list ".param [join $bits]"]] - log
-    set t [model::thresholds $log $vts]
+    set t [model::thresholds $log $vts $p $code]
     puts [format "cycles at code %d: the threshold %.3f mV lower at the masters' sample end and %.3f mV at the replica's after both masters tripped" \
         $code [expr {[dict get $t droop_master_v] * 1e3}] [expr {[dict get $t droop_replica_v] * 1e3}]]
     return [dict merge $p $t [dict create cycles_code $code]]

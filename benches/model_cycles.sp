@@ -1,15 +1,16 @@
 kawtimecal model bench: registers A, B and the replica in the macro's 25-period cycles, at a code near the lock
 
-* the blocks, probes, steering and comparators of benches/model_core.sp, trim 32, with the code
-* given by the bench as bit0 to bit6 (a code whose replica trips near 390 ns at the corner). The
-* cycles are the macro's, 500 ns from 20 ns: PRE in periods 0 to 3, CKR 1 to 4, CKI 5 to 24.
-* cycles 0 to 3: the search, READ 4 to 24 in each, so that the masters trip every cycle;
-* cycle 4: no trial (no READ); cycles 5 and 6: a conversion frame with no input, READ from
-* period 21 of cycle 5 to the end of cycle 6; cycles 7 and 8: the next frame. The masters' holds,
-* pulled down in their discharge, take charge from VTS's reservoir in the next sample phase, so the
-* thresholds sampled after a master discharge (cycles 1 to 4, the frame of cycle 7) sit below those
-* sampled after none (cycles 5 and 6, the frame of cycle 5).
-* not covered: the hold switch's step, trim steps, supply ripple
+* the blocks, probes and comparators of benches/model_core.sp, with the code given by the bench as
+* bit0 to bit6 (a code whose replica trips near 390 ns at the corner). kt_gate drives the registers
+* from the controller's phases as in the macro (its steering, precharge drivers and wire loads),
+* trim 32, and kt_pd loads the trips. The cycles are the macro's, 500 ns from 20 ns: PRE in periods
+* 0 to 3, CKR 1 to 4, CKI 5 to 24. cycles 0 to 3: the search, READ 4 to 24 in each, so that the
+* masters trip every cycle; cycle 4: no trial (no READ); cycles 5 and 6: a conversion frame with no
+* input, READ from period 21 of cycle 5 to the end of cycle 6; cycles 7 and 8: the next frame. The
+* masters' holds, pulled down in their discharge, take charge from VTS's reservoir in the next
+* sample phase, so the thresholds sampled after a master discharge (cycles 1 to 4, the frame of
+* cycle 7) sit below those sampled after none (cycles 5 and 6, the frame of cycle 5).
+* not covered: the mirror's hold switch (closed), trim steps, supply ripple
 
 vdd vdd 0 {vdd}
 ven ens 0 {vdd}
@@ -59,59 +60,30 @@ xa_c3 ad vcn ax 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xa_c4 ad vcn ax 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vad ad 0 0.9
 
-* phases: PRE in cycles 0 to 5 and 7, CKR and CKI in every cycle
-vpre PRES 0 pwl(0 0 19.5n 0 20.5n {vdd} 99.5n {vdd} 100.5n 0 519.5n 0 520.5n {vdd} 599.5n {vdd} 600.5n 0
-+ 1019.5n 0 1020.5n {vdd} 1099.5n {vdd} 1100.5n 0 1519.5n 0 1520.5n {vdd} 1599.5n {vdd} 1600.5n 0
-+ 2019.5n 0 2020.5n {vdd} 2099.5n {vdd} 2100.5n 0 2519.5n 0 2520.5n {vdd} 2599.5n {vdd} 2600.5n 0
-+ 3519.5n 0 3520.5n {vdd} 3599.5n {vdd} 3600.5n 0)
-vprr PRRS 0 pulse(0 {vdd} 39.5n 1n 1n 79n 500n)
-vread READS 0 pwl(0 0 99.5n 0 100.5n {vdd} 519.5n {vdd} 520.5n 0 599.5n 0 600.5n {vdd} 1019.5n {vdd} 1020.5n 0
-+ 1099.5n 0 1100.5n {vdd} 1519.5n {vdd} 1520.5n 0 1599.5n 0 1600.5n {vdd} 2019.5n {vdd} 2020.5n 0
-+ 2939.5n 0 2940.5n {vdd} 3519.5n {vdd} 3520.5n 0 3939.5n 0 3940.5n {vdd})
-vcki CKIS 0 pulse(0 {vdd} 119.5n 1n 1n 399n 500n)
-rpre PRES PREB 1k
-rprr PRRS PRRB 1k
-rread READS READB 1k
-rcki CKIS CKIB 1k
-xbp PREB 0 0 vdd vdd PREM sky130_fd_sc_hd__buf_4
-xip PREB 0 0 vdd vdd PREMN sky130_fd_sc_hd__inv_4
-xbq PRRB 0 0 vdd vdd PRER sky130_fd_sc_hd__buf_2
-xiq PRRB 0 0 vdd vdd PRERN sky130_fd_sc_hd__inv_2
-xbr READB 0 0 vdd vdd READ sky130_fd_sc_hd__buf_2
-xbc CKIB 0 0 vdd vdd CKI sky130_fd_sc_hd__buf_2
-* steering as kt_gate's replica cells, which the macro's netlist carries
-xna TROA READ 0 0 vdd vdd STA sky130_fd_sc_hd__and2b_2
-xia STA 0 0 vdd vdd STAN sky130_fd_sc_hd__inv_2
-xnb TROB READ 0 0 vdd vdd STB sky130_fd_sc_hd__and2b_2
-xib STB 0 0 vdd vdd STBN sky130_fd_sc_hd__inv_2
-xnr TROR CKI 0 0 vdd vdd STR sky130_fd_sc_hd__and2b_2
-xirr STR 0 0 vdd vdd STRN sky130_fd_sc_hd__inv_2
-
-* trim of register B at 32
-vt0 TS0 0 0
-vt1 TS1 0 0
-vt2 TS2 0 0
-vt3 TS3 0 0
-vt4 TS4 0 0
-vt5 TS5 0 {vdd}
-rt0 TS0 TB0 1k
-rt1 TS1 TB1 1k
-rt2 TS2 TB2 1k
-rt3 TS3 TB3 1k
-rt4 TS4 TB4 1k
-rt5 TS5 TB5 1k
-xtb0 TB0 0 0 vdd vdd T0 sky130_fd_sc_hd__buf_1
-xtb1 TB1 0 0 vdd vdd T1 sky130_fd_sc_hd__buf_1
-xtb2 TB2 0 0 vdd vdd T2 sky130_fd_sc_hd__buf_1
-xtb3 TB3 0 0 vdd vdd T3 sky130_fd_sc_hd__buf_1
-xtb4 TB4 0 0 vdd vdd T4 sky130_fd_sc_hd__buf_1
-xtb5 TB5 0 0 vdd vdd T5 sky130_fd_sc_hd__buf_1
-xti0 T0 0 0 vdd vdd T0N sky130_fd_sc_hd__inv_1
-xti1 T1 0 0 vdd vdd T1N sky130_fd_sc_hd__inv_1
-xti2 T2 0 0 vdd vdd T2N sky130_fd_sc_hd__inv_1
-xti3 T3 0 0 vdd vdd T3N sky130_fd_sc_hd__inv_1
-xti4 T4 0 0 vdd vdd T4N sky130_fd_sc_hd__inv_1
-xti5 T5 0 0 vdd vdd T5N sky130_fd_sc_hd__inv_1
+* phases: PRE in cycles 0 to 5 and 7, CKR and CKI in every cycle, as the controller's outputs
+* behind the bridges (200 ps edges) into kt_gate, which drives the registers as in the macro
+vpre G_PRE 0 pwl(0 0 19.9n 0 20.1n {vdd} 99.9n {vdd} 100.1n 0 519.9n 0 520.1n {vdd} 599.9n {vdd} 600.1n 0
++ 1019.9n 0 1020.1n {vdd} 1099.9n {vdd} 1100.1n 0 1519.9n 0 1520.1n {vdd} 1599.9n {vdd} 1600.1n 0
++ 2019.9n 0 2020.1n {vdd} 2099.9n {vdd} 2100.1n 0 2519.9n 0 2520.1n {vdd} 2599.9n {vdd} 2600.1n 0
++ 3519.9n 0 3520.1n {vdd} 3599.9n {vdd} 3600.1n 0)
+vprr G_CKR 0 pulse(0 {vdd} 39.9n 0.2n 0.2n 79.8n 500n)
+vread G_READ 0 pwl(0 0 99.9n 0 100.1n {vdd} 519.9n {vdd} 520.1n 0 599.9n 0 600.1n {vdd} 1019.9n {vdd} 1020.1n 0
++ 1099.9n 0 1100.1n {vdd} 1519.9n {vdd} 1520.1n 0 1599.9n 0 1600.1n {vdd} 2019.9n {vdd} 2020.1n 0
++ 2939.9n 0 2940.1n {vdd} 3519.9n {vdd} 3520.1n 0 3939.9n 0 3940.1n {vdd})
+vcki G_CKI 0 pulse(0 {vdd} 119.9n 0.2n 0.2n 399.8n 500n)
+* kt_gate: no input pulses; ARM, HOLD, CKOE and LOCK low; trim 32 (J5 high); its code pins are
+* loads only, the dac takes the code above
+vlo lo 0 0
+vhi hi 0 {vdd}
+xgate vdd 0 lo lo G_PRE lo G_READ G_CKR G_CKI lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo hi TROA TROB TROR
++ STA STAN STB STBN STR STRN PREM PREMN PRER PRERN HOLDX HOLDXN
++ T0 T1 T2 T3 T4 T5 T0N T1N T2N T3N T4N T5N
++ CKO ARM LOCK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kt_gate
+* the phase flops on the trips, clocked 0.66 ns before the phases as behind the bridges
+vcks ckss 0 pulse(0 {vdd} 18.84n 1n 1n 9n 20n)
+rcks ckss cks 1k
+xpd vdd 0 cks hi hi TROR TROA TROB CKSB RSTB ENB S390 S400 ORD TROAB TROBB kt_pd
 
 * registers and comparators
 xcore vdd 0 vgn vcn vts PREM PREMN STA STAN STB STBN T0 T1 T2 T3 T4 T5 T0N T1N T2N T3N T4N T5N
@@ -121,15 +93,10 @@ xcmpb vdd 0 vbc DB1 DB2 SB PREM TROB kt_cmp
 xrep vdd 0 vg0 vcn vts PRER PRERN STR STRN DR1 DR2 SR kt_replica
 xcmpr vdd 0 vbc DR1 DR2 SR PRER TROR kt_cmp
 
-* the trips' next stages
-xla TROA 0 0 vdd vdd TROAL sky130_fd_sc_hd__inv_1
-xlb TROB 0 0 vdd vdd TROBL sky130_fd_sc_hd__inv_1
-xlr TROR 0 0 vdd vdd TRORL sky130_fd_sc_hd__inv_1
-
 * the hold nodes start at half the supply, as in benches/model_core.sp
 .ic v(xcore.vha)={vdd/2} v(xcore.vhb)={vdd/2} v(xrep.vh)={vdd/2}
 
-.save v(PREM) v(PRER) v(READ) v(CKI) v(TROA) v(TROB) v(TROR) v(vts)
+.save v(PREM) v(PRER) v(G_READ) v(G_CKI) v(TROA) v(TROB) v(TROR) v(vts)
 + v(xcore.vca) v(xcore.vha) v(xcore.vcb) v(xcore.vhb) v(xrep.vc) v(xrep.vh)
 
 .csparam half={vdd/2}
@@ -153,7 +120,7 @@ while k < 9
   let ci = -1
   let xr = -1
   let tr = -1
-  meas tran ci when v(CKI)=$&half rise=1 from=$&c0 to=$&c1
+  meas tran ci when v(G_CKI)=$&half rise=1 from=$&c0 to=$&c1
   meas tran xr when dr=0 fall=1 from=$&ci to=$&c1
   meas tran tr when v(TROR)=$&half rise=1 from=$&ci to=$&c1
   if ci > c0 and xr > ci and tr > xr
@@ -188,7 +155,7 @@ while k < 2
   let xb = -1
   let ta = -1
   let tb = -1
-  meas tran t0 when v(READ)=$&half rise=1 from=$&f0 to=$&f1
+  meas tran t0 when v(G_READ)=$&half rise=1 from=$&f0 to=$&f1
   meas tran xa when da=0 fall=1 from=$&t0 to=$&f1
   meas tran xb when db=0 fall=1 from=$&t0 to=$&f1
   meas tran ta when v(TROA)=$&half rise=1 from=$&t0 to=$&f1

@@ -435,12 +435,20 @@ proc model::cycle_code {p swing {target 365e-9}} {
     error "no code discharges the replica within [expr {$target * 1e9}] ns"
 }
 
-# the registers' thresholds from the cycles deck's log, against VTS's operating point vts: each
-# register's pedestal, fall before the trip and delay where no master discharge precedes its sample
-# (the replica in cycle 5, the masters in the frame of cycle 5), and how far the threshold at the
-# crossing sits lower after both masters tripped in the cycle before (the replica in cycle 3, the
-# fourth search cycle; the masters in the frame of cycle 7, after the first frame's trips)
-proc model::thresholds {log vts} {
+# the registers' thresholds and delays from the cycles deck's log at code, against VTS's operating
+# point: each register's pedestal and fall before the trip where no master discharge precedes its
+# sample (the replica in cycle 5, the masters in the frame of cycle 5), and its delay as the rest of
+# the deck's time from its phase edge (CKI, READ) to TRO once the model's ramp, C (V_P - V_cross) / I
+# with V_P the supply, is taken off, so that it holds kt_gate's steering and the comparator. p holds
+# vdd_ref_v, c_f, the gains and the dac tables. The droops: how far the threshold at the crossing
+# sits lower after both masters tripped in the cycle before (the replica in cycle 3, the fourth
+# search cycle; the masters in the frame of cycle 7, after the first frame's trips)
+proc model::thresholds {log vts p code} {
+    foreach key [list vdd_ref_v c_f gain_a gain_b gain_r i_master_${code}_a i_replica_${code}_a] {
+        if {![dict exists $p $key] || ![string is double -strict [dict get $p $key]]} {
+            error "no number $key for the cycles deck's delays"
+        }
+    }
     set replica [dict create]
     foreach row [model::pairs $log "replica:"] {
         dict set replica [expr {int([dict get $row cycle])}] $row
@@ -471,20 +479,30 @@ proc model::thresholds {log vts} {
                 level before cycle 5: the masters did not trip in the search cycles"
         }
     }
-    set p [dict create]
+    set vdd [dict get $p vdd_ref_v]
+    set c [dict get $p c_f]
+    set t [dict create]
     set r [dict get $replica 5]
-    dict set p pedestal_r_v [expr {[dict get $r hold_v] - $vts}]
-    dict set p fall_r_v [expr {[dict get $r hold_v] - [dict get $r hold_cross_v]}]
-    dict set p delay_r_ns [expr {([dict get $r tro] - [dict get $r cross]) * 1e9}]
+    dict set t pedestal_r_v [expr {[dict get $r hold_v] - $vts}]
+    dict set t fall_r_v [expr {[dict get $r hold_v] - [dict get $r hold_cross_v]}]
+    set ramp [expr {$c * ($vdd - [dict get $r hold_cross_v]) / ([dict get $p gain_r] * [dict get $p i_replica_${code}_a])}]
+    dict set t delay_r_ns [expr {([dict get $r tro] - [dict get $r cki] - $ramp) * 1e9}]
     lassign $frames first next
     set droop 0.0
     foreach name {a b} {
-        dict set p pedestal_${name}_v [expr {[dict get $first hold_${name}_v] - $vts}]
-        dict set p fall_${name}_v [expr {[dict get $first hold_${name}_v] - [dict get $first hold_cross_${name}_v]}]
-        dict set p delay_${name}_ns [expr {([dict get $first tro_$name] - [dict get $first cross_$name]) * 1e9}]
+        dict set t pedestal_${name}_v [expr {[dict get $first hold_${name}_v] - $vts}]
+        dict set t fall_${name}_v [expr {[dict get $first hold_${name}_v] - [dict get $first hold_cross_${name}_v]}]
+        set ramp [expr {$c * ($vdd - [dict get $first hold_cross_${name}_v]) / ([dict get $p gain_$name] * [dict get $p i_master_${code}_a])}]
+        dict set t delay_${name}_ns [expr {([dict get $first tro_$name] - [dict get $first read] - $ramp) * 1e9}]
         set droop [expr {$droop + 0.5 * ([dict get $first hold_cross_${name}_v] - [dict get $next hold_cross_${name}_v])}]
     }
-    dict set p droop_master_v $droop
-    dict set p droop_replica_v [expr {[dict get $r hold_cross_v] - [dict get $replica 3 hold_cross_v]}]
-    return $p
+    dict set t droop_master_v $droop
+    dict set t droop_replica_v [expr {[dict get $r hold_cross_v] - [dict get $replica 3 hold_cross_v]}]
+    foreach name {a b r} {
+        if {[dict get $t delay_${name}_ns] <= 0.0} {
+            error "register $name's delay from the cycles deck is [format %.3f [dict get $t delay_${name}_ns]] ns:\
+                its trip comes before the model's ramp ends"
+        }
+    }
+    return $t
 }

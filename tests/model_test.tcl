@@ -288,25 +288,32 @@ fails "sampling instant with every arrival read" {model::sampling_instant {{0.1 
 fails "sampling instant with a lone miss" {model::sampling_instant {{0.1 1} {0.2 1} {0.3 0}}} "*does not straddle*"
 
 # the cycles deck: the replica's threshold at the crossing 0.6 mV lower in cycle 3 than in cycle 5,
-# the masters' 0.4 mV (A) and 1.0 mV (B) lower in the second frame, so droop_master is their mean
+# the masters' 0.4 mV (A) and 1.0 mV (B) lower in the second frame, so droop_master is their mean.
+# Delays at code 73 with C 4 pF and 10 uA from both tables: the replica's ramp 4 pF x (1.8 - 0.8872) V
+# / 10 uA = 365.12 ns of its 389.2 ns; A's 364.88 of 379.2 ns; B's with g_B 0.96, 380.0 of 389.3 ns
 set log [join [lines model_cycles_log.txt] "\n"]
-set t [model::thresholds $log 0.9005]
+set p [dict create vdd_ref_v 1.8 c_f 4e-12 gain_a 1.0 gain_b 0.96 gain_r 1.0 i_master_73_a 1e-5 i_replica_73_a 1e-5]
+set t [model::thresholds $log 0.9005 $p 73]
 check "thresholds: the replica's pedestal" {dict get $t pedestal_r_v} -0.0005 1e-9
 check "thresholds: the replica's fall" {dict get $t fall_r_v} 0.0128 1e-9
-check "thresholds: the replica's delay" {dict get $t delay_r_ns} 19.2 1e-6
+check "thresholds: the replica's delay, less its ramp" {dict get $t delay_r_ns} 24.08 1e-6
 check "thresholds: A's pedestal from the first frame" {dict get $t pedestal_a_v} -0.0015 1e-9
 check "thresholds: B's fall from the first frame" {dict get $t fall_b_v} 0.0112 1e-9
-check "thresholds: B's delay" {dict get $t delay_b_ns} 19.3 1e-6
+check "thresholds: A's delay" {dict get $t delay_a_ns} 14.32 1e-6
+check "thresholds: B's delay with its own gain" {dict get $t delay_b_ns} 9.3 1e-6
 check "thresholds: the replica's droop, cycle 5 less cycle 3" {dict get $t droop_replica_v} 0.0006 1e-9
 check "thresholds: the masters' droop, the mean of A and B" {dict get $t droop_master_v} 0.0007 1e-9
-fails "thresholds without cycle 3" {model::thresholds [join [lsearch -all -inline -not [split $log "\n"] "replica: cycle = 3 *"] "\n"] 0.9005} \
+fails "thresholds without cycle 3" {model::thresholds [join [lsearch -all -inline -not [split $log "\n"] "replica: cycle = 3 *"] "\n"] 0.9005 $p 73} \
     "*no replica trip in cycle 3*"
-fails "thresholds with one frame" {model::thresholds [join [lsearch -all -inline -not [split $log "\n"] "frame: number = 1 *"] "\n"] 0.9005} \
+fails "thresholds with one frame" {model::thresholds [join [lsearch -all -inline -not [split $log "\n"] "frame: number = 1 *"] "\n"] 0.9005 $p 73} \
     "*1 frames*"
 fails "thresholds with masters that did not trip" \
-    {model::thresholds [string map {"hold_a_v = 0.8815" "hold_a_v = 0.8955"} $log] 0.9005} "*master a's hold*did not trip*"
-fails "thresholds with a garbled number" {model::thresholds [string map {"tro = 2.0093E-06" "tro = 2.0093Q-06"} $log] 0.9005} \
+    {model::thresholds [string map {"hold_a_v = 0.8815" "hold_a_v = 0.8955"} $log] 0.9005 $p 73} "*master a's hold*did not trip*"
+fails "thresholds with a garbled number" {model::thresholds [string map {"tro = 2.0093E-06" "tro = 2.0093Q-06"} $log] 0.9005 $p 73} \
     "*tro is not a number*"
+fails "thresholds without the dac table at the code" {model::thresholds $log 0.9005 $p 74} "*no number i_master_74_a*"
+fails "thresholds with a trip before the ramp's end" {model::thresholds $log 0.9005 [dict replace $p i_replica_73_a 9e-6] 73} \
+    "*register r's delay*before the model's ramp ends*"
 
 # the cycles deck's code: replica current 5 uA + 0.1 uA a code, C 4 pF, g_R 1, swing 0.9 V, so
 # 3.6 pC / I <= 365 ns at I >= 9.863 uA, code 49; g_R 0.5 halves the current, code 148 is beyond
