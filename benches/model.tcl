@@ -121,12 +121,16 @@ proc bench::parameters {blocks core} {
     dict set p i1_temp_per_k [expr {([dict get $hot i1_a] - [dict get $cold i1_a]) / ($i1 * $span)}]
     dict set p vts_temp_per_k [expr {([dict get $hot vts_v] - [dict get $cold vts_v]) / $span}]
 
-    # lags: the code step's edge at 200.1 ns; VDD's ramp from 1 to 2 us
+    # lags: the code step's edge at 200.1 ns; VDD's ramp from 1 to 2 us. The masters' gate line as a
+    # dead time and a lag through its 20% and 63% points
     if {![regexp {replica 63% at (\S+), master 63% at (\S+); i1 from \S+ to \S+, half at (\S+)} $blocks -> g0 gn half]} {
         error "the blocks run gave no lag line"
     }
     dict set p tau_g0_ns [expr {($g0 - 200.1e-9) * 1e9}]
-    dict set p tau_gn_ns [expr {($gn - 200.1e-9) * 1e9}]
+    lassign [model::delayed_lag [expr {[dict get [model::one $blocks "master lag:"] at_20] - 200.1e-9}] \
+        [expr {$gn - 200.1e-9}]] dead tau
+    dict set p dead_gn_ns [expr {$dead * 1e9}]
+    dict set p tau_gn_ns [expr {$tau * 1e9}]
     dict set p tau_bias_ns [expr {[model::lag_from_half 1e-6 [expr {$half - 1e-6}]] * 1e9}]
 
     # registers: swing to the crossing and the time to it give C from register A, g_B and g_R; the

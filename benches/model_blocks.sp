@@ -178,15 +178,22 @@ let irh = (ir0 + ir1) / 2
 let imh = (im0 + im1) / 2
 let irq = ir0 + 0.632 * (ir1 - ir0)
 let imq = im0 + 0.632 * (im1 - im0)
+let imp = im0 + 0.2 * (im1 - im0)
 let i1h = (i1a + i1b) / 2
 let tg0 = -1
 let tgn = -1
+let tgp = -1
 let tb = -1
 meas tran tg0 when ir=irq rise=1 from=200n to=990n
 meas tran tgn when im=imq rise=1 from=200n to=990n
+meas tran tgp when im=imp rise=1 from=200n to=990n
 meas tran tb when i1=i1h fall=1 from=1u to=3.5u
 if tg0 > 0 and tgn > 0 and tb > 0
   echo "lags: code step at 200 ns, replica 63% at $&tg0, master 63% at $&tgn; i1 from $&i1a to $&i1b, half at $&tb"
+end
+* the masters' gate line starts late (the reference's copy, the masters' diode, then Rf-Cf)
+if tgp > 0
+  echo "master lag: at_20 = $&tgp"
 end
 .endc
 .end

@@ -506,3 +506,24 @@ proc model::thresholds {log vts p code} {
     }
     return $t
 }
+
+# a dead time and a first-order lag, {dead tau} in seconds, whose step response passes 20% at t20
+# and 63.2% at t63 after the step
+proc model::delayed_lag {t20 t63} {
+    foreach x [list $t20 $t63] {
+        if {![string is double -strict $x]} {
+            error "lag point $x is not a number"
+        }
+    }
+    if {$t63 <= $t20} {
+        error "the response reaches 63% at [expr {$t63 * 1e9}] ns, not after its 20% at [expr {$t20 * 1e9}] ns"
+    }
+    set x20 [expr {-log(0.8)}]
+    set x63 [expr {-log(1.0 - 0.632)}]
+    set tau [expr {($t63 - $t20) / ($x63 - $x20)}]
+    set dead [expr {$t20 - $x20 * $tau}]
+    if {$dead < 0.0} {
+        error "the response reaches 20% at [expr {$t20 * 1e9}] ns, ahead of a first-order lag through its 63% point"
+    }
+    return [list $dead $tau]
+}

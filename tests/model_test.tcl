@@ -327,6 +327,16 @@ fails "cycle code: no code fast enough" {model::cycle_code [dict replace $p gain
 fails "cycle code: a missing table entry" {model::cycle_code [dict remove $p i_replica_20_a] 0.9} "*no positive i_replica_20_a*"
 fails "cycle code: a garbled C" {model::cycle_code [dict replace $p c_f 4e-12x] 0.9} "*no number c_f*"
 
+# dead time and lag through the 20% and 63.2% points: tau 100 ns alone passes them at 22.314 and
+# 99.967 ns; 50 ns later with a dead time of 50 ns
+check "delayed lag: first order, no dead time" {lindex [model::delayed_lag 22.3144e-9 99.9672e-9] 0} 0.0 1e-12
+check "delayed lag: first order, its tau" {lindex [model::delayed_lag 22.3144e-9 99.9672e-9] 1} 100e-9 1e-12
+check "delayed lag: the dead time" {lindex [model::delayed_lag 72.3144e-9 149.9672e-9] 0} 50e-9 1e-12
+check "delayed lag: its tau" {lindex [model::delayed_lag 72.3144e-9 149.9672e-9] 1} 100e-9 1e-12
+fails "delayed lag ahead of a first-order one" {model::delayed_lag 10e-9 100e-9} "*ahead of a first-order lag*"
+fails "delayed lag with its points in the wrong order" {model::delayed_lag 150e-9 72e-9} "*not after its 20%*"
+fails "delayed lag with a garbled point" {model::delayed_lag 72e-9x 150e-9} "*is not a number*"
+
 # block logs and lags
 check "pairs: two keys" {dict get [model::one "bias corner: vdd = 1.8 i1_a = 2.86E-06 vts_v = 0.9" "bias corner:"] i1_a} 2.86e-6 1e-12
 fails "pairs: garbled value" {model::one "bias corner: vdd = 1.8 i1_a = 2.86Q-06" "bias corner:"} "*is not a number*"
