@@ -75,6 +75,17 @@ module ctrl_bench_model #(
       check(t0[k] < t0[k - 1], $sformatf("probe: trip %0.2f ns at code %0d, %0.2f at %0d", t0[k], k, t0[k - 1], k - 1));
   endtask
 
+  // the window after cki: s390 reads tror at its instant after the cks fall 390 ns after cki's cks
+  // rise, s400 at its instant after the rise 400 ns after it, and cki comes phase_delay after its
+  // edge (kt_pd_m, kt_macro_m)
+  function automatic real window_lo();
+    return 390.0 + dut.pd.fall_ns - dut.phase_delay_ns;
+  endfunction
+
+  function automatic real window_hi();
+    return 400.0 + dut.pd.rise_ns - dut.phase_delay_ns;
+  endfunction
+
   // trip time at code k with the capacitor scaled by s
   function automatic real trip_ns(input int k, input real s);
     return (t0[k] - delay_r) * s + delay_r;
@@ -86,7 +97,7 @@ module ctrl_bench_model #(
     real t;
     k = x < 0.0 ? 0 : (x >= 127.0 ? 126 : $rtoi($floor(x)));
     t = t0[k] + (t0[k + 1] - t0[k]) * (x - k);
-    return (395.0 - delay_r) / (t - delay_r);
+    return (0.5 * (window_lo() + window_hi()) - delay_r) / (t - delay_r);
   endfunction
 
   // restart: rst_n low, the capacitor and b's gain set, release at a cks edge
@@ -123,11 +134,11 @@ module ctrl_bench_model #(
     near_last = -1;
     for (int k = 0; k < 128; k++) begin
       t = trip_ns(k, s);
-      if (t > 390.0 + EDGE_NS && t < 400.0 - EDGE_NS) begin
+      if (t > window_lo() + EDGE_NS && t < window_hi() - EDGE_NS) begin
         if (first < 0) first = k;
         last = k;
       end
-      if (t > 390.0 - EDGE_NS && t < 400.0 + EDGE_NS) begin
+      if (t > window_lo() - EDGE_NS && t < window_hi() + EDGE_NS) begin
         if (near_first < 0) near_first = k;
         near_last = k;
       end
