@@ -66,7 +66,7 @@ folder, then runs two benches:
 
 | plant | bench | checks |
 |---|---|---|
-| the real-number model (model/, doc/model.md) | benches/ctrl_bench_model.sv | the code search from needed codes -4 to 131 in quarter-LSB steps, set by scaling the replica's capacitor, against the window codes from the model's own trip time per code; lock within 8 cycles; one LSB a cycle when tracking; restart at saturation; the trim against B's gain over -2% to +2%; five frames; VGN held through each frame; a 100 mV ripple for 40 cycles; VDD from 1.8 to 1.62 V in 1 us; EN and RST_N |
+| the real-number model (model/, doc/model.md) | benches/ctrl_bench_model.sv | the code search from needed codes -4 to 131 in quarter-LSB steps, set by scaling the replica's capacitor, against the window codes from the model's own trip time per code, the window's edges at S390's and S400's sampling instants less the phase delay (kt_pd_m, kt_macro_m); lock within 8 cycles; one LSB a cycle when tracking; restart at saturation; the trim against B's gain over -2% to +2%; five frames; VGN held through each frame; a 100 mV ripple for 40 cycles; VDD from 1.8 to 1.62 V in 1 us; EN and RST_N |
 | behavioural replica, masters and glue | benches/ctrl_bench.sv | the same kinds of check with trip times set exactly, plus scripted phase codes (a given search path, the lock rules, twelve same-side results, a wrong first trial), an edge-by-edge reference of the sequencer, the enable wait with RST_N released inside and after it, masters silent in the window, and comparator edges in the window's last 0.35 ns |
 
 It prints each bench's worst lock, worst trim error and restarts, model_checks, model_failures,

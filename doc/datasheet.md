@@ -97,14 +97,17 @@ figure to the limit.
 | supply current, locked and converting | 250 uA at tt | 189.35 uA | | | | 60.6 uA | subtract at tt (extracted) plus the controller's power from the flow |
 | bias loop phase margin | 55 deg | 81.9 deg | 80.7 deg | 83.3 deg | | 25.7 deg | ota_loop, worst of the loops, three corners, schematic |
 | bias start-up | 20 us | 1.80 us | 2.18 us | 1.67 us | | 17.8 us | startup, 1 us and 100 us ramps and EN, three corners, schematic |
-| model against transistors, CKO at 240/50 ns | 1 ns at tt | 0.043 ns | | | | 0.96 ns | model bench at tt: model against one extracted run |
-| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 5.54 | 6.54 | 8.54 | | 15.5 cycles | model bench, model (commit 4df4732, 2026-12-23); transistors at tt: 6.54 cycles, pins on the stepped supply (make model-step, extracted, commit 11ef405) |
+| model against transistors, CKO at 240/50 ns | 1 ns at tt | 0.010 ns | | | | 0.99 ns | model bench at tt (commit 7fe1252, 2026-12-24): model against one extracted run |
+| model against transistors, locked code (project row) | 2 LSB at tt | 0 LSB | | | | 2 LSB | model bench at tt (commit 7fe1252, 2026-12-24): both 72 |
+| model against transistors, replica discharge open loop (project row) | 0.25 ns at tt | 0.062 ns | | | | 0.19 ns | model bench at tt (commit 7fe1252): at code 71, the model on the transistors' code trace |
+| model against transistors, READ to TROA open loop (project row) | 0.25 ns at tt | -0.067 ns | | | | 0.18 ns | model bench at tt (commit 7fe1252): at code 71, as above |
+| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 3.54 | 3.54 | 3.54 | | 20.5 cycles | model bench, model (commit 7fe1252, 2026-12-24); transistors at tt: 6.54 cycles, pins on the stepped supply (make model-step, extracted, commit 11ef405, earlier registers) |
 | controller bench | 0 failures | 0 | | | | | ctrl_bench: the controller in the model (tt block runs) and in a behavioural plant, Icarus |
 | controller reset test | 0 failures | 0 | | | | | ctrl_reset, Icarus, four-state |
 | controller setup slack | 0 ns | 0.90 ns | | | | 0.90 ns | ctrl_flow: routed controller, slow and fast Liberty corners, 5% derate |
 | controller hold slack | 0 ns | 0.083 ns | | | | 0.083 ns | ctrl_flow, as above |
 | controller routed violations | 0 | 0 | | | | | ctrl_flow |
-| model's own CKO at 240/50 ns (project row) | 182.4 to 197.6 ns | 190.01 ns | 190.00 ns | 190.00 ns | | 7.6 ns | model-only bench, model |
+| model's own CKO at 240/50 ns (project row) | 182.4 to 197.6 ns | 190.00 ns | 190.00 ns | 190.02 ns | | 7.6 ns | model-only bench, model (commit 7fe1252, 2026-12-24) |
 | A/B skew of the drawn core (kt_core) | 0.25 ns | | 0.006 ns (worst) | | | 0.244 ns | core bench of signoff/kt_core.toml, extracted |
 
 Figures that no row judges, from the same run:

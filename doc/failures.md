@@ -407,6 +407,21 @@ showed them.
   then differs at code 72, where the transistors' replica trips 389.55 ns after CKI, 40 ps after
   S390's sampling instant (389.51 ns, the CKS fall plus 0.17 ns less CKI's 0.66 ns behind the CKS
   rise), and the model's trips 389.27 ns after CKI against an ideal 390 ns. The model lacked the
-  logic path's offsets, now taken from benches/model_logic.sp, and lacks the replica threshold's
-  0.6 mV drop in search cycles, which with the offsets alone leaves code 72 early by 0.24 ns; the
-  two omissions had cancelled on the earlier registers. Open: doc/attempts/model_code.md.
+  logic path's offsets, now taken from benches/model_logic.sp, and lacked the replica threshold's
+  0.6 mV drop in search cycles, which with the offsets alone left code 72 early by 0.24 ns; the
+  two omissions had cancelled on the earlier registers. The drop: a master that trips leaves its
+  hold about 17 mV low, and at its next PRE the hold takes that charge back from VTS's reservoir,
+  which the driver has not restored by the samples' ends. Fix: a core deck in the macro's
+  25-period cycles (benches/model_cycles.sp) gives the threshold's droop after the masters' trips
+  (kt_bias_m), and its pedestals where no trip precedes; with it alone the model still read 72
+  early, by 0.27 ns, because the deck's bare kit cells started the discharge 0.13 ns sooner after
+  CKI than kt_gate does. The deck now drives the registers through kt_gate with kt_pd on the trips
+  and each t_d holds the steering delay. The masters' gate line then showed a third error: 60 ns
+  after a step it has moved 13% and the model's first-order lag 33%, which put READ to TROA 0.39 ns
+  long; VGN now has a dead time before its lag (kt_mirror_m). doc/attempts/model_code.md.
+- **The controller bench in the model failed 83 checks once the model carried the logic path's
+  offsets.** benches/ctrl_bench_model.sv judged each locked code against a window of 390 to 400 ns
+  after CKI, while the model's flops now read TROR 389.51 to 399.51 ns after CKI at tt (their
+  sampling instants less the phase delay), so codes whose trips lay within 0.5 ns of the edges were
+  expected on the wrong side. Fix: the bench takes the window's edges from the model's own
+  sampling instants and phase delay (0 failures, ctrl_bench at tt, commit ad25712).

@@ -11,24 +11,29 @@ times faster than the whole-macro transient.
 
 | module | block | equations |
 |---|---|---|
-| kt_bias_m | kt_bias | I1 = VDD / 2R (1 + a_V (VDD - VDD_ref)) (1 + a_T (T - T_ref)) behind a first-order lag tau_bias; VTS = VDD/2 + offset + b_V (VDD - VDD_ref) + b_T (T - T_ref) behind the threshold driver's lag tau_VTS |
+| kt_bias_m | kt_bias | I1 = VDD / 2R (1 + a_V (VDD - VDD_ref)) (1 + a_T (T - T_ref)) behind a first-order lag tau_bias; VTS = VDD/2 + offset + b_V (VDD - VDD_ref) + b_T (T - T_ref) behind the threshold driver's lag tau_VTS; in a cycle whose PRE follows n master trips, VTS is n/2 droop_M lower as the masters' sample ends and n/2 droop_R lower as the replica's ends |
 | kt_dac_m | kt_dac | I_master(code) and I_replica(code) from a table of 128 entries per gate line, scaled by I1 / I1_ref |
-| kt_mirror_m | kt_mirror, B's trim | replica gate VG0: first-order lag tau_G0; master gate VGN: first-order lag tau_GN, held while HOLD is high (ARM and READ); I_A = g_A I_GN, I_B = g_B I_GN (1 + s (TRIM - 32)), I_R = g_R I_G0 |
-| kt_reg_m | one register (A, B or R) | at the end of PRE (CKR for R): V = V_P = VDD, V_T = VTS + pedestal; dV/dt = -I/C while steered; the comparator decides when V falls below V_T - V_os, TRO rises t_d later, and PRE (CKR) resets it |
+| kt_mirror_m | kt_mirror, B's trim | replica gate VG0: first-order lag tau_G0; master gate VGN: a dead time t_GN, then a first-order lag tau_GN held while HOLD is high (ARM and READ); I_A = g_A I_GN, I_B = g_B I_GN (1 + s (TRIM - 32)), I_R = g_R I_G0 |
+| kt_reg_m | one register (A, B or R) | at the end of PRE (CKR for R): V = V_P = VDD, V_T = VTS + pedestal; dV/dt = -I/C while steered; the comparator decides when V falls below V_T - V_os, TRO rises t_d later, and PRE (CKR) resets it; a trip marks the hold as pulled down until its next sample ends |
 | kt_pd_m | kt_pd | S400 takes TROR at its sampling instant after CKS rising, S390 at its instant after CKS falling (the clock buffers' delay less the flop's setup); ORD samples TROB on TROA rising |
 | kt_ctrl | kt_ctrl | rtl/kt_ctrl.sv, instance `ctrl` |
 | kt_macro_m | kawtimecal | the blocks above and kt_gate's logic: STA = ARM CKA + READ !TROA (B alike), STR = CKI !TROR, CKO = READ CKOE (TROA xor TROB); the controller's outputs reach the blocks and pins t_phase after the CKS edge, as through kt_pd's clock buffers and the d_cosim bridges |
 
-The pedestal is the held threshold less VTS's operating point, taken in the macro's phases: each
-sample after the first starts from a hold that fell about 47 mV during its discharge, the three
-holds take charge from the 10 pF reservoir, and the threshold driver has not restored VTS by the
-sample's end, so the held threshold sits 1.3 to 3.7 mV under VTS's operating point at tt. V_os is
-the fall of the hold node before the trip (the pair's common source pulls it down as the
-capacitor approaches it), measured as a voltage. The comparator's hysteresis and any offset of the
-nominal circuit are inside t_d, which is measured from the crossing of the capacitor and hold
-voltages to TRO. Each register has its own current and its own V_os, pedestal and t_d, so a slip
-in one register moves only its own trip. C is common to the three registers and is defined by
-register A (g_A = 1): any difference of B or R, in capacitor or mirror, appears as g_B or g_R.
+The pedestal is the held threshold less VTS's operating point, taken in the macro's 25-period
+cycles where no master discharge precedes the sample: every sample starts from a hold that fell
+in its own discharge and takes charge from the 10 pF reservoir, and the threshold driver has not
+restored VTS by the sample's end, so the held threshold sits 0.5 to 1.5 mV under VTS's operating
+point at tt. A master that trips leaves its hold about 17 mV low (the pair pulls it as the
+capacitor passes), and at its next PRE it takes that charge back from the reservoir too: the
+thresholds sampled then sit droop_M (masters) and droop_R (replica, whose sample ends 20 ns later)
+lower, 0.46 and 0.57 mV at tt, which in the code search is 0.25 ns of the replica's discharge.
+V_os is the fall of the hold node before the trip (the pair's common source pulls it down as the
+capacitor approaches it), measured as a voltage. The comparator's hysteresis, any offset of the
+nominal circuit and kt_gate's steering delay are inside t_d, which is the deck's time from the
+phase edge (CKI, READ) to TRO less the model's ramp to the crossing. Each register has its own
+current and its own V_os, pedestal and t_d, so a slip in one register moves only its own trip. C is
+common to the three registers and is defined by register A (g_A = 1): any difference of B or R, in
+capacitor or mirror, appears as g_B or g_R.
 
 ## Interface
 
@@ -57,30 +62,31 @@ for example `#1 dut.mirror.gain_b = 1.125;`.
 
 | module (instance) | variables | file names |
 |---|---|---|
-| kt_bias_m (bias) | vdd_ref, temp_ref, r_ref, i1_supply_per_v, i1_temp_per_k, vts_offset_v, vts_supply_per_v, vts_temp_per_k, tau_ns, tau_vts_ns, tick_ns | vdd_ref_v, temp_ref_c, r_bias_ohm, i1_supply_per_v, i1_temp_per_k, vts_offset_v, vts_supply_per_v, vts_temp_per_k, tau_bias_ns, tau_vts_ns, tick_ns |
+| kt_bias_m (bias) | vdd_ref, temp_ref, r_ref, i1_supply_per_v, i1_temp_per_k, vts_offset_v, vts_supply_per_v, vts_temp_per_k, tau_ns, tau_vts_ns, tick_ns, droop_master_v, droop_replica_v | vdd_ref_v, temp_ref_c, r_bias_ohm, i1_supply_per_v, i1_temp_per_k, vts_offset_v, vts_supply_per_v, vts_temp_per_k, tau_bias_ns, tau_vts_ns, tick_ns, droop_master_v, droop_replica_v |
 | kt_dac_m (dac) | master[128], replica[128], i1_ref | i_master_K_a, i_replica_K_a (K = 0 to 127), i1_dac_a |
-| kt_mirror_m (mirror) | tau_g0_ns, tau_gn_ns, gain_a, gain_b, gain_r, trim_step | tau_g0_ns, tau_gn_ns, gain_a, gain_b, gain_r, trim_step |
+| kt_mirror_m (mirror) | tau_g0_ns, dead_gn_ns, tau_gn_ns, gain_a, gain_b, gain_r, trim_step | tau_g0_ns, dead_gn_ns, tau_gn_ns, gain_a, gain_b, gain_r, trim_step |
 | kt_reg_m (reg_a, reg_b, reg_r) | c, pedestal, fall, delay_ns | c_f, pedestal_X_v, fall_X_v, delay_X_ns (X = a, b, r) |
 | kt_pd_m (pd) | rise_ns, fall_ns | sample_rise_ns, sample_fall_ns |
 | kt_macro_m | phase_delay_ns | phase_delay_ns |
 
 Internal nets a bench may probe: tror, troa, trob, s390, s400, ord, pre, read, ckr, cki, hold,
-ckoe, sta, stb, str (logic); i1, vts, i_master, i_replica, i_a, i_b, i_r (real); and the
+ckoe, sta, stb, str, pulled_a, pulled_b (logic); i1, vts (the masters' threshold line), vts_r (the
+replica's), i_master, i_replica, i_a, i_b, i_r (real); and the
 capacitor voltage of a register through its function, `dut.reg_a.voltage()`.
 
 ## Parameter extraction
 
-benches/model.tcl runs two decks at the corner through signoff's header and netlist (kt_core is
+benches/model.tcl runs four decks at the corner through signoff's header and netlist (kt_core is
 the extracted layout, the other blocks their schematics), then fits the parameters:
 
 | deck | runs | parameters |
 |---|---|---|
-| benches/model_blocks.sp: bias, dac, mirror, a probe of four master units on VGN and four replica units on VG0 (drains at 0.9 V), I1 through a 0 V source | .op at each of the 128 codes; .op at code 64 at the corner, at 1.62 and 1.98 V, at -40 and 125 C; a transient with a code step 64 to 72 and VDD from 1.8 to 1.62 V in 1 us | the tables, R, the supply and temperature slopes of I1 and VTS, tau_G0 and tau_GN (63% of the step), tau_bias (the first-order lag whose response to the same ramp crosses its half-way point when I1 does) |
-| benches/model_core.sp: the same blocks with kt_core, the replica and the three comparators, code 64, hold switch closed | at trim 32, 2.53 us in the macro's phases with cycles of 30 periods (so that every discharge at code 64 ends inside its phase at every corner): a search cycle, a conversion frame with no input, then the next frame while VDD falls by 10% in 1 us; at trims 0 and 63, the search cycle alone | per register: pedestal, fall before the trip and t_d, the replica's in the frame's first cycle and the masters' in the frame; C from A and the master probe's current; g_B and g_R; tau_VTS from the replica's held threshold 0.7 us into the supply's fall, as the lagged ramp that reaches the same fraction of VTS's static fall; the trim step s from B's discharge times at trims 0 and 63 |
-
+| benches/model_blocks.sp: bias, dac, mirror, a probe of four master units on VGN and four replica units on VG0 (drains at 0.9 V), I1 through a 0 V source | .op at each of the 128 codes; .op at code 64 at the corner, at 1.62 and 1.98 V, at -40 and 125 C; a transient with a code step 64 to 72 and VDD from 1.8 to 1.62 V in 1 us | the tables, R, the supply and temperature slopes of I1 and VTS, tau_G0 (63% of the step), t_GN and tau_GN (the dead time and lag through the step's 20% and 63% points), tau_bias (the first-order lag whose response to the same ramp crosses its half-way point when I1 does) |
+| benches/model_core.sp: the same blocks with kt_core, the replica and the three comparators, code 64, hold switch closed | at trim 32, 2.53 us in the macro's phases with cycles of 30 periods (so that every discharge at code 64 ends inside its phase at every corner): a search cycle, a conversion frame with no input, then the next frame while VDD falls by 10% in 1 us; at trims 0 and 63, the search cycle alone | C from A and the master probe's current; g_B and g_R; tau_VTS from the replica's held threshold 0.7 us into the supply's fall, as the lagged ramp that reaches the same fraction of VTS's static fall; the trim step s from B's discharge times at trims 0 and 63 |
+| benches/model_cycles.sp: the blocks and probes of the core deck, the registers driven through kt_gate from sources with the bridges' 200 ps edges, kt_pd on the trips, trim 32, hold switch closed, at the code whose replica crosses within 370 ns with the core deck's C (72 at tt) | 4.52 us of the macro's 25-period cycles: four search cycles, one without a trial, two conversion frames with no input | per register where no master trip precedes its sample (the replica in cycle 5, the masters in the first frame): pedestal, fall before the trip, t_d as the rest of the time from CKI (READ) to TRO after the model's ramp; droop_R, the replica's threshold at the crossing in cycle 5 less in the fourth search cycle; droop_M, the masters' in the first frame less in the second |
 | benches/model_logic.sp: kt_pd and kt_gate with the controller's d_cosim library behind the macro's bridges, pins through 1 kohm with 1 ns edges, the supply through 2 ohms; TROR from a kit buffer, its rise 10 ps later each period against the CKS edge it meets | 1.5 us of the short enable wait and the reset release | t_phase, CKS's rise to CKI's rise (the controller's outputs at kt_gate); each phase flop's sampling instant, between the latest TROR arrival it reads and the earliest it misses |
 
-The hold nodes in the core deck start at half the supply (`.ic`); see doc/failures.md. tau_VTS is
+The hold nodes in the core and cycles decks start at half the supply (`.ic`); see doc/failures.md. tau_VTS is
 taken from the replica's threshold in the core deck and not from VTS in the blocks deck, whose three
 MIM capacitors in place of the holds give 114 ns against 129 ns with the holds sampling at tt.
 
@@ -141,37 +147,46 @@ model itself: a wrong equation, a missing dependence or a parameter taken from t
 
 ## Results
 
-Model bench at tt (`make model`, commit 4df4732, 2026-12-23): the transistors' first locked 240/50
-frame against the model's, the discharge times open loop with the model held at the transistors'
-code.
+Model bench at tt (`signoff sim signoff/kawtimecal.toml model --corner tt --samples 0 --out
+build/signoff/m5_tt`, commit 7fe1252, 2026-12-24): the transistors' first locked 240/50 frame
+against the model's, the discharge times open loop with the model on the transistors' code trace.
+A tracking step to code 71 comes at the frame's period 1, so both discharges ran at 71.
 
 | figure | model | transistors | model less transistors | row |
 |---|---|---|---|---|
-| CKO at 240/50 ns | 190.010 ns | 189.963 ns | 0.047 ns | model_agreement, 1 ns |
+| CKO at 240/50 ns | 190.000 ns | 189.990 ns | 0.010 ns | model_agreement, 1 ns |
 | locked code | 72 | 72 | 0 LSB | model_code, 2 LSB |
 | trim | 32 | 32 | 0 | |
-| replica discharge at code 72, TROR after CKI | 396.92 ns | 396.99 ns | -0.065 ns | model_replica_discharge, 0.25 ns |
-| master A's discharge at code 72, READ to TROA | 150.40 ns | 150.28 ns | 0.120 ns | model_master_discharge, 0.25 ns |
+| replica discharge at code 71, TROR after CKI | 391.43 ns | 391.37 ns | 0.062 ns | model_replica_discharge, 0.25 ns |
+| master A's discharge at code 71, READ to TROA | 142.71 ns | 142.78 ns | -0.067 ns | model_master_discharge, 0.25 ns |
 | lock from the reset release | 4.11 cycles | 4.10 cycles | | |
 
-Before the thresholds were taken in the macro's phases (commit af5e0e2) the same bench gave the
-replica 0.93 ns and READ to TROA 0.72 ns short of the transistors (doc/failures.md).
+The search's last trial, code 72, trips 389.536 ns after CKI in the model and 389.531 ns in the
+transistors, against S390's instant 389.511 ns after CKI: both read it in the window by about
+20 ps, and 25 ps less would lock the model at 68 (doc/attempts/model_code.md). Before the
+threshold's droop, the cycles deck through kt_gate and VGN's dead time (commit 29cb6ea, the
+registers redrawn) the bench read code -4 LSB and the replica -2.10 ns.
 
-| corner | model CKO at 240/50 (model_cko_190) | model code, trim | model lock | relock_cycles |
-|---|---|---|---|---|
-| tt | 190.010 ns | 72, 32 | 4.11 cycles | 5.54 |
-| ss_cold | 190.010 ns | 96, 32 | 2.11 cycles | 6.54 |
-| ff_hot | 190.012 ns | 52, 32 | 5.11 cycles | 8.54 |
+| corner | model CKO at 240/50 (model_cko_190) | model code, trim | model lock | relock_cycles | cycles deck code, droop_M, droop_R |
+|---|---|---|---|---|---|
+| tt | 190.000 ns | 72, 32 | 4.11 cycles | 3.54 | 72, 0.463 mV, 0.571 mV |
+| ss_cold | 190.000 ns | 92, 32 | 5.11 cycles | 3.54 | 94, 0.163 mV, 0.037 mV |
+| ff_hot | 190.021 ns | 48, 32 | 3.11 cycles | 3.54 | 52, 2.394 mV, 1.691 mV |
 
-From the model and model_only benches at each corner (`signoff sim signoff/kawtimecal.toml model
-model_only --corner ...`, commit 4df4732, 2026-12-23). The core deck takes 15,308 time points (26 rejected) and 39,350 iterations at tt, 69 s of
-ngspice, against 9,230 points and 23,886 iterations (55 s) for the single discharge it replaces;
-the seven core runs of a CI run (model and model_only at three corners, ctrl_bench) cost about 2
-core-minutes more. At ss_cold the model now locks at code 96 in 2.11 cycles; the transistors'
-subtract run locks in 2.10 cycles (CI at af5e0e2), which needs its second trial, code 96, in the
-window. With thresholds from the first sample the model locked at 92.
-The relock figures rose from 0, 0 and 5.54 cycles because VTS now lags the supply as the
-transistors' does; at tt the transistors relock in 6.54 cycles (doc/long-runs.md, make model-step).
+From the model and model_only benches (`signoff sim signoff/kawtimecal.toml model_only model
+--corner ss_cold,ff_hot --samples 0 --out build/signoff/m5_corners` and `... ctrl_bench model_only
+--corner tt --out build/signoff/m5_tt_only`, commit 7fe1252, 2026-12-24). The transistors at
+ss_cold lock at code 96 (subtract, CI at af5e0e2); the model's 92 there is not judged. ctrl_bench at tt:
+0 failures of 9,106 checks in the model and of 579,158 in the behavioural plant (`signoff sim
+signoff/kawtimecal.toml ctrl_bench --corner tt --out build/signoff/m6_ctrl`, commit ad25712). The model's
+relock at tt read 6.54 cycles at commit 29cb6ea and 5.54 with the droop alone (commit 0681e09);
+at tt the transistors relock in 6.54 cycles (doc/long-runs.md, make model-step, on the earlier
+registers), not rerun here.
+
+Run cost at tt (ngspice's counts): the blocks deck 19 s, the core deck 15,337 time points (49
+rejected) and 39,743 iterations (66 s), the cycles deck 21,611 points (164 rejected) and 68,451
+iterations (227 s), the logic deck 45 s. The cycles deck adds about 4 core-minutes to each of the
+seven model runs of a CI run (model and model_only at three corners, ctrl_bench).
 
 With tests/faults/model_b_unit_short.patch applied to a copy of commit 4df4732 (`make layout`, then
 `signoff sim signoff/kawtimecal.toml model_only --corner tt`), model_cko_190 reads 155.99 ns with
@@ -194,15 +209,16 @@ doc/long-runs.md.
 - Temperature and supply dependence of the dac's ratios, of C, V_os, the pedestal and t_d: they are
   taken at the corner; only I1 and VTS carry slopes. After the supply step the model's discharge is
   0.5 to 1 ns longer than the transistors' at 1.62 V.
-- The threshold's dependence on the masters' discharge in the cycle before. In a cycle of the trim
-  search the masters' holds have fallen about 19 mV in their discharge and take charge from VTS in
-  the sample phase, and over consecutive such cycles the threshold driver does not restore VTS by
-  the samples' end: the replica's held threshold sits 0.6 mV lower than in the first frame, which
-  follows a cycle without a master discharge. At tt and code 72 the transistors' replica reads
-  389.55 ns in the search and 389.29 ns in that frame; the model takes one pedestal, from the core
-  deck's frame, and reads 389.27 ns in both. The core deck's single pulled cycle gives 0.2 mV of the
-  0.6 mV. This decides the code search (see Results).
-- Gate delays of the glue, the order flop's setup and clock-to-output times: STA, STB, STR and CKO
-  are ideal logic on the delayed phases, and ORD samples TROB at TROA's rise.
+- The threshold's smaller dependences on the cycles before: the build-up over consecutive search
+  cycles (the deck's replica threshold falls 0.29, 0.09 and 0.05 mV in search cycles 2 to 4; the
+  model takes the fourth), the replica's own hold after a cycle with no replica discharge (the
+  first cycle after the enable wait), and the replica's sample in a cycle without a master sample
+  (a frame's second cycle), 0.28 mV higher in the deck at tt than with a master sample that
+  follows no trip; the model takes the latter. A trip marks a master's hold as pulled down; a
+  discharge that READ ends before the trip does not.
+- Gate delays of the glue outside t_d, the order flop's setup and clock-to-output times: STA, STB,
+  STR and CKO are ideal logic on the delayed phases, kt_gate's steering delay sits in each
+  register's t_d at one code, and ORD samples TROB at TROA's rise. CKA's and CKB's steering through
+  kt_gate's a22o is taken as ideal.
 - Supply ripple inside a discharge: V_P and V_T are held from the end of the sample phase, and the
   current follows I1 through the lags only.
