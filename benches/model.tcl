@@ -121,31 +121,31 @@ proc bench::parameters {blocks core} {
     dict set p i1_temp_per_k [expr {([dict get $hot i1_a] - [dict get $cold i1_a]) / ($i1 * $span)}]
     dict set p vts_temp_per_k [expr {([dict get $hot vts_v] - [dict get $cold vts_v]) / $span}]
 
-    # lags: the code step's edge at 200.1 ns; VDD's ramp from 1 to 2 us
+    # lags: the code step's edge at 200.1 ns; VDD's ramp from 1 to 2 us. The masters' gate line as a
+    # dead time and a lag through its 20% and 63% points
     if {![regexp {replica 63% at (\S+), master 63% at (\S+); i1 from \S+ to \S+, half at (\S+)} $blocks -> g0 gn half]} {
         error "the blocks run gave no lag line"
     }
     dict set p tau_g0_ns [expr {($g0 - 200.1e-9) * 1e9}]
-    dict set p tau_gn_ns [expr {($gn - 200.1e-9) * 1e9}]
+    lassign [model::delayed_lag [expr {[dict get [model::one $blocks "master lag:"] at_20] - 200.1e-9}] \
+        [expr {$gn - 200.1e-9}]] dead tau
+    dict set p dead_gn_ns [expr {$dead * 1e9}]
+    dict set p tau_gn_ns [expr {$tau * 1e9}]
     dict set p tau_bias_ns [expr {[model::lag_from_half 1e-6 [expr {$half - 1e-6}]] * 1e9}]
 
-    # registers: the threshold as the hold's level against VTS's operating point, which is the
-    # model's VTS, so that the reservoir's droop in the macro's phases stays in it; swing to the
-    # crossing, delay after it; C from register A
+    # registers: swing to the crossing and the time to it give C from register A, g_B and g_R; the
+    # thresholds and delays come from the cycles deck (bench::thresholds)
     set probes [model::one $core "probes:"]
     set frame [model::one $core "frame:"]
     set trims [model::pairs $core "trims:"]
     if {[llength $trims] != 2} {
         error "the core run gave [llength $trims] trim runs, not two"
     }
-    set vts [dict get $corner vts_v]
     foreach name {a b r} {
         set reg [model::one $core "register $name:"]
         set start [dict get $frame [expr {$name eq "r" ? "cki" : "read"}]]
         set cross [dict get $reg cross]
-        dict set p pedestal_${name}_v [expr {[dict get $reg hold_v] - $vts}]
-        dict set p fall_${name}_v [expr {[dict get $reg hold_v] - [dict get $reg hold_cross_v]}]
-        dict set p delay_${name}_ns [expr {([dict get $frame tro_$name] - $cross) * 1e9}]
+        set delay($name) [expr {[dict get $frame tro_$name] - $cross}]
         set swing($name) [expr {$vref - [dict get $reg hold_cross_v]}]
         set fall_time($name) [expr {$cross - $start}]
     }
@@ -165,7 +165,7 @@ proc bench::parameters {blocks core} {
         [expr {[dict get $ramp cki] - [dict get $ramp start]}] $reached] * 1e9}]
 
     # trim step from B at trims 0 and 63, less its delay
-    set delay_b [expr {[dict get $p delay_b_ns] * 1e-9}]
+    set delay_b $delay(b)
     foreach row $trims {
         set t([expr {int([dict get $row trim])}]) [expr {[dict get $row tro_b] - [dict get $row read] - $delay_b}]
     }
@@ -174,7 +174,23 @@ proc bench::parameters {blocks core} {
     }
     set ratio [expr {$t(0) / $t(63)}]
     dict set p trim_step [expr {($ratio - 1.0) / (31.0 + 32.0 * $ratio)}]
+    dict set p swing_r_v $swing(r)
     return $p
+}
+
+# the thresholds and delays in the macro's 25-period cycles: benches/model_cycles.sp at the code
+# whose replica crosses its threshold within 370 ns, after the core deck has given C
+proc bench::thresholds {p vts} {
+    set code [model::cycle_code $p [dict get $p swing_r_v] 370e-9]
+    set bits {}
+    for {set k 0} {$k < 7} {incr k} {
+        lappend bits "bit$k=[expr {($code >> $k) & 1}]"
+    }
+    lassign [bench::simulate cycles benches/model_cycles.sp [list ".param [join $bits]"]] - log
+    set t [model::thresholds $log $vts $p $code]
+    puts [format "cycles at code %d: the threshold %.3f mV lower at the masters' sample end and %.3f mV at the replica's after both masters tripped" \
+        $code [expr {[dict get $t droop_master_v] * 1e3}] [expr {[dict get $t droop_replica_v] * 1e3}]]
+    return [dict merge $p $t [dict create cycles_code $code]]
 }
 
 proc bench::write_parameters {p path} {
@@ -319,7 +335,13 @@ proc bench::main {mode} {
     set temp [bench::need SIGNOFF_TEMP]
     lassign [bench::simulate blocks benches/model_blocks.sp [list ".csparam tcorner=$temp"]] - blocks
     lassign [bench::simulate core benches/model_core.sp] - core
+    lassign [bench::simulate logic benches/model_logic.sp] logic_dir -
     set p [bench::parameters $blocks $core]
+    set p [bench::thresholds $p [dict get [model::one $blocks "bias corner:"] vts_v]]
+    set timing [model::logic_timing [wave::read [file join $logic_dir logic.dat]]]
+    puts [format "logic: the controller's outputs %.3f ns after CKS, S400 reads TROR %.3f ns after its rise, S390 %.3f ns after its fall" \
+        [dict get $timing phase_delay_ns] [dict get $timing sample_rise_ns] [dict get $timing sample_fall_ns]]
+    set p [dict merge $p $timing]
     bench::write_parameters $p [file join $dir model.params]
     if {$mode eq "ctrl"} {
         return
@@ -338,9 +360,9 @@ proc bench::main {mode} {
     # the model on the fixture
     bench::model $dir +scenario=frames +wave=[file join $dir model.dat]
     set m [model::figures [wave::read [file join $dir model.dat]]]
-    puts [format "model at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns, READ to TROA %.3f ns, lock %.2f cycles" \
+    puts [format "model at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns at code %d, READ to TROA %.3f ns at code %d, lock %.2f cycles" \
         [dict get $m cko_ns] [dict get $m code] [dict get $m trim] [dict get $m replica_trip_ns] \
-        [dict get $m read_troa_ns] [dict get $m lock_cycles]]
+        [dict get $m replica_code] [dict get $m read_troa_ns] [dict get $m master_code] [dict get $m lock_cycles]]
     if {$mode eq "only"} {
         puts [format "cko_190_ns = %.4f" [dict get $m cko_ns]]
         return
@@ -355,25 +377,42 @@ proc bench::main {mode} {
     close $fh
     set relock [model::relock $lines [expr {$step_us * 1000.0}]]
 
+    puts [format "relock_cycles = %.2f" $relock]
+
     if {$corner eq "tt"} {
         lassign [bench::simulate macro benches/model_macro.sp] macro_dir -
         set macro_data [wave::read [file join $macro_dir macro.dat]]
         frames::check_logic $macro_data [frames::half_vdd $macro_data vdd_pin] [lindex [wave::column $macro_data time] 0]
         set x [model::figures $macro_data]
-        puts [format "transistors at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns, READ to TROA %.3f ns, lock %.2f cycles" \
+        puts [format "transistors at 240/50: CKO %.3f ns, code %d, trim %d, replica %.3f ns at code %d, READ to TROA %.3f ns at code %d, lock %.2f cycles" \
             [dict get $x cko_ns] [dict get $x code] [dict get $x trim] [dict get $x replica_trip_ns] \
-            [dict get $x read_troa_ns] [dict get $x lock_cycles]]
-
+            [dict get $x replica_code] [dict get $x read_troa_ns] [dict get $x master_code] [dict get $x lock_cycles]]
         bench::show [model::closed_diff $m $x]
 
-        # open loop: the model held at the transistors' code from its lock
-        bench::model $dir +scenario=frames +wave=[file join $dir model_open.dat] +force_code=[dict get $x code]
-        set f [model::figures [wave::read [file join $dir model_open.dat]]]
-        puts [format "model at code %d: replica %.3f ns, READ to TROA %.3f ns" \
-            [dict get $f code] [dict get $f replica_trip_ns] [dict get $f read_troa_ns]]
-        bench::show [model::open_diff $f $x]
+        # open loop: the model driven by the transistors' code from the start
+        set trace [file join $dir code_trace.txt]
+        set fh [open $trace w]
+        foreach change [model::code_trace $macro_data] {
+            puts $fh [format "%.3f %d" {*}$change]
+        }
+        close $fh
+        bench::model $dir +scenario=frames +wave=[file join $dir model_open.dat] +force_trace=$trace
+        set open_data [wave::read [file join $dir model_open.dat]]
+        set r [model::replica_at $open_data [dict get $x cki]]
+        puts [format "model on the transistors' code: replica %.3f ns at code %d" \
+            [dict get $r replica_trip_ns] [dict get $r replica_code]]
+        bench::show [model::replica_diff $r $x]
+        # the masters need the transistors' frame: without it the figure is left out, and signoff
+        # fails its row as not measured while the other rows are judged
+        if {[catch {
+            set f [model::figures $open_data]
+            puts [format "model on the transistors' code: first locked 240/50 frame at %.3f us, READ to TROA %.3f ns at code %d" \
+                [expr {[dict get $f start] * 1e6}] [dict get $f read_troa_ns] [dict get $f master_code]]
+            bench::show [model::master_diff $f $x]
+        } message]} {
+            puts "master_discharge_diff_ns not measured: $message"
+        }
     }
-    puts [format "relock_cycles = %.2f" $relock]
 }
 
 if {[catch {bench::main [expr {[llength $argv] > 0 ? [lindex $argv 0] : "full"}]} message]} {
