@@ -67,63 +67,72 @@ alone. Release RST_N no sooner than 3.5 us after VDD and EN are up.
 
 ## Results
 
-The figures come from `signoff run` as `.ci/run` calls it, on a clean clone of commit af5e0e2 with
-../shared beside it and an empty HOME, on 2026-12-23. Every whole-macro run (subtract, ripple, the
-model's transistor run) simulates kt_core from its drawn layout as Magic extracts it (capacitance
-only); the other blocks are schematic, so signoff labels the rows "met on the schematic". The
-mismatch column is 16 fixed-seed samples at tt for subtract and 30 for dac. The whole-macro decks
-integrate with gear at a step of 1 ns at most, and each run fails when S390, S400 or ORD changes
-more than 3 ns after its clock's edge or a comparator output changes more than once between two
-edges of its reset (design review N1 and N4). doc/datasheet.md gives every row with its source.
+The figures come from `signoff run` as `.ci/run` calls it, on a clean clone of commit 02fcb0a with
+../shared beside it and an empty HOME, on 2026-12-24 (restricted to six cores, `taskset -c 2-7`).
+Every whole-macro run (subtract, ripple, the model's transistor run) simulates kt_core from its
+drawn layout as Magic extracts it (capacitance only); the other blocks are schematic, so signoff
+labels the rows "met on the schematic". The mismatch column is 16 fixed-seed samples at tt for
+subtract and 30 for dac. The whole-macro decks integrate with gear at a step of 1 ns at most and a
+charge floor (chgtol) of 3e-15, and each run fails when S390, S400 or ORD changes more than 3 ns
+after its clock's edge or a comparator output changes more than once between two edges of its
+reset (design review N1 and N4). doc/datasheet.md gives every row with its source.
 
 | figure | tt | ss_cold | ff_hot | mismatch, tt | limit |
 |---|---|---|---|---|---|
-| CKO at 240/50 ns | 189.97 ns | 189.97 ns | 190.02 ns | 189.72 to 190.39 ns | 182.4 to 197.6 ns |
-| CKO at 110/100 ns | 9.98 ns | 9.87 ns | 10.00 ns | 9.71 to 10.46 ns | 8 to 12 ns |
-| CKO at 300/0 ns | 300.30 ns | 300.76 ns | 300.03 ns | | 288 to 312 ns |
-| CKO at 0/0 ns | 0 ns | 0 ns | 0 ns | | not judged |
-| lock from reset release | 4.10 cycles | 2.10 cycles | 4.10 cycles | | 8 cycles |
-| capacitor swing | | 0.886 V | | | 0.9 V at ss_cold |
-| CKO shift under ripple | 0.13 ns | 1.35 ns | 0.74 ns | | 2 ns |
-| supply current: transistors + controller | 125.69 + 63.66 = 189.35 uA | | | | 250 uA at tt |
+| CKO at 240/50 ns | 189.99 ns | 190.00 ns | 190.00 ns | 189.88 to 190.32 ns | 182.4 to 197.6 ns |
+| CKO at 110/100 ns | 9.99 ns | 9.90 ns | 10.00 ns | 9.87 to 10.37 ns | 8 to 12 ns |
+| CKO at 300/0 ns | 300.25 ns | 300.69 ns | 300.00 ns | | 288 to 312 ns |
+| lock from reset release | 4.10 cycles | 5.10 cycles | 3.10 cycles | 1.10 to 5.10 cycles | 8 cycles |
+| capacitor swing | | 0.867 V | | | 0.9 V at ss_cold |
+| CKO shift under ripple | 0.32 ns | 0.93 ns | 0.69 ns | | 2 ns |
+| supply current: transistors + controller | 133.15 + 65.83 = 198.98 uA | | | | 250 uA at tt |
 | DAC DNL | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB worst of 30 | 0.5 LSB |
-| bias loop phase margin (worst loop) | 81.9 deg | 80.7 deg | 83.3 deg | | 55 deg |
+| bias loop phase margin | 84.9 deg | 90.1 deg | 85.0 deg | | 55 deg |
 | bias start-up | 1.80 us | 2.18 us | 1.67 us | | 20 us |
-| model CKO against transistors at 240/50 ns | 0.043 ns | | | | 1 ns |
-| model's own CKO at 240/50 ns | 190.01 ns | 190.00 ns | 190.00 ns | | 182.4 to 197.6 ns (project row) |
-| re-lock after 1.8 to 1.62 V in 1 us, model | 0 cycles | 0 cycles | 5.54 cycles | | 24 cycles (stretch) |
+| model CKO against transistors at 240/50 ns | 0.012 ns | | | | 1 ns |
+| model's locked code against transistors' (both 72) | 0 LSB | | | | 2 LSB (project row) |
+| model's replica discharge against transistors', open loop, code 71 | +0.096 ns | | | | 0.25 ns (project row) |
+| model's READ to TROA against transistors', open loop, code 71 | -0.063 ns | | | | 0.25 ns (project row) |
+| model's own CKO at 240/50 ns | 190.00 ns | 190.00 ns | 190.02 ns | | 182.4 to 197.6 ns (project row) |
+| re-lock after 1.8 to 1.62 V in 1 us, model | 3.54 cycles | 3.54 cycles | 3.54 cycles | | 24 cycles (stretch) |
 | controller bench failures | 0 | | | | 0 |
 | controller reset test failures (Icarus) | 0 | | | | 0 |
-| controller setup and hold slack, slow and fast, 5% derate | 0.90 and 0.083 ns | | | | 0 ns |
+| controller setup and hold slack, slow and fast, 5% derate | 0.74 and 0.10 ns | | | | 0 ns |
 | controller routed violations | 0 | | | | 0 |
 | replica settling after a 64-LSB step | 52.6 ns | 46.7 ns | 56.3 ns | | 80 ns (design review R1) |
-| offset trim code after start-up | 32 | 32 | 32 | 24 to 42 | 0 to 63 |
-| hold error 2 ns before a sample's end | 0.035 mV | 0.052 mV | 0.217 mV | | 0.5 mV (design review L1) |
-| hold error at the sample gate's edge | 0.62 mV | 0.91 mV | 0.24 mV | | includes the switches' turn-off |
-| longest flop clock-to-Q in the subtract run | 0.29 ns | 0.73 ns | 0.18 ns | 0.34 ns | 3 ns (the benches' check) |
-| core A/B skew (core bench, extracted) | | 0.006 ns (worst) | | | 0.25 ns (kt_core.limits.toml) |
+| offset trim code after start-up | 32 | 32 | 32 | 26 to 48 | 0 to 63 |
+| hold error 2 ns before a sample's end | 0.026 mV | 0.027 mV | 0.391 mV | 0.027 mV worst | 0.5 mV (design review L1) |
+| hold error at the sample gate's edge | 0.37 mV | 0.51 mV | 0.51 mV | 0.40 mV worst | includes the switches' turn-off |
+| each hold against the tap after the first trial's sample (A, B, replica) | -0.06, -0.06, -0.35 mV | -0.16, -0.16, -0.48 mV | -0.23, -0.23, -0.51 mV | | within the run's hold error (design review S1) |
+| longest flop clock-to-Q in the subtract run | 0.24 ns | 0.42 ns | 0.17 ns | 0.25 ns | 3 ns (the benches' check) |
+| core A/B skew (core bench, extracted) | 0.006 ns | 0.0003 ns | 0.006 ns | | 0.25 ns (kt_core.limits.toml) |
+| comparator delay after the crossing (core bench, extracted) | 19.4 ns | 16.3 ns | 21.9 ns | | 25 ns at ss_cold (design review M5) |
 
-Both configurations end SIGNOFF PASS in that run. kawtimecal: every one of the 21 rows is met, and
+Both configurations end SIGNOFF PASS in that run. kawtimecal: every one of the 24 rows is met, and
 its three faults are caught (a shorted DAC segment by dac_dnl, one of register B's master units at
 L = 12 um by the model's own CKO, a trim search that keeps the wrong half by ctrl_bench).
 signoff/kt_core.toml: zero DRC errors (KLayout deck and Magic), an LVS match, core_skew at every
 corner, and the layout fault (a master unit of B left open) caught by LVS. The drawn core is
-16,250 um2 (doc/plots/kt_core_layout.png, made by `make layout-png`). `signoff run --release` on
-both configurations, in the same clone afterwards (2026-12-23), also ends SIGNOFF PASS.
+199.0 by 96.8 um, 19,292 um2 (doc/plots/kt_core_layout.png, made by `make layout-png`).
+`signoff run --release signoff/kt_core.toml` in the same clone afterwards also ends SIGNOFF PASS;
+the release run of signoff/kawtimecal.toml was not repeated on this commit (its last, SIGNOFF
+PASS, was at af5e0e2 on 2026-12-23), since it takes the whole CI's simulations again.
 
 Long runs outside CI are recorded in doc/long-runs.md with their commits, failures too. With gear
 and the 7-cycle wait (2026-12-23): `make enable` locks 9.1 cycles after each enable at ss_cold
 against W + 8 = 15; `make sweep` keeps CKO within 0.28 ns of tCKA - tCKB from 0 to 300 ns at tt
 (doc/plots/cko_error.png); `make kept-case` runs the 4635ff2 deck that locked in 8.10 cycles
-through a kit latch's flip, which fails the check as it stood and locks in 4.10 cycles with gear;
-`make startup-samples` holds the start-up to 2.44 us in 16 samples at sf_lv against the 2.69 us
+through a kit latch's flip, which fails the check as it stood and locks in 4.10 cycles with gear
+and chgtol 3e-15 (c5a97a5, 2026-12-24);
+`make duty` meets every row with CKS at 40% and 60% duty at the three corners (design of 02fcb0a,
+2026-12-24); `make startup-samples` holds the start-up to 2.44 us in 16 samples at sf_lv against the 2.69 us
 that the wait allows; `make model-step` compares the model with the transistors through the
 supply step; `make model-ramps` runs the model through supply and temperature ramps of 2 ms
 (doc/plots/model_ramp_*.png); `make noise` gives the noise estimate of doc/datasheet.md. Older long
 runs (make mismatch-corners and mismatch-64 on the extracted core at commit 4635ff2, make
 bridge-delay on the schematic core) are recorded there too. The trim range is 5.5 sigma of the
-trim-code spread at tt over 64 samples and 5.0 at ss_cold over 16 (listed, trim_range;
-doc/attempts/trim_range.md). The hold error at the sample gate's edge, a design-review target that
+trim-code spread at tt over 64 samples and 5.1 at ss_cold over 16 on the 3.2 pF registers
+(listed, trim_range; doc/attempts/trim_range.md). The hold error at the sample gate's edge, a design-review target that
 no locked row holds, is listed in doc/design_review.rst and doc/attempts/.
 
 ## Sign-off
@@ -138,7 +147,7 @@ limit not yet met and every part not yet built; rows there whose keys have no co
 project's own (trim_range, ci_budget) and are not checks of signoff.
 
     make all      # the d_cosim library and the controller's flow (build/flow, its power report)
-    make demo     # the whole macro at tt, ss_cold and ff_hot, each row at its own corners (about 8 minutes on 3 cores)
+    make demo     # the whole macro at tt, ss_cold and ff_hot, each row at its own corners (about 10 minutes on 3 cores)
     make test     # measurement tests, then signoff run on every configuration
 
 `make sim BENCH=dac CORNER=ss_cold` runs one bench at one corner, `make model` the model bench at
@@ -152,44 +161,53 @@ flow from source and runs `make test`.
 
 ## Where the time goes
 
-`.ci/run` on a clean clone of af5e0e2 took 49.8 minutes on 8 cores (2026-12-23); `time` around it
-gave 306.0 minutes of user and 1.6 of system CPU time, about 307 core-minutes against the 180
-budget, with eight simulations at once. Summing each simulation's wall time in the run's folders
-(one thread a run):
+`.ci/run` on a clean clone of 02fcb0a (2026-12-24), restricted to six cores (`taskset -c 2-7`)
+while a second clean clone ran on the other two, took 74.9 minutes; `time` around it gave 346.3
+minutes of user and 1.9 of system CPU time, 348 core-minutes against the 180 budget, with six
+simulations at once. The same CI restricted to two cores (`taskset -c 0,1`, clean clone of
+6d7ef24, which is 02fcb0a without the model's cycles deck) took 138.6 minutes and 268.2
+core-minutes (266.7 user, 1.5 system), against the 100 minutes asked and a 2-core CI machine's 120;
+its two model-bench rows missed, as they did on that commit before the model's cycles deck, and
+every other row, fault and flop check passed. With the cycles deck (about 4 core-minutes in each
+of the seven model runs) the final commit would need about 300 core-minutes there, some 150
+minutes. The budget is missed
+and listed (ci_budget in signoff/pending, doc/attempts/ci_budget.md). Summing each simulation's
+ngspice time in the 6-core run's folders (one thread a run):
 
-| configuration and part | runs | core-minutes (sum of run wall times) |
+| configuration and part | runs | core-minutes (ngspice time) |
 |---|---|---|
-| kawtimecal: subtract, tt, ss_cold, ff_hot and 16 mismatch samples | 19 | 203.3 |
-| kawtimecal: ripple, tt, ss_cold, ff_hot | 3 | 54.8 |
-| kawtimecal: model bench (block runs at each corner, the transistor run at tt) | 3 | 17.2 |
-| kawtimecal: dac, three corners and 30 samples | 33 | 13.4 |
-| kawtimecal: model-only bench, three corners | 3 | 5.7 |
-| kawtimecal: startup and ota_loop | 6 | 5.1 |
-| kawtimecal: ctrl_bench (its own tt block runs and two Icarus benches), ctrl_reset, ctrl_flow | 3 | 2.5 |
-| the three faults of kawtimecal, kt_core with its fault, the controller's flow, the layout, the measurement tests | | the rest, about 5 |
+| kawtimecal: subtract, tt, ss_cold, ff_hot and 16 mismatch samples | 19 | 214.6 |
+| kawtimecal: ripple, tt, ss_cold, ff_hot | 3 | 46.8 |
+| kawtimecal: model bench (block, core, logic and cycles decks at each corner, the transistor run at tt) | 3 | 27.1 |
+| kawtimecal: model-only bench, three corners | 3 | 19.3 |
+| kawtimecal: ctrl_bench (its own tt block runs and two Icarus benches) | 1 | 6.0 |
+| kawtimecal: the three faults (746 s of wall time, the model's fault with its own block runs) | 3 | about 20 |
+| dac (three corners and 30 samples), startup, ota_loop, ctrl_reset, ctrl_flow, kt_core with its fault, the controller's flow, the layout, the measurement tests | | the rest, about 14 |
 
 Nearly all of it is the whole-macro transient runs of the complete circuit with the extracted core
 and the controller in d_cosim. Their cost follows their simulated time: every microsecond holds
 about 4,500 accepted time points, 78% of them within 1.5 ns of a CKS edge, where the step falls to
 10 to 30 ps while the kit cells on CKS switch (doc/long-runs.md, "Run cost"). Each run prints
 ngspice's counts (`rusage all`) in its log. Two changes cut them, each held to the same lock
-cycles and CKO within 0.05 ns of the figures before it, with the flops clean at the three corners:
+cycles and CKO within 0.05 ns of the figures before it, with the flops clean at the three corners;
+two later changes raised them again:
 
 | change | nominal tt subtract run, iterations |
 |---|---|
 | none (c46aefa) | 288,554 (72,699 time points) |
 | the subtract deck's controller waits two cycles from the operating point (design review S1) | 231,975 (58,209) |
 | and the frames in turn 240/50, 110/100, 300/0 ns, the run ended after the last judged one | 205,071 (51,518) |
+| the registers redrawn with 3.2 pF holds and the comparators' output buffer (design review S2) | 209,516 (52,374) |
+| chgtol 3e-15 against kit latch flips (the project's CI on 29cb6ea lost two figures to them) | 246,458 (68,820) |
 
-A mismatch sample now simulates 7.3 us against about 10 us. A raised charge floor in the
-truncation test (chgtol 2e-14) took another 10% and was dropped after a kit flop flipped under it
-at ff_hot with CKS at 60% duty. Scaled by iterations from the runs of doc/long-runs.md, the
-subtract runs project to about 150 core-minutes and the ripple runs, which keep the full wait and
-are unchanged, to their 55, so `.ci/run` to about 255 core-minutes with eight runs at once and, at
-a fifth less a run, about 205 on a 2-core machine (about 100 minutes). The budget stays missed and
-listed (ci_budget in signoff/pending, doc/attempts/ci_budget.md). The model bench's transistor run
-ends after its first locked 240/50 frame. The whole-macro decks are the only d_cosim users:
-ngspice 45 crashes with two d_cosim instances in one run.
+A mismatch sample simulates 7.3 us against about 10 us at c46aefa. The charge floor was raised to
+2e-14 for 10% less and dropped after a kit flop flipped under it at ff_hot with CKS at 60% duty;
+at the default, two runs of the project's CI on 29cb6ea (ripple at ff_hot, subtract at tt sample
+16) lost their figures to flips, and the decks now run at 3e-15, 16 to 20% more iterations a run
+(doc/failures.md). The model's parameters now come from a core deck in the macro's cycles as well
+(design review Q1, S4), about 4 core-minutes for each of the seven model runs, faults included.
+The model bench's transistor run ends after its first locked 240/50 frame. The whole-macro decks
+are the only d_cosim users: ngspice 45 crashes with two d_cosim instances in one run.
 
 ## Documents
 

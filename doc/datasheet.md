@@ -79,7 +79,7 @@ cut there.
 
 Conditions: VDD 1.62 to 1.98 V, -40 to 125 C. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Every figure
-below comes from signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23, unless its source says otherwise. "Extracted" means the whole macro with
+below comes from signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24, unless its source says otherwise. "Extracted" means the whole macro with
 kt_core simulated from its drawn layout as Magic extracts it (capacitance only) and the other
 blocks from their schematics; "schematic" a block bench without kt_core; "model" the real-number
 model with parameters from block runs at the corner. The margin is the distance from the worst
@@ -87,43 +87,46 @@ figure to the limit.
 
 | row | limit | tt | ss_cold | ff_hot | mismatch | margin | source |
 |---|---|---|---|---|---|---|---|
-| CKO at tCKA 240 ns, tCKB 50 ns | 182.4 to 197.6 ns | 189.97 ns | 189.97 ns | 190.02 ns | 189.72 to 190.39 ns | 7.2 ns | subtract, three corners and 16 samples at tt, extracted |
-| CKO at tCKA 110 ns, tCKB 100 ns | 8 to 12 ns | 9.98 ns | 9.87 ns | 10.00 ns | 9.71 to 10.46 ns | 1.54 ns | subtract, three corners and 16 samples at tt, extracted |
-| CKO at tCKA 300 ns, tCKB 0 ns | 288 to 312 ns | 300.30 ns | 300.76 ns | 300.03 ns | | 11.2 ns | subtract, three corners, extracted |
-| lock from the reset release | 8 cycles | 4.10 | 2.10 | 4.10 | | 3.9 cycles | subtract, three corners, extracted |
-| capacitor swing | 0.9 V at ss_cold | | 0.886 V | | | 14 mV | subtract at ss_cold, extracted |
-| CKO shift at 190 ns under 100 mV, 10 MHz supply ripple | 2 ns | 0.13 ns | 1.35 ns | 0.74 ns | | 0.65 ns | ripple, three corners, extracted |
+| CKO at tCKA 240 ns, tCKB 50 ns | 182.4 to 197.6 ns | 189.99 ns | 190.00 ns | 190.00 ns | 189.88 to 190.32 ns | 7.3 ns | subtract, three corners and 16 samples at tt, extracted |
+| CKO at tCKA 110 ns, tCKB 100 ns | 8 to 12 ns | 9.99 ns | 9.90 ns | 10.00 ns | 9.87 to 10.37 ns | 1.63 ns | subtract, three corners and 16 samples at tt, extracted |
+| CKO at tCKA 300 ns, tCKB 0 ns | 288 to 312 ns | 300.25 ns | 300.69 ns | 300.00 ns | | 11.3 ns | subtract, three corners, extracted |
+| lock from the reset release | 8 cycles | 4.10 | 5.10 | 3.10 | 1.10 to 5.10 (16 samples) | 2.9 cycles | subtract, three corners, extracted |
+| capacitor swing | 0.9 V at ss_cold | | 0.867 V | | | 33 mV | subtract at ss_cold, extracted |
+| CKO shift at 190 ns under 100 mV, 10 MHz supply ripple | 2 ns | 0.32 ns | 0.93 ns | 0.69 ns | | 1.07 ns | ripple, three corners, extracted |
 | DAC DNL, monotonic | 0.5 LSB | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB (30 samples) | 0.19 LSB | dac, three corners and 30 samples at tt, schematic |
-| supply current, locked and converting | 250 uA at tt | 189.35 uA | | | | 60.6 uA | subtract at tt (extracted) plus the controller's power from the flow |
-| bias loop phase margin | 55 deg | 81.9 deg | 80.7 deg | 83.3 deg | | 25.7 deg | ota_loop, worst of the loops, three corners, schematic |
+| supply current, locked and converting | 250 uA at tt | 198.98 uA | | | | 51.0 uA | subtract at tt (extracted) plus the controller's power from the flow |
+| bias loop phase margin | 55 deg | 84.9 deg | 90.1 deg | 85.0 deg | | 29.9 deg | ota_loop, worst of the loops, three corners, schematic |
 | bias start-up | 20 us | 1.80 us | 2.18 us | 1.67 us | | 17.8 us | startup, 1 us and 100 us ramps and EN, three corners, schematic |
-| model against transistors, CKO at 240/50 ns | 1 ns at tt | 0.010 ns | | | | 0.99 ns | model bench at tt (commit 7fe1252, 2026-12-24): model against one extracted run |
-| model against transistors, locked code (project row) | 2 LSB at tt | 0 LSB | | | | 2 LSB | model bench at tt (commit 7fe1252, 2026-12-24): both 72 |
-| model against transistors, replica discharge open loop (project row) | 0.25 ns at tt | 0.062 ns | | | | 0.19 ns | model bench at tt (commit 7fe1252): at code 71, the model on the transistors' code trace |
-| model against transistors, READ to TROA open loop (project row) | 0.25 ns at tt | -0.067 ns | | | | 0.18 ns | model bench at tt (commit 7fe1252): at code 71, as above |
-| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 3.54 | 3.54 | 3.54 | | 20.5 cycles | model bench, model (commit 7fe1252, 2026-12-24); transistors at tt: 6.54 cycles, pins on the stepped supply (make model-step, extracted, commit 11ef405, earlier registers) |
+| model against transistors, CKO at 240/50 ns | 1 ns at tt | 0.012 ns | | | | 0.99 ns | model bench at tt: model against one extracted run |
+| model against transistors, locked code (project row) | 2 LSB at tt | 0 LSB | | | | 2 LSB | model bench at tt: both 72; the code-72 trial that ends both searches trips about 20 ps inside S390's instant (doc/attempts/model_code.md) |
+| model against transistors, replica discharge open loop (project row) | 0.25 ns at tt | 0.096 ns | | | | 0.15 ns | model bench at tt: at code 71, the model on the transistors' code trace |
+| model against transistors, READ to TROA open loop (project row) | 0.25 ns at tt | -0.063 ns | | | | 0.19 ns | model bench at tt: at code 71, as above |
+| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 3.54 | 3.54 | 3.54 | | 20.5 cycles | model bench, model; transistors at tt: 6.54 cycles, pins on the stepped supply (make model-step, extracted, commit 11ef405, earlier registers) |
 | controller bench | 0 failures | 0 | | | | | ctrl_bench: the controller in the model (tt block runs) and in a behavioural plant, Icarus |
 | controller reset test | 0 failures | 0 | | | | | ctrl_reset, Icarus, four-state |
-| controller setup slack | 0 ns | 0.90 ns | | | | 0.90 ns | ctrl_flow: routed controller, slow and fast Liberty corners, 5% derate |
-| controller hold slack | 0 ns | 0.083 ns | | | | 0.083 ns | ctrl_flow, as above |
+| controller setup slack | 0 ns | 0.74 ns | | | | 0.74 ns | ctrl_flow: routed controller, slow and fast Liberty corners, 5% derate |
+| controller hold slack | 0 ns | 0.10 ns | | | | 0.10 ns | ctrl_flow, as above |
 | controller routed violations | 0 | 0 | | | | | ctrl_flow |
-| model's own CKO at 240/50 ns (project row) | 182.4 to 197.6 ns | 190.00 ns | 190.00 ns | 190.02 ns | | 7.6 ns | model-only bench, model (commit 7fe1252, 2026-12-24) |
+| model's own CKO at 240/50 ns (project row) | 182.4 to 197.6 ns | 190.00 ns | 190.00 ns | 190.02 ns | | 7.6 ns | model-only bench, model |
 | A/B skew of the drawn core (kt_core) | 0.25 ns | | 0.006 ns (worst) | | | 0.244 ns | core bench of signoff/kt_core.toml, extracted |
 
 Figures that no row judges, from the same run:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| CKO at 0/0 ns | 0 ns | 0 ns | 0 ns | subtract, extracted |
-| offset trim code after start-up | 32 | 32 | 32 (24 to 42 over the 16 samples) | subtract, extracted |
+| offset trim code after start-up | 32 | 32 | 32 | subtract, extracted; 26 to 48 over the 16 samples at tt |
 | replica settling to 0.25 LSB after a 64-LSB step | 52.6 ns | 46.7 ns | 56.3 ns | dac, schematic |
 | DAC INL | 0.085 LSB | 0.73 LSB | 0.060 LSB | dac, schematic |
-| hold error 2 ns before a sample's end | 0.035 mV | 0.052 mV | 0.217 mV | subtract, extracted |
-| longest clock-to-Q of the phase and order flops | 0.29 ns | 0.73 ns | 0.18 ns | subtract's check, extracted |
+| hold error 2 ns before a sample's end | 0.026 mV | 0.027 mV | 0.391 mV | subtract, extracted |
+| hold error at the sample gate's edge | 0.37 mV | 0.51 mV | 0.51 mV | subtract, extracted (includes the switches' turn-off) |
+| longest clock-to-Q of the phase and order flops | 0.24 ns | 0.42 ns | 0.17 ns | subtract's check, extracted |
 
 After the supply step the model and the transistors both leave the window once early at the ramp's
 end and once late on the way back, and are locked in the window again 5.54 and 6.54 cycles after
 the step's start at tt (doc/long-runs.md, make model-step).
+
+With CKS at 40% and at 60% duty every row above that subtract judges is met at the three corners,
+with CKO within 0.04 ns of its figure at 50% (`make duty`, design of 02fcb0a, 2026-12-24).
 
 CKO stays within 0.28 ns of tCKA - tCKB from 0 to 300 ns at tt, with a gain of 1.0003 (`make
 sweep`, extracted, commit 26ed12b, 2026-12-23). After EN rises the bias starts within 2.34 us at the
@@ -157,7 +160,7 @@ Source: `make noise` (schematic kt_core and kt_cmp, three corners), commit c5a97
 ## Area
 
 The drawn core (both master registers with their mirrors, trim ladders and comparator input
-pairs) is 16,250 um2 (kt_core.area_um2 in the run named above). The routed controller is 425 cells
+pairs) is 199.0 by 96.8 um, 19,292 um2 (kt_core.area_um2 in the run named above). The routed controller is 425 cells
 and 4,249 um2 of cell area (`make flow`, commit 4d8075f, 2026-12-23, doc/controller.md). The bias, DAC, mirror,
 replica, comparators and glue are not drawn yet, so the macro's area is not known.
 
@@ -165,9 +168,9 @@ replica, comparators and glue are not drawn yet, so the macro's area is not know
 
 | part | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| transistors (every analog block and the kit gates) | 125.69 uA | 110.21 uA | 150.83 uA | subtract, mean VDD current over a locked 240/50 ns frame, extracted |
-| controller | 63.66 uA | | | the routed controller's power at tt from the flow (kit tt Liberty, activity of the routed netlist locked and converting 240/50 ns frames), over 1.8 V |
-| total | 189.35 uA | | | the supply_current row |
+| transistors (every analog block and the kit gates) | 133.15 uA | 113.31 uA | 159.21 uA | subtract, mean VDD current over a locked 240/50 ns frame, extracted |
+| controller | 65.83 uA | | | the routed controller's power at tt from the flow (kit tt Liberty, activity of the routed netlist locked and converting 240/50 ns frames), over 1.8 V |
+| total | 198.98 uA | | | the supply_current row |
 
 The controller's current is known at tt only, since the flow's power report uses the kit's tt
 Liberty.

@@ -270,7 +270,21 @@ again by hand from its run.sp with the default chgtol, as the decks now stand.
 
 Every figure meets its row at 40% and 60%. The narrower window at 60% (392 to 400 ns) takes more
 trials: lock in 5.10 cycles at ss_cold and 6.10 at ff_hot against 2.10 and 4.10 at 50%, inside the
-lock row's 8. `make duty` as it stands (default chgtol) has not been run whole.
+lock row's 8.
+
+On the redrawn registers (3.2 pF holds, the comparators' output buffer) with chgtol 3e-15, `make
+duty JOBS=4`, design of 02fcb0a, 2026-12-24, the whole target:
+
+| corner | duty | lock cycles | CKO 240/50, 110/100, 300/0 ns | swing | check, longest clock-to-Q |
+|---|---|---|---|---|---|
+| tt | 40% | 4.10 | 190.02, 9.977, 300.29 | 0.966 V | passes, 0.24 ns |
+| tt | 60% | 5.10 | 189.99, 9.984, 300.24 | 0.965 V | passes, 0.24 ns |
+| ss_cold | 40% | 5.10 | 189.99, 9.912, 300.69 | 0.867 V | passes, 0.42 ns |
+| ss_cold | 60% | 5.10 | 190.00, 9.896, 300.69 | 0.867 V | passes, 0.42 ns |
+| ff_hot | 40% | 3.10 | 190.00, 10.002, 300.00 | 1.072 V | passes, 0.17 ns |
+| ff_hot | 60% | 3.10 | 190.01, 9.989, 300.00 | 1.072 V | passes, 0.17 ns |
+
+Every row is met at both duties at every corner; CKO moves by 0.04 ns at most against 50% (CI run of 02fcb0a).
 
 ## make bridge-delay (design-review R7)
 

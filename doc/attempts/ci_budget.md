@@ -8,9 +8,11 @@ every whole-macro run checking its flops and comparators. ci_budget in signoff/p
 
 | run | figure |
 |---|---|
+| `.ci/run`, clean clone of 02fcb0a, 2026-12-24, restricted to six cores beside the run below | 74.9 minutes, 348 core-minutes; subtract and ripple 261 of them (ngspice time), the model bench and model-only runs 46 |
+| `.ci/run`, clean clone of 6d7ef24 (02fcb0a without the model's cycles deck), 2026-12-24, restricted to two cores | 138.6 minutes, 268 core-minutes |
 | `.ci/run`, clean clone of af5e0e2, 2026-12-23 | 49.8 minutes on 8 cores, 307 core-minutes; whole-macro runs 258 of them |
 | the same at c46aefa (design review Q7) | 48.9 minutes, 322.6 core-minutes |
-| projection for the decks as they stand after the attempts below, from their runs' iteration counts (README, where the time goes) | about 255 core-minutes with eight runs at once |
+| projection made before chgtol 3e-15 and the cycles deck, from the runs' iteration counts | about 255 core-minutes with eight runs at once |
 
 ## Why it is hard to reach
 
