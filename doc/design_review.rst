@@ -28,28 +28,28 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - reference diode and replica device alone on the fast node VG0, Rf-Cf to VGN for the masters, replica current dumped after its trip
      - dac bench ``settle_ns`` at every corner; subtract bench ``lock_cycles`` at every corner
      - covered: settle_ns 52.6, 46.7, 56.3 ns at tt, ss_cold, ff_hot (the DAC dump as the reference diode's twin, doc/attempts/replica_settle.md) and 41.5 to 67.9 ns at the eight crossings; lock_cycles within 8 at every corner
-     - signoff run in .ci/run, clean clone, a125142, 2026-12-23; make crossings, 4635ff2, 2026-12-23 (doc/crossings.md)
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24; make crossings, 4635ff2, 2026-12-23 (doc/crossings.md)
    * - R2 the two phase bits are never valid together
      - any cycle: the falling-edge flop samples again at 510 ns
      - serious
      - s390 captured at the edge ending period 24, s400 at the edge ending period 0 of the next cycle
      - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): the model's phase flops sample the replica at their own edges over needed codes -4 to 131, and the plant drives all four codes with the real flop timing; subtract bench locks (reads 10)
-     - covered: 0 failures (9119 checks in the model, 578855 in the plant); lock_cycles within 8 at every corner
-     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
+     - covered: 0 failures (9106 checks in the model, 579158 in the plant); lock_cycles within 8 at every corner
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24; make ctrl_bench, 58ba902, 2026-12-23
    * - R3 LOCK rises in the middle of the search
      - tt, first trial already in the window
      - serious
      - a 10 ends the search; LOCK only from a 10
      - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): once LOCK is high every decision is at a window code; subtract ``lock_cycles`` from the LOCK edge
      - covered: 0 failures
-     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24; make ctrl_bench, 58ba902, 2026-12-23
    * - R4 lock in 8 cycles had no margin
      - seven trials, a check cycle and the synchroniser: 8.02 to 8.14 cycles
      - serious
      - the search stops at its first 10, which comes by the seventh result
      - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): needed codes swept in quarter-LSB steps (0 to 127 in the plant, -4 to 131 in the model), lock within 8 cycles, worst printed; subtract ``lock_cycles`` as a real number
-     - covered: worst 7.110 cycles in both plants; subtract lock_cycles at the three corners in the run named
-     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
+     - covered: worst 7.111 cycles in the model and 7.110 in the plant; subtract lock_cycles at the three corners in the run named
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24; make ctrl_bench, 58ba902, 2026-12-23
    * - R5 the swing had no room for the comparator
      - ss_cold, f = 4/9: 0.900 V before overshoot
      - serious
@@ -62,8 +62,8 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - VTS through a unity-gain follower; equal MIMs across the stack
      - startup bench over 500 us or more; the bias-and-core run at ss_cold and ff_hot over 10 frames is open: not built yet
-     - covered for start-up (startup bench) and for the hold: hold_settle_mv 0.035, 0.052, 0.217 mV at tt, ss_cold, ff_hot over every sample phase of the subtract run; hold_error_mv at the gate's edge (0.62, 0.90, 0.24 mV) includes the switches' turn-off, see L1
-     - signoff run in .ci/run, clean clone, a125142, 2026-12-23
+     - covered for start-up (startup bench) and for the hold: hold_settle_mv 0.026, 0.027, 0.391 mV at tt, ss_cold, ff_hot over every sample phase of the subtract run; hold_error_mv at the gate's edge (0.37, 0.51, 0.51 mV) includes the switches' turn-off, see L1
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24
    * - R7 s400 sampled on the edge that resets the replica
      - CKR starting on the edge ending period 24
      - serious
@@ -84,7 +84,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - search stops at its first 10; CODE saturates
      - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): needed codes below 0 and above 127; restart only from 0 or 127 to 64 with LOCK low
      - covered: no wrap; 16 restarts at saturation in the model, 17 in the plant
-     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24; make ctrl_bench, 58ba902, 2026-12-23
    * - R10 mismatch at the 10 ns row had no margin
      - 16 samples at tt: about 30% pass
      - serious
@@ -105,7 +105,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - units of at most 1.23% (binary) or 2.2% (segmented)
      - row dac_dnl_mismatch (30 samples); the 300-sample make target is open: later work
      - covered: worst 0.308 LSB in 30 samples (segmented units, L7); the 300-sample run is not built
-     - signoff run in .ci/run, clean clone, a125142, 2026-12-23
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24
    * - L1 hold capacitors not charged to V_T within a sample phase
      - ff_hot: VTS collapsed to 0.43 V, lock in 16 cycles
      - serious
@@ -119,7 +119,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - twelve same-side results or saturation restart the search
      - ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): wrong first trial and the twelve same-side results in the plant, restarts at saturation in both
      - covered: 0 failures
-     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24; make ctrl_bench, 58ba902, 2026-12-23
    * - L3 A/B mismatch ten times the budget; offset storage cannot work
      - 16 samples at tt: sigma 5.8 ns
      - serious
@@ -154,7 +154,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - three thermometer MSBs and four binary bits, 27.5 um2 units
      - row dac_dnl_mismatch (30 samples)
      - covered: worst 0.308 LSB
-     - signoff run in .ci/run, clean clone, 2026-12-22
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24
    * - L8 run cost does not fit a small CI machine
      - 50 minutes on 8 cores
      - serious
@@ -168,7 +168,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - masters' window holds T_FS to 420 ns; LOCK on the code search; frames once the trim has ended and been still for a cycle
      - subtract at ss_cold: trim ends and frames begin; ctrl_bench (the plant of benches/ctrl_bench.sv, formerly ctrl_tb) trim cases with silent masters
      - covered
-     - signoff sim subtract, ss_cold, 2026-12-22; signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23 (ctrl_bench)
+     - signoff sim subtract, ss_cold, 2026-12-22; signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24 (ctrl_bench)
    * - M2 the threshold driver was sized for one hold node
      - three hold nodes sampling together
      - serious
@@ -189,7 +189,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - re-search only after twelve same-side results; VGN held in ARM and READ
      - ripple prints ``lock_falls`` at every corner; ctrl_bench (signoff bench: the controller inside the real-number model with parameters from its own tt block runs, and inside the behavioural plant of benches/ctrl_bench.sv): 100 mV square ripple at 10 MHz in the model, +-3 LSB in the plant, and the 1.8 to 1.62 V step
      - covered: lock_falls 0 at every corner; 0 failures in ctrl_bench
-     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23; make ctrl_bench, 58ba902, 2026-12-23
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24; make ctrl_bench, 58ba902, 2026-12-23
    * - M5 overshoot budget assumed a fast comparator
      - 40 ns delay, swing 0.906 V
      - serious
@@ -210,14 +210,14 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - the masters' own diode fed by a copy of the reference current, behind Rf-Cf and the hold switch
      - dac ``settle_ns``
      - covered: settle_ns 52.6, 46.7, 56.3 ns at the corners and at most 67.9 ns at the crossings
-     - signoff run in .ci/run, clean clone, a125142, 2026-12-23; make crossings, 4635ff2, 2026-12-23 (doc/crossings.md)
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24; make crossings, 4635ff2, 2026-12-23 (doc/crossings.md)
    * - Plan case 3: no bench holds the CKO and ripple rows to the extracted core
      - 30 fF more on B's capacitor
      - serious
      - the core drawn, its analog configuration, the extracted core in every whole-macro run
      - signoff/kt_core.toml (core_skew, DRC, LVS); the models configuration's layout key for kt_core
-     - covered: signoff/kt_core.toml passes (DRC, LVS, core_skew 0.004, 0.006, 0.005 ns, layout fault caught by LVS) and every subtract and ripple run simulates the extracted core
-     - signoff run in .ci/run, clean clone, a125142, 2026-12-23
+     - covered: signoff/kt_core.toml passes (DRC, LVS, core_skew 0.006, 0.0003, 0.006 ns, layout fault caught by LVS) and every subtract and ripple run simulates the extracted core
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24
    * - Plan case 4: the supply-current row omits the controller
      - 220 uA of transistors passes
      - serious
@@ -252,7 +252,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - with N1's check, every whole-macro post script fails when TROA, TROB or TROR changes more than once between two edges of its reset
      - frames::check_logic in subtract, ripple, enable, sweep and the model's transistor runs; tests/measure_test.tcl cases (a double trip, a late edge, a good edge at 1.4 ns, missing and garbled columns)
      - covered
-     - make unit; signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
+     - make unit; signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24
    * - P1 the model's agreement row could not catch a slip
      - CKO at 240/50 ns agrees after the trim in both views, so twice the current or a slow unit in B still agrees within 0.3 ns; a CKS-clocked order flop reads B first in every comparison
      - serious
@@ -273,14 +273,14 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - EN driven as a defined 0 across a CKS edge with X on every other input, then EN high with RST_N low and X data through the wait, then defined inputs and the release; the datasheet says EN low is the controller's full reset
      - ctrl_reset (Icarus, four-state); tests/ctrl_twostate.sv (Verilator, two-state reset of the gated registers) in make unit
      - covered: 0 failures
-     - signoff sim ctrl_reset, 6c1e9eb, 2026-12-23; signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
+     - signoff sim ctrl_reset, 6c1e9eb, 2026-12-23; signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24
    * - P4 the supply-current figure raced another bench, and the controller's share is about twice the estimate
      - subtract's post script would read a report written by another bench of the same run; the first routed controller drew 117.4 uA
      - serious
      - the flow is a step of make all into build/flow, read by subtract's post script (which fails without it) and by ctrl_flow; the registers that change only at decision edges and the period-24 captures on two kit clock gates, and a clkbuf_2/clkbuf_4 clock tree
      - make flow; ctrl_flow (setup and hold slack at slow and fast with a 5% derate, routed violations); subtract ``idd_ua``
-     - covered: controller 63.66 uA at tt, idd_ua 189.35 uA; setup slack 0.90 ns, hold slack 0.083 ns, 0 routed violations
-     - signoff run in .ci/run, clean clone of af5e0e2, 2026-12-23
+     - covered: controller 65.83 uA at tt, idd_ua 198.98 uA; setup slack 0.74 ns, hold slack 0.10 ns, 0 routed violations
+     - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24
    * - P5 the relock figure rests on a lag the model left out
      - a static I1 = VDD / 2R follows the 0.18 V/us ramp at once, reading about 8 ns late through it
      - moderate
@@ -293,7 +293,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - project rows on the model bench at tt: model_code (the model's locked code within 2 LSB of the transistors'), model_replica_discharge and model_master_discharge (the model held at the transistors' code against the whole-macro run, on which no parameter is fitted, within 0.25 ns)
      - model bench ``code_diff_lsb``, ``replica_discharge_diff_ns``, ``master_discharge_diff_ns``; c_f scaled by 1.2 by hand
-     - covered: code_diff_lsb 0 (both 72), replica_discharge_diff_ns +0.096 and master_discharge_diff_ns -0.063 ns at code 71; the code-72 trial that ends both searches trips about 20 ps inside S390's instant (389.511 ns after CKI; 389.536 ns in the model, 389.531 ns in the transistors), so a 25 ps shift in the model's replica would lock it at 68 (doc/attempts/model_code.md); with c_f by 1.2 the model locked near 106
+     - covered: code_diff_lsb 0 (both 72), replica_discharge_diff_ns +0.096 and master_discharge_diff_ns -0.063 ns at code 71; the code-72 trial that ends both searches trips about 20 ps inside S390's instant (389.511 ns after CKI; 389.536 ns in the model, 389.531 ns in the transistors), so a 25 ps shift in the model's replica would lock it at 68 (doc/attempts/model_code.md), as it did in the step deck with the product's wait (68 against the transistors' 71, make model-step); with c_f by 1.2 the model locked near 106
      - signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24; c_f by 1.2, model bench by hand at 4df4732, 2026-12-23
    * - Q2 the model's circuit fault is gross and needed a purpose-built layout
      - B's unit at L = 12 um fails the transistor row cko_190 too, so the model adds no cover
@@ -307,8 +307,8 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - moderate
      - every pin of the step deck from the stepped supply; the model's VTS follows VDD/2 behind a lag fitted on the replica's held threshold in the core deck (tau_vts); the plant bench steps early by 7.5 LSB; the datasheet gives the transistors' relock beside the model's
      - ``make model-step``; ctrl_bench
-     - covered with a listed gap: relock 5.54 cycles in the model and 6.54 in the transistors at tt; the pins moved the transistors by less than 0.1 ns, so they were not P5's cause; at the ramp's end the model is still 4.2 ns later than the transistors, cause not found; the d_cosim output bridges keep the deck's fixed 1.8 V high level through the step (doc/long-runs.md)
-     - make model-step, 11ef405, 2026-12-23
+     - covered with a listed gap: relock 5.54 cycles in the model and 4.54 in the transistors at tt on the redrawn registers (6.54 on the earlier ones); in that deck, with the product's wait, the model locked at 68 before the step against the transistors' 71 (its code-72 trial falls just early, Q1's 20 ps), so the cycle-by-cycle comparison runs 3 to 4 LSB apart until both settle at 68; the pins moved the transistors by less than 0.1 ns, so they were not P5's cause; the d_cosim output bridges keep the deck's fixed 1.8 V high level through the step (doc/long-runs.md)
+     - make model-step, design of 02fcb0a, 2026-12-24; make model-step, 11ef405, 2026-12-23
    * - Q4 the plant bench can hang instead of failing
      - a slip that stops the frames blocks until signoff's time-out with no failure count
      - minor

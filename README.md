@@ -127,7 +127,8 @@ and chgtol 3e-15 (c5a97a5, 2026-12-24);
 `make duty` meets every row with CKS at 40% and 60% duty at the three corners (design of 02fcb0a,
 2026-12-24); `make startup-samples` holds the start-up to 2.44 us in 16 samples at sf_lv against the 2.69 us
 that the wait allows; `make model-step` compares the model with the transistors through the
-supply step; `make model-ramps` runs the model through supply and temperature ramps of 2 ms
+supply step (relock 5.54 cycles in the model and 4.54 in the transistors at tt, the model locked at
+68 there against the transistors' 71; design of 02fcb0a, 2026-12-24); `make model-ramps` runs the model through supply and temperature ramps of 2 ms
 (doc/plots/model_ramp_*.png); `make noise` gives the noise estimate of doc/datasheet.md. Older long
 runs (make mismatch-corners and mismatch-64 on the extracted core at commit 4635ff2, make
 bridge-delay on the schematic core) are recorded there too. The trim range is 5.5 sigma of the

@@ -101,7 +101,7 @@ figure to the limit.
 | model against transistors, locked code (project row) | 2 LSB at tt | 0 LSB | | | | 2 LSB | model bench at tt: both 72; the code-72 trial that ends both searches trips about 20 ps inside S390's instant (doc/attempts/model_code.md) |
 | model against transistors, replica discharge open loop (project row) | 0.25 ns at tt | 0.096 ns | | | | 0.15 ns | model bench at tt: at code 71, the model on the transistors' code trace |
 | model against transistors, READ to TROA open loop (project row) | 0.25 ns at tt | -0.063 ns | | | | 0.19 ns | model bench at tt: at code 71, as above |
-| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 3.54 | 3.54 | 3.54 | | 20.5 cycles | model bench, model; transistors at tt: 6.54 cycles, pins on the stepped supply (make model-step, extracted, commit 11ef405, earlier registers) |
+| re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 3.54 | 3.54 | 3.54 | | 20.5 cycles | model bench, model; transistors at tt: 4.54 cycles against the model's 5.54 in the same deck, pins on the stepped supply (make model-step, extracted, design of 02fcb0a, 2026-12-24) |
 | controller bench | 0 failures | 0 | | | | | ctrl_bench: the controller in the model (tt block runs) and in a behavioural plant, Icarus |
 | controller reset test | 0 failures | 0 | | | | | ctrl_reset, Icarus, four-state |
 | controller setup slack | 0 ns | 0.74 ns | | | | 0.74 ns | ctrl_flow: routed controller, slow and fast Liberty corners, 5% derate |
@@ -121,9 +121,10 @@ Figures that no row judges, from the same run:
 | hold error at the sample gate's edge | 0.37 mV | 0.51 mV | 0.51 mV | subtract, extracted (includes the switches' turn-off) |
 | longest clock-to-Q of the phase and order flops | 0.24 ns | 0.42 ns | 0.17 ns | subtract's check, extracted |
 
-After the supply step the model and the transistors both leave the window once early at the ramp's
-end and once late on the way back, and are locked in the window again 5.54 and 6.54 cycles after
-the step's start at tt (doc/long-runs.md, make model-step).
+After the supply step at tt, in the step deck with the product's enable wait, the transistors are
+locked in the window again 4.54 cycles after the step's start and the model 5.54; there the model
+had locked at code 68 before the step against the transistors' 71, its code-72 trial falling just
+early (doc/long-runs.md, make model-step, design of 02fcb0a, 2026-12-24).
 
 With CKS at 40% and at 60% duty every row above that subtract judges is met at the three corners,
 with CKO within 0.04 ns of its figure at 50% (`make duty`, design of 02fcb0a, 2026-12-24).

@@ -439,3 +439,11 @@ showed them.
   sampling instants less the phase delay), so codes whose trips lay within 0.5 ns of the edges were
   expected on the wrong side. Fix: the bench takes the window's edges from the model's own
   sampling instants and phase delay (0 failures, ctrl_bench at tt, commit ad25712).
+- **The model at code 68 in the step deck, against the transistors' 71** (`make model-step`, design
+  of 02fcb0a, 2026-12-24). The model bench, with the short wait, locks both views at 72; the step
+  deck keeps the product's 7-cycle wait, and there the model's code-72 trial read early and its
+  search went on to 68, while the transistors kept 72 and tracked to 71. Cause: the code-72 trial
+  trips about 20 ps inside S390's instant in both views (doc/attempts/model_code.md), under the
+  model's accuracy, so a different start moves the model's decision. Not fixed: the model_code row
+  holds at the bench's condition, and the step deck's comparison runs 3 to 4 LSB apart until both
+  settle at 68 after the step (relock 5.54 cycles in the model, 4.54 in the transistors).

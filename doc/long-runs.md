@@ -714,6 +714,32 @@ doc/failures.md). The 4.2 ns left at the ramp's end and the model's 0.5 to 1 ns 
 at 1.62 V after the step are not explained yet: the model takes the holds' droop and the fall
 before the trip at the corner's supply only.
 
+On the redrawn registers with the model of 02fcb0a (`make model-step`, design of 02fcb0a with
+chgtol 3e-15, 2026-12-24; 1,777 s of ngspice with another simulation beside it, 150,907 time
+points accepted and 53,722 rejected, 735,323 iterations):
+
+| cycle from | model code | transistor code | model discharge | transistor discharge |
+|---|---|---|---|---|
+| 8.35 to 9.35 us | 68 | 71 | 398.03 to 398.27 ns | 391.31 to 391.58 ns |
+| 9.85 us (ramp from 10 us) | 68 | 71 | 398.75 ns | 392.29 ns |
+| 10.35 us | 68 | 71 | 389.33 ns | 382.02 ns |
+| 10.85 us (ramp ends at 11 us) | 67 | 70 | 388.34 ns | 372.35 ns |
+| 11.35 us | 66 | 69 | 400.00 ns | 388.32 ns |
+| 11.85 us | 67 | 68 | 401.00 ns | 391.93 ns |
+| 12.35 us on | 68 | 68 | 398.95 to 399.32 ns | 396.20 to 397.32 ns |
+
+| figure | model | transistors |
+|---|---|---|
+| relock after the step's start | 5.54 cycles | 4.54 cycles |
+| largest discharge difference in a cycle | 16.00 ns (step_trip_diff_max_ns) | |
+| largest code difference | 3 LSB | |
+
+Here the model locked at 68 before the step and the transistors at 71: this deck keeps the
+product's 7-cycle wait, and the model's code-72 trial, which the model bench reads about 20 ps
+inside the window (doc/attempts/model_code.md), fell early, so the cycles compare discharges 3 to
+4 LSB apart until both settle at 68 after the step. Both relock within 6 cycles, far inside the
+relock row's 24.
+
 ## make model-ramps
 
 The model alone (no transistor run) through VDD from 1.62 to 1.98 V over 2 ms at 27 C, and

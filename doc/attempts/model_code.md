@@ -101,3 +101,10 @@ The cycles deck costs 21,611 time points (164 rejected) and 68,451 iterations at
 ngspice, against 18,421 points and 47,221 iterations (89 s) for its attempt-2 form with bare kit
 cells; without kt_pd on the trips it takes 18,694 points and 48,443 iterations (115 s) and moves
 the replica's trip by up to 0.08 ns, the size of its printed resolution; not taken.
+
+## After attempt 3
+
+In the step deck (`make model-step`, design of 02fcb0a, 2026-12-24), which keeps the product's
+7-cycle wait, the model locked at 68 and the transistors at 71 before the supply step: the code-72
+trial fell early in the model there. The row is met at its own condition; its margin is the
+20 ps above, not the 2 LSB of the limit.
