@@ -125,7 +125,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - 6-bit offset trim of register B's current (R-2R ladder on VGN), larger mirrors and comparator loads
      - rows cko_10_mismatch and cko_190_mismatch (16 samples); ``make mismatch-core`` prints the untrimmed sigma; subtract prints trim_code (CKO with no input is the sweep's 0 ns case since the 0/0 frame left the subtract deck); make mismatch-64 and mismatch-corners give the trim codes' spread
-     - covered for the rows (every sample of CI's 16 and of the 96 long-run samples within both mismatch rows, extracted core); trim range 5.5 sigma at tt (64 samples) and 7.9 at ff_hot but 5.0 at ss_cold (16 samples, 4.6 from their mean) against the 5 sigma asked: listed (trim_range, doc/attempts/trim_range.md)
+     - covered for the rows (every sample of CI's 16 and of the 96 long-run samples within both mismatch rows, extracted core); trim range 5.5 sigma at tt (64 samples) and 7.9 at ff_hot but 5.0 at ss_cold (16 samples, 4.6 from their mean), and 5.1 (4.8 from the mean) over 16 ss_cold samples on the 3.2 pF registers (1d4bd07), against the 5 sigma asked: listed (trim_range, doc/attempts/trim_range.md)
      - make mismatch-64 and make mismatch-corners, 4635ff2, 2026-12-23; signoff run in .ci/run
    * - L4 swing misses at ss_cold; 19-diode tap undefined
      - ss_cold: 0.9015 V

@@ -365,6 +365,12 @@ showed them.
   1e-15, clean at 39 to 42% more; Newton's limit itl4 at 100, sample 16 clean at 5% fewer
   iterations but the ripple run failed the check elsewhere, with ORD and TROA switching in one
   0.118 ns step (doc/long-runs.md).
+- **Ripple at ss_cold past its time-out** (`.ci/run` on a clean clone of ea3aa71 on eight cores,
+  eight runs at once, 2026-12-24: "ngspice had not finished after 20 minutes"; every other row
+  met). With chgtol 3e-15 the ss_cold ripple run took 17.3 minutes of ngspice with six runs at
+  once (02fcb0a), and at eight it passed the 20 minutes that signoff/kawtimecal.toml gave the
+  whole-macro benches. Fix: 40 minutes for subtract, ripple and the model bench, a guard against a
+  hung run and not a figure; not rerun through the whole CI in the session that made it.
 - **CKO 0.07 ns off with no enable wait** (subtract with WAIT_CYCLES 0 and the holds started at
   VDD/2 by .ic, tt and ff_hot, 2026-12-23): CKO at 240/50 ns 190.04 and 190.08 ns against 189.97
   and 190.02, though the holds met the first trial within 0.6 mV of the tap. Something other than
