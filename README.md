@@ -67,8 +67,10 @@ alone. Release RST_N no sooner than 3.5 us after VDD and EN are up.
 
 ## Results
 
-The figures come from `signoff run` as `.ci/run` calls it, on a clean clone of commit 02fcb0a with
-../shared beside it and an empty HOME, on 2026-12-24 (restricted to six cores, `taskset -c 2-7`).
+The figures come from `signoff run` as `.ci/run` calls it, on a clean clone of commit 7bef3f8 with
+../shared beside it and an empty HOME, on 2026-12-24, restricted to two cores (`taskset -c 0,1`);
+a second clean clone on the other six cores met every row as well, and `signoff run --release` in
+it afterwards gave the same figures.
 Every whole-macro run (subtract, ripple, the model's transistor run) simulates kt_core from its
 drawn layout as Magic extracts it (capacitance only); the other blocks are schematic, so signoff
 labels the rows "met on the schematic". The mismatch column is 16 fixed-seed samples at tt for
@@ -87,7 +89,7 @@ reset (design review N1 and N4). doc/datasheet.md gives every row with its sourc
 | CKO shift under ripple | 0.32 ns | 0.93 ns | 0.69 ns | | 2 ns |
 | supply current: transistors + controller | 133.15 + 65.83 = 198.98 uA | | | | 250 uA at tt |
 | DAC DNL | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB worst of 30 | 0.5 LSB |
-| bias loop phase margin | 84.9 deg | 90.1 deg | 85.0 deg | | 55 deg |
+| bias loop phase margin, worst of its three loops | 81.9 deg | 80.7 deg | 83.3 deg | | 55 deg |
 | bias start-up | 1.80 us | 2.18 us | 1.67 us | | 20 us |
 | model CKO against transistors at 240/50 ns | 0.012 ns | | | | 1 ns |
 | model's locked code against transistors' (both 72) | 0 LSB | | | | 2 LSB (project row) |
@@ -108,15 +110,17 @@ reset (design review N1 and N4). doc/datasheet.md gives every row with its sourc
 | core A/B skew (core bench, extracted) | 0.006 ns | 0.0003 ns | 0.006 ns | | 0.25 ns (kt_core.limits.toml) |
 | comparator delay after the crossing (core bench, extracted) | 19.4 ns | 16.3 ns | 21.9 ns | | 25 ns at ss_cold (design review M5) |
 
-Both configurations end SIGNOFF PASS in that run. kawtimecal: every one of the 24 rows is met, and
-its three faults are caught (a shorted DAC segment by dac_dnl, one of register B's master units at
-L = 12 um by the model's own CKO, a trim search that keeps the wrong half by ctrl_bench).
+Both configurations end SIGNOFF PASS in both CI runs. kawtimecal: every one of the 24 rows is
+met, and its three faults are caught (a shorted DAC segment by dac_dnl, one of register B's master
+units at L = 12 um by the model's own CKO, a trim search that keeps the wrong half by ctrl_bench).
 signoff/kt_core.toml: zero DRC errors (KLayout deck and Magic), an LVS match, core_skew at every
 corner, and the layout fault (a master unit of B left open) caught by LVS. The drawn core is
 199.0 by 96.8 um, 19,292 um2 (doc/plots/kt_core_layout.png, made by `make layout-png`).
-`signoff run --release signoff/kt_core.toml` in the same clone afterwards also ends SIGNOFF PASS;
-the release run of signoff/kawtimecal.toml was not repeated on this commit (its last, SIGNOFF
-PASS, was at af5e0e2 on 2026-12-23), since it takes the whole CI's simulations again.
+`signoff run --release` on signoff/kawtimecal.toml and then on signoff/kt_core.toml, in the
+six-core clone after its CI (2026-12-24), ends SIGNOFF PASS on both: 24 of 24 rows and 3 of 3
+faults, and kt_core's six checks. The 16 ss_cold samples of the subtract bench (the ss_cold half
+of `make mismatch-corners`, 7bef3f8) meet both mismatch rows and swing 0.861 to 0.872 V
+(doc/long-runs.md).
 
 Long runs outside CI are recorded in doc/long-runs.md with their commits, failures too. With gear
 and the 7-cycle wait (2026-12-23): `make enable` locks 9.1 cycles after each enable at ss_cold
@@ -132,8 +136,8 @@ supply step (relock 5.54 cycles in the model and 4.54 in the transistors at tt, 
 (doc/plots/model_ramp_*.png); `make noise` gives the noise estimate of doc/datasheet.md. Older long
 runs (make mismatch-corners and mismatch-64 on the extracted core at commit 4635ff2, make
 bridge-delay on the schematic core) are recorded there too. The trim range is 5.5 sigma of the
-trim-code spread at tt over 64 samples and 5.1 at ss_cold over 16 on the 3.2 pF registers
-(listed, trim_range; doc/attempts/trim_range.md). The hold error at the sample gate's edge, a design-review target that
+trim-code spread at tt over 64 samples and, at ss_cold on the 3.2 pF registers, 4.6 and 5.1 over
+two runs of 16 and 5.2 by the core bench's 64 (listed, trim_range; doc/attempts/trim_range.md). The hold error at the sample gate's edge, a design-review target that
 no locked row holds, is listed in doc/design_review.rst and doc/attempts/.
 
 ## Sign-off
@@ -162,28 +166,27 @@ flow from source and runs `make test`.
 
 ## Where the time goes
 
-`.ci/run` on a clean clone of 02fcb0a (2026-12-24), restricted to six cores (`taskset -c 2-7`)
-while a second clean clone ran on the other two, took 74.9 minutes; `time` around it gave 346.3
-minutes of user and 1.9 of system CPU time, 348 core-minutes against the 180 budget, with six
-simulations at once. The same CI restricted to two cores (`taskset -c 0,1`, clean clone of
-6d7ef24, which is 02fcb0a without the model's cycles deck) took 138.6 minutes and 268.2
-core-minutes (266.7 user, 1.5 system), against the 100 minutes asked and a 2-core CI machine's 120;
-its two model-bench rows missed, as they did on that commit before the model's cycles deck, and
-every other row, fault and flop check passed. With the cycles deck (about 4 core-minutes in each
-of the seven model runs) the final commit would need about 300 core-minutes there, some 150
-minutes. The budget is missed
-and listed (ci_budget in signoff/pending, doc/attempts/ci_budget.md). Summing each simulation's
-ngspice time in the 6-core run's folders (one thread a run):
+`.ci/run` on a clean clone of 7bef3f8 (2026-12-24), restricted to two cores (`taskset -c 0,1`),
+took 171.7 minutes; `/usr/bin/time -v` around it gave 318.9 minutes of user and 1.7 of system CPU
+time, 320.6 core-minutes. A second clean clone restricted to the other six cores (`taskset -c
+2-7`), started a minute later, took 59.9 minutes and 289.1 core-minutes (287.3 user, 1.7 system)
+with six simulations at once. Both are green. Against the budget, 180 core-minutes and 30 minutes
+on 8 cores, with a 2-core run within 100 minutes, both miss: a 2-core CI machine would pass its 120
+minutes. The eight cores were loaded throughout (the two CIs, then the six-core clone's release run
+and the ss_cold samples beside the two-core run), so the seconds above carry that load; the counts
+below do not. The budget is missed and listed (ci_budget in signoff/pending,
+doc/attempts/ci_budget.md). Summing each simulation's ngspice time (`rusage all`, one thread a run)
+in the two-core run's folders:
 
 | configuration and part | runs | core-minutes (ngspice time) |
 |---|---|---|
-| kawtimecal: subtract, tt, ss_cold, ff_hot and 16 mismatch samples | 19 | 214.6 |
-| kawtimecal: ripple, tt, ss_cold, ff_hot | 3 | 46.8 |
-| kawtimecal: model bench (block, core, logic and cycles decks at each corner, the transistor run at tt) | 3 | 27.1 |
-| kawtimecal: model-only bench, three corners | 3 | 19.3 |
-| kawtimecal: ctrl_bench (its own tt block runs and two Icarus benches) | 1 | 6.0 |
-| kawtimecal: the three faults (746 s of wall time, the model's fault with its own block runs) | 3 | about 20 |
-| dac (three corners and 30 samples), startup, ota_loop, ctrl_reset, ctrl_flow, kt_core with its fault, the controller's flow, the layout, the measurement tests | | the rest, about 14 |
+| kawtimecal: subtract, tt, ss_cold, ff_hot and 16 mismatch samples | 19 | 150.0 |
+| kawtimecal: ripple, tt, ss_cold, ff_hot | 3 | 51.3 |
+| kawtimecal: the three faults (1,650 s of wall time; the model's fault with its own block runs 21.6, the logic fault 6.5) | 3 | 28.1 |
+| kawtimecal: model-only bench, three corners | 3 | 20.5 |
+| kawtimecal: model bench, its core and cycles decks at three corners (its blocks and logic decks and the transistor run at tt print no counts) | 6 | 15.9 |
+| kawtimecal: ctrl_bench (its own tt block runs and two Icarus benches) | 1 | 5.6 |
+| the model bench's decks without counts, dac (three corners and 30 samples), startup, ota_loop, ctrl_reset, ctrl_flow, kt_core with its fault, the controller's flow, the layout, the builds and the measurement tests | | the rest, about 49 |
 
 Nearly all of it is the whole-macro transient runs of the complete circuit with the extracted core
 and the controller in d_cosim. Their cost follows their simulated time: every microsecond holds

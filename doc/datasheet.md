@@ -79,7 +79,7 @@ cut there.
 
 Conditions: VDD 1.62 to 1.98 V, -40 to 125 C. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Every figure
-below comes from signoff run in .ci/run, clean clone of 02fcb0a, 2026-12-24, unless its source says otherwise. "Extracted" means the whole macro with
+below comes from signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24, unless its source says otherwise. "Extracted" means the whole macro with
 kt_core simulated from its drawn layout as Magic extracts it (capacitance only) and the other
 blocks from their schematics; "schematic" a block bench without kt_core; "model" the real-number
 model with parameters from block runs at the corner. The margin is the distance from the worst
@@ -91,11 +91,11 @@ figure to the limit.
 | CKO at tCKA 110 ns, tCKB 100 ns | 8 to 12 ns | 9.99 ns | 9.90 ns | 10.00 ns | 9.87 to 10.37 ns | 1.63 ns | subtract, three corners and 16 samples at tt, extracted |
 | CKO at tCKA 300 ns, tCKB 0 ns | 288 to 312 ns | 300.25 ns | 300.69 ns | 300.00 ns | | 11.3 ns | subtract, three corners, extracted |
 | lock from the reset release | 8 cycles | 4.10 | 5.10 | 3.10 | 1.10 to 5.10 (16 samples) | 2.9 cycles | subtract, three corners, extracted |
-| capacitor swing | 0.9 V at ss_cold | | 0.867 V | | | 33 mV | subtract at ss_cold, extracted |
+| capacitor swing | 0.9 V at ss_cold | | 0.867 V | | 0.872 V worst of 16 at ss_cold | 33 mV | subtract at ss_cold, extracted; samples: signoff sim subtract --corner ss_cold --samples 16, 7bef3f8, 2026-12-24 (doc/long-runs.md) |
 | CKO shift at 190 ns under 100 mV, 10 MHz supply ripple | 2 ns | 0.32 ns | 0.93 ns | 0.69 ns | | 1.07 ns | ripple, three corners, extracted |
 | DAC DNL, monotonic | 0.5 LSB | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB (30 samples) | 0.19 LSB | dac, three corners and 30 samples at tt, schematic |
 | supply current, locked and converting | 250 uA at tt | 198.98 uA | | | | 51.0 uA | subtract at tt (extracted) plus the controller's power from the flow |
-| bias loop phase margin | 55 deg | 84.9 deg | 90.1 deg | 85.0 deg | | 29.9 deg | ota_loop, worst of the loops, three corners, schematic |
+| bias loop phase margin | 55 deg | 81.9 deg | 80.7 deg | 83.3 deg | | 25.7 deg | ota_loop, worst of the three loops at each corner, schematic |
 | bias start-up | 20 us | 1.80 us | 2.18 us | 1.67 us | | 17.8 us | startup, 1 us and 100 us ramps and EN, three corners, schematic |
 | model against transistors, CKO at 240/50 ns | 1 ns at tt | 0.012 ns | | | | 0.99 ns | model bench at tt: model against one extracted run |
 | model against transistors, locked code (project row) | 2 LSB at tt | 0 LSB | | | | 2 LSB | model bench at tt: both 72; the code-72 trial that ends both searches trips about 20 ps inside S390's instant (doc/attempts/model_code.md) |

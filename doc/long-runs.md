@@ -549,7 +549,7 @@ build/signoff/mismatch-ss_cold` (the ss_cold half of `make mismatch-corners`), 2
 21:31 to 22:58 UTC, commit 1d4bd07 (3.2 pF holds and W = 8 sample switches in all three
 registers, comparator tail at 14 uA, the redrawn core extracted). Every run passed the benches'
 flop and comparator check. The comparators had no output buffer yet (edca974 adds one, two
-inverter delays on every trip, in both registers alike); the samples were not run
+inverter delays on every trip, in both registers alike); the next section runs the samples
 again with it. From each run's post.log:
 
 | run | lock_cycles | cko_190_ns | cko_10_ns | cko_300_ns | swing_v | trim_code | hold_settle_mv |
@@ -576,6 +576,63 @@ All 16 samples meet both mismatch rows: CKO at 240/50 ns 189.39 to 190.14 ns and
 9.38 to 10.05 ns. The swing is 0.860 to 0.873 V in the samples and 0.868 V nominal, against
 0.878 to 0.894 V and 0.886 V on the 1 pF holds (the run at 4635ff2 below). The trim codes spread
 from 21 to 42 with a sigma of 6.1 steps (6.2 before). The ff_hot half was not run on this design.
+
+### The ss_cold half on the final registers
+
+`signoff sim signoff/kawtimecal.toml subtract --corner ss_cold --samples 16 -j 6 --out
+build/signoff/mismatch-ss_cold` (the ss_cold half of `make mismatch-corners`), 2026-12-24 from
+09:28 to 10:09 UTC, commit 7bef3f8 (3.2 pF holds, the comparators' output buffer, chgtol 3e-15,
+the redrawn core extracted), restricted to six cores. All 17 runs passed the benches' flop and
+comparator check (longest clock-to-Q 0.39 to 0.48 ns). From each run's post.log:
+
+| run | lock_cycles | cko_190_ns | cko_10_ns | cko_300_ns | swing_v | trim_code | hold_settle_mv |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 5.1022 | 189.9999 | 9.8984 | 300.6933 | 0.8668 | 32 | 0.0273 |
+| ss_cold_sample_1 | 5.1021 | 190.1520 | 10.0158 | 300.8076 | 0.8713 | 28 | 0.0281 |
+| ss_cold_sample_2 | 4.1023 | 190.0234 | 9.9121 | 300.6910 | 0.8667 | 44 | 0.0282 |
+| ss_cold_sample_3 | 4.1022 | 189.9851 | 9.8984 | 300.7419 | 0.8682 | 50 | 0.0304 |
+| ss_cold_sample_4 | 4.1021 | 190.0276 | 9.9820 | 300.7801 | 0.8606 | 34 | 0.0328 |
+| ss_cold_sample_5 | 4.1022 | 189.9351 | 9.9766 | 300.9064 | 0.8651 | 31 | 0.0307 |
+| ss_cold_sample_6 | 4.1021 | 190.1534 | 10.0875 | 300.9114 | 0.8663 | 24 | 0.0295 |
+| ss_cold_sample_7 | 5.1023 | 190.0010 | 9.9261 | 300.6234 | 0.8702 | 33 | 0.0316 |
+| ss_cold_sample_8 | 5.1020 | 189.9714 | 9.8714 | 300.5451 | 0.8683 | 33 | 0.0267 |
+| ss_cold_sample_9 | 4.1022 | 189.9659 | 9.9681 | 300.7326 | 0.8670 | 32 | 0.0246 |
+| ss_cold_sample_10 | 4.1023 | 189.9668 | 9.8124 | 300.6699 | 0.8682 | 28 | 0.0246 |
+| ss_cold_sample_11 | 5.1022 | 189.8508 | 9.8539 | 300.6489 | 0.8674 | 37 | 0.0246 |
+| ss_cold_sample_12 | 5.1021 | 189.9102 | 9.8180 | 300.5681 | 0.8717 | 26 | 0.0262 |
+| ss_cold_sample_13 | 4.1021 | 189.9668 | 9.8642 | 300.6882 | 0.8680 | 27 | 0.0263 |
+| ss_cold_sample_14 | 5.1022 | 189.9531 | 9.8586 | 300.5741 | 0.8662 | 37 | 0.0261 |
+| ss_cold_sample_15 | 2.1021 | 190.0648 | 9.9970 | 300.7929 | 0.8719 | 30 | 0.0253 |
+| ss_cold_sample_16 | 5.1021 | 189.9964 | 9.9913 | 300.7536 | 0.8696 | 32 | 0.0243 |
+
+Every sample meets both mismatch rows: CKO at 240/50 ns 189.85 to 190.15 ns and at 110/100 ns
+9.81 to 10.09 ns. The swing is 0.861 to 0.872 V in the samples and 0.867 V nominal, against the
+0.88 V asked in every sample and 0.87 V nominally (design review S2). hold_settle_mv is 0.024 to
+0.033 mV. The trim codes spread from 24 to 50, mean 32.9, sigma 6.70 steps (sample standard
+deviation over the 16): 31 steps above mid-scale are 4.6 sigma, 4.5 from the samples' mean, against
+6.08 steps over the 16 samples of 1d4bd07 on the same registers without the buffer. The spread of a
+16-sample sigma is about 18%, so the two runs agree; the core bench's 64 samples below give 5.2
+sigma of the untrimmed spread.
+
+### The core bench at ss_cold, 64 samples (design review L3, S5)
+
+`signoff sim signoff/kt_core.toml core --corner ss_cold --samples 64 -j 2 --out
+build/signoff/mismatch-core-ss`, 2026-12-24 from 08:12 to 08:31 UTC, commit 7bef3f8 (3.2 pF
+registers, comparators with their output buffer, the core extracted, comparators from their
+schematic). All 65 runs finished. From the run's summary lines:
+
+| figure | nominal | 64 samples | sigma |
+|---|---|---|---|
+| T_FS,B - T_FS,A before trim (tfs_diff_ns) | 0.0003 ns | -2.33 to +2.69 ns | 1.20 ns |
+| trim range above mid-scale (trim_above_mid_ns) | 6.25 ns | 6.13 to 6.50 ns | 0.08 ns |
+| trim range below mid-scale (trim_below_mid_ns) | 6.99 ns | 6.75 to 7.09 ns | 0.10 ns |
+| trim step (trim_step_pct of T_FS) | 0.0551% | 0.0541 to 0.0558% | |
+| comparator delay after the crossing (cmp_delay_ns) | 16.25 ns | 14.42 to 18.51 ns | 0.96 ns |
+| core swing (swing_v) | 0.856 V | 0.852 to 0.862 V | 2.3 mV |
+
+The range above mid-scale is 5.2 sigma of the untrimmed spread (5.1 at the smallest range of the
+samples), against 5.5 at tt by the same bench; every sample's comparator stays within the 25 ns of
+M5.
 
 ### make mismatch-corners on the drawn core, 1 ns step
 

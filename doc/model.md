@@ -161,7 +161,7 @@ A tracking step to code 71 comes at the frame's period 1, so both discharges ran
 | master A's discharge at code 71, READ to TROA | 142.71 ns | 142.78 ns | -0.067 ns | model_master_discharge, 0.25 ns |
 | lock from the reset release | 4.11 cycles | 4.10 cycles | | |
 
-The project's CI on 02fcb0a (the same model, the transistor run with chgtol 3e-15, 2026-12-24)
+The project's CI on 7bef3f8 (the same model, the transistor run with chgtol 3e-15, 2026-12-24)
 read: CKO 190.000 against 189.988 ns (0.012 ns), code 72 against 72, replica at code 71 391.428
 against 391.332 ns (+0.096 ns), READ to TROA at code 71 142.709 against 142.772 ns (-0.063 ns),
 lock 4.11 against 4.10 cycles, relock 3.54 cycles at the three corners.

@@ -12,13 +12,20 @@ rest of its offset in CKO, which the mismatch rows then judge.
 | `make mismatch-corners`, commit 4635ff2, 2026-12-23, 16 samples at ss_cold | codes 20 to 46, mean 34.6, sigma 6.18 steps: 5.0 sigma above mid-scale, 4.6 from the mean |
 | the same, 16 samples at ff_hot | codes 26 to 40, mean 32.9, sigma 3.90 steps: 7.9 sigma |
 | core bench, 64 samples at tt (`signoff sim signoff/kt_core.toml core --corner tt --samples 64`, 2026-12-23) | untrimmed sigma of T_FS,B - T_FS,A 1.32 ns, range above mid-scale 7.21 ns: 5.5 sigma |
+| core bench, 64 samples at ss_cold (`signoff sim signoff/kt_core.toml core --corner ss_cold --samples 64 -j 2`, commit 7bef3f8, 3.2 pF registers, 2026-12-24) | untrimmed sigma of T_FS,B - T_FS,A 1.20 ns (samples -2.33 to +2.69 ns), range above mid-scale 6.25 ns nominal and 6.13 to 6.50 ns over the samples: 5.2 sigma, 5.1 at the smallest range |
+| `signoff sim signoff/kawtimecal.toml subtract --corner ss_cold --samples 16`, commit 7bef3f8 (the comparators' output buffer added), 2026-12-24 | codes 24 to 50, mean 32.9, sigma 6.70 steps: 4.6 sigma above mid-scale, 4.5 from the mean |
+| `signoff sim signoff/kawtimecal.toml subtract --corner ss_cold --samples 16`, commit 1d4bd07, 3.2 pF registers, 2026-12-23 | codes 21 to 42, mean 33.9, sigma 6.08 steps: 5.1 sigma above mid-scale, 4.8 from the mean |
 | `make crossings`, 4635ff2 | trim step 0.0559 to 0.0622% of T_FS over the crossings |
 | first `make mismatch-64` (6d47122, schematic core, 2 ns step) | trim code sigma 7.77 steps, codes 18 to 63: 4.0 sigma |
 
 At tt the range holds 5.5 sigma over 64 samples. At ss_cold, where the step is smallest (0.0551%
-of T_FS) and the spread in steps largest, 16 samples give 5.0 sigma from mid-scale and 4.6 from
-their own mean: no margin, on a sample too small to rule a miss in or out. The row stays listed in
-signoff/pending (trim_range) until a 64-sample run at ss_cold decides it.
+of T_FS) and the spread in steps largest, two runs of 16 whole-macro samples give 5.1 sigma from
+mid-scale (4.8 from their mean; 1d4bd07) and 4.6 (4.5 from their mean; 7bef3f8, with the
+comparators' output buffer), and the core bench's 64 samples 5.2 sigma of the untrimmed spread (5.1
+at the smallest range of the samples). A 16-sample sigma spreads by about 18%, so the three agree
+on a range of about 5 sigma at ss_cold: no margin on the 5 sigma of L3, with no whole-macro run of
+64 samples at ss_cold, and short of the 6 sigma that S5 shows has no clean route. The row
+stays listed in signoff/pending (trim_range).
 
 ## Why the step and the bits bound it
 
