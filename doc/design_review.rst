@@ -125,8 +125,8 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - 6-bit offset trim of register B's current (R-2R ladder on VGN), larger mirrors and comparator loads
      - rows cko_10_mismatch and cko_190_mismatch (16 samples); ``make mismatch-core`` prints the untrimmed sigma; subtract prints trim_code (CKO with no input is the sweep's 0 ns case since the 0/0 frame left the subtract deck); make mismatch-64 and mismatch-corners give the trim codes' spread
-     - covered for the rows (every sample of CI's 16 and of the 96 long-run samples within both mismatch rows, extracted core); trim range 5.5 sigma at tt (64 samples) and 7.9 at ff_hot but 5.0 at ss_cold (16 samples, 4.6 from their mean), and 5.1 (4.8 from the mean) over 16 ss_cold samples on the 3.2 pF registers (1d4bd07), and 5.2 sigma of the untrimmed spread by the core bench over 64 ss_cold samples (7bef3f8), against the 5 sigma asked: listed (trim_range, doc/attempts/trim_range.md)
-     - make mismatch-64 and make mismatch-corners, 4635ff2, 2026-12-23; signoff sim kt_core core --corner ss_cold --samples 64, 7bef3f8, 2026-12-24; signoff run in .ci/run
+     - covered for the rows (every sample of CI's 16 and of the 96 long-run samples within both mismatch rows, extracted core); trim range 5.5 sigma at tt (64 samples) and 7.9 at ff_hot but 5.0 at ss_cold (16 samples, 4.6 from their mean), and 5.1 (4.8 from the mean; 1d4bd07) and 4.6 (4.5 from the mean; 7bef3f8) over two runs of 16 ss_cold samples on the 3.2 pF registers, and 5.2 sigma of the untrimmed spread by the core bench over 64 ss_cold samples (7bef3f8), against the 5 sigma asked: listed (trim_range, doc/attempts/trim_range.md)
+     - make mismatch-64 and make mismatch-corners, 4635ff2, 2026-12-23; signoff sim subtract --corner ss_cold --samples 16 and signoff sim kt_core core --corner ss_cold --samples 64, 7bef3f8, 2026-12-24; signoff run in .ci/run
    * - L4 swing misses at ss_cold; 19-diode tap undefined
      - ss_cold: 0.9015 V
      - serious
@@ -161,7 +161,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - runs that end on a frame counter and save only the nodes they measure, the README table of CI time; the enable wait is 7 cycles since N2
      - README "Where the time goes"
      - open, measured: 289 core-minutes and 59.9 minutes on six cores, 321 core-minutes and 171.7 minutes on two (7bef3f8) against 180 (Q7, ci_budget in signoff/pending)
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24; .ci/run restricted to two cores, clean clone of 7bef3f8, 2026-12-24
+     - signoff run in .ci/run, clean clones of 7bef3f8 restricted to two and to six cores, 2026-12-24
    * - M1 the trim could never finish
      - ss_cold: masters beyond the replica's window
      - serious
@@ -182,7 +182,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - time a run with the final sizes
      - README "Where the time goes": the whole CI on the extracted core, and one run timed against the schematic
      - covered: the whole CI timed on a clean clone with the final sizes, the extracted core, gear, chgtol 3e-15 and the short wait: 289 core-minutes and 59.9 minutes on six cores, 321 core-minutes and 171.7 minutes on two (7bef3f8) (over budget: Q7)
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24; .ci/run restricted to two cores, clean clone of 7bef3f8, 2026-12-24
+     - signoff run in .ci/run, clean clones of 7bef3f8 restricted to two and to six cores, 2026-12-24
    * - M4 ripple would have dropped LOCK
      - four late results restarted the search
      - serious
@@ -266,7 +266,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - N1's settings measured on the kept case before the model; the model's transistor run at tt only, ended after its first locked 240/50 frame; the model's fault on the model-only bench; the kept case outside CI; a budget still missed written down with its figure
      - README, where the time goes: the CI run on a clean clone, timed
      - open, measured: 289 core-minutes and 59.9 minutes on six cores, 321 core-minutes and 171.7 minutes on two (7bef3f8), over the 180 budget; listed as ci_budget in signoff/pending with its reason (README, where the time goes)
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24; .ci/run restricted to two cores, clean clone of 7bef3f8, 2026-12-24
+     - signoff run in .ci/run, clean clones of 7bef3f8 restricted to two and to six cores, 2026-12-24
    * - P3 the reset test as written could not pass
      - X on EN leaves period, odd and every phase output X for the whole test
      - serious
@@ -336,7 +336,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - stage 4's levers, chosen by ngspice's counts: the subtract deck and the model bench's transistor run with a controller of two cycles' wait from the operating point (S1), the frames in turn 240/50, 110/100 and 300/0 ns with the run ended after the last judged one, the counts in every log; measured and not taken: chgtol 2e-14 (a kit flop flipped at ff_hot with 60% duty), a wait of 0 with the holds set by .ic (CKO moved 0.07 ns), the pin buffers into the controller (no saving), a per-corner ripple wait (ngspice refuses .if with the kit's files)
      - README, where the time goes; doc/long-runs.md, Run cost; doc/attempts/ci_budget.md
      - open, measured: 289 core-minutes and 59.9 minutes on six cores, 321 core-minutes and 171.7 minutes on two (7bef3f8); listed as ci_budget
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24; .ci/run restricted to two cores, clean clone of 7bef3f8, 2026-12-24
+     - signoff run in .ci/run, clean clones of 7bef3f8 restricted to two and to six cores, 2026-12-24
    * - Q8 the swing's margin and the trim's range stay thin
      - 14 mV of swing at ss_cold; 5.0 sigma of the trim-code spread at ss_cold
      - margin
@@ -364,7 +364,7 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - the target is the standing 180 core-minutes and 30 minutes on 8 cores, and a recorded run restricted to two cores within 100 minutes, on measured lever figures
      - doc/long-runs.md, Run cost; the clean-clone CI run on 8 cores and on two
      - open, measured: 289 core-minutes and 59.9 minutes on six cores, 321 core-minutes and 171.7 minutes on two (7bef3f8) (Q7)
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24; .ci/run restricted to two cores, clean clone of 7bef3f8, 2026-12-24
+     - signoff run in .ci/run, clean clones of 7bef3f8 restricted to two and to six cores, 2026-12-24
    * - S4 a replica fault is invisible to every model figure
      - the model's parameters come from the same cells, so a replica 10% off moves both views; the replica's open-loop trip differed by 0.93 ns
      - serious
@@ -377,5 +377,5 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - moderate
      - the trim range stays listed until a 64-sample ss_cold run chooses the step
      - trim_range in signoff/pending; doc/attempts/trim_range.md
-     - listed: 6.08 steps of sigma over the 16 ss_cold samples on the 3.2 pF registers (1d4bd07), 5.1 sigma; the core bench's 64 ss_cold samples give an untrimmed sigma of 1.20 ns against 6.25 ns above mid-scale, 5.2 sigma (7bef3f8); no whole-macro run of 64 ss_cold samples is made, and 6 sigma is not reached
-     - signoff sim subtract --corner ss_cold --samples 16, 1d4bd07, 2026-12-23; signoff sim kt_core core --corner ss_cold --samples 64, 7bef3f8, 2026-12-24 (doc/long-runs.md)
+     - listed: 6.08 and 6.70 steps of sigma over two runs of 16 ss_cold samples on the 3.2 pF registers (1d4bd07, 7bef3f8), 5.1 and 4.6 sigma; the core bench's 64 ss_cold samples give an untrimmed sigma of 1.20 ns against 6.25 ns above mid-scale, 5.2 sigma (7bef3f8); no whole-macro run of 64 ss_cold samples is made, and 6 sigma is not reached
+     - signoff sim subtract --corner ss_cold --samples 16, 1d4bd07, 2026-12-23, and 7bef3f8, 2026-12-24; signoff sim kt_core core --corner ss_cold --samples 64, 7bef3f8, 2026-12-24 (doc/long-runs.md)

@@ -137,8 +137,9 @@ supply step (relock 5.54 cycles in the model and 4.54 in the transistors at tt, 
 runs (make mismatch-corners and mismatch-64 on the extracted core at commit 4635ff2, make
 bridge-delay on the schematic core) are recorded there too. The trim range is 5.5 sigma of the
 trim-code spread at tt over 64 samples and, at ss_cold on the 3.2 pF registers, 4.6 and 5.1 over
-two runs of 16 and 5.2 by the core bench's 64 (listed, trim_range; doc/attempts/trim_range.md). The hold error at the sample gate's edge, a design-review target that
-no locked row holds, is listed in doc/design_review.rst and doc/attempts/.
+two runs of 16 and 5.2 by the core bench's 64 (listed, trim_range; doc/attempts/trim_range.md).
+The hold error at the sample gate's edge, a design-review target that no locked row holds, is
+listed in doc/design_review.rst and doc/attempts/.
 
 ## Sign-off
 
@@ -171,8 +172,8 @@ took 171.7 minutes; `/usr/bin/time -v` around it gave 318.9 minutes of user and 
 time, 320.6 core-minutes. A second clean clone restricted to the other six cores (`taskset -c
 2-7`), started a minute later, took 59.9 minutes and 289.1 core-minutes (287.3 user, 1.7 system)
 with six simulations at once. Both are green. Against the budget, 180 core-minutes and 30 minutes
-on 8 cores, with a 2-core run within 100 minutes, both miss: a 2-core CI machine would pass its 120
-minutes. The eight cores were loaded throughout (the two CIs, then the six-core clone's release run
+on 8 cores, with a 2-core run within 100 minutes, both miss: a 2-core CI machine would run past its
+120 minutes. The eight cores were loaded throughout (the two CIs, then the six-core clone's release run
 and the ss_cold samples beside the two-core run), so the seconds above carry that load; the counts
 below do not. The budget is missed and listed (ci_budget in signoff/pending,
 doc/attempts/ci_budget.md). Summing each simulation's ngspice time (`rusage all`, one thread a run)

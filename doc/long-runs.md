@@ -618,8 +618,7 @@ sigma of the untrimmed spread.
 
 `signoff sim signoff/kt_core.toml core --corner ss_cold --samples 64 -j 2 --out
 build/signoff/mismatch-core-ss`, 2026-12-24 from 08:12 to 08:31 UTC, commit 7bef3f8 (3.2 pF
-registers, comparators with their output buffer, the core extracted, comparators from their
-schematic). All 65 runs finished. From the run's summary lines:
+registers, the core extracted, the comparators with their output buffer from their schematic). All 65 runs finished. From the run's summary lines:
 
 | figure | nominal | 64 samples | sigma |
 |---|---|---|---|

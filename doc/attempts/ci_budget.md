@@ -8,7 +8,7 @@ every whole-macro run checking its flops and comparators. ci_budget in signoff/p
 
 | run | figure |
 |---|---|
-| `.ci/run`, clean clone of 7bef3f8, 2026-12-24, restricted to two cores (`taskset -c 0,1`) | 171.7 minutes, 320.6 core-minutes; subtract and ripple 201 of them (ngspice time), the faults 28, the model bench and model-only runs 36 |
+| `.ci/run`, clean clone of 7bef3f8, 2026-12-24, restricted to two cores (`taskset -c 0,1`) | 171.7 minutes, 320.6 core-minutes; subtract and ripple 201 of them (ngspice time), the faults 28, the model bench's decks that print counts and the model-only runs 36 |
 | `.ci/run`, clean clone of 7bef3f8, 2026-12-24, restricted to the other six cores beside it | 59.9 minutes, 289.1 core-minutes |
 | `.ci/run`, clean clone of 02fcb0a, 2026-12-24, restricted to six cores beside the run below | 74.9 minutes, 348 core-minutes; subtract and ripple 261 of them (ngspice time), the model bench and model-only runs 46 |
 | `.ci/run`, clean clone of 6d7ef24 (02fcb0a without the model's cycles deck), 2026-12-24, restricted to two cores | 138.6 minutes, 268 core-minutes |
@@ -16,11 +16,12 @@ every whole-macro run checking its flops and comparators. ci_budget in signoff/p
 | the same at c46aefa (design review Q7) | 48.9 minutes, 322.6 core-minutes |
 | projection made before chgtol 3e-15 and the cycles deck, from the runs' iteration counts | about 255 core-minutes with eight runs at once |
 
-The two-core run of 7bef3f8 took 33 minutes more than that of 6d7ef24. Its decks are those of
-02fcb0a: the nominal tt subtract run made the same 246,458 iterations and 68,820 time points. The
-difference is the model's cycles deck (02fcb0a), in the model bench and the model fault's runs,
-and the load on the other six cores, which ran a CI, a release run and 17 ss_cold runs beside it;
-the seconds of one run move with that load, its counts do not.
+The two-core run of 7bef3f8 took 33 minutes more than that of 6d7ef24. Its nominal tt subtract
+run made the same 246,458 iterations and 68,820 time points as the decks with chgtol 3e-15 did
+before. Two things differ between the runs: the model's cycles deck (02fcb0a), in the model bench
+and the model fault's runs, and the load on the other six cores, which ran a CI, a release run and
+17 ss_cold runs beside it. Their shares were not measured apart; the seconds of one run move with
+the load, its counts do not.
 
 ## Why it is hard to reach
 
