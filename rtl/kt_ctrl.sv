@@ -66,9 +66,12 @@ module kt_ctrl #(
       run <= run_next;
     end
 
-  // period counter
+  // period counter and enable wait
   // free-running while en is high, so that the sample phases run through the
-  // enable wait and with rst_n low, and restarted when the run starts
+  // enable wait and with rst_n low, and restarted when the run starts. only
+  // en clears them, so with en tied high they start from their power-up
+  // state: a period past 24 wraps at once and a wait count past its end ends
+  // the wait, which then never outlasts the wait after an en rise.
   logic [4:0] period, period_next;
   logic odd, odd_next;
   logic [WAIT_BITS-1:0] wait_count, wait_count_next;
@@ -77,7 +80,7 @@ module kt_ctrl #(
     if (!awake || run_start) begin
       period_next = 5'd0;
       odd_next = 1'b0;
-    end else if (period == LAST_PERIOD) begin
+    end else if (period >= LAST_PERIOD) begin
       period_next = 5'd0;
       odd_next = ~odd;
     end else begin
@@ -86,9 +89,9 @@ module kt_ctrl #(
     end
   end
 
-  assign wait_count_next = (awake && period == LAST_PERIOD && wait_count != WAIT_END)
+  assign wait_count_next = (awake && period == LAST_PERIOD && wait_count < WAIT_END)
                            ? wait_count + 1'b1 : wait_count;
-  assign wait_done_next = wait_count_next == WAIT_END;
+  assign wait_done_next = wait_count_next >= WAIT_END;
 
   always_ff @(posedge cks or negedge en)
     if (!en) begin
