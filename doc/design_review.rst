@@ -379,3 +379,10 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - trim_range in signoff/pending; doc/attempts/trim_range.md
      - listed: 6.08 and 6.70 steps of sigma over two runs of 16 ss_cold samples on the 3.2 pF registers (1d4bd07, 7bef3f8), 5.1 and 4.6 sigma; the core bench's 64 ss_cold samples give an untrimmed sigma of 1.20 ns against 6.25 ns above mid-scale, 5.2 sigma (7bef3f8); no whole-macro run of 64 ss_cold samples is made, and 6 sigma is not reached
      - signoff sim subtract --corner ss_cold --samples 16, 1d4bd07, 2026-12-23, and 7bef3f8, 2026-12-24; signoff sim kt_core core --corner ss_cold --samples 64, 7bef3f8, 2026-12-24 (doc/long-runs.md)
+   * - Power-up with EN tied high
+     - wait counter at 8 to 15 wraps: LOCK 14.26 cycles after release
+     - serious
+     - wait counts up to its end; period wraps past 24
+     - ctrl_reset's power-up bench; its [[fault]]
+     - covered: 7.10 cycles worst
+     - ctrl_reset, ae1bbd0, 2026-12-25

@@ -63,7 +63,9 @@ after its release, once the wait is over. A calibration cycle is 25 CKS periods.
 the masters make one comparison a cycle with no input (READ from period 4 to 24) while the replica's
 code is searched; conversion frames of two cycles (1 us) begin at the first even cycle after both
 searches have ended and the trim has been still for a whole cycle. LOCK comes with the code search
-alone. Release RST_N no sooner than 3.5 us after VDD and EN are up.
+alone. Release RST_N no sooner than 3.5 us after VDD and EN are up. EN may be tied high or rise
+with VDD: whatever state the controller's counters power up in, the wait ends no later than it does
+after a rising edge of EN.
 
 ## Results
 

@@ -22,41 +22,37 @@ also pass every edge while the controller is in reset.
 
 ## Results
 
-From `make flow` on commit 4d8075f, 2026-12-23 (the same figures from `make all` in a clean clone of
-6c1e9eb, whose flow time is given); CKI's delay from OpenSTA on the same routed design.
+From `make flow FLOW_CORES=2` on the controller of commit ae1bbd0, 2026-12-25 (`tclsh
+benches/ctrl_flow.tcl` and the flow's own reports); CKI's delay from OpenSTA on the same routed
+design.
 
 | figure | value |
 |---|---|
-| cells | 425, of them 54 flip-flops, 2 clock gates, 16 clkbuf_4, 32 hold delay cells |
-| area | 4249 um2 at 54% utilisation |
-| worst setup slack | 0.81 ns at the slow corner (an output: code[6], 3.94 ns after CKS) |
-| worst hold slack | 0.09 ns at the fast corner |
+| instances | 496: 54 flip-flops, 2 clock gates, 17 clock buffers, 67 timing-repair buffers, 102 tap cells and the logic |
+| area | 4030 um2 at 52% utilisation |
+| worst setup slack | 0.67 ns at the slow corner (an output: CODE[6], 4.08 ns after CKS) |
+| worst hold slack | 0.090 ns at the fast corner |
+| unconstrained endpoints | 0 |
 | router violations | 0, and no antenna violation |
-| power at tt | 125.6 uW: flip-flops 51.3, clock tree and gates 56.5, logic 17.9 |
-| current at tt | 69.80 uA at 1.8 V |
-| CKI after its CKS edge | 1.37 ns at tt, 2.73 ns at the slow corner |
-| flow time | 107 s wall and 2.4 core-minutes on 2 cores |
+| power at tt | 110.2 uW: flip-flops 53.1, clock tree and gates 43.2, logic 13.8 |
+| current at tt | 61.20 uA at 1.8 V |
+| CKI after its CKS edge | 1.35 ns at tt, 2.69 ns at the slow corner |
+| flow time | 155 s wall and 3.5 core-minutes on 2 cores |
 
-With the transistors' 125.71 uA, the subtract bench at tt prints idd_ua = 195.51 uA against 250
-(`signoff sim signoff/kawtimecal.toml subtract --corner tt`, the gated controller in d_cosim). Before
-the clock gates the controller drew 117.4 uA (doc/failures.md).
+The controller's current is added to the transistors' in the subtract bench's idd_ua. Before the
+clock gates the controller drew 117.4 uA (doc/failures.md).
 
-The 7-cycle enable wait (design review N2) widened the wait counter. The flow that `make all` ran in
-the clean-clone CI run of af5e0e2 (2026-12-23) gave 0.90 ns of setup slack (slow), 0.083 ns of
-hold slack (fast), no routed violation and 114.6 uW at tt: 63.66 uA, so idd_ua = 125.69 + 63.66 =
-189.35 uA in that run's subtract bench. The cell count and area above were not read again.
-
-With the per-port loads (`make flow FLOW_CORES=1`, commit c9502dc, 2026-12-23):
-0.74 ns of setup slack at the slow corner (CODE[6]), 0.101 ns of hold slack at the fast corner, no
-routed violation, no unconstrained endpoint and 118.5 uW at tt, 65.83 uA (`tclsh
-benches/ctrl_flow.tcl`). The flow took 222 s of one core.
+The wait counter and the period counter are cleared by EN alone, so with EN tied high they start
+from their power-up state. The wait counter counts up to its end and the period counter wraps from
+any count past 24, so a power-up state can only shorten the wait: cycle 0 begins at the second CKS
+edge after a release 3.5 us from power-up, as after an EN rise.
 
 ## Benches
 
 | bench | what it runs | figure |
 |---|---|---|
 | ctrl_flow | benches/ctrl_flow.tcl reads build/flow's timing, route and power reports; it fails on an unconstrained endpoint | setup_slack_ns, hold_slack_ns, route_violations |
-| ctrl_reset | benches/ctrl_reset.sv in Icarus (four-state): EN low with X on every other input, EN high with RST_N low and X data through the wait, the release; X, Z or a wrong reset value on any output | failures |
+| ctrl_reset | two benches in Icarus (four-state), failures summed: benches/ctrl_reset.sv, EN low with X on every other input, EN high with RST_N low and X data through the wait, the release, with X, Z or a wrong reset value on any output a failure; benches/ctrl_powerup.sv, EN high and CKS running from power-up with no EN edge, the enable synchroniser, period counter and wait counter set in place of X (every one of the wait counter's 16 states, at a typical replica and at the longest search), RST_N released 3.5 us after power-up, with cycle 0 later than the second CKS edge after the release or LOCK later than 8 cycles after it a failure | failures, worst_powerup_lock_cycles |
 | ctrl_bench | two self-checking benches in Icarus around the same rtl/kt_ctrl.sv, failures summed (below) | failures |
 
 ctrl_bench (benches/ctrl_bench.tcl) first makes the real-number model's parameters from its own
@@ -80,10 +76,16 @@ simulation that fails, or a missing count ends it with no failures line. signoff
 bench with no corners the typical corner's header, so the model's parameters are those of tt; the
 model bench runs the controller inside the model at all three corners.
 
-`make ctrl_bench` (`signoff sim signoff/kawtimecal.toml ctrl_bench --corner tt --samples 0`, commit
-58ba902, 2026-12-23): failures 0, model_checks 9119, plant_checks 578855, worst lock 7.11 cycles in
-both plants, worst trim error 1 step; 80 s of wall time and 1.3 minutes of one core (block runs 59
-s of ngspice, the model bench 12 s, the plant bench 6 s).
+`make ctrl_bench` (`signoff sim signoff/kawtimecal.toml ctrl_bench --corner tt --samples 0`, the
+controller of commit ae1bbd0, 2026-12-25): failures 0, model_checks 9106, plant_checks 579158,
+worst lock 7.11 cycles in both plants, worst trim error 1 step.
+
+`make ctrl_reset` (`tclsh benches/ctrl_reset.tcl`, commit ae1bbd0, 2026-12-25): 0 failures in
+1228 reset checks and 96 power-up checks. The latest lock after a release 3.5 us from power-up is
+7.10 cycles, at the longest search, the same as after an EN rise. The ctrl_reset fault
+(tests/faults/ctrl_wait_wraps.patch) restores a wait counter that counts until it equals its end:
+a power-up state of 8 to 15 then wraps through the counter's range, and the power-up bench counts
+29 failures, with cycle 0 up to 7.44 cycles late and LOCK up to 14.26 cycles after the release.
 
 The ctrl_bench fault (tests/faults/ctrl_trim_wrong_half.patch) makes the trim search keep the wrong
 half, which ends the trim far from the balance: on a copy of commit 58ba902 with the patch applied,

@@ -40,7 +40,9 @@ Measurement and Instrumentation, 2025, title translated), sections 1 and 2.
 
 After EN rises the controller waits for the bias to start (WAIT). Release RST_N no sooner than that
 wait after VDD and EN are up. RST_N is synchronised by two flip-flops, and the first calibration
-cycle begins at the second CKS rising edge after its release, once the wait is over.
+cycle begins at the second CKS rising edge after its release, once the wait is over. EN may be tied
+high or rise with VDD: whatever state the controller's counters power up in, the wait ends no later
+than it does after a rising edge of EN.
 
 A calibration cycle is 25 CKS periods (500 ns). In every cycle the replica is precharged and its
 threshold sampled in periods 1 to 4, and it discharges from period 5. The rising- and

@@ -162,6 +162,16 @@ showed them.
 - **OpenROAD's read_vcd annotated only the ports** (29 of 1410 pins) from a dump of the netlist's
   own nets: it takes a pin's activity from the cell instance's scope. Fix: the activity bench dumps
   two levels, the netlist and its cells' pins.
+- **Lock 14 cycles after the release with EN tied high.** The enable synchroniser, the period
+  counter and the wait counter are cleared by EN alone, so with EN high from power-up they kept
+  their power-up state. The 4-bit wait counter counted while it differed from its end (7), so from
+  8 to 15 it counted through 15 and wrapped: a wait of up to 15 cycles. In benches/ctrl_powerup.sv
+  (every power-up state, RST_N released 3.5 us after power-up) cycle 0 began up to 7.44 cycles after
+  the release and LOCK came up to 14.26 cycles after it, 29 failures on commit da05515. The
+  benches had always driven EN low across a CKS edge first, and Verilator starts every flop at 0.
+  Fix: the wait counter counts while below its end and the wait is over at or past it, and the
+  period counter wraps from any count past 24. A power-up state can then only shorten the wait, and
+  the latest lock is 7.10 cycles after the release, at the longest search (commit ae1bbd0).
 
 ## Drawn core
 - **SA and SB shorted in the first extraction.** The pair wells were painted from the far edge to
