@@ -45,7 +45,7 @@ translated), sections 1 and 2.
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| EN | in | high: bias, replica and controller run; low: all off (0.21 uA at ff_hot) |
+| EN | in | high: bias, replica and controller run; low: bias, replica and controller off, controller in reset |
 | RST_N | in | low resets the controller; its release starts the code and trim searches |
 | CKS | in | 50 MHz, 40 to 60% duty |
 | CKA, CKB | in | pulses of 0 to 300 ns inside ARM |
