@@ -97,8 +97,8 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - transistor parts capped at 180 uA; the controller's figure from the flow's power report
      - the flow (make all: build/flow) reports the routed controller's tt power on its own activity; subtract ``idd_ua`` = transistor current + that figure, and fails without the report
-     - covered: idd_ua 198.98 uA at tt, 133.15 uA of transistors and 65.83 uA of controller
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24
+     - covered: idd_ua 194.35 uA at tt, 133.15 uA of transistors and 61.20 uA of controller
+     - signoff run in .ci/run, clean clone of c4c279a, 2026-12-25
    * - R12 DAC DNL over 30 samples had too little margin
      - 30 seeds at tt with 1.5% binary units
      - serious
@@ -223,8 +223,8 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - subtract prints only the transistor part (idd_transistor_ua) until the flow's power report exists
      - row supply_current
-     - covered: idd_ua 198.98 uA at tt, the transistor current plus the controller's from the flow's power report (R11)
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24
+     - covered: idd_ua 194.35 uA at tt, the transistor current plus the controller's from the flow's power report (R11)
+     - signoff run in .ci/run, clean clone of c4c279a, 2026-12-25
    * - N1 a kit flop in the whole-macro run flips with its clock high
      - the nominal tt subtract run at 4635ff2: S390 rose 7.4 ns after its clock's edge, the search read 72 as early and LOCK came at 8.10 cycles
      - serious
@@ -258,8 +258,8 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - each register its own current in the model; the order flop clocked by TROA (kt_pd_m); the model bench also compares the locked code, the replica's trip time and READ-to-TROA; a project row model_cko_190 on the model's own CKO, printed by the model-only bench; the fault tests/faults/model_b_unit_short.patch (one of B's master units at L = 12 um in schematic and layout)
      - row model_cko_190 (model_only bench at every corner) and its [[fault]]; model bench rows model_code, model_replica_discharge and model_master_discharge (Q1, S4)
-     - covered: model_cko_190 190.00, 190.00 and 190.02 ns at tt, ss_cold, ff_hot; the fault's faulted copy is caught (faults check: 3 of 3 caught); the faulted copy by hand gave trim 0 and 155.84 to 156.45 ns (f6a25b6); the model bench rows of Q1
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24; faulted copy at f6a25b6, 2026-12-23
+     - covered: model_cko_190 190.00, 190.00 and 190.02 ns at tt, ss_cold, ff_hot; the fault's faulted copy is caught (faults check: 4 of 4 caught); the faulted copy by hand gave trim 0 and 155.84 to 156.45 ns (f6a25b6); the model bench rows of Q1
+     - signoff run in .ci/run, clean clone of c4c279a, 2026-12-25; faulted copy at f6a25b6, 2026-12-23
    * - P2 stage 3 and N1's repair overrun the 180 core-minutes
      - 132 measured + 25 planned + N1's smaller step + the relock corners: about 179, with 10% spread
      - serious
@@ -279,8 +279,8 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - the flow is a step of make all into build/flow, read by subtract's post script (which fails without it) and by ctrl_flow; the registers that change only at decision edges and the period-24 captures on two kit clock gates, and a clkbuf_2/clkbuf_4 clock tree
      - make flow; ctrl_flow (setup and hold slack at slow and fast with a 5% derate, routed violations); subtract ``idd_ua``
-     - covered: controller 65.83 uA at tt, idd_ua 198.98 uA; setup slack 0.74 ns, hold slack 0.10 ns, 0 routed violations
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24
+     - covered: controller 61.20 uA at tt, idd_ua 194.35 uA; setup slack 0.67 ns, hold slack 0.09 ns, 0 routed violations
+     - signoff run in .ci/run, clean clone of c4c279a, 2026-12-25
    * - P5 the relock figure rests on a lag the model left out
      - a static I1 = VDD / 2R follows the 0.18 V/us ramp at once, reading about 8 ns late through it
      - moderate
@@ -300,8 +300,8 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - moderate
      - kept, since it moves the model's own CKO out of the specification's 4%; no new model fault, since the model follows a faulted block by construction (doc/model.md)
      - [[fault]] tests/faults/model_b_unit_short.patch on row model_cko_190
-     - covered: caught (faults check 3 of 3 in CI); the faulted copy by hand gave model_cko_190 155.99 ns
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24; faulted copy of 4df4732 by hand, 2026-12-23
+     - covered: caught (faults check 4 of 4 in CI); the faulted copy by hand gave model_cko_190 155.99 ns
+     - signoff run in .ci/run, clean clone of c4c279a, 2026-12-25; faulted copy of 4df4732 by hand, 2026-12-23
    * - Q3 the relock comparison is not at the stated condition
      - benches/model_step.sp stepped the supply alone, the pins stayed at 1.8 V; the transistors left the window for 6.5 cycles, the model never did
      - moderate
@@ -321,8 +321,8 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - minor
      - per-port loads in flow/kt_ctrl.sdc from the cells that each output drives and 150 um of wire; the timing report fails on unconstrained endpoints; doc/controller.md states that the fast Liberty is 1.95 V against the 1.98 V corner
      - ctrl_flow; tests/flow_report_test.tcl (unconstrained endpoints, a missing count)
-     - covered: setup slack 0.74 ns and hold slack 0.10 ns, 0 unconstrained endpoints, 0 routed violations
-     - signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24
+     - covered: setup slack 0.67 ns and hold slack 0.09 ns, 0 unconstrained endpoints, 0 routed violations
+     - signoff run in .ci/run, clean clone of c4c279a, 2026-12-25
    * - Q6 the CKS duty range is claimed without a run; make demo ends with an error
      - every deck ran 50% duty; signoff sim at tt judged the swing row, which the lock holds to ss_cold
      - minor
@@ -384,5 +384,5 @@ d2867fe on are on the extracted core; older ones, and those of block benches, ar
      - serious
      - wait counts up to its end; period wraps past 24
      - ctrl_reset's power-up bench; its [[fault]]
-     - covered: 7.10 cycles worst
-     - ctrl_reset, ae1bbd0, 2026-12-25
+     - covered: 7.10 cycles
+     - CI of c4c279a, 2026-12-25

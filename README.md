@@ -69,10 +69,10 @@ after a rising edge of EN.
 
 ## Results
 
-The figures come from `signoff run` as `.ci/run` calls it, on a clean clone of commit 7bef3f8 with
-../shared beside it and an empty HOME, on 2026-12-24, restricted to two cores (`taskset -c 0,1`);
-a second clean clone on the other six cores met every row as well, and `signoff run --release` in
-it afterwards gave the same figures.
+The figures come from `signoff run` as `.ci/run` calls it, on a clean clone of commit c4c279a with
+../shared beside it and an empty HOME, on 2026-12-25, on all eight cores. Every figure but the
+controller's (its current and slack) equals that of the two CI runs of 7bef3f8 (2026-12-24, on two
+and on six cores), and the tt subtract run made the same 246,458 iterations.
 Every whole-macro run (subtract, ripple, the model's transistor run) simulates kt_core from its
 drawn layout as Magic extracts it (capacitance only); the other blocks are schematic, so signoff
 labels the rows "met on the schematic". The mismatch column is 16 fixed-seed samples at tt for
@@ -89,7 +89,7 @@ reset (design review N1 and N4). doc/datasheet.md gives every row with its sourc
 | lock from reset release | 4.10 cycles | 5.10 cycles | 3.10 cycles | 1.10 to 5.10 cycles | 8 cycles |
 | capacitor swing | | 0.867 V | | | 0.9 V at ss_cold |
 | CKO shift under ripple | 0.32 ns | 0.93 ns | 0.69 ns | | 2 ns |
-| supply current: transistors + controller | 133.15 + 65.83 = 198.98 uA | | | | 250 uA at tt |
+| supply current: transistors + controller | 133.15 + 61.20 = 194.35 uA | | | | 250 uA at tt |
 | DAC DNL | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB worst of 30 | 0.5 LSB |
 | bias loop phase margin, worst of its three loops | 81.9 deg | 80.7 deg | 83.3 deg | | 55 deg |
 | bias start-up | 1.80 us | 2.18 us | 1.67 us | | 20 us |
@@ -101,7 +101,7 @@ reset (design review N1 and N4). doc/datasheet.md gives every row with its sourc
 | re-lock after 1.8 to 1.62 V in 1 us, model | 3.54 cycles | 3.54 cycles | 3.54 cycles | | 24 cycles (stretch) |
 | controller bench failures | 0 | | | | 0 |
 | controller reset test failures (Icarus) | 0 | | | | 0 |
-| controller setup and hold slack, slow and fast, 5% derate | 0.74 and 0.10 ns | | | | 0 ns |
+| controller setup and hold slack, slow and fast, 5% derate | 0.67 and 0.09 ns | | | | 0 ns |
 | controller routed violations | 0 | | | | 0 |
 | replica settling after a 64-LSB step | 52.6 ns | 46.7 ns | 56.3 ns | | 80 ns (design review R1) |
 | offset trim code after start-up | 32 | 32 | 32 | 26 to 48 | 0 to 63 |
@@ -112,15 +112,16 @@ reset (design review N1 and N4). doc/datasheet.md gives every row with its sourc
 | core A/B skew (core bench, extracted) | 0.006 ns | 0.0003 ns | 0.006 ns | | 0.25 ns (kt_core.limits.toml) |
 | comparator delay after the crossing (core bench, extracted) | 19.4 ns | 16.3 ns | 21.9 ns | | 25 ns at ss_cold (design review M5) |
 
-Both configurations end SIGNOFF PASS in both CI runs. kawtimecal: every one of the 24 rows is
-met, and its three faults are caught (a shorted DAC segment by dac_dnl, one of register B's master
-units at L = 12 um by the model's own CKO, a trim search that keeps the wrong half by ctrl_bench).
+Both configurations end SIGNOFF PASS. kawtimecal: every one of the 24 rows is met, and its four
+faults are caught (a shorted DAC segment by dac_dnl, one of register B's master units at L = 12 um
+by the model's own CKO, a trim search that keeps the wrong half by ctrl_bench, an enable wait that
+counts until it equals its end by ctrl_reset).
 signoff/kt_core.toml: zero DRC errors (KLayout deck and Magic), an LVS match, core_skew at every
 corner, and the layout fault (a master unit of B left open) caught by LVS. The drawn core is
 199.0 by 96.8 um, 19,292 um2 (doc/plots/kt_core_layout.png, made by `make layout-png`).
 `signoff run --release` on signoff/kawtimecal.toml and then on signoff/kt_core.toml, in the
-six-core clone after its CI (2026-12-24), ends SIGNOFF PASS on both: 24 of 24 rows and 3 of 3
-faults, and kt_core's six checks. The 16 ss_cold samples of the subtract bench (the ss_cold half
+six-core clone of 7bef3f8 after its CI (2026-12-24), ended SIGNOFF PASS on both: 24 of 24 rows and
+the 3 faults of then, and kt_core's six checks; it was not run on c4c279a. The 16 ss_cold samples of the subtract bench (the ss_cold half
 of `make mismatch-corners`, 7bef3f8) meet both mismatch rows and swing 0.861 to 0.872 V
 (doc/long-runs.md).
 
@@ -173,12 +174,15 @@ flow from source and runs `make test`.
 took 171.7 minutes; `/usr/bin/time -v` around it gave 318.9 minutes of user and 1.7 of system CPU
 time, 320.6 core-minutes. A second clean clone restricted to the other six cores (`taskset -c
 2-7`), started a minute later, took 59.9 minutes and 289.1 core-minutes (287.3 user, 1.7 system)
-with six simulations at once. Both are green. Against the budget, 180 core-minutes and 30 minutes
-on 8 cores, with a 2-core run within 100 minutes, both miss: a 2-core CI machine would run past its
-120 minutes. The eight cores were loaded throughout (the two CIs, then the six-core clone's release run
-and the ss_cold samples beside the two-core run), so the seconds above carry that load; the counts
-below do not. The budget is missed and listed (ci_budget in signoff/pending,
-doc/attempts/ci_budget.md). Summing each simulation's ngspice time (`rusage all`, one thread a run)
+with six simulations at once. The eight cores were loaded throughout (the two CIs, then the
+six-core clone's release run and the ss_cold samples beside the two-core run), so those seconds
+carry that load; the counts below do not. `.ci/run` on a clean clone of c4c279a (2026-12-25) on all
+eight cores, with nothing else running, took 65.0 minutes and 383.8 core-minutes (381.7 user, 2.1
+system), of which the four faults took 835 s of wall time; its tt subtract run made the same
+246,458 iterations as in the two-core run. All three are green. Against the budget, 180
+core-minutes and 30 minutes on 8 cores, with a 2-core run within 100 minutes, all three miss: a
+2-core CI machine would run past its 120 minutes. The budget is missed and listed (ci_budget in
+signoff/pending, doc/attempts/ci_budget.md). Summing each simulation's ngspice time (`rusage all`, one thread a run)
 in the two-core run's folders:
 
 | configuration and part | runs | core-minutes (ngspice time) |

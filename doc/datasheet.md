@@ -81,7 +81,7 @@ cut there.
 
 Conditions: VDD 1.62 to 1.98 V, -40 to 125 C. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Every figure
-below comes from signoff run in .ci/run, clean clone of 7bef3f8, 2026-12-24, unless its source says otherwise. "Extracted" means the whole macro with
+below comes from signoff run in .ci/run, clean clone of c4c279a, 2026-12-25, unless its source says otherwise. "Extracted" means the whole macro with
 kt_core simulated from its drawn layout as Magic extracts it (capacitance only) and the other
 blocks from their schematics; "schematic" a block bench without kt_core; "model" the real-number
 model with parameters from block runs at the corner. The margin is the distance from the worst
@@ -96,7 +96,7 @@ figure to the limit.
 | capacitor swing | 0.9 V at ss_cold | | 0.867 V | | 0.872 V worst of 16 at ss_cold | 33 mV | subtract at ss_cold, extracted; samples: signoff sim subtract --corner ss_cold --samples 16, 7bef3f8, 2026-12-24 (doc/long-runs.md) |
 | CKO shift at 190 ns under 100 mV, 10 MHz supply ripple | 2 ns | 0.32 ns | 0.93 ns | 0.69 ns | | 1.07 ns | ripple, three corners, extracted |
 | DAC DNL, monotonic | 0.5 LSB | 0.003 LSB | 0.054 LSB | 0.035 LSB | 0.308 LSB (30 samples) | 0.19 LSB | dac, three corners and 30 samples at tt, schematic |
-| supply current, locked and converting | 250 uA at tt | 198.98 uA | | | | 51.0 uA | subtract at tt (extracted) plus the controller's power from the flow |
+| supply current, locked and converting | 250 uA at tt | 194.35 uA | | | | 55.6 uA | subtract at tt (extracted) plus the controller's power from the flow |
 | bias loop phase margin | 55 deg | 81.9 deg | 80.7 deg | 83.3 deg | | 25.7 deg | ota_loop, worst of the three loops at each corner, schematic |
 | bias start-up | 20 us | 1.80 us | 2.18 us | 1.67 us | | 17.8 us | startup, 1 us and 100 us ramps and EN, three corners, schematic |
 | model against transistors, CKO at 240/50 ns | 1 ns at tt | 0.012 ns | | | | 0.99 ns | model bench at tt: model against one extracted run |
@@ -105,9 +105,9 @@ figure to the limit.
 | model against transistors, READ to TROA open loop (project row) | 0.25 ns at tt | -0.063 ns | | | | 0.19 ns | model bench at tt: at code 71, as above |
 | re-lock after 1.8 to 1.62 V in 1 us (stretch) | 24 cycles | 3.54 | 3.54 | 3.54 | | 20.5 cycles | model bench, model; transistors at tt: 4.54 cycles against the model's 5.54 in the same deck, pins on the stepped supply (make model-step, extracted, design of 02fcb0a, 2026-12-24) |
 | controller bench | 0 failures | 0 | | | | | ctrl_bench: the controller in the model (tt block runs) and in a behavioural plant, Icarus |
-| controller reset test | 0 failures | 0 | | | | | ctrl_reset, Icarus, four-state |
-| controller setup slack | 0 ns | 0.74 ns | | | | 0.74 ns | ctrl_flow: routed controller, slow and fast Liberty corners, 5% derate |
-| controller hold slack | 0 ns | 0.10 ns | | | | 0.10 ns | ctrl_flow, as above |
+| controller reset test | 0 failures | 0 | | | | | ctrl_reset, Icarus, four-state: EN low first, and EN high from power-up with every wait counter state |
+| controller setup slack | 0 ns | 0.67 ns | | | | 0.67 ns | ctrl_flow: routed controller, slow and fast Liberty corners, 5% derate |
+| controller hold slack | 0 ns | 0.09 ns | | | | 0.09 ns | ctrl_flow, as above |
 | controller routed violations | 0 | 0 | | | | | ctrl_flow |
 | model's own CKO at 240/50 ns (project row) | 182.4 to 197.6 ns | 190.00 ns | 190.00 ns | 190.02 ns | | 7.6 ns | model-only bench, model |
 | A/B skew of the drawn core (kt_core) | 0.25 ns | | 0.006 ns (worst) | | | 0.244 ns | core bench of signoff/kt_core.toml, extracted |
@@ -163,8 +163,8 @@ Source: `make noise` (schematic kt_core and kt_cmp, three corners), commit c5a97
 ## Area
 
 The drawn core (both master registers with their mirrors, trim ladders and comparator input
-pairs) is 199.0 by 96.8 um, 19,292 um2 (kt_core.area_um2 in the run named above). The routed controller is 425 cells
-and 4,249 um2 of cell area (`make flow`, commit 4d8075f, 2026-12-23, doc/controller.md). The bias, DAC, mirror,
+pairs) is 199.0 by 96.8 um, 19,292 um2 (kt_core.area_um2 in the run named above). The routed controller is 496 instances
+and 4,030 um2 of cell area (`make flow`, the controller of commit ae1bbd0, 2026-12-25, doc/controller.md). The bias, DAC, mirror,
 replica, comparators and glue are not drawn yet, so the macro's area is not known.
 
 ## Supply current
@@ -172,8 +172,8 @@ replica, comparators and glue are not drawn yet, so the macro's area is not know
 | part | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | transistors (every analog block and the kit gates) | 133.15 uA | 113.31 uA | 159.21 uA | subtract, mean VDD current over a locked 240/50 ns frame, extracted |
-| controller | 65.83 uA | | | the routed controller's power at tt from the flow (kit tt Liberty, activity of the routed netlist locked and converting 240/50 ns frames), over 1.8 V |
-| total | 198.98 uA | | | the supply_current row |
+| controller | 61.20 uA | | | the routed controller's power at tt from the flow (kit tt Liberty, activity of the routed netlist locked and converting 240/50 ns frames), over 1.8 V |
+| total | 194.35 uA | | | the supply_current row |
 
 The controller's current is known at tt only, since the flow's power report uses the kit's tt
 Liberty.
