@@ -57,7 +57,7 @@ module ctrl_powerup #(
 
 endmodule
 
-// one power-up: the controller with a behavioural replica and masters (as benches/ctrl_reset.sv);
+// one power-up: the controller with the behavioural replica and masters of benches/ctrl_plant.svh;
 // lock_ps is the time from the release to lock, or past the limit when lock never came
 module ctrl_powerup_case #(
     parameter int WAIT_CYCLES = 0,
@@ -80,8 +80,6 @@ module ctrl_powerup_case #(
   localparam real LOCK_LIMIT_CYCLES = 8.0;
   localparam int RUN_CYCLES = 12;
   localparam int START_EDGES = 2 + 5;
-  localparam real T_FS_NS = 395.0;
-  localparam real CLK_Q_NS = 0.35;
 
   logic cks = 1'b0;
   logic rst_n;
@@ -114,39 +112,10 @@ module ctrl_powerup_case #(
   endtask
 
   // replica and masters
-  logic tror = 1'b0;
+  bit plant = 1'b1;
+  real needed = NEEDED;
 
-  function automatic real trip_ns(input int k);
-    return T_FS_NS * (0.6 + 0.8 * NEEDED / 128.0) / (0.6 + 0.8 * k / 128.0);
-  endfunction
-
-  always @(posedge cki) if (trip_ns(code) < 420.0) tror <= #(trip_ns(code)) 1'b1;
-  always @(posedge ckr) tror <= #0.5 1'b0;
-  always @(posedge cks) s400 <= #(CLK_Q_NS) tror;
-  always @(negedge cks) s390 <= #(CLK_Q_NS) tror;
-
-  always @(posedge read) begin
-    real ta, tb;
-    ta = trip_ns(code);
-    tb = ta * 1.004 / (1.0 + ($itor(trim) - 32.0) * 0.000625);
-    fork
-      begin
-        #(ta);
-        if (read) begin
-          troa = 1'b1;
-          ord <= #(CLK_Q_NS) trob;
-        end
-      end
-      begin
-        #(tb);
-        if (read) trob = 1'b1;
-      end
-    join_none
-  end
-  always @(posedge pre) begin
-    troa <= #0.5 1'b0;
-    trob <= #0.5 1'b0;
-  end
+  `include "benches/ctrl_plant.svh"
 
   // outputs defined from the first cks edge on
   logic [20:0] outputs;

@@ -9,8 +9,6 @@ module ctrl_reset #(
 );
 
   localparam int WAIT_EDGES = 2 + 25 * WAIT_CYCLES;
-  localparam real T_FS_NS = 395.0;
-  localparam real CLK_Q_NS = 0.35;
 
   logic cks = 1'b0;
   logic rst_n = 1'bx;
@@ -58,46 +56,9 @@ module ctrl_reset #(
   // defined inputs: a replica tripping in the window at code 72 and masters
   // with no input (trim cycles) or 240/50 ns (frames), as in a locked macro
   bit plant = 1'b0;
-  logic tror = 1'b0;
+  real needed = 70.3;
 
-  function automatic real trip_ns(input int k);
-    return T_FS_NS * (0.6 + 0.8 * 70.3 / 128.0) / (0.6 + 0.8 * k / 128.0);
-  endfunction
-
-  always @(posedge cki) if (plant && !$isunknown(code) && trip_ns(code) < 420.0) tror <= #(trip_ns(code)) 1'b1;
-  always @(posedge ckr) tror <= #0.5 1'b0;
-  always @(posedge cks) if (plant) s400 <= #(CLK_Q_NS) tror;
-  always @(negedge cks) if (plant) s390 <= #(CLK_Q_NS) tror;
-
-  always @(posedge read) begin
-    real ta, tb;
-    if (plant) begin
-      ta = trip_ns(code);
-      tb = ta * 1.004 / (1.0 + ($itor(trim) - 32.0) * 0.000625);
-      if (ckoe) begin
-        ta = ta - 240.0;
-        tb = tb - 50.0;
-      end
-      fork
-        begin
-          #(ta);
-          if (read) begin
-            troa = 1'b1;
-            ord <= #(CLK_Q_NS) trob;
-          end
-        end
-        begin
-          #(tb);
-          if (read) trob = 1'b1;
-        end
-      join_none
-    end
-  end
-  always @(posedge pre)
-    if (plant) begin
-      troa <= #0.5 1'b0;
-      trob <= #0.5 1'b0;
-    end
+  `include "benches/ctrl_plant.svh"
 
   task automatic expect_reset(input string when);
     checks++;
