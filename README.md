@@ -70,7 +70,8 @@ after a rising edge of EN.
 ## Results
 
 The figures come from `signoff run` as `.ci/run` calls it, on a clean clone of commit c4c279a with
-../shared beside it and an empty HOME, on 2026-12-25, on all eight cores. Every figure but the
+../shared beside it and an empty HOME, on 2026-12-25, on all eight cores; a clean clone of 54565a4
+(a copy of ../shared beside it, 2026-12-25) gave the same figures. Every figure but the
 controller's (its current and slack) equals that of the two CI runs of 7bef3f8 (2026-12-24, on two
 and on six cores), and the tt subtract run made the same 246,458 iterations.
 Every whole-macro run (subtract, ripple, the model's transistor run) simulates kt_core from its
@@ -119,9 +120,9 @@ counts until it equals its end by ctrl_reset).
 signoff/kt_core.toml: zero DRC errors (KLayout deck and Magic), an LVS match, core_skew at every
 corner, and the layout fault (a master unit of B left open) caught by LVS. The drawn core is
 199.0 by 96.8 um, 19,292 um2 (doc/plots/kt_core_layout.png, made by `make layout-png`).
-`signoff run --release` on signoff/kawtimecal.toml and then on signoff/kt_core.toml, in the
-six-core clone of 7bef3f8 after its CI (2026-12-24), ended SIGNOFF PASS on both: 24 of 24 rows and
-the 3 faults of then, and kt_core's six checks; it was not run on c4c279a. The 16 ss_cold samples of the subtract bench (the ss_cold half
+`signoff run --release` on signoff/kawtimecal.toml and then on signoff/kt_core.toml, in the clone
+of 54565a4 after its CI (2026-12-25), ends SIGNOFF PASS on both: 24 of 24 rows with the figures
+above and 4 of 4 faults, and kt_core's six checks. The 16 ss_cold samples of the subtract bench (the ss_cold half
 of `make mismatch-corners`, 7bef3f8) meet both mismatch rows and swing 0.861 to 0.872 V
 (doc/long-runs.md).
 
@@ -179,8 +180,9 @@ six-core clone's release run and the ss_cold samples beside the two-core run), s
 carry that load; the counts below do not. `.ci/run` on a clean clone of c4c279a (2026-12-25) on all
 eight cores, with nothing else running, took 65.0 minutes and 383.8 core-minutes (381.7 user, 2.1
 system), of which the four faults took 835 s of wall time; its tt subtract run made the same
-246,458 iterations as in the two-core run. All three are green. Against the budget, 180
-core-minutes and 30 minutes on 8 cores, with a 2-core run within 100 minutes, all three miss: a
+246,458 iterations as in the two-core run. A clean clone of 54565a4 on all eight cores took 64.5
+minutes and 382.7 core-minutes (380.6 user, 2.1 system). All four are green. Against the budget, 180
+core-minutes and 30 minutes on 8 cores, with a 2-core run within 100 minutes, all four miss: a
 2-core CI machine would run past its 120 minutes. The budget is missed and listed (ci_budget in
 signoff/pending, doc/attempts/ci_budget.md). Summing each simulation's ngspice time (`rusage all`, one thread a run)
 in the two-core run's folders:
